@@ -1,0 +1,85 @@
+"""Shared helpers for the sizing sweeps: the kit header for one corner, and an
+ngspice runner.
+
+The header is the same set of SKY130 model files that `signoff sim` places
+before a deck (the kit's libs.tech/combined tree), so a table swept here uses
+the models that sign-off simulates. Corners are read from the locked limits
+file of the specification, never restated here.
+"""
+import os
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "ebetrace.limits.toml"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+COMBINED = PDK / "libs.tech" / "combined"
+
+
+def corners():
+    """The specification's corners, by name, as dicts (process, vdd, temp, res, cap)."""
+    with open(LIMITS, "rb") as f:
+        data = tomllib.load(f)
+    out = {}
+    for c in data["corner"]:
+        out[c["name"]] = {
+            "process": c["process"],
+            "vdd": float(c["vdd"]),
+            "temp": float(c["temp"]),
+            "res": c.get("res", "typical"),
+            "cap": c.get("cap", "typical"),
+        }
+    return out
+
+
+def header(corner, mismatch=False, seed=1):
+    """SPICE lines loading the kit's models at one corner (name from corners())."""
+    c = corners()[corner]
+    p = c["process"]
+    rc = {"typical": "nom", "high": "high", "low": "low"}
+    rescap = f"res_{c['res']}__cap_{c['cap']}"
+    cont = COMBINED / "continuous"
+    lines = [
+        f"* kit header: corner {corner} ({p}, {c['vdd']} V, {c['temp']} C)",
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {cont}/parameters_fet_{p}.spice",
+        f".include {cont}/parameters_res_{rc[c['res']]}.spice",
+        f".include {cont}/parameters_cap_{rc[c['cap']]}.spice",
+    ]
+    for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {cont}/models_{m}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{p}.spice",
+        f".include {COMBINED}/corners/{p}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/{rescap}.spice",
+        f".include {COMBINED}/rescap/{rescap}__lin.spice",
+        f".option seed={seed}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        ".option num_threads=1",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, workdir=None, timeout=900):
+    """Run ngspice in batch mode on the deck text; return its stdout.
+
+    Raises RuntimeError when ngspice fails or prints an error, so a sweep never
+    writes a table from a failed run.
+    """
+    wd = Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="sizing_"))
+    wd.mkdir(parents=True, exist_ok=True)
+    sp = wd / "deck.sp"
+    sp.write_text(deck)
+    r = subprocess.run(["ngspice", "-b", str(sp)], cwd=wd, capture_output=True,
+                       text=True, timeout=timeout)
+    out = r.stdout + r.stderr
+    bad = [l for l in out.splitlines()
+           if l.lower().startswith("error") or "simulation interrupted" in l.lower()]
+    if r.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {sp}: {bad[:3] or r.returncode}")
+    return out

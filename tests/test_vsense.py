@@ -1,0 +1,115 @@
+"""Tests of the Vsense post script (benches/vsense.py) on the synthetic
+staircases of tests/cases/ (written by tests/cases/make_cases.py)."""
+import importlib.util
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "benches" / "vsense.py"
+
+spec = importlib.util.spec_from_file_location("vsense", SCRIPT)
+vsense = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(vsense)
+
+gen_spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+make_cases = importlib.util.module_from_spec(gen_spec)
+gen_spec.loader.exec_module(make_cases)
+
+EXPECTED = json.loads((CASES / "expected.json").read_text())
+
+
+def run_script(wave, *args):
+    return subprocess.run([sys.executable, str(SCRIPT), "--wave", str(wave), "--vdd", "1.8", *args],
+                          capture_output=True, text=True)
+
+
+def parse(stdout):
+    out = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        out[name] = float(value)
+    return out
+
+
+def test_committed_cases_equal_generator(tmp_path, monkeypatch):
+    monkeypatch.setattr(make_cases, "HERE", tmp_path)
+    make_cases.main()
+    for f in sorted(tmp_path.iterdir()):
+        assert f.read_bytes() == (CASES / f.name).read_bytes(), f"{f.name} differs from its generator"
+
+
+@pytest.mark.parametrize("case", ["staircase_n8", "staircase_n16", "valley_first", "ridge_first"])
+def test_figures_match_step_equation(case):
+    exp = EXPECTED[case]
+    args = ["--fingers", ",".join(str(c) for c in exp["fingers"]),
+            "--pair", ",".join(str(c) for c in exp["pair"])]
+    r = run_script(CASES / f"{case}.txt", *args)
+    assert r.returncode == 0, r.stderr
+    got = parse(r.stdout)
+    assert got["vsense_mv"] == pytest.approx(exp["vsense_mv"], abs=0.05)
+    for i, v in enumerate(exp["readout_mv"]):
+        assert got[f"readout_{i}_mv"] == pytest.approx(v, abs=0.05)
+    assert got["step_ratio_pct"] == pytest.approx(exp["step_ratio_pct"], abs=0.05)
+    assert got["n_steps"] == exp["n"]
+    if "lin_err_pct" in exp:
+        assert got["lin_err_pct"] == pytest.approx(exp["lin_err_pct"], abs=0.01)
+    if exp["fingers"].index(1.0) == 2:  # the cases carry Y of cell 2 only
+        assert got["out_minus_y_mv"] == pytest.approx(exp["out_minus_y_mv"], abs=1e-3)
+
+
+def test_ridge_and_valley_in_both_orders_agree():
+    a = parse(run_script(CASES / "valley_first.txt", "--fingers", "0.5,1.0,0.5,1.0,0.5,1.0,0.5,1.0").stdout)
+    b = parse(run_script(CASES / "ridge_first.txt", "--fingers", "1.0,0.5,1.0,0.5,1.0,0.5,1.0,0.5").stdout)
+    assert a["vsense_mv"] > 0 and b["vsense_mv"] > 0
+    assert a["vsense_mv"] == pytest.approx(b["vsense_mv"], abs=0.01)
+
+
+def test_staircase_falls_with_n():
+    """Design review R1: a cell output falls with each transfer."""
+    cols = make_cases.frame([1.0] * 8, 8)
+    t = cols["time"]
+    v = [cols["shield0"][abs(t - (3 * make_cases.T + k * make_cases.T)).argmin()] for k in range(9)]
+    assert all(b < a for a, b in zip(v, v[1:]))
+
+
+@pytest.mark.parametrize("wave,message", [
+    ("missing.txt", "is missing"),
+    ("empty.txt", "is empty"),
+    ("truncated.txt", "need 8 readout slots"),
+])
+def test_bad_waveform_fails_with_no_figure(wave, message):
+    r = run_script(CASES / wave)
+    assert r.returncode == 1
+    assert r.stdout.strip() == ""
+    assert message in r.stderr
+
+
+def test_unparsable_line_fails(tmp_path):
+    src = (CASES / "staircase_n8.txt").read_text().splitlines()
+    src[100] = "1.0e-7 nan? garbage"
+    bad = tmp_path / "bad.txt"
+    bad.write_text("\n".join(src) + "\n")
+    r = run_script(bad)
+    assert r.returncode == 1 and r.stdout.strip() == ""
+    assert "line 101" in r.stderr
+
+
+def test_missing_vector_fails(tmp_path):
+    lines = (CASES / "staircase_n8.txt").read_text().splitlines()
+    head = lines[0].split()
+    keep = [i for i, n in enumerate(head) if n != "aout"]
+    out = [" ".join(l.split()[i] for i in keep) for l in lines]
+    bad = tmp_path / "noaout.txt"
+    bad.write_text("\n".join(out) + "\n")
+    r = run_script(bad)
+    assert r.returncode == 1 and "no vector aout" in r.stderr
+
+
+def test_no_supply_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert vsense.main(["--wave", str(CASES / "staircase_n8.txt")]) == 1

@@ -71,7 +71,7 @@ def run(deck, workdir=None, timeout=900):
     Raises RuntimeError when ngspice fails or prints an error, so a sweep never
     writes a table from a failed run.
     """
-    wd = Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="sizing_"))
+    wd = (Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="sizing_"))).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     sp = wd / "deck.sp"
     sp.write_text(deck)

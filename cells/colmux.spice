@@ -1,0 +1,222 @@
+* colmux: 8:1 readout column mux (architecture, §3 Blocks and ports; §4 Budgets).
+* A static CMOS 3:8 decoder on VDDA drives eight transmission gates onto OUT,
+* the output buffer's gate. Channel i is on when SEL2 SEL1 SEL0 = i (binary).
+*
+* Break before make: each channel's gate drive is EN AND EN-delayed, EN being
+* the decoder output. A channel turns off one NAND2 and one inverter after its
+* EN falls, but turns on only after EN has also passed two long-L inverters
+* (readout bench, figure bbm_ns: about 5 ns at ff_hot, 6 at tt, 8 at ss_cold), so
+* the old TG opens before the new one closes when SEL0..2 change together; a
+* decoder glitch shorter than that delay (SEL bits arriving a few ns apart)
+* never reaches a TG.
+*
+* Sizes:
+* - TG: nfet_01v8 W 0.42 L 0.15 + pfet_01v8_lvt W 1.0 L 0.35 (the lvt PMOS
+*   carries the middle of the range at ss_cold, design review R11). Worst R_on
+*   over 0.5 V ... vdd - 0.2 V: 83 kohm at ss_cold (0.71 V), 12 kohm tt, 6.7
+*   kohm ff_hot; over the signal range VSTART - 0.56 ... VSTART + 0.03 V at
+*   ss_cold 65 kohm (sizing/tg_ron.py, row MUX), against the 1 Mohm budget; kept
+*   at minimum width so that OUT carries little junction capacitance and
+*   charge injection (both recovered by the selected cell's OTA). An off
+*   NMOS sees VGS <= -0.75 V (the signal stays above VSTART - 0.56 V), so the seven
+*   unselected cells leak almost nothing into OUT.
+* - Logic: nfet_01v8 W 0.42, pfet_01v8 W 0.84 (inverters) or 0.42 (NAND),
+*   L 0.25 rather than 0.15: at L 0.15 the decoder's standby current at
+*   ff_hot was 0.54 uA, at L 0.25 it is below 1 nA (readout bench,
+*   i_mux_idle_na); speed does not matter at a 500 ns slot.
+* - Delay inverters: W 0.42 L 4 (both types): a few uA of drive into the next
+*   L 4 gate (about 15 fF) sets the turn-on delay above.
+* Bodies: NMOS at VSSA, PMOS at VDDA. Internal nodes per channel i: DNi (NAND3),
+* ENi, D1_i, D2_i (delay), PGi (PMOS gate, low = on), NGi (NMOS gate, high = on);
+* the readout bench reads NGi and PGi for bbm_ns.
+.subckt colmux VDDA VSSA IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 SEL0 SEL1 SEL2 OUT
+* select inverters: SELkB = not SELk (logic size)
+XMSP0 SEL0B SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSN0 SEL0B SEL0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1 SEL1B SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSN1 SEL1B SEL1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2 SEL2B SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSN2 SEL2B SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*
+* channel 0: SEL2 SEL1 SEL0 = 000 (channels 1-7 repeat it with their own literals)
+* NAND3 of the literals -> DN0 (low when selected); logic size
+XM0AP0 DN0 SEL0B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0AP1 DN0 SEL1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0AP2 DN0 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0AN0 DN0 SEL0B A01 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0AN1 A01 SEL1B A02 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0AN2 A02 SEL2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter -> EN0 (high when selected); logic size
+XM0BP EN0 DN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM0BN EN0 DN0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* delay: two long inverters EN0 -> D1_0 -> D2_0 (W 0.42 L 4: the turn-on delay)
+XM0CP D1_0 EN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0CN D1_0 EN0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0DP D2_0 D1_0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0DN D2_0 D1_0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND2(EN0, D2_0) -> PG0: low only when EN0 has held for the delay; logic size
+XM0EP0 PG0 EN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0EP1 PG0 D2_0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0EN0 PG0 EN0 E0 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0EN1 E0 D2_0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter PG0 -> NG0; logic size
+XM0FP NG0 PG0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM0FN NG0 PG0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the TG IN0 <-> OUT: nfet_01v8 W 0.42 L 0.15, pfet_01v8_lvt W 1.0 L 0.35 (R_on, see above)
+XM0TN OUT NG0 IN0 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0TP OUT PG0 IN0 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* channel 1: SEL2 SEL1 SEL0 = 001
+XM1AP0 DN1 SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1AP1 DN1 SEL1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1AP2 DN1 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1AN0 DN1 SEL0 A11 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1AN1 A11 SEL1B A12 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1AN2 A12 SEL2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1BP EN1 DN1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1BN EN1 DN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1CP D1_1 EN1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1CN D1_1 EN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1DP D2_1 D1_1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1DN D2_1 D1_1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1EP0 PG1 EN1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1EP1 PG1 D2_1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1EN0 PG1 EN1 E1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1EN1 E1 D2_1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1FP NG1 PG1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1FN NG1 PG1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1TN OUT NG1 IN1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1TP OUT PG1 IN1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* channel 2: SEL2 SEL1 SEL0 = 010
+XM2AP0 DN2 SEL0B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2AP1 DN2 SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2AP2 DN2 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2AN0 DN2 SEL0B A21 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2AN1 A21 SEL1 A22 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2AN2 A22 SEL2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2BP EN2 DN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM2BN EN2 DN2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2CP D1_2 EN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2CN D1_2 EN2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2DP D2_2 D1_2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2DN D2_2 D1_2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2EP0 PG2 EN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2EP1 PG2 D2_2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2EN0 PG2 EN2 E2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2EN1 E2 D2_2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2FP NG2 PG2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM2FN NG2 PG2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2TN OUT NG2 IN2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2TP OUT PG2 IN2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* channel 3: SEL2 SEL1 SEL0 = 011
+XM3AP0 DN3 SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3AP1 DN3 SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3AP2 DN3 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3AN0 DN3 SEL0 A31 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3AN1 A31 SEL1 A32 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3AN2 A32 SEL2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3BP EN3 DN3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM3BN EN3 DN3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3CP D1_3 EN3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3CN D1_3 EN3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3DP D2_3 D1_3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3DN D2_3 D1_3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3EP0 PG3 EN3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3EP1 PG3 D2_3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3EN0 PG3 EN3 E3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3EN1 E3 D2_3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3FP NG3 PG3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM3FN NG3 PG3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3TN OUT NG3 IN3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3TP OUT PG3 IN3 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* channel 4: SEL2 SEL1 SEL0 = 100
+XM4AP0 DN4 SEL0B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4AP1 DN4 SEL1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4AP2 DN4 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4AN0 DN4 SEL0B A41 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4AN1 A41 SEL1B A42 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4AN2 A42 SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4BP EN4 DN4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM4BN EN4 DN4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4CP D1_4 EN4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4CN D1_4 EN4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4DP D2_4 D1_4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4DN D2_4 D1_4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4EP0 PG4 EN4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4EP1 PG4 D2_4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4EN0 PG4 EN4 E4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4EN1 E4 D2_4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4FP NG4 PG4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM4FN NG4 PG4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4TN OUT NG4 IN4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4TP OUT PG4 IN4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* channel 5: SEL2 SEL1 SEL0 = 101
+XM5AP0 DN5 SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5AP1 DN5 SEL1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5AP2 DN5 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5AN0 DN5 SEL0 A51 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5AN1 A51 SEL1B A52 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5AN2 A52 SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5BP EN5 DN5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM5BN EN5 DN5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5CP D1_5 EN5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5CN D1_5 EN5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5DP D2_5 D1_5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5DN D2_5 D1_5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5EP0 PG5 EN5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5EP1 PG5 D2_5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5EN0 PG5 EN5 E5 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5EN1 E5 D2_5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5FP NG5 PG5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM5FN NG5 PG5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5TN OUT NG5 IN5 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5TP OUT PG5 IN5 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* channel 6: SEL2 SEL1 SEL0 = 110
+XM6AP0 DN6 SEL0B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6AP1 DN6 SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6AP2 DN6 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6AN0 DN6 SEL0B A61 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6AN1 A61 SEL1 A62 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6AN2 A62 SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6BP EN6 DN6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM6BN EN6 DN6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6CP D1_6 EN6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6CN D1_6 EN6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6DP D2_6 D1_6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6DN D2_6 D1_6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6EP0 PG6 EN6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6EP1 PG6 D2_6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6EN0 PG6 EN6 E6 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6EN1 E6 D2_6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6FP NG6 PG6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM6FN NG6 PG6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6TN OUT NG6 IN6 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6TP OUT PG6 IN6 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* channel 7: SEL2 SEL1 SEL0 = 111
+XM7AP0 DN7 SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7AP1 DN7 SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7AP2 DN7 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7AN0 DN7 SEL0 A71 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7AN1 A71 SEL1 A72 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7AN2 A72 SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7BP EN7 DN7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM7BN EN7 DN7 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7CP D1_7 EN7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7CN D1_7 EN7 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7DP D2_7 D1_7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7DN D2_7 D1_7 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7EP0 PG7 EN7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7EP1 PG7 D2_7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7EN0 PG7 EN7 E7 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7EN1 E7 D2_7 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7FP NG7 PG7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM7FN NG7 PG7 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7TN OUT NG7 IN7 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7TP OUT PG7 IN7 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends colmux

@@ -1,0 +1,33 @@
+* outbuf: the AOUT source follower (architecture, §3 Blocks and ports; §4
+* Budgets: cell -> AOUT gain >= 0.95, buffer current <= 4 uA, AOUT within
+* 1 mV of final at the end of a 500 ns slot into the 1 pF ADC capacitor).
+* IN is the column mux output (a cell's OTA output through one TG); OUT is AOUT.
+* Sizes from the gm/ID tables of sizing/gmid.py (sizing/tables/gmid_*.csv,
+* W = 4 um, |VDS| = 0.6 V); rows quoted as (device, corner, L, gm/ID: ID/W
+* uA/um, VGS).
+.subckt outbuf VDDA VSSA VBN IN OUT
+* Follower: nfet_01v8_lvt in an isolated p-well with its body at OUT (SPICE:
+* body pin = OUT), so VGS does not grow with the body effect along the range
+* and Cgs, Cgb are bootstrapped. 4 uA in W 15 L 1 = 0.27 uA/um: weak
+* inversion, gm/ID about 23, VGS about 0.53 V at ss_cold (nfet_01v8_lvt
+* ss_cold L 1: gm/ID 22 at 0.44 uA/um, VGS 0.55; 24 at 0.24 uA/um, VGS 0.53),
+* 0.47 V tt, 0.41 V ff_hot. Wide for a low VGS, because at ss_cold the sink's
+* headroom at the bottom of the range is AOUT = IN - VGS. W stops at 15: the
+* unbootstrapped gate-drain overlap makes the input capacitance grow with W
+* (4.6 fF at W 15, readout bench cin_buf_ff at tt; budget 5 fF). L 1 rather
+* than 0.5: lower output conductance (gain) and better matching at the same
+* VGS. Drain at VDDA: VDS = VDDA - AOUT >= 0.45 V, saturated over the range.
+XMF VDDA IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Sink: 4 uA as four copies of the 1 uA bias unit (nfet_01v8 W 1 L 4, the
+* bias block), each a separate instance. The unit's own W gives 4.0 uA; one
+* W 4 L 4 device gave 4.85 uA at tt (the W 1 unit's narrow-width shift).
+* Slew 4 V/us into 1 pF on a falling step (a full 0.56 V step in about
+* 140 ns, then settling); rising steps are driven by the follower's gm and
+* settle sooner. The sink needs VDS of about 0.15-0.2 V at ss_cold (the unit
+* sits near gm/ID 11 there): this sets the bottom of the follower's linear
+* range, IN >= VGS + VDS,sink: 0.69 V at ss_cold (readout bench vin_lin_min_v).
+XMS1 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends outbuf

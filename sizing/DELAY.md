@@ -1,0 +1,96 @@
+# Delay tables and the sizing of the clock generator and the bezel driver
+
+## The tables
+
+`python3 sizing/delay.py` (all three corners; `--corners tt` for one) sweeps
+gates in ngspice through `sizing/kit.py` and writes five small tables to
+`sizing/tables/`. The first line of each names the generator, the command and
+the date. Columns: corner, W_n, W_p, L (the long device's L for the delay
+stages), load, tpHL, tpLH (input vdd/2 to output vdd/2), output fall 90-10 %
+and rise 10-90 %, and the input capacitance (charge drawn from the input
+source on a rising input, divided by vdd; Miller included). The input is an
+ideal 0.3 ns ramp; a gate driven by a slower edge is slower than its row.
+
+| table | gate | sizes | loads |
+|---|---|---|---|
+| `inv.csv` | inverter, nfet_01v8 / pfet_01v8, L = 0.15 | W_n/W_p 0.42/0.84, 1/2, 2/4, 4/8, 8/16, 16/32 µm | 5, 20, 40, 100 fF, 1 pF, 10 pF |
+| `nand2.csv` | 2-input NAND, input next to the output switching | as inv | as inv |
+| `inv_long.csv` | inverter, both devices long | 0.42/0.84, L = 0.5-8 µm | 5, 20, 40 fF |
+| `dly_rise.csv` | one-sided delay: pfet 0.42/L, nfet 0.42/0.15 | L = 2-8 µm | 5, 20, 40 fF |
+| `dly_fall.csv` | one-sided delay: nfet 0.42/L, pfet 0.42/0.15 | L = 2-8 µm | 5, 20, 40 fF |
+
+Widths above 4 µm are drawn as m fingers of at most 4 µm in the sweep.
+
+## Clock generator (cells/clkgen.spice)
+
+The phase logic is PH1 = x·PH2B, PH2 = y·PH1B with y = NOR(CLK, not G),
+x = not y, G = EN·not RST. The cross-coupling comes from the driven PH1B and
+PH2B lines, so the gap is the turn-on delay of the other phase's chain,
+measured from the switch-controlling line itself.
+
+- Gap (non-overlap ≥ 5 ns at every corner, set at ff_hot, the fastest): the
+  turn-on path is NAND fall, DA rise (pfet 0.42/6 into DB's gate, about
+  12.5 fF), DB fall (nfet 0.42/4), then three small stages.
+  `dly_rise.csv` L = 6: tpLH 3.1 ns at 5 fF and 9.1 ns at 20 fF (ff_hot), so
+  about 6 ns for DA; `dly_fall.csv` L = 4 at 5 fF: tpHL 0.66 ns (ff_hot).
+  The same path is 1.9-2.0x slower at ss_cold, which only lengthens the gap.
+  Turn-off goes through the short devices (0.1-0.3 ns each).
+- Skew of PH against PHB: a minimum inverter squares DB's slow edge (node e);
+  PH goes through a small inverter, PHB through an always-on transmission gate
+  of minimum devices, then equal 1/2 output inverters. Without the squaring
+  inverter the skew was 0.77-0.87 ns at ss_cold (see failures below).
+- Output inverters W_n/W_p = 1/2 into 72 fF (40 fF wire + 8 × 4 fF of switch
+  gates, an estimate until the cell exists; PH1 also carries the bezel
+  driver's 20 fF input): `inv.csv` 1/2 at 100 fF, ss_cold: tpLH 0.51 ns,
+  rise 0.89 ns.
+- Everything else is minimum (0.42/0.84): the current is the lines'
+  C·V·f, four lines of 72-92 fF toggling in 8 of 18 cycles.
+
+## Bezel driver (cells/bezel_drv.spice)
+
+- Output 4/10 into 10 pF: `inv.csv` 4/8 at 10 pF, ss_cold: fall 10.1 ns,
+  rise 20.8 ns; W_p = 10 brings the rise to about 17 ns (limit 30 ns).
+- Pre-driver 1/2.5 into the output's ~20 fF gate (`inv.csv` 1/2 at 20 fF,
+  ss_cold rise 0.23 ns), so the output stage switches on a fast edge.
+- R16 margin (bezel falls ≥ 3 ns after PH1B rises, at ff_hot): first stage
+  pfet 0.42/8 (`dly_rise.csv` L = 8 at 5 fF: tpLH 4.1 ns, ff_hot) into a
+  second stage whose pfet is 0.84/1 (about 7 fF of gate). The bezel's rise
+  goes through the short nfet and follows PH1 by 1.4-2.6 ns.
+
+## Bench figures
+
+Bench `benches/clkgen.sp` (clkgen + bezel_drv, loads of architecture §4,
+one n = 8 frame plus 2 reset cycles). Run on 2026-12-22 with ngspice-45 from
+a scratch deck: `kit.header(corner)`, `.include` of cells/clkgen.spice and
+cells/bezel_drv.spice, then the bench text (`ngspice -b`).
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| nonoverlap_ns | ≥ 5 | 7.82 | 12.68 | 6.31 |
+| ph_skew_ns | small | 0.21 | 0.14 | 0.18 |
+| bezel_fall_margin_ns | ≥ 3 (ff_hot) | 8.93 | 14.98 | 5.97 |
+| bezel_rise_after_ph1_ns | > 0 | 1.73 | 2.57 | 1.38 |
+| bezel_edge_ns | ≤ 30 | 11.32 | 16.22 | 9.46 |
+| i_clkgen_ua (frame average) | ≤ 2 at tt | 0.715 | 0.621 | 1.416 |
+| i_bezel_ua (frame average) | printed | 16.10 | 14.48 | 17.91 |
+| ph2_pulses | 8 | 8 | 8 | 8 |
+| ph2_glitch | 0 | 0 | 0 | 0 |
+
+Notes from the same runs: the clkgen's current in hold is 2.6 nA at tt and
+0.49 µA at ff_hot (leakage at 85 C); during transfers it is 1.50 µA at tt.
+Scratch variants with EN and RST changing 0.3, 1.0 and 2.0 ns after the
+rising CLK edge (ff_hot and ss_cold) gave 8 pulses and no glitch each.
+
+## Sizes that did not work
+
+- Turn-on delay stages of pfet 0.42/4 (DA) gave a gap of 5.05 ns at ff_hot,
+  too close to 5 ns: DA's pfet lengthened to L = 6 (7.1 ns before the skew
+  fix, 6.3 ns after).
+- Bezel first stage pfet 0.42/4, then 0.42/8, into a minimum inverter:
+  margin 1.97 ns, then 2.77 ns at ff_hot. The stage's load (1.8 fF) was too
+  small for any L to matter much; giving the next stage a 0.84/1 pfet (about
+  7 fF of gate) brought it to 5.97 ns (a 0.84/0.5 pfet gave 4.3 ns).
+- PH and PHB split straight from the delay chain's slow node: the output
+  inverter on the transmission-gate side followed that slow edge, the other
+  side saw a squared one; skew 0.73-0.88 ns at ss_cold. A minimum inverter
+  before the split cut it to 0.14-0.21 ns.

@@ -17,12 +17,15 @@ row's figures as "name = value" lines:
                    "Linearity")
   step_ratio_pct   |step1/step8 - 1| of the 1.0 fF cell at the cell output,
                    each step taken at the end of a transfer (specification,
-                   "First step"); step1 starts from the cell output at the end
-                   of the first PH1 of the frame, after the reset switch opened
+                   "First step"): step k = Vout(end of transfer k) -
+                   Vout(end of transfer k-1), the end of transfer 0 being the
+                   end of reset (3 ns before the rising edge where EN rises)
   n_steps          transfers counted on the 1.5 fF cell's output from the end
                    of reset to the end of readout (design review R14)
-  droop_mv         largest change of a cell output from the start of the first
-                   readout slot to the end of the last (design review R15)
+  droop_mv         largest change of a cell output from the end of the first
+                   readout slot to the end of the last, 3.5 us later (design
+                   review R15; the first slot's own settling after the hold
+                   starts is not droop)
   out_minus_y_mv   cell output minus its node Y at the end of reset, 1.0 fF
                    cell (design review R2)
 
@@ -170,8 +173,8 @@ def transfer_times(t, en, vhalf, period):
 
 
 def staircase(t, vout, en_rise, ends, period):
-    """Cell output at the end of each transfer, and at the end of the first PH1."""
-    v0 = value_at(t, vout, en_rise + period / 2 - BEFORE_NS * 1e-9)
+    """Cell output at the end of reset and at the end of each transfer."""
+    v0 = value_at(t, vout, en_rise - BEFORE_NS * 1e-9)
     vk = [value_at(t, vout, e - BEFORE_NS * 1e-9) for e in ends]
     return v0, np.array(vk)
 
@@ -221,9 +224,8 @@ def figures(w, fingers, pair, vhalf, period=500e-9):
     big = fingers.index(max(fingers))
     out.append(("n_steps", count_steps(t, column(w, f"shield{big}"), rst_fall[0],
                                        ends[-1], period)))
-    slot0 = ends[0] - period
     droop = max(abs(value_at(t, column(w, f"shield{i}"), ends[-1])
-                    - value_at(t, column(w, f"shield{i}"), slot0)) for i in range(8))
+                    - value_at(t, column(w, f"shield{i}"), ends[0])) for i in range(8))
     out.append(("droop_mv", droop * 1e3))
     if i1 is not None and f"y{i1}" in w:
         when = rst_fall[0] - BEFORE_NS * 1e-9

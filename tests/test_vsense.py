@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,3 +114,16 @@ def test_missing_vector_fails(tmp_path):
 def test_no_supply_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert vsense.main(["--wave", str(CASES / "staircase_n8.txt")]) == 1
+
+
+def test_droop_is_the_largest_hold_drift():
+    """Design review R15: a cell drifting 1.5 mV from the first slot's end to the last's."""
+    fingers = [0.2, 0.5, 1.0, 1.5, 0.2, 0.5, 1.0, 1.5]
+    cols = make_cases.frame(fingers, 8)
+    t = cols["time"]
+    first_end = (1 + 2 + 8 + 1) * make_cases.T  # frame start + reset + transfers + one slot
+    last_end = first_end + 7 * make_cases.T
+    drift = -1.5e-3 * np.clip((t - first_end) / (last_end - first_end), 0, 1)
+    cols["shield5"] = cols["shield5"] + drift
+    figs = dict(vsense.figures(cols, fingers, (0.5, 1.0), 0.9))
+    assert figs["droop_mv"] == pytest.approx(1.5, abs=0.02)

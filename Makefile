@@ -1,0 +1,50 @@
+# Ebetrace: build the controller model, run the row, the tests and the sizing sweeps.
+#   make          the controller model for d_cosim, then the row bench at tt (figures printed)
+#   make test     the controller's Icarus bench and the pytest suite
+#   make check    the README's test command: make test, the whole sign-off run, the pending list
+#   make sizing   the gm/ID, delay, follower-range and switch sweeps (tables in sizing/tables/)
+PYTHON ?= python3
+CONFIG := signoff/ebetrace.toml
+VVP := build/rtl/ebetrace_ctrl.vvp
+
+.PHONY: all rtl row test test-rtl test-py check signoff sizing clean
+
+all: row
+
+# What d_cosim loads: the controller compiled by Icarus.
+rtl: $(VVP)
+$(VVP): rtl/ebetrace_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+row: $(VVP)
+	signoff sim $(CONFIG) row --corner tt
+
+# The controller bench ends with "N passed, M failed"; any failure or a
+# missing summary fails the target.
+test-rtl: rtl/ebetrace_ctrl.sv rtl/tb_ebetrace_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_ebetrace_ctrl.vvp rtl/ebetrace_ctrl.sv rtl/tb_ebetrace_ctrl.sv
+	vvp -n build/rtl/tb_ebetrace_ctrl.vvp | tee build/rtl/tb_ebetrace_ctrl.log
+	grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/tb_ebetrace_ctrl.log
+
+test-py:
+	$(PYTHON) -m pytest -q tests
+
+test: test-rtl test-py
+
+signoff: $(VVP)
+	signoff run $(CONFIG)
+
+check: test signoff
+	@echo "---- signoff/pending: open items ----"
+	@cat signoff/pending
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+	$(PYTHON) sizing/follower_range.py
+	$(PYTHON) sizing/tg_ron.py
+
+clean:
+	rm -rf build

@@ -17,7 +17,7 @@ unless a row names another run. "Open" rows are in `signoff/pending`.
 | R9 | `mismatch` bench, 30 fixed seeds | 45.2 mV against 20 mV: **open** (`ebetrace:spec:mismatch`) |
 | R10 | `shield` bench; `ota_pm` at 100 fF; φ2 settling on the cell bench (`benches/cell.sp`, settle_mv, C_shield 80 fF) | shield 14.95 mV at ff_hot against 15 mV: met with no margin; PM ≥ 68.2° at 100 fF |
 | R11 | `sizing/tg_ron.py` (R_on of the mux, S1, S2, SR per corner; S1, S2, SR read from the cell) | S1/S2 ≤ 156 kΩ, mux ≤ 83 kΩ at ss_cold over 0.5 V … vdd − 0.2 V: within budget; readout settling 0.01 mV (`readout` bench) |
-| R12 | `ota_pm` ties Y through 1 GΩ at both range ends and prints the operating point; a failed `meas` gives pm_deg = −1e6 | deck written so; no test yet feeds it a missing .meas (the readout and clkgen decks were checked by hand runs of their authors with shortened runs, not by a committed test) |
+| R12 | `ota_pm` ties Y through 1 GΩ at both range ends and prints the operating point; `tests/test_ota_pm_fault.py` applies `tests/faults/ota_pm_no_crossing.patch` (no 0 dB crossing) to a copy and checks pm_deg = −1e6 | covered for ota_pm; the readout and clkgen decks print failing values on a failed .meas by construction, checked only in their authors' scratch runs, not by a committed test |
 | R13 | row top `ebetrace_row` has SHIELD0..7; row and shield benches use them | covered |
 | R14 | controller bench (`make test-rtl`: transfers for n = 4, 8, 16, edges only at rising clk); `row.n_steps` = 8 and `row16.n_steps` = 16 (own rows `transfers`, `transfers_n16`); `clkgen.ph2_pulses`; planted fault `tests/faults/extra_transfer.patch` must fail `spec:transfers` | covered; the fault is caught |
 | R15 | `row.droop_mv` (own row `droop`, ≤ 2 mV) | 0.61 mV at ff_hot: met |

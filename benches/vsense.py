@@ -118,13 +118,18 @@ def readouts(t, aout, ends):
     return np.array([mean_over(t, aout, e - AVG_NS * 1e-9, e) for e in ends])
 
 
+def cells_with(fingers, c):
+    """Indices of the cells whose C_finger is c (fF), in slot order."""
+    return [i for i, f in enumerate(fingers) if abs(f - c) < 1e-9]
+
+
 def vsense(values, fingers, small, large):
     """Readout of the smaller C_finger minus the larger, for every set of cells.
 
     Returns one value per set (cells paired in order of appearance), in V.
     """
-    i_small = [i for i, c in enumerate(fingers) if abs(c - small) < 1e-9]
-    i_large = [i for i, c in enumerate(fingers) if abs(c - large) < 1e-9]
+    i_small = cells_with(fingers, small)
+    i_large = cells_with(fingers, large)
     if not i_small or len(i_small) != len(i_large):
         raise WaveError(f"fingers {fingers} have no matching cells for {small} and {large} fF")
     return [values[a] - values[b] for a, b in zip(i_small, i_large)]
@@ -134,8 +139,10 @@ def linearity_pct(values, fingers, ref=0.2, points=(0.5, 1.0), top=1.5):
     """Largest deviation from the straight line through (ref, 0) and (top, Vsense(top)),
     in % of Vsense(top), the worst over the sets of cells."""
     worst = 0.0
-    vref = vsense_by_set(values, fingers, ref)
-    for s, base in enumerate(vref):
+    i_ref = cells_with(fingers, ref)
+    if not i_ref:
+        raise WaveError(f"no cell with {ref} fF")
+    for s, base in enumerate(values[i] for i in i_ref):
         span = base - values[index_of(fingers, top, s)]
         if span == 0:
             raise WaveError("Vsense of the top finger is zero: no linearity can be computed")
@@ -147,17 +154,10 @@ def linearity_pct(values, fingers, ref=0.2, points=(0.5, 1.0), top=1.5):
 
 
 def index_of(fingers, c, s):
-    idx = [i for i, f in enumerate(fingers) if abs(f - c) < 1e-9]
+    idx = cells_with(fingers, c)
     if len(idx) <= s:
         raise WaveError(f"no set {s} cell for {c} fF")
     return idx[s]
-
-
-def vsense_by_set(values, fingers, ref):
-    idx = [i for i, f in enumerate(fingers) if abs(f - ref) < 1e-9]
-    if not idx:
-        raise WaveError(f"no cell with {ref} fF")
-    return [values[i] for i in idx]
 
 
 def transfer_times(t, en, vhalf, period):
@@ -172,7 +172,7 @@ def transfer_times(t, en, vhalf, period):
     return rise[0], [rise[0] + k * period for k in range(1, n + 1)]
 
 
-def staircase(t, vout, en_rise, ends, period):
+def staircase(t, vout, en_rise, ends):
     """Cell output at the end of reset and at the end of each transfer."""
     v0 = value_at(t, vout, en_rise - BEFORE_NS * 1e-9)
     vk = [value_at(t, vout, e - BEFORE_NS * 1e-9) for e in ends]
@@ -211,12 +211,12 @@ def figures(w, fingers, pair, vhalf, period=500e-9):
     out = [(f"readout_{i}_mv", ro[i] * 1e3) for i in range(8)]
     vs = vsense(ro, fingers, *pair)
     out.append(("vsense_mv", min(vs) * 1e3))
-    if all(any(abs(f - c) < 1e-9 for f in fingers) for c in (0.2, 0.5, 1.0, 1.5)):
+    if all(cells_with(fingers, c) for c in (0.2, 0.5, 1.0, 1.5)):
         out.append(("lin_err_pct", linearity_pct(ro, fingers)))
     en_rise, xfer_ends = transfer_times(t, column(w, "en"), vhalf, period)
-    i1 = index_of(fingers, 1.0, 0) if 1.0 in fingers else None
+    i1 = index_of(fingers, 1.0, 0) if cells_with(fingers, 1.0) else None
     if i1 is not None and len(xfer_ends) >= 8:
-        v0, vk = staircase(t, column(w, f"shield{i1}"), en_rise, xfer_ends, period)
+        v0, vk = staircase(t, column(w, f"shield{i1}"), en_rise, xfer_ends)
         out.append(("step_ratio_pct", step_ratio_pct(v0, vk)))
     rst_fall = crossings(t, column(w, "rst"), vhalf, rising=False)
     if len(rst_fall) != 1:

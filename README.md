@@ -78,4 +78,4 @@ this is what CI runs):
 | `sizing/` | gm/ID, delay, follower-range and switch on-resistance sweeps, their tables, and the sizing notes |
 | `signoff/` | the configuration, the locked limits' copy and `pending` |
 | `tests/` | pytest; `tests/cases/` synthetic staircases (written by `tests/cases/make_cases.py`); `tests/faults/` planted test bugs |
-| `docs/` | `review.md` (each design-review finding and what covers it), `failures.md` |
+| `doc/` | `design_review.rst` (each design-review finding and what covers it), `failures.md` |

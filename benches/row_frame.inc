@@ -9,8 +9,9 @@ XROW vdda 0 vddb ibias vstart clk en rst sel0 sel1 sel2
 
 * ---- finger, plate and shield loads per cell ----
 * Cells 0..7 take C_finger 0.2, 0.5, 1.0, 1.5 fF, twice. Finger: 1 MOhm in
-* series with C_finger from the bezel to the plate. Plate to substrate: 15 fF,
-* the drawn plate's estimate (design review R5). C_shield 80 fF from plate to
+* series with C_finger from the bezel to the plate. Plate to substrate: 8 fF,
+* the drawn plate and shield's own extraction (layout/plate_shield.py, 7.8 fF)
+* until the whole cell is extracted. C_shield 80 fF from plate to
 * the cell's shield (its OUT), less the drawn plate-to-shield capacitance (none
 * in the schematic). OUT wire: 50 fF.
 .param cshield=80f cdrawn=0
@@ -31,14 +32,14 @@ RF6 bezel f6 1meg
 CF6 f6 plate6 {cf2}
 RF7 bezel f7 1meg
 CF7 f7 plate7 {cf3}
-CP0 plate0 0 15f
-CP1 plate1 0 15f
-CP2 plate2 0 15f
-CP3 plate3 0 15f
-CP4 plate4 0 15f
-CP5 plate5 0 15f
-CP6 plate6 0 15f
-CP7 plate7 0 15f
+CP0 plate0 0 8f
+CP1 plate1 0 8f
+CP2 plate2 0 8f
+CP3 plate3 0 8f
+CP4 plate4 0 8f
+CP5 plate5 0 8f
+CP6 plate6 0 8f
+CP7 plate7 0 8f
 CS0 plate0 shield0 {cshield - cdrawn}
 CS1 plate1 shield1 {cshield - cdrawn}
 CS2 plate2 shield2 {cshield - cdrawn}

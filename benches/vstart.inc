@@ -1,6 +1,5 @@
-* VSTART, one rule for every bench (design review R2): 0.65 V + 0.41 vdd
-* (1.314 V at ss_cold, 1.388 V at tt, 1.462 V at ff_hot), centred on each
-* corner's follower range; a plain vdd - X rule cannot centre it at every
-* corner, since the range's bottom does not move with the supply and its top
-* does (sizing notes, "Follower range"; sizing/follower_range.py).
-.param vstart={0.65 + 0.41 * vdd}
+* VSTART, one rule for every bench: 0.115 V + 0.74 vdd (1.314 V at ss_cold,
+* 1.447 V at tt, 1.580 V at ff_hot). The staircase then starts near the OTA's
+* balance point (OUT = D1), which climbs with the supply, while the whole
+* window [VSTART - 0.5 V, VSTART + 30 mV] stays below the follower's top.
+.param vstart={0.115 + 0.74 * vdd}

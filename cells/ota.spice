@@ -1,34 +1,43 @@
-* ota: the integrator OTA of the sensor cell (architecture, §3 Blocks and ports).
-* Five-transistor NMOS-input OTA, used as a unity follower (OUT tied to INN in
-* the cell). INP up -> M1 draws more from the diode M3 -> M4 sources more into
-* OUT -> OUT up.
-* Sizes from the gm/ID tables of sizing/gmid.py (sizing/tables/gmid_*.csv,
-* W = 4 um, |VDS| = 0.6 V); rows quoted as (device, corner, L, gm/ID:
-* ID/W uA/um, gm/gds).
-.subckt ota VDDA VSSA VBN INP INN OUT
-* Tail: mirrors the 1 uA bias unit (W 1, L 4) with W = 2 -> 2 uA (1 uA a side).
-* L = 4 as the unit; at 1 uA/um it sits near gm/ID 10.7 (nfet_01v8 tt L 4:
-* gm/ID 10 at 1.15 uA/um), VDS,sat about 0.15-0.19 V: the follower's low end.
-XM5 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Pair: nfet_01v8 in an isolated p-well, body at the tail (no body effect, so
-* VGS stays flat across the Y range and Cgb is bootstrapped). 1 uA in W 4 L 4
-* = 0.25 uA/um: gm/ID about 17.5, VGS 0.62 V (tt L 4: gm/ID 18 at 0.21 uA/um,
-* gm/gds 275); ss_cold gm/ID about 19.5, VGS 0.66 V. L = 4 for gm/gds (DC
-* gain); W = 4 keeps the unbootstrapped Cgd1 overlap near 1 fF (input
-* capacitance budget 5 fF) at the cost of offset: 3.36/sqrt(16) = 0.84 mV.
-XM1 D1 INP TAIL TAIL sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 OUT INN TAIL TAIL sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mirror: pfet_01v8_lvt (standard-Vt VSG about 1 V at ss_cold would cap the
-* follower near 1.0 V, design review R2). 1 uA in W 6 L 4 = 0.17 uA/um:
-* tt gm/ID about 10, VSG 0.61 V (pfet_01v8_lvt tt L 4: gm/ID 10 at
-* 0.155 uA/um, gm/gds 261); ss_cold gm/ID about 11.5, VSG 0.76 V (ss_cold
-* L 4: gm/ID 12 at 0.141 uA/um). L = 4 because M4's gds sets most of the
-* DC gain (VA = 261/10 = 26 V against 11 V at L 2: mid-range loop gain 45-46
-* dB instead of 42-43 dB, follower sweep); W = 6 for a lower VSG (headroom).
-* The mirror pole, gm3/(Cgg3 + Cgg4) = 10 uS/(2 x 85 fF) ~ 9 MHz, sits near
-* the loop crossover; in a 5T OTA it is a pole-zero doublet (p, 2p) costing
-* at most 19.5 deg (ota_pm bench). Offset share 10.9/sqrt(24) x gm3/gm1
-* (about 0.55) = 1.2 mV: the mismatch budget is not met by this size.
-XM3 D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM4 OUT D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ota: NMOS-input five-transistor OTA, a unity follower in the cell (INN tied
+* to OUT). The mirror's two devices swap diode and output roles on CHOP, so
+* their mismatch alternates in sign from one transfer to the next and cancels
+* over an even count. The pair keeps its roles because Y floats.
+.subckt ota VDDA VSSA VBN INP INN OUT CHOP CHOPB
+
+* tail, two bias units
+XM5 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* pair in an isolated p-well, body at the tail
+* 56 um2 each for sigma(Vos) 3.36/sqrt(56) = 0.45 mV; W 14 L 4 rather than
+* W 7 L 8 because its lower VGS (deep weak inversion) gives the range's bottom
+XM1 D1 INP TAIL TAIL sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM2 OUT INN TAIL TAIL sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* chopped mirror, gates on the level-shifted node G
+* W 2 L 4: chopping removes its offset, so it is sized for the 0.13 pF on G
+* that the level shifter must drive (pole near 10 MHz at tt); a larger mirror
+* left a slow settling tail in PH2 (W 12 L 8: 1-2 % of the step at S2's opening)
+XMA DA G VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB DB G VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* chopper, CHOP high: MA is the diode, MB drives OUT
+* minimum TGs; at 1 uA they drop under 20 mV
+XTAD1N DA CHOP D1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAD1P DA CHOPB D1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBON DB CHOP OUT VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBOP DB CHOPB OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAON DA CHOPB OUT VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAOP DA CHOP OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBD1N DB CHOPB D1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBD1P DB CHOP D1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* diode level shift, G = D1 - VGS6
+* D1 sits one lvt VGS above the mirror's gate, which keeps M1 saturated at
+* the top of the range at ss_cold. W 80 L 0.5 (drawn as fingers) at 50 nA
+* gives the smallest shift, because at ff_hot every mV of it moves D1 away
+* from the staircase and adds systematic OUT - Y (shield 10.9 mV at W 40,
+* 8.5 mV at W 80, cell bench at ff_hot)
+XM6 VDDA D1 G G sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=11.6 as=11.6 pd=82.3 ps=82.3
+* shift sink, about 50 nA from the unit (W 0.42 against 8)
+XM7 G VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ota

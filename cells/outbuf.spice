@@ -18,16 +18,11 @@
 * than 0.5: lower output conductance (gain) and better matching at the same
 * VGS. Drain at VDDA: VDS = VDDA - AOUT >= 0.45 V, saturated over the range.
 XMF VDDA IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* Sink: 4 uA as four copies of the 1 uA bias unit (nfet_01v8 W 1 L 4, the
-* bias block), each a separate instance. The unit's own W gives 4.0 uA; one
-* W 4 L 4 device gave 4.85 uA at tt (the W 1 unit's narrow-width shift).
-* Slew 4 V/us into 1 pF on a falling step (a full 0.56 V step in about
-* 140 ns, then settling); rising steps are driven by the follower's gm and
-* settle sooner. The sink needs VDS of about 0.15-0.2 V at ss_cold (the unit
-* sits near gm/ID 11 there): this sets the bottom of the follower's linear
-* range, IN >= VGS + VDS,sink: 0.69 V at ss_cold (readout bench vin_lin_min_v).
-XMS1 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS4 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink, 4 uA as four copies of the bias unit (W 8 L 4), each its own instance
+* slew 4 V/us into 1 pF on a falling step; rising steps ride on the
+* follower's gm and settle sooner
+XMS1 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS2 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS3 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS4 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends outbuf

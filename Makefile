@@ -20,13 +20,13 @@ $(VVP): rtl/ebetrace_ctrl.sv
 row: $(VVP)
 	signoff sim $(CONFIG) row --corner tt
 
-# The controller bench ends with "N passed, M failed"; any failure or a
-# missing summary fails the target.
-test-rtl: rtl/ebetrace_ctrl.sv rtl/tb_ebetrace_ctrl.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb_ebetrace_ctrl.vvp rtl/ebetrace_ctrl.sv rtl/tb_ebetrace_ctrl.sv
-	vvp -n build/rtl/tb_ebetrace_ctrl.vvp | tee build/rtl/tb_ebetrace_ctrl.log
+# The controller bench, as the sign-off command bench runs it; any failed
+# check or unknown output fails the target.
+test-rtl: rtl/ebetrace_ctrl.sv rtl/tb_ebetrace_ctrl.sv rtl/run_ctrl_bench.sh
+	SIGNOFF_DIR=build/rtl sh rtl/run_ctrl_bench.sh
+	cat build/rtl/tb_ebetrace_ctrl.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/tb_ebetrace_ctrl.log
+	grep -Eq '^unknown_outputs = 0$$' build/rtl/tb_ebetrace_ctrl.log
 
 test-py:
 	$(PYTHON) -m pytest -q tests

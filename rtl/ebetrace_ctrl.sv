@@ -1,19 +1,3 @@
-// Ebetrace integration-count controller.
-//
-// Sequences one read-out frame of the row (architecture, §2 Operation):
-//   reset     2 cycles   rst = 1 (Y <- VSTART, PH1 on, bezel high)
-//   transfer  n cycles   en  = 1 (one charge transfer a cycle), n = 4, 8 or 16
-//   readout   8 cycles   en  = 0 (hold), sel = 0..7, one 500 ns slot a cell
-//   done                 done = 1 until the next accepted start
-// All outputs change on the rising clk edge, i.e. inside PH1 (PH1 = clk high),
-// so that a change of en or rst never cuts a transfer short (design review R14).
-//
-// nsel: 2'b00 -> n = 4, 2'b01 -> n = 8, 2'b10 -> n = 16, 2'b11 -> refused:
-// err is raised for that start and no frame is run.
-// start is taken at a rising clk edge while the controller is idle; a start
-// while busy is ignored (the running frame goes on unchanged).
-// sample: high in the second half of each readout slot (clk low); its falling
-// edge is the slot's end, where the ADC takes AOUT.
 `timescale 1ns/1ps
 
 module ebetrace_ctrl (
@@ -32,11 +16,12 @@ module ebetrace_ctrl (
     localparam logic [1:0] S_IDLE = 2'd0, S_RESET = 2'd1, S_XFER = 2'd2, S_READ = 2'd3;
 
     logic [1:0] state;
-    logic [4:0] count;   // cycles left in the current phase, minus one
-    logic [4:0] nxfer;   // transfers of the frame, taken at its start
-    logic       reading; // registered: the controller is in a readout slot
+    logic [4:0] count;
+    logic [4:0] nxfer;
+    logic       track;
+    logic       held;
 
-    // Transfers for an accepted nsel code; 0 marks the refused code.
+    // transfers per nsel code, 0 for the refused code
     function automatic logic [4:0] transfers(input logic [1:0] code);
         case (code)
             2'b00:   transfers = 5'd4;
@@ -46,6 +31,7 @@ module ebetrace_ctrl (
         endcase
     endfunction
 
+    // frame sequence, every output on the rising edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= S_IDLE;
@@ -54,6 +40,7 @@ module ebetrace_ctrl (
             en    <= 1'b0;
             rst   <= 1'b0;
             sel   <= 3'd0;
+            track <= 1'b0;
             busy  <= 1'b0;
             done  <= 1'b0;
             err   <= 1'b0;
@@ -62,7 +49,7 @@ module ebetrace_ctrl (
                 S_IDLE: begin
                     if (start) begin
                         if (transfers(nsel) == 5'd0) begin
-                            err  <= 1'b1;  // refused code: no frame
+                            err  <= 1'b1;
                             done <= 1'b0;
                         end else begin
                             err   <= 1'b0;
@@ -70,7 +57,7 @@ module ebetrace_ctrl (
                             busy  <= 1'b1;
                             nxfer <= transfers(nsel);
                             rst   <= 1'b1;
-                            count <= 5'd1;  // two reset cycles
+                            count <= 5'd1;
                             state <= S_RESET;
                         end
                     end
@@ -89,13 +76,14 @@ module ebetrace_ctrl (
                     if (count == 5'd0) begin
                         en    <= 1'b0;
                         sel   <= 3'd0;
-                        count <= 5'd7;  // eight readout slots
+                        track <= ~track;
+                        count <= 5'd7;
                         state <= S_READ;
                     end else begin
                         count <= count - 5'd1;
                     end
                 end
-                default: begin  // S_READ
+                default: begin
                     if (count == 5'd0) begin
                         sel   <= 3'd0;
                         busy  <= 1'b0;
@@ -103,6 +91,7 @@ module ebetrace_ctrl (
                         state <= S_IDLE;
                     end else begin
                         sel   <= sel + 3'd1;
+                        track <= ~track;
                         count <= count - 5'd1;
                     end
                 end
@@ -110,11 +99,14 @@ module ebetrace_ctrl (
         end
     end
 
-    assign reading = (state == S_READ);
+    // hold instant on the falling edge inside the slot
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) held <= 1'b0;
+        else        held <= track;
+    end
 
-    // sample = reading AND clk low: reading changes only just after a rising
-    // edge, while clk is high, so the gate cannot glitch (the usual
-    // enable-then-AND clock gate). It rises at the falling edge inside a slot
-    // and falls with the rising edge that ends the slot.
-    assign sample = reading & ~clk;
+    // track toggles on the rising edge that starts a slot and held copies it
+    // on the next falling edge, so SAMPLE is high over the slot's first half.
+    // The two flops never change on the same edge, so the XOR cannot glitch.
+    assign sample = track ^ held;
 endmodule

@@ -1,14 +1,7 @@
-// Icarus test bench of the Ebetrace controller alone.
-// Checks, for each accepted nsel code, the frame of the architecture §2:
-// 2 reset cycles, n transfer cycles (n = 4, 8, 16), 8 readout slots with
-// sel = 0..7 and one sample pulse each, busy over the frame and done after;
-// that en and rst change only at rising clk edges (R14); that a start while
-// busy is ignored; and that nsel = 11 raises err and runs no frame.
-// Ends with the line "N passed, M failed".
 `timescale 1ns/1ps
 
 module tb_ebetrace_ctrl;
-    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b1, start = 1'b0;
     logic [1:0] nsel = 2'b01;
     logic en, rst, sample, busy, done, err;
     logic [2:0] sel;
@@ -17,15 +10,38 @@ module tb_ebetrace_ctrl;
     ebetrace_ctrl dut (.clk, .rst_n, .start, .nsel, .en, .rst, .sel,
                        .sample, .busy, .done, .err);
 
-    always #250 clk = ~clk;  // 2 MHz
+    always #250 clk = ~clk;
 
-    // Counters of one frame, sampled in the middle of each clk-high half.
+    // unknown outputs, one bit per output pin, from the first reset on
+    logic       reset_seen = 1'b0;
+    logic [8:0] unknown_mask = 9'd0;
+    integer     unknown_outputs;
+
+    task automatic look;
+        logic [8:0] pins;
+        pins = {en, rst, sel, sample, busy, done, err};
+        if (reset_seen)
+            for (int i = 0; i < 9; i++)
+                if ($isunknown(pins[i])) unknown_mask[i] = 1'b1;
+    endtask
+
+    always @(negedge rst_n) reset_seen = 1'b1;
+
+    // frame counters, read just after each rising edge
     integer n_rst, n_en, n_slots, n_samples, bad_sel, edge_faults;
+    integer order_faults, hold_faults;
+    integer rises_in_slot [0:9];
     logic   en_at_rise, rst_at_rise;
+    logic [2:0] sel_at_rise;
+    realtime t_clk_rise = 0, t_clk_fall = 0;
+
     always @(posedge clk) begin
-        #5;  // outputs settle just after the edge
+        t_clk_rise = $realtime;
+        #5;
+        look;
         en_at_rise  = en;
         rst_at_rise = rst;
+        sel_at_rise = sel;
         if (rst) n_rst = n_rst + 1;
         if (en) n_en = n_en + 1;
         if (busy && !rst && !en) begin
@@ -33,29 +49,66 @@ module tb_ebetrace_ctrl;
             n_slots = n_slots + 1;
         end
     end
-    // en and rst must hold from just after the rising edge to the next one.
+
+    // en, rst and sel hold from just after the rising edge to the next one
     always @(negedge clk) begin
-        if (en !== en_at_rise || rst !== rst_at_rise) edge_faults = edge_faults + 1;
+        t_clk_fall = $realtime;
+        if (en !== en_at_rise || rst !== rst_at_rise || sel !== sel_at_rise)
+            edge_faults = edge_faults + 1;
+        #5 look;
     end
-    always @(posedge sample) n_samples = n_samples + 1;
+
+    // SAMPLE rises on the rising edge where the slot starts, falls on the
+    // next falling edge, and SEL holds from the rise to 100 ns after the fall.
+    // A SEL change in the same time step as the rise starts the slot. An
+    // asynchronous reset aborts the slot, so the order is not checked in reset.
+    realtime t_sample_rise = -1.0e9, t_sample_fall = -1.0e9;
+    realtime hold_min = 1.0e9;
+    logic    in_pulse = 1'b0;
+
+    always @(posedge sample) begin
+        t_sample_rise = $realtime;
+        in_pulse = 1'b1;
+        n_samples = n_samples + 1;
+        rises_in_slot[n_slots < 9 ? n_slots : 9] += 1;
+        if ($realtime != t_clk_rise || clk !== 1'b1) order_faults = order_faults + 1;
+    end
+
+    always @(negedge sample) begin
+        t_sample_fall = $realtime;
+        in_pulse = 1'b0;
+        if (rst_n && ($realtime != t_clk_fall || clk !== 1'b0 || $realtime - t_sample_rise != 250.0))
+            order_faults = order_faults + 1;
+    end
+
+    always @(sel) if (rst_n) begin
+        if (in_pulse && $realtime > t_sample_rise) hold_faults = hold_faults + 1;
+        if (!in_pulse) begin
+            if ($realtime - t_sample_fall < 100.0) hold_faults = hold_faults + 1;
+            if ($realtime - t_sample_fall < hold_min) hold_min = $realtime - t_sample_fall;
+        end
+    end
 
     task automatic clear;
         n_rst = 0; n_en = 0; n_slots = 0; n_samples = 0; bad_sel = 0; edge_faults = 0;
+        order_faults = 0; hold_faults = 0;
+        for (int k = 0; k < 10; k++) rises_in_slot[k] = 0;
     endtask
 
     task automatic check(input string what, input logic ok);
+        look;
         if (ok) begin passed = passed + 1; $display("PASS %s", what); end
         else    begin failed = failed + 1; $display("FAIL %s", what); end
     endtask
 
-    // Start a frame with the given code; the start pulse spans one rising edge.
+    // the start pulse spans one rising edge
     task automatic pulse_start(input logic [1:0] code);
         @(negedge clk); nsel = code; start = 1'b1;
         @(negedge clk); start = 1'b0;
     endtask
 
     task automatic run_frame(input logic [1:0] code, input integer n, input logic restart_mid);
-        integer cycles;
+        integer cycles, slots_one_pulse;
         clear;
         pulse_start(code);
         cycles = 0;
@@ -66,37 +119,73 @@ module tb_ebetrace_ctrl;
             if (restart_mid && cycles == 6) start = 1'b0;
         end
         repeat (3) @(negedge clk);
+        slots_one_pulse = 0;
+        for (int k = 0; k < 8; k++) if (rises_in_slot[k] == 1) slots_one_pulse++;
         check($sformatf("n=%0d reset cycles %0d == 2", n, n_rst), n_rst == 2);
         check($sformatf("n=%0d transfer cycles %0d == %0d", n, n_en, n), n_en == n);
         check($sformatf("n=%0d readout slots %0d == 8", n, n_slots), n_slots == 8);
         check($sformatf("n=%0d sel runs 0..7 (%0d wrong)", n, bad_sel), bad_sel == 0);
         check($sformatf("n=%0d sample pulses %0d == 8", n, n_samples), n_samples == 8);
+        check($sformatf("n=%0d one sample pulse in each slot (%0d of 8)", n, slots_one_pulse),
+              slots_one_pulse == 8 && rises_in_slot[8] == 0 && rises_in_slot[9] == 0);
+        check($sformatf("n=%0d sample rises with the slot, falls on its falling edge (%0d faults)",
+                        n, order_faults), order_faults == 0);
+        check($sformatf("n=%0d sel holds from sample rise to 100 ns after its fall (%0d faults)",
+                        n, hold_faults), hold_faults == 0);
         check($sformatf("n=%0d frame length %0d cycles", n, cycles), cycles == 2 + n + 8);
-        check($sformatf("n=%0d en/rst change only at rising edges (%0d faults)", n, edge_faults),
+        check($sformatf("n=%0d en/rst/sel change only at rising edges (%0d faults)", n, edge_faults),
               edge_faults == 0);
         check($sformatf("n=%0d done high, err low after the frame", n), done === 1'b1 && err === 1'b0);
     endtask
 
     initial begin
         clear;
-        #600 rst_n = 1'b1;
+
+        // asynchronous reset with the clock low: outputs defined before any edge
+        #20 rst_n = 1'b0;
+        #10 check("outputs low in reset before any clock edge",
+                  {en, rst, sel, sample, busy, done, err} === 9'd0);
+        #570 rst_n = 1'b1;
         check("idle after reset: en, rst, busy low", en === 1'b0 && rst === 1'b0 && busy === 1'b0);
+
         run_frame(2'b00, 4, 1'b0);
         run_frame(2'b01, 8, 1'b0);
         run_frame(2'b10, 16, 1'b0);
-        // A start while busy (asking for n = 16) is ignored: the n = 8 frame runs unchanged.
+
+        // start while busy, asking for n = 16: the n = 8 frame runs unchanged
         run_frame(2'b01, 8, 1'b1);
         check("no second frame after an ignored start", busy === 1'b0);
-        // The refused code: err, and no frame.
+
+        // refused code
         clear;
         pulse_start(2'b11);
         repeat (20) @(negedge clk);
         check("nsel=11 raises err", err === 1'b1);
         check($sformatf("nsel=11 runs no frame (rst %0d, en %0d, busy %b)", n_rst, n_en, busy),
               n_rst == 0 && n_en == 0 && busy === 1'b0);
-        // A good start after a refused one clears err and runs.
+
+        // a good start after a refused one clears err
         run_frame(2'b01, 8, 1'b0);
+
+        // reset in the middle of a readout slot, with SAMPLE high
+        clear;
+        pulse_start(2'b00);
+        wait (sample === 1'b1);
+        #100 rst_n = 1'b0;
+        #1 check("reset in a slot: every output low at once",
+                 {en, rst, sel, sample, busy, done, err} === 9'd0);
+        @(negedge clk); rst_n = 1'b1;
+        run_frame(2'b00, 4, 1'b0);
+
+        check($sformatf("hold margin %0.1f ns >= 100 ns", hold_min), hold_min >= 100.0);
+
+        unknown_outputs = 0;
+        for (int i = 0; i < 9; i++) unknown_outputs += unknown_mask[i];
+        check($sformatf("no output unknown after reset (pins %b: en rst sel2..0 sample busy done err)",
+                        unknown_mask), unknown_outputs == 0);
+        $display("failures = %0d", failed);
+        $display("unknown_outputs = %0d", unknown_outputs);
         $display("%0d passed, %0d failed", passed, failed);
-        $finish;
+        $finish(0);
     end
 endmodule

@@ -13,7 +13,7 @@ Ebetrace row bench, n = 8
 .include $ROOT/benches/frame_ctrl.inc
 .include $ROOT/benches/row_frame.inc
 .control
-save aout sample en rst clk shield0 shield1 shield2 shield3 shield4 shield5 shield6 shield7
+save aout sample en rst clk sel0 sel1 sel2 shield0 shield1 shield2 shield3 shield4 shield5 shield6 shield7
 + v(xrow.xc2.y) i(vdda) i(vddb)
 tran 0.5n 10.6u 0 1n
 * Row current: I(VDDA) plus the bias current, averaged over the frame
@@ -27,6 +27,6 @@ echo "i_bezel_ua = $&i_bez"
 set wr_singlescale
 set wr_vecnames
 let y2 = v(xrow.xc2.y)
-wrdata row_wave.txt aout sample en rst shield0 shield1 shield2 shield3 shield4 shield5 shield6 shield7 y2
+wrdata row_wave.txt aout sample en rst sel0 sel1 sel2 shield0 shield1 shield2 shield3 shield4 shield5 shield6 shield7 y2
 .endc
 .end

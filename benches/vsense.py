@@ -2,12 +2,23 @@
 """Vsense post script of the row benches (row, row16).
 
 Reads the waveform that the row deck writes in its run folder (ngspice
-`wrdata` with one time column and a header of vector names) and prints the
+`wrdata` with one time column and a header of vector names, after any leading
+lines starting with '#') and prints the
 row's figures as "name = value" lines:
 
-  readout_<i>_mv   AOUT at the end of slot i (last 5 ns averaged), slot ends
-                   being the falling edges of SAMPLE (specification,
-                   "Readout"); slot i reads cell i
+  readout_<i>_mv   AOUT at SAMPLE's falling edge in slot i, the ADC's hold
+                   instant (specification, "Readout"), AOUT interpolated at
+                   the time where SAMPLE crosses vdd/2; slot i reads cell i
+  hold_margin_ns   smallest time from a SAMPLE fall to the SEL change that
+                   ends its slot. A SEL change is the earliest vdd/2 crossing
+                   of sel0..sel2, crossings within 20 ns of each other being
+                   one change. Slot 0 starts without a SEL change (SEL already
+                   holds 0), so slot i ends at the (i+1)-th change after the
+                   first SAMPLE rise, and the last slot at the change back to
+                   0 at the frame's end. Where the waveform stops before that
+                   change, its end stands in for it, which can only understate
+                   the margin. A SEL change before SAMPLE falls gives a
+                   negative margin.
   vsense_mv        readout of the smaller C_finger minus that of the larger,
                    for the pair named by --pair, the smaller of the two sets
                    of cells (specification, "Vsense")
@@ -21,16 +32,16 @@ row's figures as "name = value" lines:
                    Vout(end of transfer k-1), the end of transfer 0 being the
                    end of reset (3 ns before the rising edge where EN rises)
   n_steps          transfers counted on the 1.5 fF cell's output from the end
-                   of reset to the end of readout (design review R14)
-  droop_mv         largest change of a cell output from the end of the first
-                   readout slot to the end of the last, 3.5 us later (design
-                   review R15; the first slot's own settling after the hold
-                   starts is not droop)
+                   of reset to the last SAMPLE fall
+  droop_mv         largest change of a cell output from the first SAMPLE fall
+                   to the last, 3.5 us later (the first slot's own settling
+                   after the hold starts is not droop)
   out_minus_y_mv   cell output minus its node Y at the end of reset, 1.0 fF
-                   cell (design review R2)
+                   cell
 
-Any missing, empty, truncated or unparsable waveform stops the script with a
-message and exit status 1, and no figure is printed.
+Any missing, empty, truncated or unparsable waveform, or one whose SEL does not
+read 0..7 over the SAMPLE pulses, stops the script with a message and exit
+status 1, and no figure is printed.
 """
 import argparse
 import os
@@ -39,7 +50,7 @@ import sys
 import numpy as np
 
 FINGERS_FF = (0.2, 0.5, 1.0, 1.5, 0.2, 0.5, 1.0, 1.5)  # cell i's C_finger, fF
-AVG_NS = 5.0       # readout: AOUT averaged over the last 5 ns of a slot
+SEL_GROUP_NS = 20.0  # bit crossings this close together are one SEL change
 BEFORE_NS = 3.0    # a cell output is read this long before a clock edge
 
 
@@ -52,21 +63,26 @@ def read_wave(path):
     if not os.path.exists(path):
         raise WaveError(f"waveform file {path} is missing")
     with open(path) as f:
-        lines = [l for l in f.read().splitlines() if l.strip()]
+        lines = [(k, l) for k, l in enumerate(f.read().splitlines(), start=1) if l.strip()]
+    while lines and lines[0][1].startswith("#"):
+        lines.pop(0)
     if not lines:
         raise WaveError(f"waveform file {path} is empty")
-    names = lines[0].split()
+    names = lines[0][1].split()
     if not names or names[0] != "time":
         raise WaveError(f"waveform file {path} has no header line starting with 'time'")
     rows = []
-    for k, line in enumerate(lines[1:], start=2):
+    for k, line in lines[1:]:
         parts = line.split()
         if len(parts) != len(names):
             raise WaveError(f"waveform file {path} line {k}: {len(parts)} columns, header has {len(names)}")
         try:
-            rows.append([float(p) for p in parts])
+            row = [float(p) for p in parts]
         except ValueError:
             raise WaveError(f"waveform file {path} line {k}: not a number row: {line[:60]!r}")
+        if not np.all(np.isfinite(row)):
+            raise WaveError(f"waveform file {path} line {k}: not a finite number: {line[:60]!r}")
+        rows.append(row)
     if len(rows) < 2:
         raise WaveError(f"waveform file {path} has fewer than two data rows")
     data = np.array(rows)
@@ -96,26 +112,62 @@ def value_at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def mean_over(t, v, t0, t1):
-    """Time average of v over [t0, t1] (trapezoids on the simulator's own points)."""
-    if t0 < t[0] or t1 > t[-1]:
-        raise WaveError(f"waveform does not cover {t0*1e9:.1f}..{t1*1e9:.1f} ns")
-    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
-    return float(np.trapezoid(np.interp(grid, t, v), grid) / (t1 - t0))
-
-
-def slot_ends(t, sample, vhalf):
-    """Ends of the readout slots: the falling edges of SAMPLE; exactly 8 are needed."""
-    ends = crossings(t, sample, vhalf, rising=False)
-    if len(ends) != 8:
-        raise WaveError(f"found {len(ends)} falling edges of SAMPLE, need 8 readout slots "
+def sample_falls(t, sample, vhalf):
+    """The hold instants, SAMPLE's falling edges; exactly 8 are needed."""
+    falls = crossings(t, sample, vhalf, rising=False)
+    if len(falls) != 8:
+        raise WaveError(f"found {len(falls)} falling edges of SAMPLE, need 8 readout slots "
                         "(truncated run or wrong frame)")
-    return ends
+    return falls
 
 
-def readouts(t, aout, ends):
-    """AOUT at each slot end, averaged over the last 5 ns (V)."""
-    return np.array([mean_over(t, aout, e - AVG_NS * 1e-9, e) for e in ends])
+def readouts(t, aout, falls):
+    """AOUT at each hold instant (V)."""
+    return np.array([value_at(t, aout, f) for f in falls])
+
+
+def sel_code(w, when, vhalf):
+    t = column(w, "time")
+    return sum(int(value_at(t, column(w, f"sel{b}"), when) > vhalf) << b for b in range(3))
+
+
+def sel_changes(w, vhalf):
+    """Times of the SEL changes, each the earliest bit crossing of its group."""
+    t = column(w, "time")
+    times = np.sort(np.concatenate([crossings(t, column(w, f"sel{b}"), vhalf, rising)
+                                    for b in range(3) for rising in (True, False)]))
+    if len(times) == 0:
+        return times
+    new_group = np.diff(times) > SEL_GROUP_NS * 1e-9
+    return times[np.concatenate(([True], new_group))]
+
+
+def sample_rises(t, sample, falls, vhalf):
+    """The rise that opens each SAMPLE pulse, the last one before its fall."""
+    up = crossings(t, sample, vhalf, rising=True)
+    rises = []
+    for i, f in enumerate(falls):
+        before = up[(up < f) & (up > (falls[i - 1] if i else -np.inf))]
+        if len(before) == 0:
+            raise WaveError(f"SAMPLE pulse {i} has no rising edge")
+        rises.append(before[-1])
+    return np.array(rises)
+
+
+def hold_margin(w, falls, vhalf):
+    """Smallest time from a SAMPLE fall to the SEL change that ends its slot (s)."""
+    t = column(w, "time")
+    rises = sample_rises(t, column(w, "sample"), falls, vhalf)
+    for i, (r, f) in enumerate(zip(rises, falls)):
+        code = sel_code(w, (r + f) / 2, vhalf)
+        if code != i:
+            raise WaveError(f"SEL reads {code} in readout slot {i}: the slots must read cells 0..7")
+    changes = sel_changes(w, vhalf)
+    changes = changes[changes > rises[0]]
+    if len(changes) < 7:
+        raise WaveError(f"SEL changed {len(changes)} times in the readout, need at least 7")
+    ends = np.append(changes[:8], t[-1])[:8]
+    return float(np.min(ends - falls))
 
 
 def cells_with(fingers, c):
@@ -189,7 +241,7 @@ def step_ratio_pct(v0, vk):
 
 
 def count_steps(t, vout, rst_fall, t_end, period):
-    """Falling steps larger than a third of the mean step, cycle by cycle (R14)."""
+    """Falling steps larger than a third of the mean step, cycle by cycle."""
     edges = np.arange(rst_fall + period, t_end + 1e-12, period)
     if len(edges) < 2:
         raise WaveError("too short a waveform to count transfers")
@@ -206,9 +258,10 @@ def count_steps(t, vout, rst_fall, t_end, period):
 def figures(w, fingers, pair, vhalf, period=500e-9):
     """All figures of one row run, as an ordered list of (name, value)."""
     t = column(w, "time")
-    ends = slot_ends(t, column(w, "sample"), vhalf)
-    ro = readouts(t, column(w, "aout"), ends)
+    holds = sample_falls(t, column(w, "sample"), vhalf)
+    ro = readouts(t, column(w, "aout"), holds)
     out = [(f"readout_{i}_mv", ro[i] * 1e3) for i in range(8)]
+    out.append(("hold_margin_ns", hold_margin(w, holds, vhalf) * 1e9))
     vs = vsense(ro, fingers, *pair)
     out.append(("vsense_mv", min(vs) * 1e3))
     if all(cells_with(fingers, c) for c in (0.2, 0.5, 1.0, 1.5)):
@@ -223,9 +276,9 @@ def figures(w, fingers, pair, vhalf, period=500e-9):
         raise WaveError(f"RST must fall once in the frame, fell {len(rst_fall)} times")
     big = fingers.index(max(fingers))
     out.append(("n_steps", count_steps(t, column(w, f"shield{big}"), rst_fall[0],
-                                       ends[-1], period)))
-    droop = max(abs(value_at(t, column(w, f"shield{i}"), ends[-1])
-                    - value_at(t, column(w, f"shield{i}"), ends[0])) for i in range(8))
+                                       holds[-1], period)))
+    droop = max(abs(value_at(t, column(w, f"shield{i}"), holds[-1])
+                    - value_at(t, column(w, f"shield{i}"), holds[0])) for i in range(8))
     out.append(("droop_mv", droop * 1e3))
     if i1 is not None and f"y{i1}" in w:
         when = rst_fall[0] - BEFORE_NS * 1e-9

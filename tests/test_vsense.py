@@ -1,5 +1,5 @@
 """Tests of the Vsense post script (benches/vsense.py) on the synthetic
-staircases of tests/cases/ (written by tests/cases/make_cases.py)."""
+frames of tests/cases/ (written by tests/cases/make_cases.py)."""
 import importlib.util
 import json
 import subprocess
@@ -44,7 +44,8 @@ def test_committed_cases_equal_generator(tmp_path, monkeypatch):
         assert f.read_bytes() == (CASES / f.name).read_bytes(), f"{f.name} differs from its generator"
 
 
-@pytest.mark.parametrize("case", ["staircase_n8", "staircase_n16", "valley_first", "ridge_first"])
+@pytest.mark.parametrize("case", ["staircase_n8", "staircase_n16", "valley_first", "ridge_first",
+                                  "ramp_at_hold", "late_hold", "stops_in_last_slot"])
 def test_figures_match_step_equation(case):
     exp = EXPECTED[case]
     args = ["--fingers", ",".join(str(c) for c in exp["fingers"]),
@@ -57,6 +58,7 @@ def test_figures_match_step_equation(case):
         assert got[f"readout_{i}_mv"] == pytest.approx(v, abs=0.05)
     assert got["step_ratio_pct"] == pytest.approx(exp["step_ratio_pct"], abs=0.05)
     assert got["n_steps"] == exp["n"]
+    assert got["hold_margin_ns"] == pytest.approx(exp["hold_margin_ns"], abs=0.01)
     if "lin_err_pct" in exp:
         assert got["lin_err_pct"] == pytest.approx(exp["lin_err_pct"], abs=0.01)
     if exp["fingers"].index(1.0) == 2:  # the cases carry Y of cell 2 only
@@ -101,7 +103,7 @@ def test_unparsable_line_fails(tmp_path):
 
 
 def test_missing_vector_fails(tmp_path):
-    lines = (CASES / "staircase_n8.txt").read_text().splitlines()
+    lines = [l for l in (CASES / "staircase_n8.txt").read_text().splitlines() if not l.startswith("#")]
     head = lines[0].split()
     keep = [i for i, n in enumerate(head) if n != "aout"]
     out = [" ".join(l.split()[i] for i in keep) for l in lines]
@@ -117,13 +119,87 @@ def test_no_supply_fails(monkeypatch):
 
 
 def test_droop_is_the_largest_hold_drift():
-    """Design review R15: a cell drifting 1.5 mV from the first slot's end to the last's."""
+    """A cell drifting 1.5 mV from the first hold instant to the last."""
     fingers = [0.2, 0.5, 1.0, 1.5, 0.2, 0.5, 1.0, 1.5]
     cols = make_cases.frame(fingers, 8)
     t = cols["time"]
-    first_end = (1 + 2 + 8 + 1) * make_cases.T  # frame start + reset + transfers + one slot
+    first_end = (1 + 2 + 8 + 0.5) * make_cases.T  # frame start + reset + transfers + half a slot
     last_end = first_end + 7 * make_cases.T
     drift = -1.5e-3 * np.clip((t - first_end) / (last_end - first_end), 0, 1)
     cols["shield5"] = cols["shield5"] + drift
     figs = dict(vsense.figures(cols, fingers, (0.5, 1.0), 0.9))
     assert figs["droop_mv"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_readout_is_aout_at_the_sample_fall():
+    """AOUT still ramps at 1 to 8 mV/ns through the hold instant: only its value at
+    SAMPLE's fall gives the step equation's readouts."""
+    exp = EXPECTED["ramp_at_hold"]
+    w = vsense.read_wave(CASES / "ramp_at_hold.txt")
+    t, aout = w["time"], w["aout"]
+    holds = (3 + 8 + np.arange(8) + 0.5) * make_cases.T
+    for k, h in enumerate(holds):
+        last_5ns = (t >= h - 5e-9) & (t <= h)
+        assert abs(np.mean(aout[last_5ns]) * 1e3 - exp["readout_mv"][k]) > 2.0
+        for wrong_edge in (h - make_cases.T / 2, h + make_cases.T / 2):
+            near = np.clip(wrong_edge, h - 240e-9, h + 240e-9)
+            assert abs(np.interp(near, t, aout) * 1e3 - exp["readout_mv"][k]) > 200.0
+    got = parse(run_script(CASES / "ramp_at_hold.txt").stdout)
+    for k, v in enumerate(exp["readout_mv"]):
+        assert got[f"readout_{k}_mv"] == pytest.approx(v, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["sample_at_slot_end", "sel_before_sample"])
+def test_swapped_edge_order_is_caught(case):
+    """SAMPLE falling on the edge where SEL changes: just before it, or after it."""
+    r = run_script(CASES / f"{case}.txt")
+    assert r.returncode == 0, r.stderr
+    got = parse(r.stdout)
+    assert got["hold_margin_ns"] == pytest.approx(EXPECTED[case]["hold_margin_ns"], abs=0.01)
+    assert got["hold_margin_ns"] < 100
+
+
+def test_sel_after_sample_is_negative_margin():
+    assert EXPECTED["sel_before_sample"]["hold_margin_ns"] < 0
+    got = parse(run_script(CASES / "sel_before_sample.txt").stdout)
+    assert got["hold_margin_ns"] < 0
+
+
+def rewrite(tmp_path, case, change):
+    cols = make_cases.frame(make_cases.STANDARD, 8)
+    change(cols)
+    path = tmp_path / f"{case}.txt"
+    make_cases.write(path, cols)
+    return path
+
+
+def test_missing_sel_fails(tmp_path):
+    bad = rewrite(tmp_path, "nosel1", lambda c: c.pop("sel1"))
+    r = run_script(bad)
+    assert r.returncode == 1 and r.stdout.strip() == ""
+    assert "no vector sel1" in r.stderr
+
+
+def test_stuck_sel_bit_fails(tmp_path):
+    bad = rewrite(tmp_path, "stuck", lambda c: c.__setitem__("sel1", np.zeros_like(c["sel1"])))
+    r = run_script(bad)
+    assert r.returncode == 1 and r.stdout.strip() == ""
+    assert "SEL reads 0 in readout slot 2" in r.stderr
+
+
+def test_non_finite_value_fails(tmp_path):
+    def poison(cols):
+        cols["aout"] = cols["aout"].copy()
+        cols["aout"][1000] = np.nan
+    r = run_script(rewrite(tmp_path, "nan", poison))
+    assert r.returncode == 1 and r.stdout.strip() == ""
+    assert "not a finite number" in r.stderr
+
+
+def test_sample_pulse_without_rise_fails(tmp_path):
+    def high_from_start(cols):
+        t = cols["time"]
+        first_hold = (3 + 8 + 0.5) * make_cases.T
+        cols["sample"] = np.where(t < first_hold - make_cases.DT, 1.8, cols["sample"])
+    r = run_script(rewrite(tmp_path, "norise", high_from_start))
+    assert r.returncode == 1 and "SAMPLE pulse 0 has no rising edge" in r.stderr

@@ -1,6 +1,6 @@
 * readout: block bench of the column mux and the output buffer (Ebetrace).
 * architecture, §3 Blocks and ports (colmux, outbuf) and §4 Budgets (cell -> AOUT
-* gain >= 0.95, buffer <= 4 uA, AOUT within 1 mV of final at the slot end).
+* gain >= 0.95, buffer <= 4 uA, AOUT within 1 mV of final at SAMPLE's fall).
 * No models and no cells here: the sign-off command (or a scratch runner) puts
 * the kit header and the cells bias, colmux and outbuf before it.
 *
@@ -13,15 +13,17 @@
 * [VSTART - 0.56, VSTART + 0.03] in 30-140 mV steps for the local slope.
 * Timing: 2 MHz clock, rising edges at k x 500 ns. SEL = 7 from t = 0 (the
 * pre-slot); slot k (SEL = k, k = 0..7) starts at the edge (k+1) x 500 ns, SEL
-* changing 2 ns after it with 1 ns edges; its value is AOUT averaged over the
-* last 5 ns before the next edge. The clock itself drives nothing here.
+* changing 2 ns after it with 1 ns edges. Its value is AOUT at the falling edge
+* inside the slot, (k+1) x 500 + 250 ns, where SAMPLE falls: 250 ns after the
+* rising edge and 247.5 ns after SEL's mid-edge, as SEL lags the clock in the
+* row. The clock itself drives nothing here.
 *
 * Figures:
 *   gain            (AOUT(IN0) - AOUT(IN1)) / (IN0 - IN1), DC finals: the
 *                   chord over VSTART ... VSTART - 0.56 V
 *   gain_min        smallest slope between inputs adjacent in value (local
 *                   small-signal gain over the range, VSTART + 30 mV included)
-*   settle_err_mv   max over the 8 slots of |AOUT(slot end) - AOUT final|,
+*   settle_err_mv   max over the 8 slots of |AOUT(SAMPLE fall) - AOUT final|,
 *                   final = operating point with that SEL held
 *   i_buf_ua        average VDDA current of outbuf over the 8 slots
 *   i_mux_ua        average VDDA current of colmux (decoder) over the 8 slots
@@ -126,23 +128,23 @@ if time[length(time) - 1] > 4.4999u
 end
 set s_tok = $&tok
 
-* --- slot-end values, last 5 ns of each slot (1e6 if a measurement fails) ---
+* --- AOUT at each SAMPLE fall (1e6 if a measurement fails) ---
 let a0 = 1e6
-meas tran a0 avg v(aout) from=995n to=1000n
+meas tran a0 find v(aout) at=750n
 let a1 = 1e6
-meas tran a1 avg v(aout) from=1495n to=1500n
+meas tran a1 find v(aout) at=1250n
 let a2 = 1e6
-meas tran a2 avg v(aout) from=1995n to=2000n
+meas tran a2 find v(aout) at=1750n
 let a3 = 1e6
-meas tran a3 avg v(aout) from=2495n to=2500n
+meas tran a3 find v(aout) at=2250n
 let a4 = 1e6
-meas tran a4 avg v(aout) from=2995n to=3000n
+meas tran a4 find v(aout) at=2750n
 let a5 = 1e6
-meas tran a5 avg v(aout) from=3495n to=3500n
+meas tran a5 find v(aout) at=3250n
 let a6 = 1e6
-meas tran a6 avg v(aout) from=3995n to=4000n
+meas tran a6 find v(aout) at=3750n
 let a7 = 1e6
-meas tran a7 avg v(aout) from=4495n to=4500n
+meas tran a7 find v(aout) at=4250n
 compose a values $&a0 $&a1 $&a2 $&a3 $&a4 $&a5 $&a6 $&a7
 set s_a = ( $&a )
 
@@ -426,7 +428,7 @@ echo "vin_lin_min_v = $&vlinmin"
 echo "lin_margin_mv = $&linmargin"
 echo "info: inputs V: $&vi"
 echo "info: finals AOUT V: $&f"
-echo "info: slot-end AOUT V: $&a"
+echo "info: AOUT at SAMPLE's fall V: $&a"
 echo "info: slot |AOUT - final| mV: $&err"
 echo "info: local slopes: $&sl"
 .endc

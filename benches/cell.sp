@@ -1,131 +1,102 @@
-* cell: unit bench of the sensor cell (architecture, §2 Operation; §4 Budgets).
-* The kit models and the cells (bias, ota, sensor_cell) are put before this
-* deck by the sign-off command; this deck includes neither.
-*
-* Ideal clocks, 2 MHz (T = 500 ns): PH1 = CLK high, PH2 = CLK low, 10 ns of
-* non-overlap on each side (PH1 falls at 245 ns into a cycle, PH2 rises at
-* 255 ns, PH2 falls at 495 ns, PH1 rises at 505 ns), 1 ns edges; PH1B, PH2B,
-* RSTIB are their complements. Frame: 2 reset cycles (0-1 us: RSTI high, PH1
-* held on, bezel high), 8 transfers (cycles 2-9), then hold (PH1 on, bezel
-* high). Ideal bezel 0 <-> vdd: falls 6 ns after PH1 falls and before PH2
-* rises, rises 10 ns after PH1 rises.
-* Each cell: finger 1 Mohm + C_f from the bezel to PLATE, 15 fF PLATE to
-* ground, C_shield 80f PLATE to OUT, 50 fF OUT to ground. Clock lines are ideal
-* sources (their 40 fF loads change nothing and are left out).
-* Figures: vout8 of each cell (OUT at the end of the 8th PH2), step1_mv and
-* step8_mv of the 1 fF cell (OUT at the end of PH2 of the transfer minus the
-* one before; the reference for step 1 is OUT at the end of the first PH1,
-* after SR has opened), vsense_cell_mv = Vout(0.5 fF) - Vout(1.0 fF) at
-* n = 8, out_minus_y_mv of the 1 fF cell at the end of reset (995 ns);
-* cy_eff_ff: the C_Y' for which the ideal dY = -Vdd C_f/(C_f + C_Y') gives
-* the simulated Vsense (compare with the C_Y' of the parts); settle_mv: the
-* 1 fF cell's OUT - Y at S2 opening (transfers 1 and 8) against its settled
-* value at the end of the next PH1 (Y held), the larger of the two (phi2
-* settling); droop_mv: hold droop of the 1 fF cell over a 4 us readout,
-* |OUT(5.3 us) - OUT(9.3 us)|.
-* A failed measurement prints 1e6 (or -1e6 for a minimum figure).
+Ebetrace cell bench
+* Three cells (0.5, 1.0 and 1.5 fF, C_shield 80 fF) behind the real bias,
+* clock generator and bezel driver, with the controller at n = 8. Transfer k
+* (k = 1..8) starts on the clock edge at 1.5 us + (k - 1) 0.5 us; S2 opens at
+* the next edge.
+* Figures: vsense_cell_mv (0.5 against 1.0 fF at the cell outputs after 8
+* transfers), ceff_ff (the island capacitance that the 1.0 fF cell's mean
+* step over transfers 2..8 implies, vdd 1 fF / |step| - 1 fF), sys_mv (OUT - Y
+* of the 1.0 fF cell at S2's opening, mean over the 8 transfers), settle_pct
+* (largest change of that OUT - Y from S2's opening to the end of the next
+* PH1, in % of the mean step), swap_step_mv (largest move of the isolated Y
+* from 4 ns after S2 opens to 200 ns later, over the PH1 rise, the CHOP edge
+* and the bezel's rise of transfers 2..8; transfer 1 has none of them and
+* prints its own as hold_step_mv), droop_mv (1.0 fF cell output over 4 us of hold).
+* A failed measurement prints a failing value, never an old one.
 .option num_threads=1
-* VSTART rule from sizing/follower_range.py (VSTART = 0.65 V + 0.41 vdd)
-.param vstart={0.65+0.41*vdd}
-VDD vdda 0 {vdd}
-VVS vstart 0 {vstart}
-IB vdda ibias 1u
-XB vdda 0 ibias vbn bias
-VPH1 ph1 0 pwl(0n {vdd} 1245n {vdd} 1246n 0 1505n 0 1506n {vdd} 1745n {vdd} 1746n 0 2005n 0 2006n {vdd} 2245n {vdd} 2246n 0 2505n 0 2506n {vdd} 2745n {vdd} 2746n 0 3005n 0 3006n {vdd} 3245n {vdd} 3246n 0 3505n 0 3506n {vdd} 3745n {vdd} 3746n 0 4005n 0 4006n {vdd} 4245n {vdd} 4246n 0 4505n 0 4506n {vdd} 4745n {vdd} 4746n 0 5005n 0 5006n {vdd})
-VPH1B ph1b 0 pwl(0n 0 1245n 0 1246n {vdd} 1505n {vdd} 1506n 0 1745n 0 1746n {vdd} 2005n {vdd} 2006n 0 2245n 0 2246n {vdd} 2505n {vdd} 2506n 0 2745n 0 2746n {vdd} 3005n {vdd} 3006n 0 3245n 0 3246n {vdd} 3505n {vdd} 3506n 0 3745n 0 3746n {vdd} 4005n {vdd} 4006n 0 4245n 0 4246n {vdd} 4505n {vdd} 4506n 0 4745n 0 4746n {vdd} 5005n {vdd} 5006n 0)
-VPH2 ph2 0 pwl(0n 0 1255n 0 1256n {vdd} 1494n {vdd} 1495n 0 1755n 0 1756n {vdd} 1994n {vdd} 1995n 0 2255n 0 2256n {vdd} 2494n {vdd} 2495n 0 2755n 0 2756n {vdd} 2994n {vdd} 2995n 0 3255n 0 3256n {vdd} 3494n {vdd} 3495n 0 3755n 0 3756n {vdd} 3994n {vdd} 3995n 0 4255n 0 4256n {vdd} 4494n {vdd} 4495n 0 4755n 0 4756n {vdd} 4994n {vdd} 4995n 0)
-VPH2B ph2b 0 pwl(0n {vdd} 1255n {vdd} 1256n 0 1494n 0 1495n {vdd} 1755n {vdd} 1756n 0 1994n 0 1995n {vdd} 2255n {vdd} 2256n 0 2494n 0 2495n {vdd} 2755n {vdd} 2756n 0 2994n 0 2995n {vdd} 3255n {vdd} 3256n 0 3494n 0 3495n {vdd} 3755n {vdd} 3756n 0 3994n 0 3995n {vdd} 4255n {vdd} 4256n 0 4494n 0 4495n {vdd} 4755n {vdd} 4756n 0 4994n 0 4995n {vdd})
-VRST rsti 0 pwl(0n {vdd} 1000n {vdd} 1001n 0)
-VRSTB rstib 0 pwl(0n 0 1000n 0 1001n {vdd})
-VBEZ bezel 0 pwl(0n 0 20n 0 21n {vdd} 1251n {vdd} 1252n 0 1515n 0 1516n {vdd} 1751n {vdd} 1752n 0 2015n 0 2016n {vdd} 2251n {vdd} 2252n 0 2515n 0 2516n {vdd} 2751n {vdd} 2752n 0 3015n 0 3016n {vdd} 3251n {vdd} 3252n 0 3515n 0 3516n {vdd} 3751n {vdd} 3752n 0 4015n 0 4016n {vdd} 4251n {vdd} 4252n 0 4515n 0 4516n {vdd} 4751n {vdd} 4752n 0 5015n 0 5016n {vdd})
-* cell with C_f = 0.5 fF
-XC_c0p5 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib vstart plate_c0p5 out_c0p5 sensor_cell
-RF_c0p5 bezel f_c0p5 1meg
-CF_c0p5 f_c0p5 plate_c0p5 0.5f
-CPL_c0p5 plate_c0p5 0 15f
-CSH_c0p5 plate_c0p5 out_c0p5 80f
-CW_c0p5 out_c0p5 0 50f
-* cell with C_f = 1.0 fF
-XC_c1p0 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib vstart plate_c1p0 out_c1p0 sensor_cell
-RF_c1p0 bezel f_c1p0 1meg
-CF_c1p0 f_c1p0 plate_c1p0 1.0f
-CPL_c1p0 plate_c1p0 0 15f
-CSH_c1p0 plate_c1p0 out_c1p0 80f
-CW_c1p0 out_c1p0 0 50f
+.param nsel1=0 nsel0=1
+.include $ROOT/benches/vstart.inc
+.include $ROOT/benches/frame_ctrl.inc
+.include $ROOT/benches/frontend.inc
+
+XC05 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib chop chopb vstart plate05 out05 sensor_cell
+XC10 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib chop chopb vstart plate10 out10 sensor_cell
+XC15 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib chop chopb vstart plate15 out15 sensor_cell
+RF05 bezel f05 1meg
+CF05 f05 plate05 0.5f
+RF10 bezel f10 1meg
+CF10 f10 plate10 1f
+RF15 bezel f15 1meg
+CF15 f15 plate15 1.5f
+CP05 plate05 0 8f
+CP10 plate10 0 8f
+CP15 plate15 0 8f
+CS05 plate05 out05 80f
+CS10 plate10 out10 80f
+CS15 plate15 out15 80f
+CO05 out05 0 50f
+CO10 out10 0 50f
+CO15 out15 0 50f
+
 .control
-set num_threads=1
-save v(vdda) v(out_c0p5) v(xc_c0p5.y) v(out_c1p0) v(xc_c1p0.y)
-tran 0.5n 9400n 0 1n
-let v0_c0p5 = 1e6
-meas tran v0_c0p5 find v(out_c0p5) at=1240n
-let v1_c0p5 = 1e6
-meas tran v1_c0p5 find v(out_c0p5) at=1490n
-let v7_c0p5 = 1e6
-meas tran v7_c0p5 find v(out_c0p5) at=4490n
-let v8_c0p5 = 1e6
-meas tran v8_c0p5 find v(out_c0p5) at=4990n
-echo "vout8_c0p5 = $&v8_c0p5"
-let v0_c1p0 = 1e6
-meas tran v0_c1p0 find v(out_c1p0) at=1240n
-let v1_c1p0 = 1e6
-meas tran v1_c1p0 find v(out_c1p0) at=1490n
-let v7_c1p0 = 1e6
-meas tran v7_c1p0 find v(out_c1p0) at=4490n
-let v8_c1p0 = 1e6
-meas tran v8_c1p0 find v(out_c1p0) at=4990n
-echo "vout8_c1p0 = $&v8_c1p0"
-let step1_mv = 1e3*(v1_c1p0 - v0_c1p0)
-let step8_mv = 1e3*(v8_c1p0 - v7_c1p0)
-let vsense_cell_mv = 1e3*(v8_c0p5 - v8_c1p0)
-if v8_c1p0 > 1e5 or v8_c0p5 > 1e5 or v0_c1p0 > 1e5
+save out05 out10 out15 xc10.y chop vdda
+tran 0.5n 9.6u 0 1n
+let vddv = vdda[0]
+let eps = out10 - xc10.y
+let bad = 0
+
+* staircase of the 1.0 fF cell, OUT - Y at S2 opening and at the next PH1 end
+let v10 = vector(9)
+let e_open = vector(8)
+let e_late = vector(8)
+let ysw = vector(8)
+meas tran vstart10 find out10 at=1.497u
+let v10[0] = vstart10
+let k = 1
+while k <= 8
+  let t_open = 1.5u + k*0.5u - 3n
+  let t_late = 1.5u + k*0.5u + 245n
+  let t_pre = 1.5u + (k - 1)*0.5u + 4n
+  let t_post = 1.5u + (k - 1)*0.5u + 200n
+  meas tran vo find out10 at=$&t_open
+  meas tran eo find eps at=$&t_open
+  meas tran el find eps at=$&t_late
+  meas tran ya find xc10.y at=$&t_pre
+  meas tran yb find xc10.y at=$&t_post
+  let v10[k] = vo
+  let e_open[k-1] = eo
+  let e_late[k-1] = el
+  let ysw[k-1] = yb - ya
+  let k = k + 1
+end
+
+meas tran v05 find out05 at=5.497u
+let vsense_cell_mv = 1e3*(v05 - v10[8])
+let steps = v10[2,8] - v10[1,7]
+let step_mean = mean(steps)
+let ceff_ff = vddv/abs(step_mean) - 1
+let ceff_ff = ceff_ff*1e15*1e-15
+let sys_mv = 1e3*mean(e_open)
+let settle_pct = 100*vecmax(abs(e_open - e_late))/abs(step_mean)
+let swap_step_mv = 1e3*vecmax(abs(ysw[1,7]))
+let hold_step_mv = 1e3*ysw[0]
+meas tran vh1 find out10 at=5.6u
+meas tran vh2 find out10 at=9.5u
+let droop_mv = 1e3*abs(vh2 - vh1)
+
+if step_mean >= 0
   let vsense_cell_mv = -1e6
-  let step1_mv = 1e6
-  let step8_mv = 1e6
+  let ceff_ff = 1e6
+  let settle_pct = 1e6
 end
-echo "step1_mv = $&step1_mv"
-echo "step8_mv = $&step8_mv"
 echo "vsense_cell_mv = $&vsense_cell_mv"
-let oy = 1e6
-let vo = 1e6
-let vy = 1e6
-meas tran vo find v(out_c1p0) at=995n
-meas tran vy find v(xc_c1p0.y) at=995n
-if vo < 1e5 and vy < 1e5
-  let oy = vo - vy
-end
-let out_minus_y_mv = 1e3*oy
-echo "out_minus_y_mv = $&out_minus_y_mv"
-let vddv = v(vdda)
-let dd = vsense_cell_mv/(8e3*vddv[0])
-let cy_eff_ff = -1e6
-if dd > 0 and dd < 0.3
-  let cy_eff_ff = ((0.5 - 1.5*dd) + sqrt((0.5 - 1.5*dd)^2 - 2*dd^2))/(2*dd)
-end
-echo "cy_eff_ff = $&cy_eff_ff"
-let settle_mv = 1e6
-let e1a = 1e6
-let e1b = 1e6
-let e8a = 1e6
-let e8b = 1e6
-let oyv = v(out_c1p0) - v(xc_c1p0.y)
-meas tran e1a find oyv at=1493n
-meas tran e1b find oyv at=1744n
-meas tran e8a find oyv at=4993n
-meas tran e8b find oyv at=5244n
-if e1a < 1e5 and e1b < 1e5 and e8a < 1e5 and e8b < 1e5
-  let s1 = abs(e1a - e1b)
-  let s8 = abs(e8a - e8b)
-  let settle_mv = 1e3*s1
-  if s8 > s1
-    let settle_mv = 1e3*s8
-  end
-end
-echo "settle_mv = $&settle_mv"
-let va = 1e6
-let vb = -1e6
-meas tran va find v(out_c1p0) at=5300n
-meas tran vb find v(out_c1p0) at=9300n
-let droop_mv = 1e3*abs(va - vb)
+echo "ceff_ff = $&ceff_ff"
+echo "sys_mv = $&sys_mv"
+echo "settle_pct = $&settle_pct"
+echo "swap_step_mv = $&swap_step_mv"
+echo "hold_step_mv = $&hold_step_mv"
 echo "droop_mv = $&droop_mv"
+let vout8_1p0_mv = 1e3*v10[8]
+echo "vout8_1p0_mv = $&vout8_1p0_mv"
 .endc
 .end

@@ -8,8 +8,9 @@
 * Frame: CLK (2 MHz, 50 %, 1 ns edges, rail to rail) first rises at 500 ns,
 * where the controller takes START and NSEL; 2 reset cycles (0.5-1.5 us), n
 * transfers (from 1.5 us, one a cycle), 8 readout slots of 500 ns, then DONE.
-* CLK, EN, RST and SEL0..2 reach the row through two kit inverters on VDDA,
-* as the chip's own drivers would, so the row never sees an ideal edge. SAMPLE,
+* CLK, EN, RST and SEL0..2 reach the row through two kit inverters, as the
+* chip's own drivers would, so the row never sees an ideal edge. The drivers
+* have their own supply VDRV, so the row current does not include them. SAMPLE,
 * BUSY, DONE and ERR drive no analog block and come from the bridge alone.
 
 * ---- two-inverter line driver ----
@@ -30,8 +31,9 @@ VDDB vddb 0 {vdd}
 IBIAS 0 ibias 1u
 * VSTART per supply, inside the follower's range (design review R2; sizing, "Follower range").
 VSTART vstart 0 {vstart}
+VDRV vdrv 0 {vdd}
 VCLK clk_source 0 PULSE(0 {vdd} 500n 1n 1n 249n 500n)
-XDCLK vdda 0 clk_source clk line_driver
+XDCLK vdrv 0 clk_source clk line_driver
 
 * ---- controller, co-simulated in Icarus through d_cosim ----
 * rst_n pulses low once so that the controller's asynchronous reset sees an edge.
@@ -48,9 +50,9 @@ ACTRL [d_clk d_rstn d_start d_nsel1 d_nsel0]
 AOUTS [d_en d_rst d_sel2 d_sel1 d_sel0 d_sample d_busy d_done d_err]
 + [ctrl_en ctrl_rst ctrl_sel2 ctrl_sel1 ctrl_sel0 sample busy done err] toana
 .model toana dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
-XDEN vdda 0 ctrl_en en line_driver
-XDRST vdda 0 ctrl_rst rst line_driver
-XDSEL2 vdda 0 ctrl_sel2 sel2 line_driver
-XDSEL1 vdda 0 ctrl_sel1 sel1 line_driver
-XDSEL0 vdda 0 ctrl_sel0 sel0 line_driver
+XDEN vdrv 0 ctrl_en en line_driver
+XDRST vdrv 0 ctrl_rst rst line_driver
+XDSEL2 vdrv 0 ctrl_sel2 sel2 line_driver
+XDSEL1 vdrv 0 ctrl_sel1 sel1 line_driver
+XDSEL0 vdrv 0 ctrl_sel0 sel0 line_driver
 

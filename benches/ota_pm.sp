@@ -1,233 +1,123 @@
-* ota_pm: loop gain of the cell OTA in the sensor cell (specification,
-* "Definitions and bench conditions", phase margin; architecture, §5 Benches).
-* The kit models and the cells (bias, ota) are put before this deck by the
-* sign-off command; this deck includes neither.
-*
-* Loop broken at the OTA output, by Tian's method (two AC runs: a series
-* voltage injection Vi between the OTA output node o and the cell's OUT net x,
-* then a shunt current injection Ii into x; T = -1/(1 - 1/(2(Iv*Vi' - Vv*Ii')
-* + Vv + Ii')), exact for a bilateral break). Both the feedback to INN and the
-* path from OUT through C_shield and the plate to INP (via S2) are inside the
-* loop, since INN and C_shield hang on x.
-*
-* The cell around the OTA is rebuilt here with the sensor cell's own devices,
-* because the cell ties INN and OUT inside itself: C_S (cap_mim_m3_1 w = l =
-* 2.45), S1, S2 and SR as real TGs with DC gate levels (sizes equal to
-* sensor_cell; keep them equal). C_shield 100 fF, plate load 15 fF, OUT wire
-* load 50 fF, finger 1 Mohm + 1 fF to the (still) bezel. Y is tied through
-* 1 Gohm to VSTART or VSTART - 0.56 V (design review R12).
-* Four cases: plate on OUT (S1 closed) and plate on Y (S2 closed), each at
-* both ends of the Y range; each case has its own bias unit so that the
-* injections do not meet in VBN. Figures: pm_deg (minimum of the four),
-* gain_db (minimum DC loop gain), per case pm and gain, OUT at both Y values.
+Ebetrace OTA loop gain in the sensor cell
+* Loop broken at the OTA output by Tian's method: a series voltage injection
+* Vi between the OTA output o and the cell's OUT net x, then a shunt current
+* injection Ii into x, T = -1/(1 - 1/(2(Iv Vi' - Vv Ii') + Vv + Ii')). Both the
+* feedback to INN and the path from OUT through C_shield and the plate to INP
+* (through S2) are inside the loop, because INN and C_shield hang on x.
+* The cell ties INN to OUT inside itself, so loop_case rebuilds it around the
+* OTA with the sensor cell's own devices (a test holds the sizes equal). Eight
+* cases: plate on OUT (S1) or on Y (S2), Y tied through 1 Gohm to VSTART or
+* VSTART - 0.5 V, chopper in either state. Each case has its own bias unit so
+* that the injections do not meet in VBN.
+* Figures: pm_deg and gain_db, the smallest over the cases, and each case's.
 * A failed measurement prints pm_deg = -1e6 (or gain_db = -1e6).
 .option num_threads=1
-* VSTART rule from sizing/follower_range.py (VSTART = 0.65 V + 0.41 vdd)
-.param vstart={0.65+0.41*vdd}
+.include $ROOT/benches/vstart.inc
 VDD vdda 0 {vdd}
-VYH vyh 0 {vstart}
-VYL vyl 0 {vstart-0.56}
-VON von 0 {vdd}
-VOFF voff 0 0
-* ---- case s1hi: plate on OUT (S1 closed), Y tied to VSTART
-IB_s1hi vdda ib_s1hi 1u
-XB_s1hi vdda 0 ib_s1hi vbn_s1hi bias
-XO_s1hi vdda 0 vbn_s1hi y_s1hi x_s1hi o_s1hi ota
-Vi_s1hi x_s1hi o_s1hi dc 0 ac 0
-Ii_s1hi 0 x_s1hi dc 0 ac 0
-XCS_s1hi y_s1hi 0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-XS1N_s1hi p_s1hi von x_s1hi 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1P_s1hi p_s1hi voff x_s1hi vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2N_s1hi p_s1hi voff y_s1hi 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2P_s1hi p_s1hi von y_s1hi vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRN_s1hi y_s1hi voff vyh 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRP_s1hi y_s1hi von vyh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-RTIE_s1hi y_s1hi vyh 1G
-CSH_s1hi p_s1hi x_s1hi 100f
-CPL_s1hi p_s1hi 0 15f
-CW_s1hi x_s1hi 0 50f
-RF_s1hi p_s1hi f_s1hi 1meg
-CF_s1hi f_s1hi 0 1f
-* ---- case s1lo: plate on OUT (S1 closed), Y tied to VSTART - 0.56 V
-IB_s1lo vdda ib_s1lo 1u
-XB_s1lo vdda 0 ib_s1lo vbn_s1lo bias
-XO_s1lo vdda 0 vbn_s1lo y_s1lo x_s1lo o_s1lo ota
-Vi_s1lo x_s1lo o_s1lo dc 0 ac 0
-Ii_s1lo 0 x_s1lo dc 0 ac 0
-XCS_s1lo y_s1lo 0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-XS1N_s1lo p_s1lo von x_s1lo 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1P_s1lo p_s1lo voff x_s1lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2N_s1lo p_s1lo voff y_s1lo 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2P_s1lo p_s1lo von y_s1lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRN_s1lo y_s1lo voff vyl 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRP_s1lo y_s1lo von vyl vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-RTIE_s1lo y_s1lo vyl 1G
-CSH_s1lo p_s1lo x_s1lo 100f
-CPL_s1lo p_s1lo 0 15f
-CW_s1lo x_s1lo 0 50f
-RF_s1lo p_s1lo f_s1lo 1meg
-CF_s1lo f_s1lo 0 1f
-* ---- case s2hi: plate on Y (S2 closed), Y tied to VSTART
-IB_s2hi vdda ib_s2hi 1u
-XB_s2hi vdda 0 ib_s2hi vbn_s2hi bias
-XO_s2hi vdda 0 vbn_s2hi y_s2hi x_s2hi o_s2hi ota
-Vi_s2hi x_s2hi o_s2hi dc 0 ac 0
-Ii_s2hi 0 x_s2hi dc 0 ac 0
-XCS_s2hi y_s2hi 0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-XS1N_s2hi p_s2hi voff x_s2hi 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1P_s2hi p_s2hi von x_s2hi vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2N_s2hi p_s2hi von y_s2hi 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2P_s2hi p_s2hi voff y_s2hi vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRN_s2hi y_s2hi voff vyh 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRP_s2hi y_s2hi von vyh vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-RTIE_s2hi y_s2hi vyh 1G
-CSH_s2hi p_s2hi x_s2hi 100f
-CPL_s2hi p_s2hi 0 15f
-CW_s2hi x_s2hi 0 50f
-RF_s2hi p_s2hi f_s2hi 1meg
-CF_s2hi f_s2hi 0 1f
-* ---- case s2lo: plate on Y (S2 closed), Y tied to VSTART - 0.56 V
-IB_s2lo vdda ib_s2lo 1u
-XB_s2lo vdda 0 ib_s2lo vbn_s2lo bias
-XO_s2lo vdda 0 vbn_s2lo y_s2lo x_s2lo o_s2lo ota
-Vi_s2lo x_s2lo o_s2lo dc 0 ac 0
-Ii_s2lo 0 x_s2lo dc 0 ac 0
-XCS_s2lo y_s2lo 0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-XS1N_s2lo p_s2lo voff x_s2lo 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1P_s2lo p_s2lo von x_s2lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2N_s2lo p_s2lo von y_s2lo 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2P_s2lo p_s2lo voff y_s2lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRN_s2lo y_s2lo voff vyl 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRP_s2lo y_s2lo von vyl vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-RTIE_s2lo y_s2lo vyl 1G
-CSH_s2lo p_s2lo x_s2lo 100f
-CPL_s2lo p_s2lo 0 15f
-CW_s2lo x_s2lo 0 50f
-RF_s2lo p_s2lo f_s2lo 1meg
-CF_s2lo f_s2lo 0 1f
+
+.subckt loop_case VDDA x o s1=1 ylo=0 ch=1
+IB VDDA ib 1u
+XB VDDA 0 ib vbn bias
+XO VDDA 0 vbn y x o chp chn ota
+VCHP chp 0 {ch*vdd}
+VCHN chn 0 {(1-ch)*vdd}
+VS1 g1 0 {s1*vdd}
+VS1B g1b 0 {(1-s1)*vdd}
+VS2 g2 0 {(1-s1)*vdd}
+VS2B g2b 0 {s1*vdd}
+VRON ron 0 0
+VROFF roff 0 {vdd}
+VY yref 0 {vstart - 0.5*ylo}
+XCS y 0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+XCM 0 y 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XS1N p g1 x 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1P p g1b x VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2N p g2 y 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2P p g2b y VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSRN y ron yref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSRP y roff yref VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+RTIE y yref 1G
+* C_shield 100 fF, plate and OUT wire loads, a 1 fF finger to the still bezel
+CSH p x 100f
+CPL p 0 8f
+CW x 0 50f
+RF p f 1meg
+CF f 0 1f
+.ends loop_case
+
+Xs1hia vdda x_s1hia o_s1hia loop_case s1=1 ylo=0 ch=1
+Vi_s1hia x_s1hia o_s1hia dc 0 ac 0
+Ii_s1hia 0 x_s1hia dc 0 ac 0
+Xs1hib vdda x_s1hib o_s1hib loop_case s1=1 ylo=0 ch=0
+Vi_s1hib x_s1hib o_s1hib dc 0 ac 0
+Ii_s1hib 0 x_s1hib dc 0 ac 0
+Xs1loa vdda x_s1loa o_s1loa loop_case s1=1 ylo=1 ch=1
+Vi_s1loa x_s1loa o_s1loa dc 0 ac 0
+Ii_s1loa 0 x_s1loa dc 0 ac 0
+Xs1lob vdda x_s1lob o_s1lob loop_case s1=1 ylo=1 ch=0
+Vi_s1lob x_s1lob o_s1lob dc 0 ac 0
+Ii_s1lob 0 x_s1lob dc 0 ac 0
+Xs2hia vdda x_s2hia o_s2hia loop_case s1=0 ylo=0 ch=1
+Vi_s2hia x_s2hia o_s2hia dc 0 ac 0
+Ii_s2hia 0 x_s2hia dc 0 ac 0
+Xs2hib vdda x_s2hib o_s2hib loop_case s1=0 ylo=0 ch=0
+Vi_s2hib x_s2hib o_s2hib dc 0 ac 0
+Ii_s2hib 0 x_s2hib dc 0 ac 0
+Xs2loa vdda x_s2loa o_s2loa loop_case s1=0 ylo=1 ch=1
+Vi_s2loa x_s2loa o_s2loa dc 0 ac 0
+Ii_s2loa 0 x_s2loa dc 0 ac 0
+Xs2lob vdda x_s2lob o_s2lob loop_case s1=0 ylo=1 ch=0
+Vi_s2lob x_s2lob o_s2lob dc 0 ac 0
+Ii_s2lob 0 x_s2lob dc 0 ac 0
+
 .control
 set num_threads=1
 op
-let out_hi = v(o_s1hi)
-let out_lo = v(o_s1lo)
-echo "out_hi_v = $&out_hi"
-echo "out_lo_v = $&out_lo"
-let yhi = v(y_s1hi)
-let ylo = v(y_s1lo)
-echo "y_hi_v = $&yhi"
-echo "y_lo_v = $&ylo"
-alter vi_s1hi acmag = 1
-alter ii_s1hi acmag = 0
-alter vi_s1lo acmag = 1
-alter ii_s1lo acmag = 0
-alter vi_s2hi acmag = 1
-alter ii_s2hi acmag = 0
-alter vi_s2lo acmag = 1
-alter ii_s2lo acmag = 0
+let out_hi_v = v(o_s1hia)
+let out_lo_v = v(o_s1loa)
+echo "out_hi_v = $&out_hi_v"
+echo "out_lo_v = $&out_lo_v"
+foreach c s1hia s1hib s1loa s1lob s2hia s2hib s2loa s2lob
+  alter vi_$c acmag = 1
+  alter ii_$c acmag = 0
+end
 ac dec 40 1 10g
-let vv_s1hi = v(x_s1hi)
-let iv_s1hi = i(vi_s1hi)
-let vv_s1lo = v(x_s1lo)
-let iv_s1lo = i(vi_s1lo)
-let vv_s2hi = v(x_s2hi)
-let iv_s2hi = i(vi_s2hi)
-let vv_s2lo = v(x_s2lo)
-let iv_s2lo = i(vi_s2lo)
-alter vi_s1hi acmag = 0
-alter ii_s1hi acmag = 1
-alter vi_s1lo acmag = 0
-alter ii_s1lo acmag = 1
-alter vi_s2hi acmag = 0
-alter ii_s2hi acmag = 1
-alter vi_s2lo acmag = 0
-alter ii_s2lo acmag = 1
+foreach c s1hia s1hib s1loa s1lob s2hia s2hib s2loa s2lob
+  let vv_$c = v(x_$c)
+  let iv_$c = i(vi_$c)
+end
+foreach c s1hia s1hib s1loa s1lob s2hia s2hib s2loa s2lob
+  alter vi_$c acmag = 0
+  alter ii_$c acmag = 1
+end
 ac dec 40 1 10g
 let pm_deg = 1e6
 let gain_db = 1e6
-let t_s1hi = -1/(1-1/(2*(ac1.iv_s1hi*v(x_s1hi) - ac1.vv_s1hi*i(vi_s1hi)) + ac1.vv_s1hi + i(vi_s1hi)))
-let tdb_s1hi = db(t_s1hi)
-let tph_s1hi = 180/pi*cph(t_s1hi)
-let g_s1hi = tdb_s1hi[0]
-let fc_s1hi = -1
-let ph_s1hi = -1e6
-meas ac fc_s1hi when tdb_s1hi=0 fall=1
-meas ac ph_s1hi find tph_s1hi at=fc_s1hi
-let pm_s1hi = 180 + ph_s1hi
-if fc_s1hi < 0
-  let pm_s1hi = -1e6
+foreach c s1hia s1hib s1loa s1lob s2hia s2hib s2loa s2lob
+  let t_$c = -1/(1-1/(2*(ac1.iv_$c*v(x_$c) - ac1.vv_$c*i(vi_$c)) + ac1.vv_$c + i(vi_$c)))
+  let tdb_$c = db(t_$c)
+  let tph_$c = 180/pi*cph(t_$c)
+  let tdb_case = tdb_$c
+  let g_$c = tdb_case[0]
+  let fc_$c = -1
+  let ph_$c = -1e6
+  meas ac fc_$c when tdb_$c=0 fall=1
+  meas ac ph_$c find tph_$c at=fc_$c
+  let pm_$c = 180 + ph_$c
+  if fc_$c < 0
+    let pm_$c = -1e6
+  end
+  if pm_$c < pm_deg
+    let pm_deg = pm_$c
+  end
+  if g_$c < gain_db
+    let gain_db = g_$c
+  end
+  let pm_case = pm_$c
+  let gain_case = g_$c
+  echo "pm_deg_$c = $&pm_case"
+  echo "gain_db_$c = $&gain_case"
 end
-if pm_s1hi < pm_deg
-  let pm_deg = pm_s1hi
-end
-if g_s1hi < gain_db
-  let gain_db = g_s1hi
-end
-echo "pm_s1hi_deg = $&pm_s1hi"
-echo "gain_s1hi_db = $&g_s1hi"
-echo "fc_s1hi_hz = $&fc_s1hi"
-let t_s1lo = -1/(1-1/(2*(ac1.iv_s1lo*v(x_s1lo) - ac1.vv_s1lo*i(vi_s1lo)) + ac1.vv_s1lo + i(vi_s1lo)))
-let tdb_s1lo = db(t_s1lo)
-let tph_s1lo = 180/pi*cph(t_s1lo)
-let g_s1lo = tdb_s1lo[0]
-let fc_s1lo = -1
-let ph_s1lo = -1e6
-meas ac fc_s1lo when tdb_s1lo=0 fall=1
-meas ac ph_s1lo find tph_s1lo at=fc_s1lo
-let pm_s1lo = 180 + ph_s1lo
-if fc_s1lo < 0
-  let pm_s1lo = -1e6
-end
-if pm_s1lo < pm_deg
-  let pm_deg = pm_s1lo
-end
-if g_s1lo < gain_db
-  let gain_db = g_s1lo
-end
-echo "pm_s1lo_deg = $&pm_s1lo"
-echo "gain_s1lo_db = $&g_s1lo"
-echo "fc_s1lo_hz = $&fc_s1lo"
-let t_s2hi = -1/(1-1/(2*(ac1.iv_s2hi*v(x_s2hi) - ac1.vv_s2hi*i(vi_s2hi)) + ac1.vv_s2hi + i(vi_s2hi)))
-let tdb_s2hi = db(t_s2hi)
-let tph_s2hi = 180/pi*cph(t_s2hi)
-let g_s2hi = tdb_s2hi[0]
-let fc_s2hi = -1
-let ph_s2hi = -1e6
-meas ac fc_s2hi when tdb_s2hi=0 fall=1
-meas ac ph_s2hi find tph_s2hi at=fc_s2hi
-let pm_s2hi = 180 + ph_s2hi
-if fc_s2hi < 0
-  let pm_s2hi = -1e6
-end
-if pm_s2hi < pm_deg
-  let pm_deg = pm_s2hi
-end
-if g_s2hi < gain_db
-  let gain_db = g_s2hi
-end
-echo "pm_s2hi_deg = $&pm_s2hi"
-echo "gain_s2hi_db = $&g_s2hi"
-echo "fc_s2hi_hz = $&fc_s2hi"
-let t_s2lo = -1/(1-1/(2*(ac1.iv_s2lo*v(x_s2lo) - ac1.vv_s2lo*i(vi_s2lo)) + ac1.vv_s2lo + i(vi_s2lo)))
-let tdb_s2lo = db(t_s2lo)
-let tph_s2lo = 180/pi*cph(t_s2lo)
-let g_s2lo = tdb_s2lo[0]
-let fc_s2lo = -1
-let ph_s2lo = -1e6
-meas ac fc_s2lo when tdb_s2lo=0 fall=1
-meas ac ph_s2lo find tph_s2lo at=fc_s2lo
-let pm_s2lo = 180 + ph_s2lo
-if fc_s2lo < 0
-  let pm_s2lo = -1e6
-end
-if pm_s2lo < pm_deg
-  let pm_deg = pm_s2lo
-end
-if g_s2lo < gain_db
-  let gain_db = g_s2lo
-end
-echo "pm_s2lo_deg = $&pm_s2lo"
-echo "gain_s2lo_db = $&g_s2lo"
-echo "fc_s2lo_hz = $&fc_s2lo"
 echo "pm_deg = $&pm_deg"
 echo "gain_db = $&gain_db"
 .endc

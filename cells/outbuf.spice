@@ -18,11 +18,15 @@
 * than 0.5: lower output conductance (gain) and better matching at the same
 * VGS. Drain at VDDA: VDS = VDDA - AOUT >= 0.45 V, saturated over the range.
 XMF VDDA IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* sink, 4 uA as four copies of the bias unit (W 8 L 4), each its own instance
+* sink, about 3.7 uA from four short devices (W 4 L 1, 0.92 uA each)
+* the short devices keep the sink's gate-drain overlap near 4 fF: each AOUT
+* step kicks VBN through it, and VBN also biases every cell's tail, where a
+* tail current step moves the floating Y by Cgs1/C_Y times the pair's VGS
+* change (W 8 L 4 copies, 9 fF of overlap, left 2-5 mV on the readouts)
 * slew 4 V/us into 1 pF on a falling step; rising steps ride on the
 * follower's gm and settle sooner
-XMS1 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMS2 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMS3 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMS4 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS1 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends outbuf

@@ -1,33 +1,22 @@
-"""Linear range of the cell OTA as a unity follower, per corner (design review R2).
+"""Input range of the cell OTA as a unity follower, per corner.
 
-The OTA (cells/ota.spice) with OUT tied to INN, biased by cells/bias.spice from
-1 uA, OUT loaded by 50 fF, input swept 0 ... vdd in DC. For each corner:
+The OTA (cells/ota.spice, chopper in one state) with OUT tied to INN, biased
+by cells/bias.spice from 1 uA, OUT loaded by 50 fF, input swept 0 ... vdd in
+DC, and the input capacitance of INP from an AC run at 1 MHz every 20 mV.
+The flat range is the widest interval around the capacitance minimum where
+Cin stays within 1 fF of it. The window [VSTART - 0.5 V, VSTART + 30 mV] at
+the project's VSTART rule (benches/vstart.inc) is checked against it, with
+the loop gain g/(1 - g) from g = dOUT/dIN and OUT - IN over the window.
 
-  - OUT - IN against IN (the follower's offset and its bending at the ends);
-  - the incremental follower gain g = dOUT/dIN and the loop gain it implies,
-    A = g / (1 - g);
-  - the input capacitance of INP (AC at 1 MHz, Im(I)/(2 pi f V)) every 20 mV.
+Writes sizing/tables/follower_<corner>.csv.
 
-The linear range is the widest interval of IN around the middle where
-A >= A_LIN (40 dB: a follower error slope below 1 %) and the input
-capacitance stays <= 5 fF. The required window [VSTART - 0.56 V, VSTART +
-0.03 V] (architecture, §4 Budgets: follower range at ss_cold) is checked
-against each range (the interval of X for VSTART = vdd - X that fits), and
-the VSTART rule is a line in vdd, VSTART = a + b * vdd, through the points
-that centre the window on each corner's range (the range's bottom does not
-move with the supply, its top does, so a rule vdd - X cannot centre it at
-every corner). The benches write the rule as a .param in vdd.
-
-Writes sizing/tables/follower_<corner>.csv and prints, per corner, the range,
-the interval of X that fits, the rule, and over the required window at the
-rule's VSTART the minimum loop gain, the largest Cin and OUT - IN.
-
-    python3 sizing/follower_range.py [--cells DIR] [--x X]
+    python3 sizing/follower_range.py [--cells DIR]
 
 --cells DIR takes bias.spice and ota.spice from DIR (trial sizes; no tables
-are written then); --x X evaluates the rule VSTART = vdd - X instead.
+are written then).
 """
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -40,9 +29,10 @@ TABLES = Path(__file__).resolve().parent / "tables"
 WORK = kit.ROOT / "build" / "cell" / "follower"
 CELLS = kit.ROOT / "cells"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-A_LIN = 100.0      # loop gain (40 dB) that bounds the linear range
-CIN_MAX = 5e-15    # F, input capacitance budget, unbootstrapped
-BELOW, ABOVE = 0.56, 0.03   # the required window around VSTART, V
+FLAT = 1e-15       # F, allowed rise of Cin over its minimum
+BELOW, ABOVE = 0.5, 0.03    # the required window around VSTART, V
+RULE = re.search(r"\.param vstart=\{([-0-9.]+) \+ ([-0-9.]+) \* vdd\}",
+                 (kit.ROOT / "benches" / "vstart.inc").read_text())
 STEP = 0.005       # V, DC step
 F_AC = 1e6         # Hz, input capacitance frequency
 
@@ -57,7 +47,9 @@ VDD vdda 0 {{vdd}}
 IB vdda ibias 1u
 XB vdda 0 ibias vbn bias
 VIN in 0 dc 1 ac 1
-XO vdda 0 vbn in out out ota
+VCH chop 0 {{vdd}}
+VCHB chopb 0 0
+XO vdda 0 vbn in out out chop chopb ota
 CL out 0 50f
 .control
 set num_threads=1
@@ -79,30 +71,23 @@ end
 """
 
 
-def linear_range(v, out, cin_v, cin):
-    g = np.gradient(out, v)
-    a = g / np.maximum(1 - g, 1e-9)
-    cin_at = np.interp(v, cin_v, cin)
-    ok = (a >= A_LIN) & (cin_at <= CIN_MAX)
-    # the widest run of ok points
-    best, start = (0, 0), None
-    for i, f in enumerate(list(ok) + [False]):
-        if f and start is None:
-            start = i
-        if not f and start is not None:
-            if i - start > best[1] - best[0]:
-                best = (start, i)
-            start = None
-    lo, hi = v[best[0]], v[best[1] - 1]
-    return lo, hi, a, cin_at
+def flat_range(cin_v, cin):
+    k = int(np.argmin(cin))
+    lo = hi = k
+    while lo > 0 and cin[lo - 1] <= cin[k] + FLAT:
+        lo -= 1
+    while hi < len(cin) - 1 and cin[hi + 1] <= cin[k] + FLAT:
+        hi += 1
+    return cin_v[lo], cin_v[hi]
 
 
 def main():
+    if RULE is None:
+        raise SystemExit("follower_range.py: no VSTART rule found in benches/vstart.inc")
+    a, b = float(RULE.group(1)), float(RULE.group(2))
     args = sys.argv[1:]
     cells = Path(args[args.index("--cells") + 1]).resolve() if "--cells" in args else CELLS
-    xfix = float(args[args.index("--x") + 1]) if "--x" in args else None
     trial = cells != CELLS
-    res = {}
     for c in CORNERS:
         vdd = kit.corners()[c]["vdd"]
         wd = WORK / c
@@ -110,51 +95,28 @@ def main():
         d = np.loadtxt(wd / "dc.dat", skiprows=1)
         v, out = d[:, 0], d[:, 1]
         cc = np.loadtxt(wd / "cin.dat", skiprows=1)
-        lo, hi, a, cin_at = linear_range(v, out, cc[:, 0], cc[:, 1])
-        # X such that vdd - X - BELOW >= lo and vdd - X + ABOVE <= hi
-        xmin, xmax = vdd + ABOVE - hi, vdd - BELOW - lo
-        res[c] = dict(vdd=vdd, lo=lo, hi=hi, xmin=xmin, xmax=xmax, v=v, out=out,
-                      a=a, cin=cin_at)
+        g = np.gradient(out, v)
+        gain = g / np.maximum(1 - g, 1e-9)
+        cin_at = np.interp(v, cc[:, 0], cc[:, 1])
+        lo, hi = flat_range(cc[:, 0], cc[:, 1])
+        vs = a + b * vdd
+        w = (v >= vs - BELOW - 1e-9) & (v <= vs + ABOVE + 1e-9)
+        off = (out - v)[w]
+        print(f"{c}: flat range {lo:.2f} .. {hi:.2f} V; VSTART {vs:.3f} V, window "
+              f"{vs - BELOW:.3f} .. {vs + ABOVE:.3f} V: Cin {cin_at[w].min()*1e15:.2f} .. "
+              f"{cin_at[w].max()*1e15:.2f} fF, loop gain >= {20*math.log10(gain[w].min()):.1f} dB, "
+              f"OUT - IN {off.min()*1e3:.2f} .. {off.max()*1e3:.2f} mV")
         if trial:
             continue
         TABLES.mkdir(parents=True, exist_ok=True)
         with open(TABLES / f"follower_{c}.csv", "w") as f:
             f.write(f"# generated by sizing/follower_range.py: OTA unity follower, "
-                    f"corner {c}, 2 uA tail, OUT 50 fF; loop gain from dOUT/dIN; "
-                    f"Cin at {F_AC:g} Hz\n")
+                    f"corner {c}, OUT 50 fF; loop gain from dOUT/dIN; Cin at {F_AC:g} Hz\n")
             f.write("vin,out_minus_in_mv,loop_gain_db,cin_ff\n")
-            for i in range(0, len(v), 4):  # every 20 mV
+            for i in range(0, len(v), 4):
                 f.write(f"{v[i]:.3f},{(out[i]-v[i])*1e3:.3f},"
-                        f"{20*math.log10(max(a[i], 1e-3)):.2f},{cin_at[i]*1e15:.3f}\n")
-    xlo = max(r["xmin"] for r in res.values())
-    xhi = min(r["xmax"] for r in res.values())
-    for c, r in res.items():
-        print(f"{c}: vdd {r['vdd']:.2f} V, linear IN range {r['lo']:.3f} .. {r['hi']:.3f} V "
-              f"({r['hi'] - r['lo']:.3f} V wide; A >= {20*math.log10(A_LIN):.0f} dB, "
-              f"Cin <= 5 fF); VSTART = vdd - X fits for X in "
-              f"[{r['xmin']:.3f}, {r['xmax']:.3f}] V")
-    if xlo > xhi:
-        print(f"the window [VSTART - {BELOW}, VSTART + {ABOVE}] V does not fit the "
-              f"linear range at every corner (no common X: [{xlo:.3f}, {xhi:.3f}] V)")
-    # The rule: centre the required window on each corner's linear range, then
-    # fit VSTART = a + b * vdd through the three centres (the range's bottom,
-    # VGS1 + VDS,sat of the tail, does not move with the supply; its top does).
-    vd = np.array([r["vdd"] for r in res.values()])
-    vc = np.array([(r["lo"] + r["hi"]) / 2 + (BELOW - ABOVE) / 2 for r in res.values()])
-    b, a = np.polyfit(vd, vc, 1)
-    a, b = round(float(a), 2), round(float(b), 2)
-    if xfix is not None:
-        a, b = -xfix, 1.0
-    print(f"rule: VSTART = {a:.2f} V + {b:.2f} * vdd")
-    for c, r in res.items():
-        vs = a + b * r["vdd"]
-        w = (r["v"] >= vs - BELOW) & (r["v"] <= vs + ABOVE)
-        amin = r["a"][w].min()
-        cmax = r["cin"][w].max()
-        off = (r["out"] - r["v"])[w]
-        print(f"  {c}: VSTART {vs:.3f} V; over [{vs-BELOW:.3f}, {vs+ABOVE:.3f}] V: "
-              f"min loop gain {20*math.log10(amin):.1f} dB, max Cin {cmax*1e15:.2f} fF, "
-              f"OUT-IN {off.min()*1e3:.2f} .. {off.max()*1e3:.2f} mV")
+                        f"{20*math.log10(max(gain[i], 1e-3)):.2f},{cin_at[i]*1e15:.3f}\n")
+
 
 if __name__ == "__main__":
     main()

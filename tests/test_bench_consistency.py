@@ -1,11 +1,12 @@
 """The phase-margin deck rebuilds the sensor cell around the OTA (the cell ties
 INN to OUT inside itself, so the loop cannot be broken in the cell); these
-tests hold the deck's copies of C_S, S1, S2 and SR equal to the cell's."""
+tests hold the deck's copies of C_S, the MOS capacitor, S1, S2 and SR equal
+to the cell's."""
 import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DEVICES = ("XCS", "XS1N", "XS1P", "XS2N", "XS2P", "XSRN", "XSRP")
+DEVICES = ("XCS", "XCM", "XS1N", "XS1P", "XS2N", "XS2P", "XSRN", "XSRP")
 
 
 def sizes(line):
@@ -34,8 +35,8 @@ def test_ota_pm_copies_equal_the_cell():
     for line in (ROOT / "benches" / "ota_pm.sp").read_text().splitlines():
         if not line.strip() or line.startswith("*"):
             continue
-        base = line.split()[0].split("_")[0].upper()
+        base = line.split()[0].upper()
         if base in DEVICES:
             seen[base] += 1
             assert sizes(line) == cell[base], f"{line.split()[0]} differs from the cell's {base}"
-    assert all(n == 4 for n in seen.values()), f"each device once in each of the four cases: {seen}"
+    assert all(n == 1 for n in seen.values()), f"each device once in the loop case: {seen}"

@@ -2,6 +2,7 @@
 prints a failing figure (pm_deg = -1e6), never an old value. The deliberate
 test bug tests/faults/ota_pm_no_crossing.patch is applied to a copy of the
 deck, which is then run in ngspice with the kit header at tt."""
+import os
 import re
 import shutil
 import subprocess
@@ -21,8 +22,9 @@ def run_deck(deck_path, workdir):
     # kit.run would stop on, and the deck's own answer to them is under test.
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "deck.sp").write_text(text)
+    # the deck includes the project's VSTART rule through $ROOT
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True,
-                       text=True, timeout=300)
+                       text=True, timeout=300, env={**os.environ, "ROOT": str(ROOT)})
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     return r.stdout
 

@@ -1,0 +1,589 @@
+"""Paper budget of the sensor cell's offset and noise at n = 8, per corner
+(architecture, §4 Budgets, rows "Offset" and "Noise at AOUT").
+
+Every capacitance, gm and noise figure comes from runs made here at each
+corner: the cell bench (benches/cell.sp), a small AC and operating-point run of
+the cell, and the cell's .noise deck (benches/cell_noise.sp).
+
+    python3 sizing/budget.py [--cells DIR] [--corner tt,ss_cold,ff_hot]
+"""
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+
+TABLES = Path(__file__).resolve().parent / "tables"
+WORK = kit.ROOT / "build" / "sizing" / "budget"
+CONFIG = kit.ROOT / "signoff" / "ebetrace.toml"
+CELL_BENCH = kit.ROOT / "benches" / "cell.sp"
+NOISE_BENCH = kit.ROOT / "benches" / "cell_noise.sp"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+N = 8
+C_F = 1e-15          # the noise deck's finger, and the cell bench's 1 fF cell
+BOLTZMANN = 1.380649e-23
+# threshold Pelgrom coefficients of the kit, mV um, as the design review quotes them
+PELGROM = {"nfet_01v8": 3.36, "pfet_01v8": 5.86, "pfet_01v8_lvt": 10.9}
+
+# nets of the cell's ports in the decks built here
+PORT_NETS = {
+    "VDDA": "vdda", "VSSA": "0", "VBN": "vbn", "PH1": "ph1", "PH1B": "ph1b",
+    "PH2": "ph2", "PH2B": "ph2b", "RSTI": "rsti", "RSTIB": "rstib",
+    "CHOP": "chop", "CHOPB": "chopb", "VSTART": "vstart", "PLATE": "plate",
+    "OUT": "out",
+}
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6, "g": 1e9}
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+def spice_number(text):
+    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not m:
+        raise BudgetError(f"not a SPICE number: {text}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
+
+
+# project files
+
+def signoff_settings():
+    with open(CONFIG, "rb") as f:
+        data = tomllib.load(f)
+    return data["library"]["cells"], data.get("spice", {}).get("options", "")
+
+
+def netlist(cells_dir):
+    names, _ = signoff_settings()
+    text = ""
+    for name in names:
+        path = cells_dir / f"{name}.spice"
+        if not path.exists():
+            raise BudgetError(f"missing cell file {path}")
+        text += path.read_text() + "\n"
+    return text
+
+
+def subckt(cells_dir, name):
+    """Ports and body lines of one subcircuit, continuation lines joined."""
+    path = cells_dir / f"{name}.spice"
+    if not path.exists():
+        raise BudgetError(f"missing cell file {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    body, ports = None, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            body, ports = [], [w.upper() for w in words[2:] if "=" not in w]
+        elif words[0].lower() == ".ends" and body is not None:
+            return ports, body
+        elif body is not None:
+            body.append(line)
+    raise BudgetError(f"{path}: no subcircuit {name}")
+
+
+def transistors(body):
+    """Kit transistors of a subcircuit: name, (d, g, s, b), model, w, l in um."""
+    out = []
+    for line in body:
+        words = line.split()
+        model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+        if not model or "fet" not in model:
+            continue
+        params = dict(re.findall(r"(\w+)=([\w.+-]+)", line))
+        out.append({
+            "name": words[0].upper(),
+            "nets": [w.upper() for w in words[1:5]],
+            "model": model[len("sky130_fd_pr__"):],
+            "w": float(params["w"]), "l": float(params["l"]),
+        })
+    return out
+
+
+def cell_structure(cells_dir):
+    ports, body = subckt(cells_dir, "sensor_cell")
+    unknown = [p for p in ports if p not in PORT_NETS]
+    if unknown:
+        raise BudgetError(f"sensor_cell ports unknown here: {unknown}")
+    ota_line = next((l.split() for l in body if l.split()[-1].lower() == "ota"), None)
+    if not ota_line:
+        raise BudgetError("sensor_cell has no ota instance")
+    if not any("Y" in [w.upper() for w in l.split()[1:]] for l in body):
+        raise BudgetError("sensor_cell has no net Y (the noise deck ties it by name)")
+    island = {"PLATE", "OUT", "Y", "VSTART"}
+    switches = {t["name"].lower() for t in transistors(body)
+                if {t["nets"][0], t["nets"][2]} <= island and t["nets"][0] != t["nets"][2]}
+    _, ota_body = subckt(cells_dir, "ota")
+    devices = transistors(ota_body)
+    pair = [t for t in devices if t["nets"][1] in ("INP", "INN")]
+    mirror = [t for t in devices if t["model"].startswith("pfet")
+              and t["nets"][2] == "VDDA" and t not in pair]
+    if len(pair) < 2 or len(mirror) < 2:
+        raise BudgetError(f"ota: pair {[t['name'] for t in pair]}, "
+                          f"mirror {[t['name'] for t in mirror]}: two of each needed")
+    return {
+        "ports": ports, "ota": ota_line[0].lower(), "switches": switches,
+        "pair": pair, "mirror": mirror, "chopped": "CHOP" in ports,
+    }
+
+
+def bench_loads():
+    """C_shield and the plate load, equal on the cell bench and the noise deck."""
+    loads = {}
+    for path, shield, plate in ((CELL_BENCH, "CSH_c1p0", "CPL_c1p0"),
+                                (NOISE_BENCH, "CSH", "CPL")):
+        values = {}
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0] in (shield, plate):
+                values[words[0]] = spice_number(words[3])
+        if len(values) != 2:
+            raise BudgetError(f"{path.name}: no {shield} or {plate}")
+        loads[path.name] = (values[shield], values[plate])
+    if len(set(loads.values())) != 1:
+        raise BudgetError(f"C_shield and plate load differ between decks: {loads}")
+    return next(iter(loads.values()))
+
+
+# runs
+
+def compose(corner, cells_dir, body):
+    _, options = signoff_settings()
+    head = kit.header(corner)
+    if options:
+        head += f".option {options}\n"
+    return head + netlist(cells_dir) + body
+
+
+def deck_body(path):
+    """A bench deck without its title line, which would not be first here."""
+    lines = path.read_text().splitlines()
+    return "\n".join(["* " + lines[0]] + lines[1:]) + "\n"
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+def need(figs, names, where):
+    got = {}
+    for name in names:
+        value = figs.get(name)
+        if value is None or not math.isfinite(value) or abs(value) >= 1e5:
+            raise BudgetError(f"{where}: no valid figure {name} ({value})")
+        got[name] = value
+    return got
+
+
+def noise_sections(text):
+    """Per case of the noise deck: {source: V rms}, device totals only."""
+    sections, case = {}, None
+    for line in text.splitlines():
+        if line.startswith("noise case "):
+            case = line.split()[2]
+            sections[case] = {}
+            continue
+        m = re.fullmatch(r"onoise_total([._])(\S+)\s*=\s*(\S+)", line.strip())
+        if m and case:
+            sections[case][m.group(2)] = float(m.group(3))
+    totals = {}
+    for case, items in sections.items():
+        names = sorted(items)
+        # a source's own parts (.id, .1overf, _thermal ...) follow its total
+        tops = [n for n in names
+                if not any(n != p and (n.startswith(p + ".") or n.startswith(p + "_"))
+                           for p in names)]
+        totals[case] = {n: items[n] for n in tops}
+    return totals
+
+
+def source_path(name):
+    parts = name.split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:]
+    if parts[-1].startswith("msky130"):
+        parts = parts[:-1]
+    return parts
+
+
+def classify(name, cell):
+    path = source_path(name)
+    if path[0] == "xb":
+        return "bias"
+    if path[0] != "xc":
+        return "bench"
+    if len(path) > 1 and path[1] in cell["switches"]:
+        return "switch"
+    return "cell"
+
+
+def rms(values):
+    return math.sqrt(sum(v * v for v in values))
+
+
+def run_cell_bench(corner, cells_dir):
+    out = kit.run(compose(corner, cells_dir, deck_body(CELL_BENCH)), WORK / corner / "cell")
+    figs = need(figures(out), ["vout8_c0p5", "vout8_c1p0", "cy_eff_ff", "vsense_cell_mv",
+                               "out_minus_y_mv", "settle_mv"], f"cell bench, {corner}")
+    vdd = kit.corners()[corner]["vdd"]
+    ratio = (figs["vout8_c0p5"] - figs["vout8_c1p0"]) / (N * vdd)
+    if not 0 < ratio < 0.3:
+        raise BudgetError(f"cell bench, {corner}: no C_eff fits the steps ({ratio})")
+    # larger root of ratio = 1/(1 + C) - 0.5/(0.5 + C), C in fF
+    b = 0.5 - 1.5 * ratio
+    c_eff = (b + math.sqrt(b * b - 2 * ratio * ratio)) / (2 * ratio)
+    if abs(c_eff - figs["cy_eff_ff"]) > 0.1:
+        raise BudgetError(f"cell bench, {corner}: C_eff {c_eff:.2f} fF from vout8, "
+                          f"cy_eff_ff {figs['cy_eff_ff']:.2f}")
+    figs["c_eff"] = c_eff * 1e-15
+    return figs
+
+
+def probe_deck(cell):
+    levels = {"ph1": "0", "ph1b": "{vdd}", "ph2": "0", "ph2b": "{vdd}",
+              "rsti": "{vdd}", "rstib": "0", "chop": "0", "chopb": "{vdd}"}
+    nets = [PORT_NETS[p] for p in cell["ports"]]
+    sources = "".join(f"V{n.upper()} {n} 0 {levels[n]}\n" for n in nets if n in levels)
+    gm_lines = ""
+    for t in cell["pair"] + cell["mirror"]:
+        device = f"m.xc.{cell['ota']}.{t['name'].lower()}.msky130_fd_pr__{t['model']}"
+        gm_lines += f"let g = @{device}[gm]\necho \"gm_{t['name'].lower()} = $&g\"\n"
+    return f"""* probe: plate capacitance with S1 and S2 open and SR closed, and the gm of pair and mirror
+.include {kit.ROOT}/benches/vstart.inc
+VDD vdda 0 {{vdd}}
+VVS vstart 0 {{vstart}}
+IB vdda ibias 1u
+XB vdda 0 ibias vbn bias
+{sources}XC {' '.join(nets)} sensor_cell
+VX plate 0 dc {{vstart}} ac 1
+CW out 0 50f
+.control
+set num_threads=1
+op
+{gm_lines}let x_lo = v(vstart) - 0.3
+set x_lo = "$&x_lo"
+ac lin 1 100k 100k
+let c = -imag(i(vx)) / (2 * pi * 100e3)
+echo "cx_hi = $&c"
+alter vx dc = $x_lo
+ac lin 1 100k 100k
+let c = -imag(i(vx)) / (2 * pi * 100e3)
+echo "cx_lo = $&c"
+.endc
+.end
+"""
+
+
+def run_probe(corner, cells_dir, cell):
+    out = kit.run(compose(corner, cells_dir, probe_deck(cell)), WORK / corner / "probe")
+    names = ["cx_hi", "cx_lo"] + [f"gm_{t['name'].lower()}" for t in cell["pair"] + cell["mirror"]]
+    figs = need(figures(out), names, f"probe, {corner}")
+    if not all(0 < figs[n] < 1e-12 for n in ("cx_hi", "cx_lo")):
+        raise BudgetError(f"probe, {corner}: plate capacitance out of range {figs}")
+    return figs
+
+
+def checked_cases(out, cases, where):
+    """Total and device shares of each case; the shares must add up to the total."""
+    figs = figures(out)
+    shares = noise_sections(out)
+    result = {}
+    for case in cases:
+        name = figure_name(case)
+        total = need(figs, [name], where)[name] * 1e-6
+        parts = shares.get(case)
+        if not parts:
+            raise BudgetError(f"{where}: no device shares for {case}")
+        if abs(rms(parts.values()) - total) > 0.02 * total:
+            raise BudgetError(f"{where}, {case}: shares {rms(parts.values()):.3g} V "
+                              f"do not add up to the total {total:.3g} V")
+        result[case] = {"total": total, "shares": parts}
+    return result
+
+
+def run_noise(corner, cells_dir):
+    out = kit.run(compose(corner, cells_dir, deck_body(NOISE_BENCH)), WORK / corner / "noise")
+    cases = ["ph2_hi_out_minus_y", "ph2_lo_out_minus_y", "ph2_hi_y", "ph2_lo_y",
+             "hold_hi_out_minus_y", "hold_lo_out_minus_y", "hold_hi_y", "hold_lo_y",
+             "hold_hi_out", "hold_lo_out", "lowf_out_minus_y"]
+    return checked_cases(out, cases, f"noise deck, {corner}")
+
+
+def run_charge(corner, cells_dir, c_shield, c_xg, c_y):
+    """The noise deck's circuit in PH2, probing the charge that the plate takes
+    off Y when S2 opens, (C_sh + C_Xg + C_f) Y - C_sh OUT, over C_Y."""
+    body = deck_body(NOISE_BENCH)
+    if body.count(".control") != 1:
+        raise BudgetError(f"{NOISE_BENCH.name}: expected one .control block")
+    circuit = body[:body.index(".control")]
+    weight_y = (c_shield + c_xg + C_F) / c_y
+    weight_out = c_shield / c_y
+    runs = ""
+    for level in ("hi", "lo"):
+        runs += f"""alter vtie dc = $tie_{level}
+destroy all
+let uv = 1e6
+noise v(charge) vbez dec 20 200k 3G 1
+let uv = 1e6*onoise_total
+echo "onoise_charge_{level}_uv = $&uv"
+echo "noise case charge_{level}"
+print all
+"""
+    deck = circuit + f"""BCHARGE charge 0 v = {weight_y:.6g}*v(xc.y) - {weight_out:.6g}*v(out)
+.control
+set num_threads=1
+op
+let tie = v(vstart)
+set tie_hi = "$&tie"
+let tie = v(vstart) - 0.3
+set tie_lo = "$&tie"
+{runs}.endc
+.end
+"""
+    out = kit.run(compose(corner, cells_dir, deck), WORK / corner / "charge")
+    return checked_cases(out, ["charge_hi", "charge_lo"], f"charge run, {corner}")
+
+
+def figure_name(case):
+    """The deck's figure for a case, e.g. hold_lo_out_minus_y -> onoise_hold_out_minus_y_lo_uv."""
+    m = re.fullmatch(r"(ph2|hold)_(hi|lo)_(\w+)", case)
+    if case.startswith("charge_"):
+        return f"onoise_{case}_uv"
+    if m:
+        state, level, probe = m.groups()
+        state = "" if state == "ph2" else "hold_"
+        return f"onoise_{state}{probe}_{level}_uv"
+    return f"onoise_{case}_uv"
+
+
+# the budget
+
+def circuit_noise(case, cell, exclude=()):
+    """Noise of a case without the switches (their kT/C is a term of its own)
+    and without the bench's finger and tie resistors."""
+    return rms(v for n, v in case["shares"].items()
+               if classify(n, cell) in ("cell", "bias") and n not in exclude)
+
+
+def budget(corner, cells_dir, cell, c_shield, c_plate_load):
+    temp = kit.corners()[corner]["temp"]
+    kt = BOLTZMANN * (temp + 273.15)
+    bench = run_cell_bench(corner, cells_dir)
+    probe = run_probe(corner, cells_dir, cell)
+    noise = run_noise(corner, cells_dir)
+
+    c_eff = bench["c_eff"]
+    c_xg = c_plate_load + (probe["cx_hi"] + probe["cx_lo"]) / 2
+    c_y = c_eff - c_xg - C_F
+    if c_y <= 0:
+        raise BudgetError(f"{corner}: C_Y {c_y:.3g} F is not positive")
+    c_plate_side = c_shield + c_xg + C_F
+    c_ser = c_plate_side * c_y / (c_plate_side + c_y)
+    offset_gain = 1 + N * (c_shield + c_xg + C_F) / c_eff
+    charge = run_charge(corner, cells_dir, c_shield, c_xg, c_y)
+
+    # offset
+    def side_area(devices):
+        return sum(t["w"] * t["l"] for t in devices) / 2
+
+    def pelgrom(devices):
+        models = {t["model"] for t in devices}
+        if len(models) != 1 or next(iter(models)) not in PELGROM:
+            raise BudgetError(f"no Pelgrom coefficient for {models}")
+        return PELGROM[models.pop()]
+
+    gm_pair = sum(probe[f"gm_{t['name'].lower()}"] for t in cell["pair"])
+    gm_mirror = sum(probe[f"gm_{t['name'].lower()}"] for t in cell["mirror"])
+    sigma_pair = pelgrom(cell["pair"]) / math.sqrt(side_area(cell["pair"]))
+    sigma_mirror = (pelgrom(cell["mirror"]) / math.sqrt(side_area(cell["mirror"]))
+                    * gm_mirror / gm_pair)
+    sigma_mirror_kept = 0.0 if cell["chopped"] else sigma_mirror
+    sigma_vos = math.hypot(sigma_pair, sigma_mirror_kept)
+
+    # noise figures taken from the deck
+    def worst(stem):
+        return max(circuit_noise(noise[s], cell) for s in
+                   (stem.replace("*", "hi"), stem.replace("*", "lo")))
+
+    e_s2 = worst("ph2_*_out_minus_y")
+    e_s1 = worst("hold_*_out_minus_y")
+    y_hold = worst("hold_*_y")
+    out_hold = max(rms(v for n, v in noise[c]["shares"].items() if classify(n, cell) != "bench")
+                   for c in ("hold_hi_out", "hold_lo_out"))
+    # a chopped mirror's low-frequency noise alternates in sign like its offset
+    mirror_sources = {f"m.xc.{cell['ota']}.{t['name'].lower()}.msky130_fd_pr__{t['model']}"
+                      for t in cell["mirror"]} if cell["chopped"] else set()
+    e_low = circuit_noise(noise["lowf_out_minus_y"], cell, exclude=mirror_sources)
+
+    terms = [
+        # name, per event (V), events, weight text
+        ("reset kT/C_Y", math.sqrt(kt / c_y), 1, "sqrt(kT/C_Y)"),
+        ("S1 kT/C", math.sqrt(kt * (c_shield + c_xg)) / c_eff, N, "sqrt(kT(C_sh+C_Xg))/C_eff"),
+        ("S2 kT/C", math.sqrt(kt * c_ser) / c_y, N, "sqrt(kT C_ser)/C_Y"),
+        ("OTA at S2 opening", e_s2 * (c_shield + c_xg) / c_eff, N,
+         f"{e_s2 * 1e6:.0f} uV x (C_sh+C_Xg)/C_eff"),
+        ("OTA at S1 opening", e_s1 * c_xg / c_eff, N, f"{e_s1 * 1e6:.0f} uV x C_Xg/C_eff"),
+        # Y's swing through the pair's gate reaches the island through the
+        # plate's capacitance to fixed nodes twice a transfer: X copies it at
+        # S1's opening and takes it off at S2's. Both are taken as hold's, uncorrelated.
+        ("gate coupling onto Y", math.sqrt(2) * y_hold * (c_xg + C_F) / c_eff, N,
+         f"{y_hold * 1e6:.0f} uV x sqrt2 (C_Xg+C_f)/C_eff"),
+        ("OTA below 200 kHz", e_low * offset_gain, 1, f"{e_low * 1e6:.1f} uV x offset gain"),
+        ("readout in hold", out_hold, 1, "OUT in hold"),
+    ]
+    total = math.sqrt(sum(v * v * k for _, v, k, _ in terms))
+
+    # charge view: what the plate carries off Y at S2's opening and onto the island at S1's
+    def part(case, kind):
+        return rms(v for n, v in case["shares"].items() if classify(n, cell) in kind)
+
+    charge_switch = max(part(charge[c], ("switch",)) for c in charge)
+    charge_circuit = max(part(charge[c], ("cell", "bias")) for c in charge)
+    out_hold_circuit = max(circuit_noise(noise[c], cell) for c in ("hold_hi_out", "hold_lo_out"))
+    charge_terms = [
+        ("S1 kT/C", terms[1][1]),
+        ("S2 opening, switches", charge_switch),
+        ("S2 opening, circuit", charge_circuit),
+        ("S1 opening, OUT", out_hold_circuit * (c_xg + C_F) / c_eff),
+    ]
+    once = sum(v * v for _, v, k, _ in terms if k == 1)
+    charge_total = math.sqrt(once + N * sum(v * v for _, v in charge_terms))
+    return {
+        "corner": corner, "temp": temp, "bench": bench, "probe": probe, "noise": noise,
+        "charge": charge, "charge_terms": charge_terms, "charge_total": charge_total,
+        "c_eff": c_eff, "c_xg": c_xg, "c_y": c_y, "c_ser": c_ser,
+        "c_shield": c_shield, "offset_gain": offset_gain, "gm_ratio": gm_mirror / gm_pair,
+        "sigma_pair": sigma_pair, "sigma_mirror": sigma_mirror, "sigma_vos": sigma_vos,
+        "offset": sigma_vos * offset_gain, "terms": terms, "total": total,
+        "e_s2": e_s2, "e_s1": e_s1, "y_hold": y_hold, "out_hold": out_hold, "e_low": e_low,
+    }
+
+
+def top_shares(case, cell, count=4):
+    items = sorted(case["shares"].items(), key=lambda kv: -kv[1])[:count]
+    return [(".".join(source_path(n)), v, classify(n, cell)) for n, v in items]
+
+
+def report(b, cell):
+    lines = [
+        f"corner {b['corner']}: C_eff {b['c_eff'] * 1e15:.2f} fF (cell bench cy_eff_ff "
+        f"{b['bench']['cy_eff_ff']:.2f}), C_Xg {b['c_xg'] * 1e15:.2f} fF, "
+        f"C_Y {b['c_y'] * 1e15:.2f} fF, C_ser {b['c_ser'] * 1e15:.2f} fF",
+        f"  offset: pair {b['sigma_pair']:.2f} mV, mirror {b['sigma_mirror']:.2f} mV "
+        f"(gm3/gm1 {b['gm_ratio']:.2f}{', chopped: cancels' if cell['chopped'] else ''}), "
+        f"sigma(Vos) {b['sigma_vos']:.2f} mV x gain {b['offset_gain']:.1f} = "
+        f"{b['offset']:.1f} mV at n = {N}",
+        f"  {'noise term':<24}{'each mV':>9}{'times':>7}{'n=8 mV':>9}  weight",
+    ]
+    for name, value, count, weight in b["terms"]:
+        lines.append(f"  {name:<24}{value * 1e3:>9.3f}{count:>7}"
+                     f"{value * 1e3 * math.sqrt(count):>9.3f}  {weight}")
+    lines.append(f"  {'sum (rms)':<24}{'':>16}{b['total'] * 1e3:>9.3f}")
+    lines.append("  charge view, per transfer:")
+    for name, value in b["charge_terms"]:
+        lines.append(f"  {name:<24}{value * 1e3:>9.3f}{N:>7}{value * 1e3 * math.sqrt(N):>9.3f}")
+    lines.append(f"  {'sum (rms), charge view':<24}{'':>16}{b['charge_total'] * 1e3:>9.3f}")
+    lines.append("  largest shares (uV rms):")
+    cases = {**b["noise"], **b["charge"]}
+    for case in ("ph2_lo_out_minus_y", "ph2_lo_y", "hold_lo_y", "hold_lo_out",
+                 "lowf_out_minus_y", "charge_lo"):
+        tops = ", ".join(f"{n} {v * 1e6:.0f}" for n, v, _ in top_shares(cases[case], cell))
+        lines.append(f"    {case} {cases[case]['total'] * 1e6:.0f}: {tops}")
+    return "\n".join(lines)
+
+
+def write_table(b, cell, cells_dir):
+    TABLES.mkdir(parents=True, exist_ok=True)
+    try:
+        where = cells_dir.relative_to(kit.ROOT)
+    except ValueError:
+        where = cells_dir
+    path = TABLES / f"budget_{b['corner']}.csv"
+    rows = [
+        ("c_eff", b["c_eff"] * 1e15, "fF"),
+        ("c_eff_bench", b["bench"]["cy_eff_ff"], "fF"),
+        ("c_xg", b["c_xg"] * 1e15, "fF"),
+        ("c_y", b["c_y"] * 1e15, "fF"),
+        ("c_ser", b["c_ser"] * 1e15, "fF"),
+        ("c_shield", b["c_shield"] * 1e15, "fF"),
+        ("offset_gain", b["offset_gain"], ""),
+        ("gm_mirror_over_pair", b["gm_ratio"], ""),
+        ("sigma_pair", b["sigma_pair"], "mV"),
+        ("sigma_mirror", b["sigma_mirror"], "mV"),
+        ("mirror_chopped", int(cell["chopped"]), ""),
+        ("sigma_vos", b["sigma_vos"], "mV"),
+        ("offset_sigma_n8", b["offset"], "mV"),
+        ("noise_ota_s2", b["e_s2"] * 1e6, "uV"),
+        ("noise_ota_s1", b["e_s1"] * 1e6, "uV"),
+        ("noise_y_hold", b["y_hold"] * 1e6, "uV"),
+        ("noise_out_hold", b["out_hold"] * 1e6, "uV"),
+        ("noise_ota_low_band", b["e_low"] * 1e6, "uV"),
+    ]
+    for name, value, count, _ in b["terms"]:
+        key = re.sub(r"\W+", "_", name.lower()).strip("_")
+        rows.append((f"term_{key}", value * 1e3, "mV"))
+        rows.append((f"term_{key}_n8", value * 1e3 * math.sqrt(count), "mV"))
+    rows.append(("noise_sum_n8", b["total"] * 1e3, "mV rms"))
+    for name, value in b["charge_terms"]:
+        key = re.sub(r"\W+", "_", name.lower()).strip("_")
+        rows.append((f"charge_view_{key}", value * 1e3, "mV"))
+    rows.append(("charge_view_sum_n8", b["charge_total"] * 1e3, "mV rms"))
+    for case, data in sorted({**b["noise"], **b["charge"]}.items()):
+        rows.append((f"deck_{case}", data["total"] * 1e6, "uV"))
+        for rank, (source, value, _) in enumerate(top_shares(data, cell), 1):
+            rows.append((f"share_{case}_{rank}_{source}", value * 1e6, "uV"))
+    with open(path, "w", newline="") as f:
+        f.write(f"# generated by sizing/budget.py --cells {where}, corner {b['corner']}\n")
+        w = csv.writer(f)
+        w.writerow(["quantity", "value", "unit"])
+        for name, value, unit in rows:
+            w.writerow([name, f"{value:.5g}", unit])
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cells", default=str(kit.ROOT / "cells"))
+    parser.add_argument("--corner", default=",".join(CORNERS))
+    args = parser.parse_args()
+    cells_dir = Path(args.cells).resolve()
+    try:
+        cell = cell_structure(cells_dir)
+        c_shield, c_plate_load = bench_loads()
+        for corner in args.corner.split(","):
+            if corner not in kit.corners():
+                raise BudgetError(f"unknown corner {corner}")
+            b = budget(corner, cells_dir, cell, c_shield, c_plate_load)
+            print(report(b, cell))
+            print(f"  wrote {write_table(b, cell, cells_dir).relative_to(kit.ROOT)}")
+    except (BudgetError, RuntimeError) as err:
+        print(f"budget.py: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

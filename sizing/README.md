@@ -123,3 +123,111 @@ the range only. With these values:
   not met (a mirror of 100 µm² and a pair of 40 µm² would be needed, and that
   area costs phase margin and R8 noise). The offset-cancelled readout of
   architecture §6 is the planned answer.
+
+## Paper budget
+
+`python3 sizing/budget.py` (about 6 s for three corners) builds the offset
+and noise budget of architecture §4, rows "Offset" and "Noise at AOUT", at
+n = 8, and writes `tables/budget_<corner>.csv`. Every figure in it comes
+from runs that the script makes at the corner:
+
+| run | gives |
+|---|---|
+| cell bench (`benches/cell.sp`) | C_eff, the island capacitance for which ΔY = −Vdd·C_f/(C_f + C_eff) gives the simulated vout8 of the 0.5 and 1.0 fF cells |
+| AC run of the cell at 100 kHz, S1 and S2 open, SR closed | the cell's own capacitance on the plate, which with the 15 fF plate load is C_Xg; gm of the pair and the mirror |
+| cell noise deck (`benches/cell_noise.sp`) | .noise of OUT − Y, Y and OUT in PH2 and in hold, Y at VSTART and at VSTART − 0.3 V, with every device's share |
+| the noise deck's circuit in PH2 | the charge that the plate takes off Y when S2 opens (charge view, below) |
+
+C_Y = C_eff − C_Xg − C_f, with C_f = 1 fF and C_sh = 80 fF. The terms and
+their weights are those of architecture §4:
+
+| term | counted | weight |
+|---|---|---|
+| reset | once | √(kT/C_Y) |
+| S1 | each transfer | √(kT(C_sh + C_Xg))/C_eff |
+| S2 | each transfer | √(kT·C_ser)/C_Y, C_ser the series of C_sh + C_Xg + C_f and C_Y |
+| OTA at S2's opening | each transfer | OUT − Y in PH2, × (C_sh + C_Xg)/C_eff |
+| OTA at S1's opening | each transfer | OUT − Y in hold, × C_Xg/C_eff |
+| gate coupling onto Y | each transfer | Y in hold, × √2·(C_Xg + C_f)/C_eff |
+| OTA below 200 kHz | once | OUT − Y in PH2 from 10 Hz to 200 kHz, × the offset gain |
+| readout in hold | once | OUT in hold |
+
+The .noise figures are integrated from 200 kHz to 3 GHz unless named, taken
+at the worse of the two Y levels, and leave out the switches (their kT/C is
+a term of its own) and the bench's finger and tie resistors. The weight of
+the gate coupling is not given in architecture §4. Y's swing through the
+pair's gate reaches the island through the plate's capacitance to fixed
+nodes twice a transfer: X copies it at S1's opening and takes it off at S2's.
+Both are taken equal to the swing in hold and uncorrelated. Per-transfer
+terms add in rms over the eight transfers. The offset is σ(Vos) times the offset gain
+1 + n·(C_sh + C_Xg + C_f)/C_eff, with σ(Vos)² = (3.36/√(W₁L₁))² +
+(gm₃/gm₁·10.9/√(W₃L₃))² in mV, the kit's coefficients as the design review
+quotes them. A cell with CHOP and CHOPB ports is taken as chopped, and the
+mirror's share of the offset and of the noise below 200 kHz is then left
+out. `--cells DIR` runs the same budget on other cell files, and the two
+benches must instantiate the cell with the ports it has.
+
+### First cut
+
+Run on 2026-12-22 on the cells of commit cb6e21f: `python3 sizing/budget.py`.
+Noise figures are at AOUT's input (the cell output) in mV rms at n = 8.
+
+| quantity | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| C_eff (fF) | 38.62 | 34.43 | 31.20 |
+| C_Xg (fF) | 16.16 | 16.07 | 15.97 |
+| C_Y (fF) | 21.46 | 17.36 | 14.23 |
+| offset gain | 21.1 | 23.6 | 25.9 |
+| σ(Vos): pair, mirror (mV) | 0.84, 1.33 | 0.84, 1.26 | 0.84, 1.24 |
+| offset σ at n = 8 (mV) | 33.2 | 35.7 | 38.7 |
+| reset | 0.40 | 0.49 | 0.59 |
+| S1 | 1.34 | 1.64 | 1.98 |
+| S2 | 1.03 | 1.27 | 1.56 |
+| OTA at S2's opening | 2.21 | 2.59 | 2.96 |
+| OTA at S1's opening | 0.49 | 0.65 | 0.84 |
+| gate coupling onto Y | 2.05 | 2.86 | 3.89 |
+| OTA below 200 kHz | 0.83 | 1.04 | 1.28 |
+| readout in hold | 1.23 | 1.50 | 1.83 |
+| **sum** | **3.81** | **4.82** | **6.02** |
+| sum, charge view | 4.54 | 5.98 | 7.69 |
+
+The noise deck's own figures (µV rms, whole circuit, the larger of the two
+Y levels) and their largest shares at tt:
+
+| figure | ss_cold | tt | ff_hot | largest shares at tt |
+|---|---|---|---|---|
+| OUT − Y, PH2 | 351 | 379 | 402 | pair 190 and 187, S2's PMOS 188, tail 127 |
+| Y, PH2 | 1046 | 1231 | 1435 | M1 705, bias unit 631, tail 563 |
+| OUT − Y, hold | 413 | 489 | 579 | M2 295, M1 267, tail 204 |
+| Y, hold | 1155 | 1445 | 1791 | bias unit 852, M1 824, tail 730 |
+| OUT, hold | 1230 | 1507 | 1834 | M1 935, bias unit 859, tail 672 |
+| OUT − Y, 10 Hz-200 kHz, PH2 | 39.6 | 44.2 | 49.4 | pair 30 and 29 (mostly 1/f), mirror 9 and 9 |
+
+The first cut misses the 2 mV row at every corner. The kT/C terms alone
+come to 1.74, 2.13 and 2.58 mV. Of the .noise terms, the gate coupling and
+the readout come from the floating Y: in hold it moves by 1.2-1.8 mV rms,
+driven through the pair's gate capacitance by the tail node, whose noise
+comes from the bias unit, the tail and M1. In this deck VBN feeds one tail. In the row it feeds eight
+tails and the buffer's sink, which narrows the bias unit's noise band; that
+has not been run here. The offset σ of 33-39 mV leaves out switch injection,
+capacitor mismatch, bias and bezel, which the mismatch bench includes
+(45.2 mV at tt).
+
+Charge view. In PH2, OUT follows Y, so C_sh lies across S2 rather than from
+the plate to a fixed node, and the split of architecture §4 does not hold
+for S2. The charge view probes (C_sh + C_Xg + C_f)·Y − C_sh·OUT in PH2, the
+charge that the plate takes off Y when S2 opens, and divides it by C_Y. Per
+transfer, S2's share is 0.69, 1.01 and 1.41 mV (ss_cold, tt, ff_hot) against
+0.37, 0.45 and 0.55 mV by the formula, and the circuit's share is 1.14, 1.45
+and 1.80 mV against 0.93, 1.16 and 1.43 mV for the OTA term at S2's opening
+and half the gate coupling together. The charge view keeps S1's kT/C, takes
+OUT in hold × (C_Xg + C_f)/C_eff for S1's opening, and keeps the terms
+counted once.
+
+Every figure here is an estimate. ngspice has no periodic noise analysis, so
+each term is the stationary noise of one static state, sampled once, and
+noise at successive openings is taken as uncorrelated. The band edges are
+choices: 200 kHz splits per-transfer noise from noise that stays through a
+frame, and 10 Hz stands for a 0.1 s observation (each decade lower adds the
+same 1/f power again). The column mux, the buffer and the ADC are not in the
+readout term.

@@ -31,6 +31,11 @@
 *   ph2_glitch             windows (reset, hold, second reset) in which PH2
 *                          rose above 10 % of vdd or PH1 fell below 90 % (0)
 *   ph2_hold_max_v, ph1_hold_min_v  the extremes in those windows
+*   chop_edges             CHOP crossings of vdd/2 over the whole run (8: one
+*                          at each PH1 rise after transfers 1..8)
+*   chop_edge_ns           min (CHOP edge k - PH2 fall k), k = 1..8
+*   chop_still_max_mv      largest CHOP excursion from 0 in the first reset,
+*                          the hold and the second reset
 
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -39,11 +44,18 @@ Vhalf half 0 {vdd/2}
 Vp90 p90 0 {0.9*vdd}
 Vp10 p10 0 {0.1*vdd}
 
-VCLK clk 0 PULSE(0 {vdd} 10n 1n 1n 249n 500n)
-VRST rst 0 PWL(0 {vdd} 1011.5n {vdd} 1012.5n 0 9011.5n 0 9012.5n {vdd})
-VEN en 0 PWL(0 0 1011.5n 0 1012.5n {vdd} 5011.5n {vdd} 5012.5n 0)
+* CLK, RST and EN through kit inverters on their own supply, as the chip's
+* drivers would deliver them (about 0.3 ns later than the sources)
+.include $ROOT/benches/line_driver.inc
+VDRV vdrv 0 {vdd}
+VCLK clk_source 0 PULSE(0 {vdd} 10n 1n 1n 249n 500n)
+VRST rst_source 0 PWL(0 {vdd} 1011.5n {vdd} 1012.5n 0 9011.5n 0 9012.5n {vdd})
+VEN en_source 0 PWL(0 0 1011.5n 0 1012.5n {vdd} 5011.5n {vdd} 5012.5n 0)
+XDCLK vdrv 0 clk_source clk line_driver
+XDRST vdrv 0 rst_source rst line_driver
+XDEN vdrv 0 en_source en line_driver
 
-XCG vdda vssa clk en rst ph1 ph1b ph2 ph2b rsti rstib clkgen
+XCG vdda vssa clk en rst ph1 ph1b ph2 ph2b rsti rstib chop chopb clkgen
 XBZ vddb vssa ph1 bezel bezel_drv
 
 * clock and reset lines: 40 fF wire + 8 x 4 fF switch gates (estimate)
@@ -59,6 +71,10 @@ CW5 rsti 0 40f
 CG5 rsti 0 32f
 CW6 rstib 0 40f
 CG6 rstib 0 32f
+CW7 chop 0 40f
+CG7 chop 0 32f
+CW8 chopb 0 40f
+CG8 chopb 0 32f
 
 * bezel ring and fingers
 CBZ bezel 0 10p
@@ -83,7 +99,7 @@ CF7 f7 0 1.5f
 
 .control
 set num_threads=1
-save v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(rsti) v(rstib) v(bezel) v(half) v(p90) v(p10) i(vdda) i(vddb)
+save v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(rsti) v(rstib) v(chop) v(chopb) v(bezel) v(half) v(p90) v(p10) i(vdda) i(vddb)
 tran 0.05n 10010n 0 0.5n
 let vdd = 2*v(half)[0]
 
@@ -257,5 +273,37 @@ end
 echo "ph2_glitch = $&ph2_glitch"
 echo "ph2_hold_max_v = $&ph2_hold_max_v"
 echo "ph1_hold_min_v = $&ph1_hold_min_v"
+
+* ---- chopper toggle ----
+let c = v(chop) gt v(half)
+let nc = length(c)
+let cx = abs(c[1,nc-1] - c[0,nc-2])
+let chop_edges = mean(cx)*length(cx)
+let chop_edge = 1e6
+foreach k 1 2 3 4 5 6 7 8
+  let tc = -1
+  let tp = -1
+  meas tran tc when v(chop)=v(half) cross=$k
+  meas tran tp when v(ph2)=v(half) fall=$k
+  if tc < 0 or tp < 0
+    let chop_edge = -1e6
+  else
+    if tc - tp < chop_edge
+      let chop_edge = tc - tp
+    end
+  end
+end
+let chop_edge_ns = chop_edge*1e9
+let ca = 1e6
+let cb = 1e6
+meas tran ca max v(chop) from=0 to=1000n
+meas tran cb max v(chop) from=5600n to=10010n
+let chop_still_max_mv = 1e3*ca
+if cb > ca
+  let chop_still_max_mv = 1e3*cb
+end
+echo "chop_edges = $&chop_edges"
+echo "chop_edge_ns = $&chop_edge_ns"
+echo "chop_still_max_mv = $&chop_still_max_mv"
 .endc
 .end

@@ -33,6 +33,10 @@ row's figures as "name = value" lines:
                    end of reset (3 ns before the rising edge where EN rises)
   n_steps          transfers counted on the 1.5 fF cell's output from the end
                    of reset to the last SAMPLE fall
+  ceff_ff          the island capacitance (fF) for which ideal transfers give
+                   the cell-output Vsense of the 0.5 and 1.0 fF cells at the end
+                   of the last transfer; injection and offset charge common to
+                   both cells cancel in it
   droop_mv         largest change of a cell output from the first SAMPLE fall
                    to the last, 3.5 us later (the first slot's own settling
                    after the hold starts is not droop)
@@ -255,6 +259,25 @@ def count_steps(t, vout, rst_fall, t_end, period):
     return int(np.sum(d < -thr))
 
 
+def ceff_from_vsense(vs, n, vdd, small, large):
+    """Island capacitance (fF) for which n ideal transfers give the cell-output
+    Vsense vs (V) between fingers small and large (fF):
+    vs = n vdd (large/(large + C) - small/(small + C))."""
+    def model(c):
+        return n * vdd * (large / (large + c) - small / (small + c))
+    lo, hi = max(np.sqrt(small * large), 1e-3), 1e4
+    if not model(hi) < vs < model(lo):
+        raise WaveError(f"cell Vsense {vs * 1e3:.1f} mV has no island capacitance for "
+                        f"{small} and {large} fF at n = {n}")
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if model(mid) > vs:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
 def figures(w, fingers, pair, vhalf, period=500e-9):
     """All figures of one row run, as an ordered list of (name, value)."""
     t = column(w, "time")
@@ -271,6 +294,12 @@ def figures(w, fingers, pair, vhalf, period=500e-9):
     if i1 is not None and len(xfer_ends) >= 8:
         v0, vk = staircase(t, column(w, f"shield{i1}"), en_rise, xfer_ends)
         out.append(("step_ratio_pct", step_ratio_pct(v0, vk)))
+    if i1 is not None and cells_with(fingers, 0.5):
+        i05 = index_of(fingers, 0.5, 0)
+        when = xfer_ends[-1] - BEFORE_NS * 1e-9
+        vs_cell = (value_at(t, column(w, f"shield{i05}"), when)
+                   - value_at(t, column(w, f"shield{i1}"), when))
+        out.append(("ceff_ff", ceff_from_vsense(vs_cell, len(xfer_ends), 2 * vhalf, 0.5, 1.0)))
     rst_fall = crossings(t, column(w, "rst"), vhalf, rising=False)
     if len(rst_fall) != 1:
         raise WaveError(f"RST must fall once in the frame, fell {len(rst_fall)} times")

@@ -203,3 +203,17 @@ def test_sample_pulse_without_rise_fails(tmp_path):
         cols["sample"] = np.where(t < first_hold - make_cases.DT, 1.8, cols["sample"])
     r = run_script(rewrite(tmp_path, "norise", high_from_start))
     assert r.returncode == 1 and "SAMPLE pulse 0 has no rising edge" in r.stderr
+
+
+def test_ceff_known_answer():
+    n, vdd = 8, 1.8
+    vs = n * vdd * (1.0 / 37.0 - 0.5 / 36.5)
+    assert abs(vsense.ceff_from_vsense(vs, n, vdd, 0.5, 1.0) - 36.0) < 0.01
+
+
+def test_ceff_catches_factor_of_two_and_sign():
+    n, vdd = 8, 1.8
+    vs = n * vdd * (1.0 / 37.0 - 0.5 / 36.5)
+    assert abs(vsense.ceff_from_vsense(2 * vs, n, vdd, 0.5, 1.0) - 36.0) > 10
+    with pytest.raises(vsense.WaveError):
+        vsense.ceff_from_vsense(-vs, n, vdd, 0.5, 1.0)

@@ -31,7 +31,8 @@ row's figures as "name = value" lines:
                    "First step"): step k = Vout(end of transfer k) -
                    Vout(end of transfer k-1), the end of transfer 0 being the
                    end of reset (3 ns before the rising edge where EN rises)
-  n_steps          transfers counted on the 1.5 fF cell's output from the end
+  n_steps          transfers counted on the largest finger's cell output (or
+                   the --count-finger cell's) from the end
                    of reset to the last SAMPLE fall
   ceff_ff          the island capacitance (fF) for which ideal transfers give
                    the cell-output Vsense of the 0.5 and 1.0 fF cells at the end
@@ -278,7 +279,7 @@ def ceff_from_vsense(vs, n, vdd, small, large):
     return 0.5 * (lo + hi)
 
 
-def figures(w, fingers, pair, vhalf, period=500e-9):
+def figures(w, fingers, pair, vhalf, period=500e-9, count_finger=None):
     """All figures of one row run, as an ordered list of (name, value)."""
     t = column(w, "time")
     holds = sample_falls(t, column(w, "sample"), vhalf)
@@ -303,7 +304,10 @@ def figures(w, fingers, pair, vhalf, period=500e-9):
     rst_fall = crossings(t, column(w, "rst"), vhalf, rising=False)
     if len(rst_fall) != 1:
         raise WaveError(f"RST must fall once in the frame, fell {len(rst_fall)} times")
-    big = fingers.index(max(fingers))
+    counted = max(fingers) if count_finger is None else count_finger
+    if counted not in fingers:
+        raise WaveError(f"no cell with {counted} fF to count transfers on")
+    big = fingers.index(counted)
     out.append(("n_steps", count_steps(t, column(w, f"shield{big}"), rst_fall[0],
                                        holds[-1], period)))
     droop = max(abs(value_at(t, column(w, f"shield{i}"), holds[-1])
@@ -321,6 +325,8 @@ def main(argv=None):
     ap.add_argument("--wave", default="row_wave.txt", help="waveform file, in $SIGNOFF_DIR unless absolute")
     ap.add_argument("--pair", default="0.5,1.0", help="C_finger pair of Vsense, fF: small,large")
     ap.add_argument("--fingers", default=",".join(str(f) for f in FINGERS_FF))
+    ap.add_argument("--count-finger", type=float, default=None,
+                    help="C_finger (fF) of the cell whose steps n_steps counts (default: the largest)")
     ap.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     a = ap.parse_args(argv)
     path = a.wave if os.path.isabs(a.wave) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), a.wave)
@@ -332,7 +338,7 @@ def main(argv=None):
     fingers = [float(x) for x in a.fingers.split(",")]
     pair = tuple(float(x) for x in a.pair.split(","))
     try:
-        figs = figures(read_wave(path), fingers, pair, vdd / 2)
+        figs = figures(read_wave(path), fingers, pair, vdd / 2, count_finger=a.count_finger)
     except WaveError as e:
         print(f"vsense.py: {e}", file=sys.stderr)
         return 1

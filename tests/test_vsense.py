@@ -217,3 +217,14 @@ def test_ceff_catches_factor_of_two_and_sign():
     assert abs(vsense.ceff_from_vsense(2 * vs, n, vdd, 0.5, 1.0) - 36.0) > 10
     with pytest.raises(vsense.WaveError):
         vsense.ceff_from_vsense(-vs, n, vdd, 0.5, 1.0)
+
+
+def test_count_finger_picks_the_counted_cell():
+    exp = EXPECTED["staircase_n16"]
+    base = ["--fingers", ",".join(str(c) for c in exp["fingers"]),
+            "--pair", ",".join(str(c) for c in exp["pair"])]
+    r = run_script(CASES / "staircase_n16.txt", *base, "--count-finger", "0.5")
+    assert r.returncode == 0, r.stderr
+    assert parse(r.stdout)["n_steps"] == exp["n"]
+    r = run_script(CASES / "staircase_n16.txt", *base, "--count-finger", "0.7")
+    assert r.returncode != 0

@@ -246,7 +246,10 @@ def step_ratio_pct(v0, vk):
 
 
 def count_steps(t, vout, rst_fall, t_end, period):
-    """Falling steps larger than a third of the mean step, cycle by cycle."""
+    """Falling steps larger than half the median fall, cycle by cycle.
+
+    The median ignores the small moves of the hold and readout, which a mean
+    of all falls would let pull the threshold down to their size."""
     edges = np.arange(rst_fall + period, t_end + 1e-12, period)
     if len(edges) < 2:
         raise WaveError("too short a waveform to count transfers")
@@ -256,7 +259,7 @@ def count_steps(t, vout, rst_fall, t_end, period):
     falls = d[d < 0]
     if len(falls) == 0:
         return 0
-    thr = abs(np.sum(falls)) / len(falls) / 3.0
+    thr = abs(np.median(falls)) / 2.0
     return int(np.sum(d < -thr))
 
 

@@ -1,8 +1,12 @@
 # Design failures
 
 Each failure met while building Ebetrace, with its cause and its fix. Rows
-that stay unmet are listed in `signoff/pending` with their figures; the
-attempts recorded against them are at the end of this page.
+that stay unmet are listed in `signoff/pending` with their figures. The
+attempts recorded against them are at the end of this page. Figures of the
+revised cell come from `signoff sim signoff/ebetrace.toml BENCH --corner C`
+and `signoff run signoff/ebetrace.toml` on 2026-12-22, or from the scratch
+cell runs named with them (the cell with ideal clocks through kit inverters,
+run outside the project).
 
 ## Integrator OTA, sensor cell, bias
 
@@ -56,3 +60,119 @@ attempts recorded against them are at the end of this page.
     hold's own 6 mV settling counted as droop. Fix: droop runs from the end of
     the first slot to the end of the last (design review R15 compares the
     first slot against the last); 0.39 mV at tt after the fix.
+
+## Revised cell (chopped mirror, level-shifted diode)
+
+11. **The level shift that widened the follower's range moved the OTA's
+    balance point away from the staircase at ff_hot.** The first shifter
+    (nfet_01v8_lvt W 16 L 0.5 under a W 12 L 8 mirror) made the input
+    capacitance flat within 1 fF over the whole window at ss_cold, but
+    D1 then sat one lvt VGS above VDD − VSG at every corner, and the
+    systematic OUT − Y at S2's opening rose to 2.5 mV at ff_hot. The shield
+    figure went from 5.3 mV (no shift) to 20.7 mV there. Cause: the systematic
+    offset of a five-transistor follower is about (VD1 − OUT)/A, and the
+    shift raises VD1 at every corner while only ss_cold needs it. Fix: the
+    smallest shift (W 80 at 50 nA), a mirror of W 2 L 4, and a VSTART rule
+    that starts the staircase nearer the balance point (0.115 V + 0.74 vdd):
+    shield 3.1 / 3.1 / 11.2 mV at tt / ss_cold / ff_hot.
+12. **A large mirror behind the level shifter left a slow settling tail in
+    PH2.** With W 12 L 8 the shifter drove about 0.5 pF of mirror gate from
+    50 nA (a pole near 0.5 MHz), and OUT − Y at S2's opening still moved by
+    1-2 % of the step afterwards. Fix: the mirror is W 2 L 4, which chopping
+    allows because its offset and 1/f noise cancel (0.32-0.81 %).
+13. **Readouts of equal fingers differed by 3-5 mV and the hold figure rose
+    to 2 mV at tt.** Cause: the output buffer's sink had been widened with
+    the bias unit (four W 8 L 4 copies, 9 fF of gate-drain overlap), so every
+    AOUT step kicked VBN. VBN also biases the cell tails, and a tail current
+    step moves a floating Y by Cgs1/C_Y times the pair's VGS change. Fix: the
+    sink is four W 4 L 1 devices (3.7 µA, about 4 fF of overlap). The first
+    try at W 2 L 1 gave only 1.8 µA and slewed (113 mV error at the sample).
+14. **C_eff taken from the 1 fF cell's mean step varied 37-42 fF between
+    corners.** Cause: the step also carries each transfer's offset and
+    injection charge, which is larger at ff_hot. Fix: C_eff is solved from the
+    cell-output Vsense of the 0.5 and 1.0 fF cells, in which charge common to
+    both cancels (36.9 / 37.5 / 38.5 fF at ff_hot / tt / ss_cold, ratio 1.04).
+15. **The n = 16 transfer count read 14 at ss_cold.** Cause: it was counted
+    on the 1.5 fF cell, which leaves the follower's range after about ten
+    transfers at n = 16 (the specification keeps only 0.5 fF linear there),
+    so its late steps fall under the counting threshold. Fix: the count at
+    n = 16 is taken on the 0.5 fF cell. That cell then counted 17 at
+    ss_cold: its output moves 6.7 mV in the first hold cycle, and the
+    threshold, a third of the mean of all falls, had been pulled down to that
+    size by the small moves of the hold. The threshold is now half the median
+    fall (16 at every corner; the planted extra transfer still adds a full
+    step).
+16. **A pair of W 28 L 4 did not lower the mismatch figure.** It gave
+    21.5 mV against 20.1 mV at W 14 L 4 in the mismatch bench, although the
+    same change took a cell-only run with ideal clocks from 15.0 to 10.1 mV.
+    Cause, in part: the larger pair raised C_eff by about 5 fF and its gate
+    couples more of the front end's mismatch onto the floating Y. Kept
+    W 14 L 4. A better-matched shift sink (W 1.68 L 16 in place of W 0.42 L 4)
+    brought the figure to 19.9 mV.
+17. **The clock generator bench was voided when CHOP never toggled.** Cause:
+    a failed measurement that later lines used stops the run. Fix: the bench
+    lists those measurements in `may_fail` and prints failing figures.
+18. **Scratch cell runs started in parallel shared one folder** and gave
+    the same figures for different sizes. Fix: each run has its own folder;
+    the affected figures were run again.
+
+## Rows with recorded attempts
+
+### PH2 settling (`ph2_settling`, at most 0.3 % of the step)
+
+Best: 0.32 / 0.56 / 0.81 % at ss_cold / tt / ff_hot (signoff run).
+
+1. Mirror W 12 L 8 behind the W 16 shifter: 1.1-2.3 % (scratch cell runs).
+2. Mirror W 2 L 4, shifter W 80 at 50 nA: 0.25 / 0.47 / 0.75 % (scratch),
+   0.32 / 0.56 / 0.81 % on the real front end.
+3. Shifter current raised four times (sink W 1.68 L 4): 0.41 / 0.63 % at
+   tt / ff_hot, but the shield figure at ff_hot rose to 16.4 mV, over the
+   specification's 15 mV. Reverted.
+
+The tail is the level shifter's pole on the mirror gate. Making it faster
+costs shift, and shift costs tracking at ff_hot (item 11).
+
+### Tracking (`tracking`, mean OUT − Y at S2's opening within ±1 mV)
+
+Best: −0.40 / 0.34 / 1.30 mV at ss_cold / tt / ff_hot.
+
+1. W 16 shifter, VSTART 0.65 V + 0.41 vdd: 2.5 mV at ff_hot.
+2. Same, VSTART 0.115 V + 0.74 vdd: 1.15 mV at ff_hot.
+3. W 80 shifter, mirror W 2 L 4: 1.34 mV at ff_hot (scratch), 1.30 mV on
+   the real front end.
+
+The loop gain is 31-46 dB over the window. Reaching 1 mV at ff_hot needs the
+balance point about 0.1 V lower or some 4 dB more gain, and every shift that
+lowers it at ff_hot also lowers it at ss_cold, where the range needs it.
+
+### Shield margin (`shield_margin`, at most 10.5 mV)
+
+Best: 11.2 mV at ff_hot. The specification's shield row (15 mV) is met at
+every corner. The same three attempts as the tracking row: 20.7, 10.1 and
+11.2 mV at ff_hot.
+
+### Hold droop (`droop`, at most 2 mV)
+
+Best: 0.52 / 1.18 / 2.35 mV at ss_cold / tt / ff_hot.
+
+1. Sink from W 8 L 4 copies: 2.03 mV at tt, 2.41 mV at ff_hot.
+2. Sink W 4 L 1: 1.35 mV at tt, 2.41 mV at ff_hot.
+3. Better-matched shift sink (W 1.68 L 16): 1.18 mV at tt, 2.35 mV at
+   ff_hot.
+
+The hold starts with a PH1 rise and a CHOP edge, which step the isolated Y by
+about 10 mV at ff_hot, and the cell settles from that through the level
+shifter during the first slot.
+
+### Follower range (`follower_flat_range`)
+
+The window [VSTART − 0.5 V, VSTART + 30 mV] at ss_cold is 0.81-1.34 V; the
+input capacitance is flat within 1 fF over 0.80-1.20 V and rises to 11 fF at
+the top.
+
+1. No shift, tail and bias unit widened (W 16 L 4 from W 8 L 4): bottom of
+   the range from 0.90 to 0.80 V, top 1.14-1.20 V.
+2. W 16 shifter under a W 12 L 8 mirror: flat over the whole window (within
+   0.5-0.9 fF), but tracking and shield failed at ff_hot (item 11).
+3. W 80 shifter under the W 2 L 4 mirror (kept): flat to 1.20 V; the small
+   mirror's output device leaves saturation first at the top.

@@ -10,11 +10,12 @@ severity, judged from its failing case: high where a specified row fails or
 the row misbehaves, medium where a margin or a check is missing, low where
 only the structure of the project is concerned.
 
-Figures of R1-R16 come from ``signoff run signoff/ebetrace.toml`` on the
-schematic, 2026-12-22, and figures of the paper budget from
-``python3 sizing/budget.py``, 2026-12-22, on the first cut. R17-R29 are being
-built. For those the table gives the fix of revision 2 and the row that is
-to cover it. "Open" names the key in ``signoff/pending``.
+Figures come from ``signoff run signoff/ebetrace.toml`` on the schematic,
+2026-12-22, on the revised cell (chopped mirror, level-shifted diode, MIM
+beside a MOS capacitor), unless a row names the first cut. Paper budget
+figures come from ``python3 sizing/budget.py``, 2026-12-22. "Open" names the
+key in ``signoff/pending``. The attempts made on each open row are recorded
+with the design failures.
 
 .. list-table::
    :header-rows: 1
@@ -37,36 +38,39 @@ to cover it. "Open" names the key in ``signoff/pending``.
        below VSTART. The shield is then not bootstrapped and the first step
        grows to about three times the others.
      - high
-     - Mirror in pfet_01v8_lvt. VSTART = 0.65 V + 0.41·vdd, centred on each
-       corner's range.
+     - Mirror in pfet_01v8_lvt, with a level-shifted diode since revision 2.
+       VSTART = 0.115 V + 0.74·vdd.
      - ``sizing/follower_range.py``, ``row.step_ratio_pct``,
-       ``row.out_minus_y_mv``. The range at ss_cold is 0.375 V against
-       0.59 V: open, ``follower_range_ss_cold`` (carried by R22).
+       ``row.out_minus_y_mv``. First step 1.7-7.3 %, met. The flat range
+       is carried by R22.
    * - R3
      - The OTA's finite gain leaks Y toward its balance point every
        transfer, about 5 % of Vsense at 46 dB.
      - medium
      - 54 dB is out of a 5-transistor OTA's reach at this current, so the
        loss is carried in the Vsense budget.
-     - ``ota_pm.gain_db`` (42.3 dB at tt, 39-45 dB over corners) and
-       ``row.vsense_mv``, which meets 150 mV at every corner. Open,
-       ``ota_gain_54db``.
+     - ``ota_pm.gain_db`` (33-34 dB at Y = VSTART, 45-46 dB at
+       VSTART − 0.5 V) and ``row.vsense_mv``, which meets 150 mV at every
+       corner (162.4 mV at ss_cold). Open, ``ota_gain_54db``.
    * - R4
      - At ss_cold a small MIM capacitor spreads about +18 %, not the
        ±11.5 % assumed, so the island capacitance is larger there.
      - medium
      - The island capacitance is budgeted at ss_cold with the kit's
        formula.
-     - ``row.vsense_mv`` at ss_cold (165.2 mV). The island exceeds its
-       budget at the range ends. Open, ``cy_budget_ss_cold``.
+     - ``row.vsense_mv`` at ss_cold (162.4 mV) and ``row.ceff_ff`` held in
+       35.2-38.72 fF (rows ``ceff_min``, ``ceff_max``): 38.5 fF at
+       ss_cold. Met.
    * - R5
      - A shielded plate keeps 15-19 fF to the substrate, which would take
        Vsense to about 110 mV once drawn.
      - high
      - The plate's capacitance to fixed nodes counts in C_eff. Benches load
        the plate with 15 fF until it is drawn, and the MIM was made smaller.
-     - The 15 fF plate load in every cell deck. Drawn and extracted cell:
-       open, ``sensor_cell_layout``, ``extracted_rows``.
+     - The drawn plate and shield, extracted on their own, give 7.8 fF to
+       the substrate with an OUT-tied met3 fill under the plate, and the
+       benches load the plate with 8 fF. Extracted cell: open,
+       ``sensor_cell_layout``, ``extracted_rows``.
    * - R6
      - A bench C_shield placed beside a drawn plate-to-shield capacitance
        would double it, with noise, settling and leak doubling too.
@@ -96,16 +100,16 @@ to cover it. "Open" names the key in ``signoff/pending``.
      - high
      - Offset budget restated, mirror area from the lvt coefficient (see
        R19).
-     - ``mismatch`` bench, 30 fixed seeds: 45.2 mV at tt against 20 mV.
-       Open, ``ebetrace:spec:mismatch``.
+     - ``mismatch`` bench, 30 fixed seeds: 19.9 mV at tt (first cut
+       45.2 mV). Met, with no margin. The architecture's 14 mV is open,
+       ``offset_budget_14mv``.
    * - R10
      - A residual of OUT − Y at S2's opening is multiplied by the shield's
        ratio every transfer and fails the shield row.
      - medium
      - PH2 settling and phase margin checked at C_shield = 100 fF.
-     - ``shield.dvout_mv`` (14.95 mV at ff_hot, met without margin),
-       ``ota_pm.pm_deg`` at 100 fF (at least 68.2°), ``cell`` bench
-       ``settle_mv``. Tightened by R21.
+     - ``shield.dvout_mv`` (11.2 mV at ff_hot), ``ota_pm.pm_deg`` at
+       100 fF (at least 65.9°), ``cell.settle_pct``. Tightened by R21.
    * - R11
      - At ss_cold in the middle of the range the transmission gates are
        nearly off, so S1 and the mux settle far too slowly.
@@ -142,7 +146,9 @@ to cover it. "Open" names the key in ``signoff/pending``.
        tens of millivolts over the readout.
      - medium
      - SR in standard Vt, L = 0.5 µm.
-     - ``row.droop_mv`` (row ``droop``): 0.61 mV at ff_hot. Met.
+     - ``row.droop_mv`` (row ``droop``): 2.35 mV at ff_hot on the revised
+       cell, from the Y step that starts the hold rather than leakage. Open,
+       ``ebetrace:spec:droop``.
    * - R16
      - Near VSTART, S1 conducts through its PMOS, and the bezel must not
        fall before that device has opened.
@@ -166,58 +172,65 @@ to cover it. "Open" names the key in ``signoff/pending``.
      - high
      - SEL changes on the rising edge, SAMPLE falls on the falling edge
        250 ns later, and benches read AOUT at SAMPLE's fall.
-     - Planned: ``row.hold_margin_ns`` at least 100 ns, and the order
-       checked by the controller bench (``ctrl.failures``). Open,
-       ``ebetrace:spec:logic_bench``.
+     - ``row.hold_margin_ns`` (row ``hold_margin``): 250.1 ns at worst.
+       The controller bench checks the order (``ctrl.failures`` = 0), and
+       ``readout.settle_err_mv`` reads AOUT at SAMPLE's fall (0.86 mV at
+       ss_cold). Met.
    * - R19
      - The first cut's offset is 45.2 mV σ at tt, about 1.6 mV of OTA
        offset times 21.
      - high
      - The mirror is chopped every transfer and the pair is sized for
        σVos at most 0.45 mV.
-     - ``mismatch`` bench, and ``ota_pm`` in both chop states. Paper
-       figure of the first cut: 35.7 mV at tt. Open,
-       ``ebetrace:spec:mismatch``.
+     - ``mismatch`` bench: 19.9 mV at tt. ``ota_pm`` in both chop states
+       (at least 65.9°). ``clkgen.chop_edges``, ``chop_edge_ns`` and
+       ``chop_still_max_mv`` hold the toggle's timing and its rest state,
+       and the planted fault ``tests/faults/chop_stuck.patch`` fails
+       ``spec:chop_edges``.
    * - R20
      - The island capacitance moves 27 % between ss_cold and ff_hot, which
        turns Vsense margin at ss_cold into noise at ff_hot.
      - high
      - A small MIM beside a strong-inversion MOS capacitor, spread at most
        1.10.
-     - Planned: a cell bench row on the C_eff ratio ss_cold/ff_hot. First
-       cut on the cell bench: 38.62/31.20 fF = 1.24.
+     - ``row.ceff_ff`` within 35.2-38.72 fF at every corner: 38.5 / 37.5 /
+       36.9 fF at ss_cold / tt / ff_hot, a ratio of 1.04 (first cut 1.24).
+       Met.
    * - R21
      - The shield row reaches 14.95 mV at ff_hot, from 1.5-1.8 mV of
        systematic OUT − Y.
      - high
      - Systematic tracking at most 1 mV and PH2 settling at most 0.3 % at
        every corner.
-     - Planned: cell bench rows on PH2 settling (at most 0.3 %) and
-       systematic OUT − Y (at most 1 mV), and the shield row at most
-       10.5 mV.
+     - Rows ``ph2_settling`` (0.32-0.81 %), ``tracking`` (1.30 mV at
+       ff_hot) and ``shield_margin`` (11.2 mV at ff_hot). Open, with three
+       attempts each. The specification's 15 mV shield row is met.
    * - R22
      - At ss_cold the follower's input capacitance is flat over only
        0.32-0.375 V of a 0.5 V swing and climbs to 10-60 fF at the ends.
      - high
      - The mirror's diode is level-shifted, or an equivalent.
-     - ``sizing/follower_range.py`` per corner, and the planned C_eff ratio
-       row at both range ends. Open, ``follower_range_ss_cold``.
+     - ``sizing/follower_range.py``: flat within 1 fF over 0.80-1.20 V at
+       ss_cold against the 0.81-1.34 V window. Open, ``follower_flat_range``,
+       with three attempts.
    * - R23
      - Benches drove CLK and the controller's outputs into the analog blocks
        from ideal sources.
      - medium
      - Kit inverters between them.
-     - Planned in the row and cell decks. Checked by reading the decks.
+     - CLK, EN, RST and SEL reach the row through two kit inverters in the
+       row, cell, shield, mismatch and clock generator benches. Checked by
+       reading the decks.
    * - R24
      - The lock lacked the main function at typical and the logic's bench
        and slack rows.
      - medium
      - ``vsense_tt``, ``logic_bench``, ``logic_reset``, ``flow_setup``,
        ``flow_hold`` and ``flow_violations`` are locked.
-     - Planned: ``ctrl.failures``, ``ctrl.unknown_outputs`` and the
-       ``flow`` command bench. Open, ``ebetrace:spec:logic_bench``,
-       ``ebetrace:spec:logic_reset``, ``ebetrace:spec:flow_setup``,
-       ``ebetrace:spec:flow_hold``, ``ebetrace:spec:flow_violations``.
+     - ``ctrl.failures`` and ``ctrl.unknown_outputs``: 0 and 0, met. The
+       ``flow`` command bench is not built: open,
+       ``ebetrace:spec:flow_setup``, ``ebetrace:spec:flow_hold``,
+       ``ebetrace:spec:flow_violations``.
    * - R25
      - Project files cited the plan, review IDs and issues, and the review
        table was not where the specification asks for it.
@@ -231,8 +244,9 @@ to cover it. "Open" names the key in ``signoff/pending``.
      - high
      - Only the mirror is chopped. The pair keeps its roles and is sized for
        offset.
-     - Planned: the cell bench prints Y's step at a swap, and
-       ``row.vsense_mv`` at ss_cold.
+     - ``cell.swap_step_mv`` (3.1 / 6.3 / 9.9 mV at ss_cold / tt / ff_hot,
+       the same in every transfer, so it cancels in Vsense) and
+       ``row.vsense_mv`` at ss_cold (162.4 mV).
    * - R27
      - The reset and S2 kT/C land on Y's own capacitance, not on C_eff,
        so the plan's noise terms were low.
@@ -258,11 +272,11 @@ to cover it. "Open" names the key in ``signoff/pending``.
      - high
      - Follower range fixed first, MIM at most 6 fF, MOS capacitor at least
        13 fF, junction and follower spreads counted.
-     - ``row.vsense_mv`` at ss_cold, ``sizing/follower_range.py``, and the
-       cell bench's C_eff (38.62 fF at ss_cold on the first cut).
+     - ``row.vsense_mv`` at ss_cold (162.4 mV), ``row.ceff_ff`` (38.5 fF at
+       ss_cold) and ``sizing/follower_range.py``. MIM 1.2 µm (about 3.6 fF
+       at tt), MOS capacitor W 1.8 L 1 (about 15 fF).
 
 Not covered by any test yet: the first-step reference after SR opens (the
 row bench takes step 1 from the end of reset, as the specification defines
-it, and the stretch row ``first_step`` misses at ff_hot, open
-``first_step_ff_hot``), substrate coupling, and the row's 1/f noise beyond
-the paper budget's low band.
+it), substrate coupling, and the row's 1/f noise beyond the paper budget's
+low band.

@@ -4,7 +4,7 @@ Ebetrace is an eight-cell capacitive fingerprint read-out row in SKY130, product
 fingerprint sensor. Each cell is an active output voltage feedback (AOVF) charge-transfer
 integrator: the cell output drives the met4 shield under the sensor plate, so the 60-100 fF
 plate-to-shield capacitance carries no charge and the 0.2-1.5 fF finger signal integrates on
-C_Y' (about 35 fF) with -Vdd·C_f/(C_f + C_Y') per transfer. After n = 4, 8 or 16 transfers an
+the island capacitance C_eff (about 37 fF) with -Vdd·C_f/(C_f + C_eff) per transfer. After n = 4, 8 or 16 transfers an
 8:1 mux and a source follower read the cells into a 1 pF ADC sample capacitor, one 500 ns slot
 each. A SystemVerilog controller sequences the frame.
 
@@ -12,7 +12,7 @@ each. A SystemVerilog controller sequences the frame.
  CLK 2MHz ─┐        ┌─────────────────────── ebetrace_row ──────────────────────────┐
  START ─┐  │        │  IBIAS→[bias]─VBN──────────────┬──────────────┐               │
  NSEL ──┤  ▼        │                               │              │               │
- ┌──────┴─────────┐ │  CLK,EN→[clkgen]─PH1/PH1B/PH2/PH2B,RSTI/RSTIB  │               │
+ ┌──────┴─────────┐ │  CLK,EN,RST→[clkgen]─PH1/PH2,RSTI,CHOP (+ inverses)           │
  │ ebetrace_ctrl  │─┼─ EN,RST     │    └─PH1→[bezel_drv]─BEZEL──┐  │               │
  │ (SV, d_cosim)  │─┼─ SEL[2:0]   ▼                   finger: 1MΩ+C_f (bench)       │
  └──────┬─────────┘ │  8 x [sensor_cell]: PLATE_i ◄──────────┘  │                   │
@@ -21,33 +21,50 @@ each. A SystemVerilog controller sequences the frame.
                     └────────────────────────────────────────────────────────────────┘
 ```
 
+Each cell's OTA is a five-transistor NMOS-input follower whose PMOS mirror is
+chopped: CHOP toggles at every PH1 rise during the transfers, so the mirror's
+offset changes sign from one transfer to the next and cancels over the even
+transfer counts. A level shift between the mirror's diode node and its gate
+keeps the input pair saturated at the top of the range at ss_cold. C_S is a
+small MIM capacitor beside a MOS capacitor, so the island capacitance moves by
+4 % between corners. VSTART = 0.115 V + 0.74·vdd.
+
 ## Results
 
-Transistor-level schematic (no layout yet: the plate is a 15 fF bench estimate, C_drawn = 0).
-Run: `signoff run signoff/ebetrace.toml`, 2026-12-22, commit 4d6ef27 (the blocks and benches
-as committed here). The limits are the specification's; rows below the line are the
-architecture's budgets, judged by the same run.
+Transistor-level schematic: the plate is drawn and extracted on its own (8 fF
+to substrate, used as the bench load), the transistors of the cell are not yet
+extracted into the row. Run: `signoff run signoff/ebetrace.toml`, 2026-12-22,
+on the revised cell. The limits are the specification's. Rows below the line
+are the project's own, from the architecture's budgets.
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 208.1 mV | 165.2 mV | 256.2 mV | ≥ 150 mV | met (schematic) |
-| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 1.3 mV | 14.4 mV | 14.95 mV | ≤ 15 mV | met, no margin at ff_hot |
-| linearity (`row.lin_err_pct`) | 0.76 % | 1.75 % | 0.24 % | ≤ 3 % | met |
-| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 45.2 mV | – | – | ≤ 20 mV | **missed** (pending) |
+| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 185.4 mV | 162.4 mV | 207.4 mV | ≥ 150 mV | met (schematic) |
+| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 3.1 mV | 3.1 mV | 11.2 mV | ≤ 15 mV | met (schematic) |
+| linearity (`row.lin_err_pct`) | 1.22 % | 0.91 % | 1.76 % | ≤ 3 % | met (schematic) |
+| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 19.9 mV | – | – | ≤ 20 mV | met (schematic), no margin |
 | output noise (`model.noise_mv`) | – | – | – | ≤ 2 mV | **not built** (pending) |
-| OTA phase margin (`ota_pm.pm_deg`) | 68.2° | 69.7° | 68.3° | ≥ 60° | met |
-| row current (`row.i_row_ua`), bezel apart | 23.5 µA | – | – | ≤ 25 µA | met |
+| OTA phase margin, both chop states (`ota_pm.pm_deg`) | 66.2° | 70.0° | 65.9° | ≥ 60° | met (schematic) |
+| row current (`row.i_row_ua`), bezel apart | 22.3 µA | – | – | ≤ 25 µA | met (schematic) |
 | model agreement (`model.vsense_err_pct`) | – | – | – | ≤ 10 % | **not built** (pending) |
-| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 255.4 mV | 198.4 mV | 313.0 mV | ≥ 150 mV | met |
-| stretch: first step (`row.step_ratio_pct`) | 8.9 % | 1.5 % | 16.3 % | ≤ 10 % | missed at ff_hot (pending) |
-| non-overlap / bezel fall margin (worst, ff_hot) | | | 6.5 / 6.1 ns | ≥ 5 / ≥ 3 ns | met |
-| hold droop (`row.droop_mv`, worst, ff_hot) | | | 0.61 mV | ≤ 2 mV | met |
-| buffer gain (worst slope, ss_cold) / readout settling | | 0.984 | 0.01 mV | ≥ 0.95 / ≤ 1 mV | met |
+| controller bench and reset test (`ctrl`) | 0 failures, 0 unknown | | | 0 | met |
+| controller flow (`flow`) | – | | | slack ≥ 0, 0 violations | **not built** (pending) |
+| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 209.9 mV | 187.0 mV | 227.5 mV | ≥ 150 mV | met |
+| stretch: first step (`row.step_ratio_pct`) | 4.3 % | 1.7 % | 7.3 % | ≤ 10 % | met |
+| C_eff of the island (`row.ceff_ff`) | 37.5 fF | 38.5 fF | 36.9 fF | 35.2-38.72 fF (ratio 1.10) | met |
+| PH2 settling at S2's opening (`cell.settle_pct`) | 0.56 % | 0.32 % | 0.81 % | ≤ 0.3 % | **missed** (pending) |
+| OUT − Y at S2's opening, mean (`cell.sys_mv`) | 0.34 mV | −0.40 mV | 1.30 mV | ±1 mV | **missed** at ff_hot (pending) |
+| shield with 30 % margin | 3.1 mV | 3.1 mV | 11.2 mV | ≤ 10.5 mV | **missed** at ff_hot (pending) |
+| hold droop (`row.droop_mv`) | 1.18 mV | 0.52 mV | 2.35 mV | ≤ 2 mV | **missed** at ff_hot (pending) |
+| hold margin, SAMPLE fall to next SEL change (`row.hold_margin_ns`) | 250.2 ns | 250.3 ns | 250.1 ns | ≥ 100 ns | met |
+| readout at SAMPLE's fall (`readout.settle_err_mv`) | 0.09 mV | 0.86 mV | 0.10 mV | ≤ 1 mV | met |
+| non-overlap / bezel fall margin / CHOP edge (worst, ff_hot) | | | 6.5 / 6.1 / 6.9 ns | ≥ 5 / 3 / 5 ns | met |
 
 Bezel driver current (`row.i_bezel_ua`, excluded from the row current): 16.1 µA at tt.
-Everything not met, and every part of the specification not built yet (the drawn cell, the
-extracted rows, the model, the controller's flow, the datasheet), is listed with its figure and
-reason in `signoff/pending`, which CI prints.
+Everything not met, and every part of the specification not built yet (the drawn
+and extracted cell, the model, the controller's flow, the datasheet), is listed
+with its figure and reason in `signoff/pending`, which CI prints. The attempts
+made on each missed row are in `doc/failures.md`.
 
 ## Commands
 
@@ -64,7 +81,7 @@ this is what CI runs):
 
 - `signoff`, the machine's sign-off command. It judges the specification's rows; its last line
   is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means everything that
-  failed is listed in `signoff/pending`; this first cut ends OPEN.
+  failed is listed in `signoff/pending`; the row ends OPEN today.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (the controller is co-simulated in the row
   benches), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest.
 

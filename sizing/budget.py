@@ -2,15 +2,17 @@
 (architecture, §4 Budgets, rows "Offset" and "Noise at AOUT").
 
 Every capacitance, gm and noise figure comes from runs made here at each
-corner: the cell bench (benches/cell.sp), a small AC and operating-point run of
-the cell, and the cell's .noise deck (benches/cell_noise.sp).
+corner: the cell bench (benches/cell.sp, through `signoff sim`), a small AC
+and operating-point run of the cell, and the cell's .noise deck
+(benches/cell_noise.sp).
 
-    python3 sizing/budget.py [--cells DIR] [--corner tt,ss_cold,ff_hot]
+    python3 sizing/budget.py [--corner tt,ss_cold,ff_hot]
 """
 import argparse
 import csv
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -27,6 +29,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 N = 8
 C_F = 1e-15          # the noise deck's finger, and the cell bench's 1 fF cell
+CHOP_STATES = ("c1", "c0")
 BOLTZMANN = 1.380649e-23
 # threshold Pelgrom coefficients of the kit, mV um, as the design review quotes them
 PELGROM = {"nfet_01v8": 3.36, "pfet_01v8": 5.86, "pfet_01v8_lvt": 10.9}
@@ -145,7 +148,7 @@ def cell_structure(cells_dir):
 def bench_loads():
     """C_shield and the plate load, equal on the cell bench and the noise deck."""
     loads = {}
-    for path, shield, plate in ((CELL_BENCH, "CSH_c1p0", "CPL_c1p0"),
+    for path, shield, plate in ((CELL_BENCH, "CS10", "CP10"),
                                 (NOISE_BENCH, "CSH", "CPL")):
         values = {}
         for line in path.read_text().splitlines():
@@ -172,7 +175,7 @@ def compose(corner, cells_dir, body):
 
 def deck_body(path):
     """A bench deck without its title line, which would not be first here."""
-    lines = path.read_text().splitlines()
+    lines = path.read_text().replace("$ROOT", str(kit.ROOT)).splitlines()
     return "\n".join(["* " + lines[0]] + lines[1:]) + "\n"
 
 
@@ -244,21 +247,49 @@ def rms(values):
     return math.sqrt(sum(v * v for v in values))
 
 
-def run_cell_bench(corner, cells_dir):
-    out = kit.run(compose(corner, cells_dir, deck_body(CELL_BENCH)), WORK / corner / "cell")
-    figs = need(figures(out), ["vout8_c0p5", "vout8_c1p0", "cy_eff_ff", "vsense_cell_mv",
-                               "out_minus_y_mv", "settle_mv"], f"cell bench, {corner}")
-    vdd = kit.corners()[corner]["vdd"]
-    ratio = (figs["vout8_c0p5"] - figs["vout8_c1p0"]) / (N * vdd)
+def printed_figures(text, bench, corner):
+    """The line that `signoff sim` prints for a run: BENCH CORNER: a=1, b=2 ..."""
+    prefix = f"{bench} {corner}:"
+    lines = [l for l in text.splitlines() if l.startswith(prefix)]
+    if len(lines) != 1:
+        raise BudgetError(f"signoff sim {bench} at {corner}: no line '{prefix} ...' in its output")
+    out = {}
+    for item in lines[0][len(prefix):].split(","):
+        name, _, value = item.strip().partition("=")
+        try:
+            out[name] = float(value)
+        except ValueError:
+            pass
+    return out
+
+
+def signoff_sim(bench, corner, config=CONFIG, out_dir=None):
+    out_dir = out_dir or WORK / corner / f"sim_{bench}"
+    command = ["signoff", "sim", str(config.relative_to(kit.ROOT)), bench,
+               "--corner", corner, "--out", str(out_dir.relative_to(kit.ROOT))]
+    r = subprocess.run(command, cwd=kit.ROOT, capture_output=True, text=True, timeout=3600)
+    # exit 1 also means a row of the configuration was missed; the figures are checked below
+    if r.returncode not in (0, 1):
+        raise BudgetError(f"{' '.join(command)} exited {r.returncode}: "
+                          f"{(r.stdout + r.stderr).strip().splitlines()[-3:]}")
+    return printed_figures(r.stdout, bench, corner)
+
+
+def ceff_from_vsense(vsense, vdd):
+    """C in fF from Vsense = n vdd (1/(1 + C) - 0.5/(0.5 + C)), the larger root."""
+    ratio = vsense / (N * vdd)
     if not 0 < ratio < 0.3:
-        raise BudgetError(f"cell bench, {corner}: no C_eff fits the steps ({ratio})")
-    # larger root of ratio = 1/(1 + C) - 0.5/(0.5 + C), C in fF
+        raise BudgetError(f"no C_eff fits Vsense {vsense * 1e3:.1f} mV at {vdd} V")
     b = 0.5 - 1.5 * ratio
-    c_eff = (b + math.sqrt(b * b - 2 * ratio * ratio)) / (2 * ratio)
-    if abs(c_eff - figs["cy_eff_ff"]) > 0.1:
-        raise BudgetError(f"cell bench, {corner}: C_eff {c_eff:.2f} fF from vout8, "
-                          f"cy_eff_ff {figs['cy_eff_ff']:.2f}")
-    figs["c_eff"] = c_eff * 1e-15
+    return (b + math.sqrt(b * b - 2 * ratio * ratio)) / (2 * ratio)
+
+
+def run_cell_bench(corner):
+    figs = need(signoff_sim("cell", corner),
+                ["vsense_cell_mv", "ceff_ff", "sys_mv", "settle_pct", "swap_step_mv",
+                 "hold_step_mv", "droop_mv", "vout8_1p0_mv"], f"cell bench, {corner}")
+    vdd = kit.corners()[corner]["vdd"]
+    figs["c_eff"] = ceff_from_vsense(figs["vsense_cell_mv"] * 1e-3, vdd) * 1e-15
     return figs
 
 
@@ -326,9 +357,10 @@ def checked_cases(out, cases, where):
 
 def run_noise(corner, cells_dir):
     out = kit.run(compose(corner, cells_dir, deck_body(NOISE_BENCH)), WORK / corner / "noise")
-    cases = ["ph2_hi_out_minus_y", "ph2_lo_out_minus_y", "ph2_hi_y", "ph2_lo_y",
-             "hold_hi_out_minus_y", "hold_lo_out_minus_y", "hold_hi_y", "hold_lo_y",
-             "hold_hi_out", "hold_lo_out", "lowf_out_minus_y"]
+    cases = [f"{stem}_{chop}" for chop in CHOP_STATES for stem in
+             ("ph2_hi_out_minus_y", "ph2_lo_out_minus_y", "ph2_hi_y", "ph2_lo_y",
+              "hold_hi_out_minus_y", "hold_lo_out_minus_y", "hold_hi_y", "hold_lo_y",
+              "hold_hi_out", "hold_lo_out", "lowf_out_minus_y")]
     return checked_cases(out, cases, f"noise deck, {corner}")
 
 
@@ -342,20 +374,27 @@ def run_charge(corner, cells_dir, c_shield, c_xg, c_y):
     weight_y = (c_shield + c_xg + C_F) / c_y
     weight_out = c_shield / c_y
     runs = ""
-    for level in ("hi", "lo"):
-        runs += f"""alter vtie dc = $tie_{level}
+    for chop, level_on in zip(CHOP_STATES, ("$vdd_now", "0")):
+        level_off = "0" if level_on != "0" else "$vdd_now"
+        for level in ("hi", "lo"):
+            case = f"charge_{level}_{chop}"
+            runs += f"""alter vchop dc = {level_on}
+alter vchopb dc = {level_off}
+alter vtie dc = $tie_{level}
 destroy all
 let uv = 1e6
 noise v(charge) vbez dec 20 200k 3G 1
 let uv = 1e6*onoise_total
-echo "onoise_charge_{level}_uv = $&uv"
-echo "noise case charge_{level}"
+echo "onoise_{case}_uv = $&uv"
+echo "noise case {case}"
 print all
 """
     deck = circuit + f"""BCHARGE charge 0 v = {weight_y:.6g}*v(xc.y) - {weight_out:.6g}*v(out)
 .control
 set num_threads=1
 op
+let vdd_now = v(vdda)
+set vdd_now = "$&vdd_now"
 let tie = v(vstart)
 set tie_hi = "$&tie"
 let tie = v(vstart) - 0.3
@@ -364,18 +403,11 @@ set tie_lo = "$&tie"
 .end
 """
     out = kit.run(compose(corner, cells_dir, deck), WORK / corner / "charge")
-    return checked_cases(out, ["charge_hi", "charge_lo"], f"charge run, {corner}")
+    cases = [f"charge_{level}_{chop}" for chop in CHOP_STATES for level in ("hi", "lo")]
+    return checked_cases(out, cases, f"charge run, {corner}")
 
 
 def figure_name(case):
-    """The deck's figure for a case, e.g. hold_lo_out_minus_y -> onoise_hold_out_minus_y_lo_uv."""
-    m = re.fullmatch(r"(ph2|hold)_(hi|lo)_(\w+)", case)
-    if case.startswith("charge_"):
-        return f"onoise_{case}_uv"
-    if m:
-        state, level, probe = m.groups()
-        state = "" if state == "ph2" else "hold_"
-        return f"onoise_{state}{probe}_{level}_uv"
     return f"onoise_{case}_uv"
 
 
@@ -391,7 +423,7 @@ def circuit_noise(case, cell, exclude=()):
 def budget(corner, cells_dir, cell, c_shield, c_plate_load):
     temp = kit.corners()[corner]["temp"]
     kt = BOLTZMANN * (temp + 273.15)
-    bench = run_cell_bench(corner, cells_dir)
+    bench = run_cell_bench(corner)
     probe = run_probe(corner, cells_dir, cell)
     noise = run_noise(corner, cells_dir)
 
@@ -423,20 +455,24 @@ def budget(corner, cells_dir, cell, c_shield, c_plate_load):
     sigma_mirror_kept = 0.0 if cell["chopped"] else sigma_mirror
     sigma_vos = math.hypot(sigma_pair, sigma_mirror_kept)
 
-    # noise figures taken from the deck
+    # noise figures taken from the deck, the worst of both Y levels and both chop states
+    def cases(stem):
+        return [f"{stem.replace('*', level)}_{chop}" for level in ("hi", "lo")
+                for chop in CHOP_STATES]
+
     def worst(stem):
-        return max(circuit_noise(noise[s], cell) for s in
-                   (stem.replace("*", "hi"), stem.replace("*", "lo")))
+        return max(circuit_noise(noise[c], cell) for c in cases(stem))
 
     e_s2 = worst("ph2_*_out_minus_y")
     e_s1 = worst("hold_*_out_minus_y")
     y_hold = worst("hold_*_y")
     out_hold = max(rms(v for n, v in noise[c]["shares"].items() if classify(n, cell) != "bench")
-                   for c in ("hold_hi_out", "hold_lo_out"))
+                   for c in cases("hold_*_out"))
     # a chopped mirror's low-frequency noise alternates in sign like its offset
     mirror_sources = {f"m.xc.{cell['ota']}.{t['name'].lower()}.msky130_fd_pr__{t['model']}"
                       for t in cell["mirror"]} if cell["chopped"] else set()
-    e_low = circuit_noise(noise["lowf_out_minus_y"], cell, exclude=mirror_sources)
+    e_low = max(circuit_noise(noise[f"lowf_out_minus_y_{chop}"], cell, exclude=mirror_sources)
+                for chop in CHOP_STATES)
 
     terms = [
         # name, per event (V), events, weight text
@@ -462,7 +498,7 @@ def budget(corner, cells_dir, cell, c_shield, c_plate_load):
 
     charge_switch = max(part(charge[c], ("switch",)) for c in charge)
     charge_circuit = max(part(charge[c], ("cell", "bias")) for c in charge)
-    out_hold_circuit = max(circuit_noise(noise[c], cell) for c in ("hold_hi_out", "hold_lo_out"))
+    out_hold_circuit = worst("hold_*_out")
     charge_terms = [
         ("S1 kT/C", terms[1][1]),
         ("S2 opening, switches", charge_switch),
@@ -489,8 +525,9 @@ def top_shares(case, cell, count=4):
 
 def report(b, cell):
     lines = [
-        f"corner {b['corner']}: C_eff {b['c_eff'] * 1e15:.2f} fF (cell bench cy_eff_ff "
-        f"{b['bench']['cy_eff_ff']:.2f}), C_Xg {b['c_xg'] * 1e15:.2f} fF, "
+        f"corner {b['corner']}: cell bench vsense_cell_mv {b['bench']['vsense_cell_mv']:.2f}, "
+        f"ceff_ff {b['bench']['ceff_ff']:.2f}",
+        f"  C_eff {b['c_eff'] * 1e15:.2f} fF (from vsense_cell_mv), C_Xg {b['c_xg'] * 1e15:.2f} fF, "
         f"C_Y {b['c_y'] * 1e15:.2f} fF, C_ser {b['c_ser'] * 1e15:.2f} fF",
         f"  offset: pair {b['sigma_pair']:.2f} mV, mirror {b['sigma_mirror']:.2f} mV "
         f"(gm3/gm1 {b['gm_ratio']:.2f}{', chopped: cancels' if cell['chopped'] else ''}), "
@@ -506,25 +543,34 @@ def report(b, cell):
     for name, value in b["charge_terms"]:
         lines.append(f"  {name:<24}{value * 1e3:>9.3f}{N:>7}{value * 1e3 * math.sqrt(N):>9.3f}")
     lines.append(f"  {'sum (rms), charge view':<24}{'':>16}{b['charge_total'] * 1e3:>9.3f}")
-    lines.append("  largest shares (uV rms):")
+    lines.append("  largest shares (uV rms), the larger chop state:")
     cases = {**b["noise"], **b["charge"]}
-    for case in ("ph2_lo_out_minus_y", "ph2_lo_y", "hold_lo_y", "hold_lo_out",
+    for stem in ("ph2_lo_out_minus_y", "ph2_lo_y", "hold_lo_y", "hold_lo_out",
                  "lowf_out_minus_y", "charge_lo"):
+        case = max((f"{stem}_{chop}" for chop in CHOP_STATES), key=lambda c: cases[c]["total"])
         tops = ", ".join(f"{n} {v * 1e6:.0f}" for n, v, _ in top_shares(cases[case], cell))
         lines.append(f"    {case} {cases[case]['total'] * 1e6:.0f}: {tops}")
     return "\n".join(lines)
 
 
-def write_table(b, cell, cells_dir):
+def cells_commit():
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=kit.ROOT, capture_output=True,
+                              text=True).stdout.strip()
+
+    commit = git("log", "-1", "--format=%h", "--", "cells") or "unknown"
+    return commit + (" with local changes" if git("status", "--porcelain", "--", "cells") else "")
+
+
+def write_table(b, cell):
     TABLES.mkdir(parents=True, exist_ok=True)
-    try:
-        where = cells_dir.relative_to(kit.ROOT)
-    except ValueError:
-        where = cells_dir
     path = TABLES / f"budget_{b['corner']}.csv"
     rows = [
+        ("vsense_cell", b["bench"]["vsense_cell_mv"], "mV"),
+        ("ceff_bench_steps", b["bench"]["ceff_ff"], "fF"),
+        ("sys_out_minus_y", b["bench"]["sys_mv"], "mV"),
+        ("settle", b["bench"]["settle_pct"], "%"),
         ("c_eff", b["c_eff"] * 1e15, "fF"),
-        ("c_eff_bench", b["bench"]["cy_eff_ff"], "fF"),
         ("c_xg", b["c_xg"] * 1e15, "fF"),
         ("c_y", b["c_y"] * 1e15, "fF"),
         ("c_ser", b["c_ser"] * 1e15, "fF"),
@@ -556,7 +602,8 @@ def write_table(b, cell, cells_dir):
         for rank, (source, value, _) in enumerate(top_shares(data, cell), 1):
             rows.append((f"share_{case}_{rank}_{source}", value * 1e6, "uV"))
     with open(path, "w", newline="") as f:
-        f.write(f"# generated by sizing/budget.py --cells {where}, corner {b['corner']}\n")
+        f.write(f"# generated by sizing/budget.py, corner {b['corner']}, "
+                f"cells of commit {cells_commit()}\n")
         w = csv.writer(f)
         w.writerow(["quantity", "value", "unit"])
         for name, value, unit in rows:
@@ -566,10 +613,9 @@ def write_table(b, cell, cells_dir):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--cells", default=str(kit.ROOT / "cells"))
     parser.add_argument("--corner", default=",".join(CORNERS))
     args = parser.parse_args()
-    cells_dir = Path(args.cells).resolve()
+    cells_dir = kit.ROOT / "cells"
     try:
         cell = cell_structure(cells_dir)
         c_shield, c_plate_load = bench_loads()
@@ -578,7 +624,7 @@ def main():
                 raise BudgetError(f"unknown corner {corner}")
             b = budget(corner, cells_dir, cell, c_shield, c_plate_load)
             print(report(b, cell))
-            print(f"  wrote {write_table(b, cell, cells_dir).relative_to(kit.ROOT)}")
+            print(f"  wrote {write_table(b, cell).relative_to(kit.ROOT)}")
     except (BudgetError, RuntimeError) as err:
         print(f"budget.py: {err}", file=sys.stderr)
         return 1

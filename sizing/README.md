@@ -126,20 +126,26 @@ the range only. With these values:
 
 ## Paper budget
 
-`python3 sizing/budget.py` (about 6 s for three corners) builds the offset
-and noise budget of architecture §4, rows "Offset" and "Noise at AOUT", at
-n = 8, and writes `tables/budget_<corner>.csv`. Every figure in it comes
-from runs that the script makes at the corner:
+`python3 sizing/budget.py` (about 20 s a corner) builds the offset and noise
+budget of architecture §4, rows "Offset" and "Noise at AOUT", at n = 8, and
+writes `tables/budget_<corner>.csv`. Every figure in it comes from runs that
+the script makes at the corner, and a run that fails or leaves a figure out
+stops the script:
 
 | run | gives |
 |---|---|
-| cell bench (`benches/cell.sp`) | C_eff, the island capacitance for which ΔY = −Vdd·C_f/(C_f + C_eff) gives the simulated vout8 of the 0.5 and 1.0 fF cells |
-| AC run of the cell at 100 kHz, S1 and S2 open, SR closed | the cell's own capacitance on the plate, which with the 15 fF plate load is C_Xg; gm of the pair and the mirror |
-| cell noise deck (`benches/cell_noise.sp`) | .noise of OUT − Y, Y and OUT in PH2 and in hold, Y at VSTART and at VSTART − 0.3 V, with every device's share |
+| `signoff sim signoff/ebetrace.toml cell --corner CORNER --out build/sizing/budget/CORNER/sim_cell` | vsense_cell_mv, from which C_eff is solved, and the bench's own figures |
+| AC run of the cell at 100 kHz, S1 and S2 open, SR closed | the cell's own capacitance on the plate, which with the 8 fF plate load is C_Xg; gm of the pair and the mirror |
+| cell noise deck (`benches/cell_noise.sp`) | .noise of OUT − Y, Y and OUT in PH2 and in hold, with every device's share |
 | the noise deck's circuit in PH2 | the charge that the plate takes off Y when S2 opens (charge view, below) |
 
-C_Y = C_eff − C_Xg − C_f, with C_f = 1 fF and C_sh = 80 fF. The terms and
-their weights are those of architecture §4:
+C_eff is the root in fF of vsense_cell_mv = 8·vdd·(1/(1 + C) − 0.5/(0.5 + C)),
+the ideal staircase of the 0.5 and 1.0 fF cells. C_Y = C_eff − C_Xg − C_f,
+with C_f = 1 fF and C_sh = 80 fF. The noise deck holds the cell bench's loads
+(C_shield 80 fF, plate 8 fF, OUT 50 fF) and static gate levels. Y is tied
+through 1 GΩ to VSTART (0.115 V + 0.74·vdd) and to VSTART − 0.3 V, and every
+case runs with CHOP high and with CHOP low. The terms and their weights are
+those of architecture §4:
 
 | term | counted | weight |
 |---|---|---|
@@ -153,24 +159,28 @@ their weights are those of architecture §4:
 | readout in hold | once | OUT in hold |
 
 The .noise figures are integrated from 200 kHz to 3 GHz unless named, taken
-at the worse of the two Y levels, and leave out the switches (their kT/C is
-a term of its own) and the bench's finger and tie resistors. The weight of
-the gate coupling is not given in architecture §4. Y's swing through the
-pair's gate reaches the island through the plate's capacitance to fixed
-nodes twice a transfer: X copies it at S1's opening and takes it off at S2's.
-Both are taken equal to the swing in hold and uncorrelated. Per-transfer
-terms add in rms over the eight transfers. The offset is σ(Vos) times the offset gain
-1 + n·(C_sh + C_Xg + C_f)/C_eff, with σ(Vos)² = (3.36/√(W₁L₁))² +
-(gm₃/gm₁·10.9/√(W₃L₃))² in mV, the kit's coefficients as the design review
-quotes them. A cell with CHOP and CHOPB ports is taken as chopped, and the
-mirror's share of the offset and of the noise below 200 kHz is then left
-out. `--cells DIR` runs the same budget on other cell files, and the two
-benches must instantiate the cell with the ports it has.
+at the worst of the two Y levels and the two chop states, and leave out the
+switches (their kT/C is a term of its own) and the bench's finger and tie
+resistors. The weight of the gate coupling is not given in architecture §4.
+Y's swing through the pair's gate reaches the island through the plate's
+capacitance to fixed nodes twice a transfer: X copies it at S1's opening and
+takes it off at S2's. Both are taken equal to the swing in hold and
+uncorrelated. Per-transfer terms add in rms over the eight transfers. The
+offset is σ(Vos) times the offset gain 1 + n·(C_sh + C_Xg + C_f)/C_eff, with
+σ(Vos)² = (3.36/√(W₁L₁))² + (gm₃/gm₁·10.9/√(W₃L₃))² in mV, the kit's
+coefficients as the design review quotes them. A cell with CHOP and CHOPB
+ports is taken as chopped. The mirror's share of the offset and of the noise
+below 200 kHz then alternates in sign from one transfer to the next and
+cancels over the even n, so both are left out. Its noise above 200 kHz stays
+in the per-transfer terms.
 
 ### First cut
 
-Run on 2026-12-22 on the cells of commit cb6e21f: `python3 sizing/budget.py`.
-Noise figures are at AOUT's input (the cell output) in mV rms at n = 8.
+Run on 2026-12-22 on the cells of commit cb6e21f with the script of commit
+28cc92b: `python3 sizing/budget.py`. That version took C_eff from the old
+cell bench's vout8 of the 0.5 and 1.0 fF cells and loaded the plate with
+15 fF. Its tables are those of that commit. Noise figures are at AOUT's input
+(the cell output) in mV rms at n = 8.
 
 | quantity | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -224,10 +234,146 @@ and half the gate coupling together. The charge view keeps S1's kT/C, takes
 OUT in hold × (C_Xg + C_f)/C_eff for S1's opening, and keeps the terms
 counted once.
 
+### Revised cell
+
+Run on 2026-12-22 on the cells of commit 50fa4ad (chopped mirror with a
+level-shifted diode, pair W 14 L 4, MIM 1.2 µm beside the MOS capacitor):
+`python3 sizing/budget.py`. Noise figures are at the cell output in mV rms at
+n = 8.
+
+| quantity | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| vsense_cell_mv (cell bench) | 161.77 | 184.41 | 205.81 |
+| C_eff from vsense_cell_mv (fF) | 38.54 | 37.53 | 36.97 |
+| ceff_ff (cell bench, steps 2-8 of the 1.0 fF cell) | 37.01 | 38.89 | 41.57 |
+| C_Xg (fF) | 9.16 | 9.07 | 8.98 |
+| C_Y (fF) | 28.39 | 27.46 | 26.99 |
+| offset gain | 19.7 | 20.2 | 20.5 |
+| σ(Vos): pair, mirror before chopping (mV) | 0.45, 1.14 | 0.45, 1.13 | 0.45, 1.14 |
+| offset σ at n = 8, pair only (mV) | 8.9 | 9.1 | 9.2 |
+| reset | 0.35 | 0.39 | 0.43 |
+| S1 | 1.30 | 1.45 | 1.60 |
+| S2 | 0.87 | 0.96 | 1.06 |
+| OTA at S2's opening | 1.20 | 1.33 | 1.47 |
+| OTA at S1's opening | 0.15 | 0.17 | 0.19 |
+| gate coupling onto Y | 1.64 | 1.92 | 2.19 |
+| OTA below 200 kHz | 0.47 | 0.54 | 0.62 |
+| readout in hold | 1.60 | 1.83 | 2.07 |
+| **sum** | **3.08** | **3.51** | **3.95** |
+| sum, charge view | 3.00 | 3.42 | 3.85 |
+
+The noise deck's own figures (µV rms, whole circuit, the larger of the two
+Y levels) and their largest shares at tt:
+
+| figure | ss_cold | tt | ff_hot | largest shares at tt |
+|---|---|---|---|---|
+| OUT − Y, PH2 | 199 | 218 | 240 | M2 130, M1 112, S2's PMOS 90, tail 63 |
+| Y, PH2 | 1413 | 1599 | 1797 | M1 939, tail 903, bias unit 793 |
+| OUT − Y, hold | 219 | 249 | 282 | M2 172, M1 127, tail 100 |
+| Y, hold | 1561 | 1791 | 2032 | M1 1027, tail 1024, bias unit 974 |
+| OUT, hold | 1602 | 1833 | 2075 | M1 1114, tail 989, bias unit 964 |
+| OUT − Y, 10 Hz-200 kHz, PH2 | 25.6 | 28.6 | 32.5 | pair 20 and 18, mirror 6 (left out) |
+
+Both chop states give the same totals to the last printed digit. In the
+schematic the two mirror devices and their chopper switches are equal, so a
+swap only exchanges the names of MA and MB among the shares.
+
+The revised cell still misses the 2 mV row at every corner, now by less
+than the first cut. The kT/C terms alone come to 1.60, 1.78 and 1.97 mV. The
+two largest terms are the gate coupling and the readout in hold, and both come
+from the floating Y, which the tail node moves through the pair's gate
+capacitance. The tail node's noise comes in nearly equal parts from M1, the
+tail and the bias unit. The larger pair (W 14 L 4) raised Y's noise in hold
+from 1.45 to 1.79 mV at tt. In this deck VBN feeds one tail. In the row it
+feeds eight tails, eight level-shift sinks and the buffer's sink, which
+narrows the bias unit's noise band, and that has not been run here.
+
+The offset σ of 8.9-9.2 mV is the pair's alone, against the architecture's
+14 mV. It leaves out switch and chopper injection, capacitor mismatch, bias
+and bezel, which the mismatch bench includes. The mismatch bench was not run
+here.
+
+Two readings of C_eff disagree. Solved from vsense_cell_mv, C_eff falls from
+38.5 fF at ss_cold to 37.0 fF at ff_hot (ratio 1.04 against the budget's
+1.10). The cell bench's ceff_ff, taken from the mean step of transfers 2 to
+8 of one cell, rises from 37.0 to 41.6 fF. Those steps include the moves of
+Y outside PH2 that the bench prints beside them (swap_step_mv 3.1, 6.3 and
+9.9 mV), and a move common to both cells drops out of the Vsense difference.
+The budget uses C_eff from vsense_cell_mv.
+
 Every figure here is an estimate. ngspice has no periodic noise analysis, so
 each term is the stationary noise of one static state, sampled once, and
 noise at successive openings is taken as uncorrelated. The band edges are
 choices: 200 kHz splits per-transfer noise from noise that stays through a
 frame, and 10 Hz stands for a 0.1 s observation (each decade lower adds the
 same 1/f power again). The column mux, the buffer and the ADC are not in the
-readout term.
+readout term. The capacitances (C_eff, C_Xg) are simulated, the σ(Vos) values
+are Pelgrom hand figures, and none of it is the model bench's `noise_mv`.
+
+## Crossings
+
+The specification's ranges allow corners beyond its three: slow and cold at
+the top of the supply, fast and hot at the bottom, and passives against
+transistors. `sizing/crossings.toml` adds them to the project's configuration
+(which it includes, corners and benches unchanged). It lies outside
+`signoff/`, so CI never runs it, and no lock covers it.
+
+| corner | process | vdd (V) | temp (C) | res, cap |
+|---|---|---|---|---|
+| ss_cold_1v98 | ss | 1.98 | −20 | high |
+| ff_hot_1v62 | ff | 1.62 | 85 | low |
+| ss_cold_rc_low | ss | 1.62 | −20 | low |
+| ff_hot_rc_high | ff | 1.98 | 85 | high |
+
+Each block's shortest bench ran once at each crossing on 2026-12-22, cells of
+commit 50fa4ad: `signoff sim sizing/crossings.toml BENCH --corner CORNER
+--out build/crossings/CORNER/BENCH`. The three corners of the specification
+are given beside them for reference: `signoff sim signoff/ebetrace.toml
+BENCH --corner CORNER` the same day, the cell bench from the budget run
+above. Every figure is from the schematic.
+
+| block, bench | figure | limit or budget | tt | ss_cold | ff_hot | ss_cold_1v98 | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high | misses |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clkgen, clkgen (copy) | nonoverlap_ns | ≥ 5 | 7.99 | 12.67 | 6.48 | 6.57 | 9.89 | 12.67 | 6.48 | none |
+| | bezel_fall_margin_ns | ≥ 3 | 9.03 | 15.02 | 6.12 | 7.70 | 10.07 | 15.02 | 6.12 | none |
+| | bezel_edge_ns | ≤ 30 | 11.3 | 16.2 | 9.4 | 11.2 | 11.7 | 16.2 | 9.4 | none |
+| | ph2_pulses, ph2_glitch | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | none |
+| colmux and outbuf, readout | gain_min | ≥ 0.95 | 0.983 | 0.980 | 0.984 | 0.983 | 0.981 | 0.980 | 0.984 | none |
+| | settle_err_mv | ≤ 1 | 0.089 | 0.864 | 0.099 | 0.079 | 0.058 | 0.864 | 0.099 | none |
+| | i_buf_ua | ≤ 4 at tt | 3.69 | 3.30 | 4.04 | 3.46 | 3.90 | 3.30 | 4.04 | none (tt only) |
+| sensor_cell, cell | vsense_cell_mv | | 184.4 | 161.8 | 205.8 | 202.3 | 156.6 | 170.5 | 195.5 | |
+| | vsense_cell_mv × gain_min | ≥ 158 (row 150 at AOUT) | 181.2 | 158.6 | 202.4 | 198.9 | **153.7** | 167.2 | 192.3 | ff_hot_1v62 (budget) |
+| | C_eff from vsense_cell_mv (fF) | spread ≤ 1.10 | 37.53 | 38.54 | 36.97 | 37.63 | 39.88 | 36.49 | 39.00 | none (1.09 over all seven) |
+| | sys_mv | \|·\| ≤ 1 | 0.34 | −0.40 | **1.30** | 0.39 | 0.12 | −0.34 | **1.24** | ff_hot, ff_hot_rc_high |
+| | settle_pct | ≤ 0.3 | **0.56** | **0.32** | **0.81** | 0.28 | **1.39** | **0.33** | **0.81** | every corner but ss_cold_1v98 |
+| | droop_mv | ≤ 2 | 0.89 | 0.77 | **2.38** | 0.01 | 1.85 | 1.36 | 1.83 | ff_hot |
+| | swap_step_mv, hold_step_mv | | 6.3, 7.5 | 3.1, 3.8 | 9.9, 11.5 | 5.4, 8.5 | 6.9, 5.6 | 3.4, 4.1 | 8.8, 10.5 | |
+| ota, ota_pm | pm_deg | ≥ 60 (target 65) | 66.2 | 70.0 | 65.9 | 65.1 | 68.6 | 71.4 | 64.7 | ff_hot_rc_high (target) |
+| | gain_db | | 34.3 | 33.3 | 33.8 | 40.3 | **21.9** | 33.3 | 33.8 | |
+
+The limits are those of `signoff/ebetrace.toml` and of architecture §4 (PH2
+tracking, C_eff spread, hold droop, phase margin target). Vsense is not
+measured at the crossings. Its estimate at AOUT is the cell output times the
+readout bench's smallest gain, held to the architecture's 158 mV. The cell
+bench's droop is the 1.0 fF cell's output over 4 µs of hold, which stands
+for the row's droop between the first and the last readout slot.
+
+The crossings add these misses to those already seen at the three corners:
+
+- ff_hot_1v62: the follower's loop gain at Y = VSTART falls to 21.9 dB (33-34 dB
+  at the three corners), Vsense at AOUT is estimated at 153.7 mV against the
+  158 mV budget (the row's 150 mV is met), and PH2 settling is 1.39% of the
+  step. It is the lowest Vsense and the highest C_eff of all seven corners.
+- ff_hot_rc_high: the phase margin is 64.7°, below the 65° target and above
+  the 60° row. Systematic OUT − Y is 1.24 mV.
+
+The clock generator's own bench (`benches/clkgen.sp`) fails at every corner,
+tt included, because its clkgen instance has no CHOP and CHOPB nets. Its
+figures above come from a copy in `build/` with those two nets added to the
+instance, each loaded like the other clock lines (40 fF wire and 32 fF of
+gates). The copy does not print the CHOP edge's delay after PH2's fall, so
+that budget was not checked. The clock generator and the readout bench
+contain no kit resistor or capacitor, so their passives crossings equal
+ss_cold and ff_hot. `signoff sim` marks i_buf_ua as missed at ff_hot and
+ff_hot_rc_high although the row holds at tt alone. The lock was not compared
+for this configuration and `signoff run` was not used on it.

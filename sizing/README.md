@@ -326,7 +326,7 @@ transistors. `sizing/crossings.toml` adds them to the project's configuration
 | ff_hot_rc_high | ff | 1.98 | 85 | high |
 
 Each block's shortest bench ran once at each crossing on 2026-12-22, cells of
-commit 50fa4ad: `signoff sim sizing/crossings.toml BENCH --corner CORNER
+commit 50fa4ad and benches of commit 47f5213: `signoff sim sizing/crossings.toml BENCH --corner CORNER
 --out build/crossings/CORNER/BENCH`. The three corners of the specification
 are given beside them for reference: `signoff sim signoff/ebetrace.toml
 BENCH --corner CORNER` the same day, the cell bench from the budget run
@@ -334,16 +334,18 @@ above. Every figure is from the schematic.
 
 | block, bench | figure | limit or budget | tt | ss_cold | ff_hot | ss_cold_1v98 | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high | misses |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clkgen, clkgen (copy) | nonoverlap_ns | ≥ 5 | 7.99 | 12.67 | 6.48 | 6.57 | 9.89 | 12.67 | 6.48 | none |
+| clkgen, clkgen | nonoverlap_ns | ≥ 5 | 8.00 | 12.67 | 6.48 | 6.57 | 9.89 | 12.67 | 6.48 | none |
 | | bezel_fall_margin_ns | ≥ 3 | 9.03 | 15.02 | 6.12 | 7.70 | 10.07 | 15.02 | 6.12 | none |
 | | bezel_edge_ns | ≤ 30 | 11.3 | 16.2 | 9.4 | 11.2 | 11.7 | 16.2 | 9.4 | none |
-| | ph2_pulses, ph2_glitch | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 | none |
+| | chop_edge_ns | ≥ 5 | 8.53 | 13.56 | 6.89 | 7.13 | 10.44 | 13.56 | 6.89 | none |
+| | ph2_pulses, ph2_glitch, chop_edges | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | none |
+| | i_clkgen_ua | ≤ 2 at tt | 0.87 | 0.76 | 1.78 | 0.95 | 1.19 | 0.76 | 1.78 | none |
 | colmux and outbuf, readout | gain_min | ≥ 0.95 | 0.983 | 0.980 | 0.984 | 0.983 | 0.981 | 0.980 | 0.984 | none |
 | | settle_err_mv | ≤ 1 | 0.089 | 0.864 | 0.099 | 0.079 | 0.058 | 0.864 | 0.099 | none |
 | | i_buf_ua | ≤ 4 at tt | 3.69 | 3.30 | 4.04 | 3.46 | 3.90 | 3.30 | 4.04 | none (tt only) |
-| sensor_cell, cell | vsense_cell_mv | | 184.4 | 161.8 | 205.8 | 202.3 | 156.6 | 170.5 | 195.5 | |
+| sensor_cell, cell | vsense_cell_mv | ≥ 150 | 184.4 | 161.8 | 205.8 | 202.3 | 156.6 | 170.5 | 195.5 | none |
 | | vsense_cell_mv × gain_min | ≥ 158 (row 150 at AOUT) | 181.2 | 158.6 | 202.4 | 198.9 | **153.7** | 167.2 | 192.3 | ff_hot_1v62 (budget) |
-| | C_eff from vsense_cell_mv (fF) | spread ≤ 1.10 | 37.53 | 38.54 | 36.97 | 37.63 | 39.88 | 36.49 | 39.00 | none (1.09 over all seven) |
+| | C_eff from vsense_cell_mv (fF) | 35.2 to 38.72 | 37.53 | 38.54 | 36.97 | 37.63 | **39.88** | 36.49 | **39.00** | ff_hot_1v62, ff_hot_rc_high |
 | | sys_mv | \|·\| ≤ 1 | 0.34 | −0.40 | **1.30** | 0.39 | 0.12 | −0.34 | **1.24** | ff_hot, ff_hot_rc_high |
 | | settle_pct | ≤ 0.3 | **0.56** | **0.32** | **0.81** | 0.28 | **1.39** | **0.33** | **0.81** | every corner but ss_cold_1v98 |
 | | droop_mv | ≤ 2 | 0.89 | 0.77 | **2.38** | 0.01 | 1.85 | 1.36 | 1.83 | ff_hot |
@@ -351,14 +353,18 @@ above. Every figure is from the schematic.
 | ota, ota_pm | pm_deg | ≥ 60 (target 65) | 66.2 | 70.0 | 65.9 | 65.1 | 68.6 | 71.4 | 64.7 | ff_hot_rc_high (target) |
 | | gain_db | | 34.3 | 33.3 | 33.8 | 40.3 | **21.9** | 33.3 | 33.8 | |
 
-The limits are those of `signoff/ebetrace.toml` and of architecture §4 (PH2
-tracking, C_eff spread, hold droop, phase margin target). Vsense is not
-measured at the crossings. Its estimate at AOUT is the cell output times the
-readout bench's smallest gain, held to the architecture's 158 mV. The cell
-bench's droop is the 1.0 fF cell's output over 4 µs of hold, which stands
-for the row's droop between the first and the last readout slot.
+The limits are the rows of `signoff/ebetrace.toml` and, where it has none,
+architecture §4 (hold droop, phase margin target, Vsense margin). The C_eff
+band is that of the row bench's ceff_ff (a 1.10 spread), held here to the
+same quantity from the cell bench. Vsense at AOUT is not measured at the
+crossings. Its estimate is the cell output times the readout bench's
+smallest gain, held to the architecture's 158 mV. The cell bench's droop is
+the 1.0 fF cell's output over 4 µs of hold, which stands for the row's droop
+between the first and the last readout slot.
 
-The crossings add these misses to those already seen at the three corners:
+At the three corners the cell already misses PH2 settling (0.32-0.81%),
+tracking at ff_hot (1.30 mV) and the hold droop at ff_hot (2.38 mV). The
+crossings add these:
 
 - ff_hot_1v62: the follower's loop gain at Y = VSTART falls to 21.9 dB (33-34 dB
   at the three corners), Vsense at AOUT is estimated at 153.7 mV against the
@@ -366,14 +372,12 @@ The crossings add these misses to those already seen at the three corners:
   step. It is the lowest Vsense and the highest C_eff of all seven corners.
 - ff_hot_rc_high: the phase margin is 64.7°, below the 65° target and above
   the 60° row. Systematic OUT − Y is 1.24 mV.
+- Both fast and hot crossings put C_eff above the band's top (39.88 and
+  39.00 fF). Against the lowest, 36.49 fF at ss_cold_rc_low, the spread over
+  all seven corners is 1.09, inside the 1.10 budget.
 
-The clock generator's own bench (`benches/clkgen.sp`) fails at every corner,
-tt included, because its clkgen instance has no CHOP and CHOPB nets. Its
-figures above come from a copy in `build/` with those two nets added to the
-instance, each loaded like the other clock lines (40 fF wire and 32 fF of
-gates). The copy does not print the CHOP edge's delay after PH2's fall, so
-that budget was not checked. The clock generator and the readout bench
-contain no kit resistor or capacitor, so their passives crossings equal
-ss_cold and ff_hot. `signoff sim` marks i_buf_ua as missed at ff_hot and
-ff_hot_rc_high although the row holds at tt alone. The lock was not compared
-for this configuration and `signoff run` was not used on it.
+The clock generator and the readout bench contain no kit resistor or
+capacitor, so their passives crossings equal ss_cold and ff_hot. `signoff
+sim` marks i_buf_ua as missed at ff_hot and ff_hot_rc_high although the row
+holds at tt alone. The lock was not compared for this configuration and
+`signoff run` was not used on it.

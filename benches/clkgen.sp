@@ -1,41 +1,22 @@
 * Ebetrace block bench: clkgen and bezel_drv over one n = 8 frame.
-* (architecture, §2 Operation, §4 Budgets "Timing" and "Current"; design
-* review R14, R16.) The sign-off command puts the models and the cells before
-* this deck; it holds neither. Parameter vdd comes from the corner header.
+* The sign-off command places the kit header and the cells before this deck.
 *
-* Frame: CLK 2 MHz, 50 %, 1 ns edges, first rising edge at 10 ns. RST and EN
-* change 1.5 ns after a rising CLK edge (with 1 ns edges), as the controller
-* does: 2 cycles RST, 8 cycles EN (8 transfers, 8 PH2 pulses), 8 cycles hold
-* (EN low), then RST again for 2 cycles (checks entry into reset). The frame
-* average currents use the 18 cycles 10 ns .. 9010 ns.
-*
-* Loads until the cells are drawn (architecture, §4 Bench loads): each of the
-* six clkgen outputs drives 40 fF of wire plus 8 switch gates, estimated at
-* 4 fF each (32 fF per line) until sensor_cell exists. BEZEL drives a 10 pF
-* ring and eight fingers, 1 Mohm in series with 0.2/0.5/1.0/1.5 fF twice
-* (the row bench's set), to ground (the plate is an AC ground here).
-*
-* Figures (a failed measurement prints a failing value, never an old one):
-*   nonoverlap_ns          min over both edges and the 8 transfers; the off
-*                          edge is the later of PH fall / PHB rise (vdd/2),
-*                          the on edge the earlier of PH rise / PHB fall
-*   ph_skew_ns             max |PH - PHB| at vdd/2, both phases, both edges
-*   bezel_fall_margin_ns   min (BEZEL falling through 90 % of vdd - PH1B
-*                          rising through vdd/2)
-*   bezel_rise_after_ph1_ns  min (BEZEL rising through 10 % - PH1 rising
-*                          through vdd/2)
-*   bezel_edge_ns          worst 10-90 % rise or 90-10 % fall
-*   i_clkgen_ua            frame average of I(VDDA) (clkgen only)
-*   i_bezel_ua             frame average of I(VDDB) (bezel driver only)
-*   ph2_pulses             PH2 rising through vdd/2 over the whole run (8)
-*   ph2_glitch             windows (reset, hold, second reset) in which PH2
-*                          rose above 10 % of vdd or PH1 fell below 90 % (0)
+* Figures:
+*   nonoverlap_ns            smallest gap from one phase's off edge (later of PH
+*                            fall and PHB rise) to the other's on edge
+*   ph_skew_ns               largest |PH - PHB| at vdd/2
+*   bezel_fall_margin_ns     BEZEL falling through 90 % after PH1B rises
+*   bezel_rise_after_ph1_ns  BEZEL rising through 10 % after PH1 rises
+*   bezel_edge_ns            worst 10-90 % edge of BEZEL
+*   i_clkgen_ua, i_bezel_ua  frame averages of I(VDDA) and I(VDDB)
+*   ph2_pulses               PH2 rising edges (8)
+*   ph2_glitch               reset and hold windows in which PH2 rose above 10 %
+*                            or PH1 fell below 90 % of vdd (0)
 *   ph2_hold_max_v, ph1_hold_min_v  the extremes in those windows
-*   chop_edges             CHOP crossings of vdd/2 over the whole run (8: one
-*                          at each PH1 rise after transfers 1..8)
-*   chop_edge_ns           min (CHOP edge k - PH2 fall k), k = 1..8
-*   chop_still_max_mv      largest CHOP excursion from 0 in the first reset,
-*                          the hold and the second reset
+*   chop_edges               CHOP crossings of vdd/2 (8)
+*   chop_edge_ns             smallest delay from a PH2 fall to the next CHOP edge
+*   chop_still_max_mv        largest CHOP level in the resets and the hold
+* A failed measurement prints a failing value.
 
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -44,8 +25,9 @@ Vhalf half 0 {vdd/2}
 Vp90 p90 0 {0.9*vdd}
 Vp10 p10 0 {0.1*vdd}
 
-* CLK, RST and EN through kit inverters on their own supply, as the chip's
-* drivers would deliver them (about 0.3 ns later than the sources)
+* CLK, RST and EN through kit inverters on their own supply
+* 2 cycles of reset, 8 transfers, 8 cycles of hold, then reset again. RST and
+* EN change 1.5 ns after CLK rises, as from the controller.
 .include $ROOT/benches/line_driver.inc
 VDRV vdrv 0 {vdd}
 VCLK clk_source 0 PULSE(0 {vdd} 10n 1n 1n 249n 500n)
@@ -58,7 +40,7 @@ XDEN vdrv 0 en_source en line_driver
 XCG vdda vssa clk en rst ph1 ph1b ph2 ph2b rsti rstib chop chopb clkgen
 XBZ vddb vssa ph1 bezel bezel_drv
 
-* clock and reset lines: 40 fF wire + 8 x 4 fF switch gates (estimate)
+* clock lines, 40 fF of wire and 8 switch gates (32 fF) each
 CW1 ph1 0 40f
 CG1 ph1 0 32f
 CW2 ph1b 0 40f
@@ -76,7 +58,7 @@ CG7 chop 0 32f
 CW8 chopb 0 40f
 CG8 chopb 0 32f
 
-* bezel ring and fingers
+* bezel ring and fingers, the plates as AC ground
 CBZ bezel 0 10p
 RF0 bezel f0 1meg
 CF0 f0 0 0.2f
@@ -103,7 +85,7 @@ save v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(rsti) v(rstib) v(chop) v(chopb) v(be
 tran 0.05n 10010n 0 0.5n
 let vdd = 2*v(half)[0]
 
-* ---- non-overlap, skew, bezel timing over the 8 transfers ----
+* non-overlap, skew and bezel timing over the 8 transfers
 let nov = 1e6
 let skew = 0
 let bmarg = 1e6
@@ -142,7 +124,7 @@ foreach k 1 2 3 4 5 6 7 8
     let bad = bad + 1
   end
   if bad = 0
-*   edge A: S1 opens (later of PH1 fall, PH1B rise), S2 closes (earlier of PH2 rise, PH2B fall)
+*   S1 opens, then S2 closes
     let offa = t1f
     if t1br > offa
       let offa = t1br
@@ -151,7 +133,7 @@ foreach k 1 2 3 4 5 6 7 8
     if t2bf < ona
       let ona = t2bf
     end
-*   edge B: S2 opens, S1 closes
+*   S2 opens, then S1 closes
     let offb = t2f
     if t2br > offb
       let offb = t2br
@@ -221,7 +203,7 @@ echo "bezel_fall_margin_ns = $&bmarg_ns"
 echo "bezel_rise_after_ph1_ns = $&brise_ns"
 echo "bezel_edge_ns = $&bedge_ns"
 
-* ---- frame average currents (18 cycles) ----
+* frame average currents, 18 cycles
 let ia = 1
 let ib = 1
 meas tran ia avg i(vdda) from=10n to=9010n
@@ -237,7 +219,7 @@ end
 echo "i_clkgen_ua = $&i_clkgen_ua"
 echo "i_bezel_ua = $&i_bezel_ua"
 
-* ---- PH2 pulse count: rising crossings of vdd/2 over the whole run ----
+* PH2 pulse count
 let s = v(ph2) gt v(half)
 let n = length(s)
 let s1 = s[1,n-1]
@@ -246,7 +228,7 @@ let up = s1 gt s0
 let ph2_pulses = mean(up)*length(up)
 echo "ph2_pulses = $&ph2_pulses"
 
-* ---- glitch windows: reset (to 1200 ns), hold and second reset (5110 ns on) ----
+* glitch windows, first reset and hold to second reset
 let m2a = 1e6
 let m2b = 1e6
 let m1a = -1e6
@@ -274,7 +256,7 @@ echo "ph2_glitch = $&ph2_glitch"
 echo "ph2_hold_max_v = $&ph2_hold_max_v"
 echo "ph1_hold_min_v = $&ph1_hold_min_v"
 
-* ---- chopper toggle ----
+* chopper toggle
 let c = v(chop) gt v(half)
 let nc = length(c)
 let cx = abs(c[1,nc-1] - c[0,nc-2])

@@ -1,9 +1,6 @@
 Ebetrace mismatch bench
-* One 1.0 fF cell (C_shield 80 fF) with the real bias, clock generator and
-* bezel driver and the controller (n = 8); run once a fixed-seed mismatch
-* sample. Figure (specification, "Mismatch"): vout_mv, the cell output after
-* 8 transfers, read 3 ns before the rising clock edge that ends the eighth
-* transfer (5.5 us); sign-off takes its standard deviation over 30 samples.
+* vout_mv: the 1.0 fF cell output 3 ns before the edge that ends the eighth
+* transfer, one run per mismatch sample
 .option num_threads=1
 .param nsel1=0 nsel0=1
 .include $ROOT/benches/vstart.inc

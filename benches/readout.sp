@@ -1,65 +1,39 @@
 * readout: block bench of the column mux and the output buffer (Ebetrace).
-* architecture, §3 Blocks and ports (colmux, outbuf) and §4 Budgets (cell -> AOUT
-* gain >= 0.95, buffer <= 4 uA, AOUT within 1 mV of final at SAMPLE's fall).
-* No models and no cells here: the sign-off command (or a scratch runner) puts
-* the kit header and the cells bias, colmux and outbuf before it.
-*
-* Eight cell outputs: DC sources through 100 kohm (the OTA output resistance
-* stand-in) with the 50 fF cell OUT wire load, at VSTART + d_i. The pre-slot
-* holds SEL = 7 (IN7 = VSTART - 0.56 V), so slot 0 is a full step up, slot 1 a
-* full step down and slot 2 a full step up to VSTART + 30 mV; slot 7 ends on
-* the pre-slot's input, so the capacitor's net charge over the 8 slots is zero
-* and i_buf_ua is the buffer's own current. Sorted, the inputs cover
-* [VSTART - 0.56, VSTART + 0.03] in 30-140 mV steps for the local slope.
-* Timing: 2 MHz clock, rising edges at k x 500 ns. SEL = 7 from t = 0 (the
-* pre-slot); slot k (SEL = k, k = 0..7) starts at the edge (k+1) x 500 ns, SEL
-* changing 2 ns after it with 1 ns edges. Its value is AOUT at the falling edge
-* inside the slot, (k+1) x 500 + 250 ns, where SAMPLE falls: 250 ns after the
-* rising edge and 247.5 ns after SEL's mid-edge, as SEL lags the clock in the
-* row. The clock itself drives nothing here.
+* The sign-off command places the kit header and the cells before this deck.
 *
 * Figures:
-*   gain            (AOUT(IN0) - AOUT(IN1)) / (IN0 - IN1), DC finals: the
-*                   chord over VSTART ... VSTART - 0.56 V
-*   gain_min        smallest slope between inputs adjacent in value (local
-*                   small-signal gain over the range, VSTART + 30 mV included)
-*   settle_err_mv   max over the 8 slots of |AOUT(SAMPLE fall) - AOUT final|,
-*                   final = operating point with that SEL held
-*   i_buf_ua        average VDDA current of outbuf over the 8 slots
-*   i_mux_ua        average VDDA current of colmux (decoder) over the 8 slots
-*   i_mux_idle_na   the same, in nA, over the last 300 ns of slot 7 (no SEL change:
-*                   the decoder's standby current)
-*   bbm_ns          break before make: smallest time from the old TG's NMOS
-*                   gate falling through vdd/2 to the new TG's PMOS gate
-*                   falling through vdd/2, over the 8 SEL changes (> 0: no
-*                   two TGs on at once)
-*   cin_buf_ff      input capacitance of outbuf (second instance, IN at
-*                   VSTART - 0.28 V, 1 pF load, 10 kHz AC)
-*   vin_lin_min_v   lowest IN from which the buffer's DC slope dAOUT/dIN stays
-*                   >= 0.95 up to vdd - 0.2 V (second instance, 5 mV steps)
-*   lin_margin_mv   (VSTART - 0.56 V) - vin_lin_min_v: >= 0 when the follower
-*                   is linear over the whole input range (architecture, §4
-*                   Follower range)
-*   ron_mux_max_kohm  worst on-resistance of one mux TG (second colmux
-*                   instance, SEL = 0) over [VSTART - 0.56, VSTART + 0.03]
-* A measurement that fails prints a failing value (1e6 for a maximum, -1e6 for
-* a minimum), never an old one.
+*   gain               chord of AOUT over IN0 and IN1 (DC finals)
+*   gain_min           smallest slope between inputs adjacent in value
+*   settle_err_mv      worst |AOUT at SAMPLE's fall - final| over the 8 slots
+*   i_buf_ua           average outbuf current over the 8 slots
+*   i_mux_ua           average colmux current over the 8 slots
+*   i_mux_idle_na      colmux current over the last 300 ns of slot 7
+*   bbm_ns             smallest time from the old NG falling to the new PG
+*                      falling, both at vdd/2 (> 0 means break before make)
+*   cin_buf_ff         outbuf input capacitance at VSTART - 0.28 V, 10 kHz
+*   vin_lin_min_v      lowest IN from which the slope stays >= 0.95 up to vdd - 0.2 V
+*   lin_margin_mv      (VSTART - 0.56 V) - vin_lin_min_v
+*   ron_mux_max_kohm   worst R_on of one mux TG over the signal range
+* A failed measurement prints 1e6 for a maximum and -1e6 for a minimum.
 
-* VSTART: the project's one rule for every bench
 .include $ROOT/benches/vstart.inc
 .option num_threads=1
 
-* supplies: one source per block so that each block's current is read alone
+* supplies, one per block for its own current
 VDDB vdda_b 0 {vdd}
 VDDM vdda_m 0 {vdd}
 VDDR vdda_r 0 {vdd}
 VDDI vdda_i 0 {vdd}
 
-* bias: the ideal 1 uA bench current into the bias unit
+* bias
 IBIAS vdda_i ibias 1u
 XBIAS vdda_i 0 ibias vbn bias
 
-* cell outputs (d_i in V from VSTART)
+* cell outputs, 100 kohm and 50 fF each as at a cell's OUT
+* The inputs span VSTART - 0.56 V to VSTART + 0.03 V, ordered for full steps
+* up and down in the first slots. Slot 7 ends on the pre-slot's input, so the
+* 1 pF load's net charge over the slots is zero and i_buf_ua is the buffer's
+* own current.
 V0 s0 0 {vstart+0.00}
 V1 s1 0 {vstart-0.56}
 V2 s2 0 {vstart+0.03}
@@ -85,8 +59,9 @@ C5 in5 0 50f
 C6 in6 0 50f
 C7 in7 0 50f
 
-* SEL: logic levels (0/1) from PWL, plus a DC offset per bit that is 0 in the
-* transient and set by alter for the operating points of the finals.
+* SEL = 7 before the first slot, then SEL = k from (k + 1) x 500 ns + 2 ns
+* AOUT is read 250 ns after each clock edge, where SAMPLE would fall. The
+* offsets VOk are 0 in the transient and set by alter for the finals.
 VL0 l0 0 pwl(0 1 502n 1 503n 0 1002n 0 1003n 1 1502n 1 1503n 0 2002n 0 2003n 1
 + 2502n 1 2503n 0 3002n 0 3003n 1 3502n 1 3503n 0 4002n 0 4003n 1)
 VL1 l1 0 pwl(0 1 502n 1 503n 0 1502n 0 1503n 1 2502n 1 2503n 0 3502n 0 3503n 1)
@@ -98,18 +73,18 @@ BS0 sel0 0 V=vdd*(v(l0)+v(o0))
 BS1 sel1 0 V=vdd*(v(l1)+v(o1))
 BS2 sel2 0 V=vdd*(v(l2)+v(o2))
 
-* the readout path
+* readout path
 XMUX vdda_m 0 in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 mout colmux
 XBUF vdda_b 0 vbn mout aout outbuf
 CADC aout 0 1p
 
-* second mux for the on-resistance: channel 0 on, OUT held 1 mV above IN0
+* second mux for R_on, channel 0 with OUT 1 mV above IN0
 VR r 0 {vstart}
 ER rx 0 r 0 1
 VRD rout rx dc 1m
 XMUXR vdda_r 0 r r r r r r r r 0 0 0 rout colmux
 
-* second buffer for its input capacitance: IN at mid-range, small AC drive
+* second buffer for input capacitance and DC transfer
 VDDC vdda_c 0 {vdd}
 VC cin 0 dc {vstart-0.28} ac 1
 XBUFC vdda_c 0 vbn cin cout outbuf
@@ -121,14 +96,14 @@ save v(aout) v(vdda_m) i(vddb) i(vddm) i(vrd) i(vc) v(r) v(cin) v(cout) v(in0) v
 + v(xmux.ng0) v(xmux.ng1) v(xmux.ng2) v(xmux.ng3) v(xmux.ng4) v(xmux.ng5) v(xmux.ng6) v(xmux.ng7)
 + v(xmux.pg0) v(xmux.pg1) v(xmux.pg2) v(xmux.pg3) v(xmux.pg4) v(xmux.pg5) v(xmux.pg6) v(xmux.pg7)
 tran 0.2n 4.5u
-* a transient that stops early leaves avg measurements at 0 or partial: flag it
+* a transient that stops early leaves partial averages
 let tok = 0
 if time[length(time) - 1] > 4.4999u
   let tok = 1
 end
 set s_tok = $&tok
 
-* --- AOUT at each SAMPLE fall (1e6 if a measurement fails) ---
+* AOUT at each SAMPLE fall
 let a0 = 1e6
 meas tran a0 find v(aout) at=750n
 let a1 = 1e6
@@ -148,8 +123,7 @@ meas tran a7 find v(aout) at=4250n
 compose a values $&a0 $&a1 $&a2 $&a3 $&a4 $&a5 $&a6 $&a7
 set s_a = ( $&a )
 
-* --- supply currents over the 8 slots (0 if a measurement fails: fails the
-* --- current figures below through the sign test) ---
+* supply currents over the 8 slots
 let ib = 1
 meas tran ib avg i(vddb) from=500n to=4500n
 let im = 1
@@ -160,7 +134,7 @@ set s_ib = $&ib
 set s_im = $&im
 set s_iq = $&iq
 
-* --- break before make at each SEL change: old NG falls, then new PG falls ---
+* break before make at each SEL change
 let vh = v(vdda_m)[0] / 2
 let vtop = v(vdda_m)[0] - 0.2
 set s_vtop = $&vtop
@@ -205,15 +179,15 @@ let ton = 1
 meas tran toff when v(xmux.ng6)=vh fall=1 td=4000n
 meas tran ton when v(xmux.pg7)=vh fall=1 td=4000n
 let b[7] = ton - toff
-* a failed crossing leaves ton - toff near 2 s: far outside a slot
+* a failed crossing leaves ton - toff near 2 s
 let bbm = 1e9 * vecmin(b)
 if vecmax(abs(b)) > 500n
   let bbm = -1e6
 end
 set s_bbm = $&bbm
 
-* --- finals: operating point with SEL = k held (offsets from the pre-slot SEL = 7);
-* --- an op that fails makes no new plot: its final is then 1e6 ---
+* finals, operating point with SEL = k held
+* An op that fails makes no new plot, and its final stays 1e6.
 alter vo0 dc = -1
 alter vo1 dc = -1
 alter vo2 dc = -1
@@ -317,7 +291,7 @@ end
 set f7 = $&t
 set v7 = $&u
 
-* --- on-resistance sweep of one TG over [IN1, IN2] = [VSTART - 0.56, VSTART + 0.03] ---
+* TG on-resistance from IN1 to IN2
 set pp = $curplot
 dc vr $v1 $v2 0.01
 strcmp r $curplot $pp
@@ -328,7 +302,7 @@ if $r <> 0
 end
 set s_ron = $&ronmax
 
-* --- input capacitance of the buffer at VSTART - 0.28 V, 10 kHz ---
+* buffer input capacitance
 set pp = $curplot
 ac lin 1 10k 10k
 strcmp r $curplot $pp
@@ -338,8 +312,7 @@ if $r <> 0
 end
 set s_cin = $&cinb
 
-* --- buffer DC transfer on the second buffer: lowest IN from which the
-* --- small-signal slope stays >= 0.95 up to vdd - 0.2 V ---
+* buffer DC transfer
 set pp = $curplot
 dc vc 0.4 $s_vtop 0.005
 strcmp r $curplot $pp
@@ -363,7 +336,7 @@ if $r <> 0
 end
 set s_vlin = $&vlin
 
-* --- figures (computed in the last plot from the strings kept above) ---
+* figures, from the strings kept above
 compose f values $f0 $f1 $f2 $f3 $f4 $f5 $f6 $f7
 compose vi values $v0 $v1 $v2 $v3 $v4 $v5 $v6 $v7
 compose a values $s_a
@@ -389,8 +362,8 @@ if imux <= 0
   let imux = 1e6
 end
 let iidle = -1e9 * $s_iq
-* (a standby current near 0 may read a hair negative: only a failed
-* measurement, which leaves iq = 1 A, is flagged)
+* a standby current near 0 may read slightly negative, so only a failed
+* measurement (iq = 1 A) is flagged
 if iidle < -1e5
   let iidle = 1e6
 end

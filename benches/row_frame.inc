@@ -1,19 +1,16 @@
-* Ebetrace row bench: the row and its loads, shared by the row and row16
-* decks (after benches/frame_ctrl.inc). Bench loads: architecture, §4 Budgets.
+* Ebetrace row and its loads, for the row and row16 decks
 
-* ---- the row ----
+* row
 XROW vdda 0 vddb ibias vstart clk en rst sel0 sel1 sel2
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7
 + shield0 shield1 shield2 shield3 shield4 shield5 shield6 shield7
 + bezel aout ebetrace_row cwire=40f
 
-* ---- finger, plate and shield loads per cell ----
-* Cells 0..7 take C_finger 0.2, 0.5, 1.0, 1.5 fF, twice. Finger: 1 MOhm in
-* series with C_finger from the bezel to the plate. Plate to substrate: 8 fF,
-* the drawn plate and shield's own extraction (layout/plate_shield.py, 7.8 fF)
-* until the whole cell is extracted. C_shield 80 fF from plate to
-* the cell's shield (its OUT), less the drawn plate-to-shield capacitance (none
-* in the schematic). OUT wire: 50 fF.
+* finger, plate and shield loads per cell
+* Fingers are 1 Mohm in series with C_finger (0.2, 0.5, 1.0, 1.5 fF, twice)
+* from the bezel. The plate's 8 fF to substrate comes from the drawn plate and
+* shield (7.8 fF) until the whole cell is extracted. cdrawn is the drawn
+* plate-to-shield capacitance, 0 for the schematic.
 .param cshield=80f cdrawn=0
 .param cf0=0.2f cf1=0.5f cf2=1.0f cf3=1.5f
 RF0 bezel f0 1meg
@@ -56,7 +53,7 @@ CO4 shield4 0 50f
 CO5 shield5 0 50f
 CO6 shield6 0 50f
 CO7 shield7 0 50f
-* Bezel ring: 10 pF to ground besides the eight fingers.
+* bezel ring
 CBEZ bezel 0 10p
-* ADC sample capacitor.
+* ADC sample capacitor
 CADC aout 0 1p

@@ -1,9 +1,6 @@
 Ebetrace shield bench
-* Two 1.0 fF cells, one with C_shield = 60 fF and one with 100 fF, with the
-* real bias, clock generator and bezel driver and the controller (n = 8).
-* Figure (specification, "Shield"): dvout_mv = |Vout(100 fF) - Vout(60 fF)|
-* at the cell outputs after 8 transfers, read 3 ns before the rising clock
-* edge that ends the eighth transfer (5.5 us).
+* dvout_mv: |Vout(100 fF) - Vout(60 fF)| of two 1.0 fF cells, 3 ns before the
+* edge that ends the eighth transfer
 .option num_threads=1
 .param nsel1=0 nsel0=1
 .include $ROOT/benches/vstart.inc

@@ -1,52 +1,28 @@
 #!/usr/bin/env python3
 """Vsense post script of the row benches (row, row16).
 
-Reads the waveform that the row deck writes in its run folder (ngspice
-`wrdata` with one time column and a header of vector names, after any leading
-lines starting with '#') and prints the
-row's figures as "name = value" lines:
+Reads the row deck's wrdata waveform and prints these figures as
+"name = value" lines:
 
-  readout_<i>_mv   AOUT at SAMPLE's falling edge in slot i, the ADC's hold
-                   instant (specification, "Readout"), AOUT interpolated at
-                   the time where SAMPLE crosses vdd/2; slot i reads cell i
+  readout_<i>_mv   AOUT at the SAMPLE fall of slot i, which reads cell i
   hold_margin_ns   smallest time from a SAMPLE fall to the SEL change that
-                   ends its slot. A SEL change is the earliest vdd/2 crossing
-                   of sel0..sel2, crossings within 20 ns of each other being
-                   one change. Slot 0 starts without a SEL change (SEL already
-                   holds 0), so slot i ends at the (i+1)-th change after the
-                   first SAMPLE rise, and the last slot at the change back to
-                   0 at the frame's end. Where the waveform stops before that
-                   change, its end stands in for it, which can only understate
-                   the margin. A SEL change before SAMPLE falls gives a
-                   negative margin.
-  vsense_mv        readout of the smaller C_finger minus that of the larger,
-                   for the pair named by --pair, the smaller of the two sets
-                   of cells (specification, "Vsense")
-  lin_err_pct      largest |Vsense(C) - line(C)| over 0.5 and 1.0 fF, line
+                   ends its slot, negative if SEL changes first
+  vsense_mv        readout of the smaller C_finger minus the larger, for the
+                   --pair fingers, the smaller of the two sets of cells
+  lin_err_pct      largest deviation of Vsense at 0.5 and 1.0 fF from the line
                    through (0.2 fF, 0) and (1.5 fF, Vsense(1.5)), in % of
-                   Vsense(1.5), the worse of the two sets (specification,
-                   "Linearity")
-  step_ratio_pct   |step1/step8 - 1| of the 1.0 fF cell at the cell output,
-                   each step taken at the end of a transfer (specification,
-                   "First step"): step k = Vout(end of transfer k) -
-                   Vout(end of transfer k-1), the end of transfer 0 being the
-                   end of reset (3 ns before the rising edge where EN rises)
+                   Vsense(1.5), the worse set
+  step_ratio_pct   |step1/step8 - 1| at the 1.0 fF cell output
   n_steps          transfers counted on the largest finger's cell output (or
-                   the --count-finger cell's) from the end
-                   of reset to the last SAMPLE fall
-  ceff_ff          the island capacitance (fF) for which ideal transfers give
-                   the cell-output Vsense of the 0.5 and 1.0 fF cells at the end
-                   of the last transfer; injection and offset charge common to
-                   both cells cancel in it
-  droop_mv         largest change of a cell output from the first SAMPLE fall
-                   to the last, 3.5 us later (the first slot's own settling
-                   after the hold starts is not droop)
-  out_minus_y_mv   cell output minus its node Y at the end of reset, 1.0 fF
-                   cell
+                   the --count-finger cell's)
+  ceff_ff          island capacitance for which ideal transfers give the
+                   cell-output Vsense of the 0.5 and 1.0 fF cells
+  droop_mv         largest cell-output change from the first SAMPLE fall to
+                   the last
+  out_minus_y_mv   1.0 fF cell output minus its node Y at the end of reset
 
-Any missing, empty, truncated or unparsable waveform, or one whose SEL does not
-read 0..7 over the SAMPLE pulses, stops the script with a message and exit
-status 1, and no figure is printed.
+A waveform that cannot give the figures stops the script with exit status 1,
+and no figure is printed.
 """
 import argparse
 import os
@@ -160,7 +136,13 @@ def sample_rises(t, sample, falls, vhalf):
 
 
 def hold_margin(w, falls, vhalf):
-    """Smallest time from a SAMPLE fall to the SEL change that ends its slot (s)."""
+    """Smallest time from a SAMPLE fall to the SEL change that ends its slot (s).
+
+    A SEL change is the earliest bit crossing of its group. Slot 0 starts with
+    SEL already at 0, and the last slot ends at the change back to 0. Where the
+    waveform stops before that change its end stands in, which can only
+    understate the margin.
+    """
     t = column(w, "time")
     rises = sample_rises(t, column(w, "sample"), falls, vhalf)
     for i, (r, f) in enumerate(zip(rises, falls)):
@@ -230,7 +212,10 @@ def transfer_times(t, en, vhalf, period):
 
 
 def staircase(t, vout, en_rise, ends):
-    """Cell output at the end of reset and at the end of each transfer."""
+    """Cell output at the end of reset and at the end of each transfer.
+
+    Each is read BEFORE_NS before the rising edge that ends it.
+    """
     v0 = value_at(t, vout, en_rise - BEFORE_NS * 1e-9)
     vk = [value_at(t, vout, e - BEFORE_NS * 1e-9) for e in ends]
     return v0, np.array(vk)

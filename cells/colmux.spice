@@ -1,72 +1,51 @@
-* colmux: 8:1 readout column mux (architecture, §3 Blocks and ports; §4 Budgets).
-* A static CMOS 3:8 decoder on VDDA drives eight transmission gates onto OUT,
-* the output buffer's gate. Channel i is on when SEL2 SEL1 SEL0 = i (binary).
-*
-* Break before make: each channel's gate drive is EN AND EN-delayed, EN being
-* the decoder output. A channel turns off one NAND2 and one inverter after its
-* EN falls, but turns on only after EN has also passed two long-L inverters
-* (readout bench, figure bbm_ns: about 5 ns at ff_hot, 6 at tt, 8 at ss_cold), so
-* the old TG opens before the new one closes when SEL0..2 change together; a
-* decoder glitch shorter than that delay (SEL bits arriving a few ns apart)
-* never reaches a TG.
-*
-* Sizes:
-* - TG: nfet_01v8 W 0.42 L 0.15 + pfet_01v8_lvt W 1.0 L 0.35 (the lvt PMOS
-*   carries the middle of the range at ss_cold, design review R11). Worst R_on
-*   over 0.5 V ... vdd - 0.2 V: 83 kohm at ss_cold (0.71 V), 12 kohm tt, 6.7
-*   kohm ff_hot; over the signal range VSTART - 0.56 ... VSTART + 0.03 V at
-*   ss_cold 65 kohm (sizing/tg_ron.py, row MUX), against the 1 Mohm budget; kept
-*   at minimum width so that OUT carries little junction capacitance and
-*   charge injection (both recovered by the selected cell's OTA). An off
-*   NMOS sees VGS <= -0.75 V (the signal stays above VSTART - 0.56 V), so the seven
-*   unselected cells leak almost nothing into OUT.
-* - Logic: nfet_01v8 W 0.42, pfet_01v8 W 0.84 (inverters) or 0.42 (NAND),
-*   L 0.25 rather than 0.15: at L 0.15 the decoder's standby current at
-*   ff_hot was 0.54 uA, at L 0.25 it is below 1 nA (readout bench,
-*   i_mux_idle_na); speed does not matter at a 500 ns slot.
-* - Delay inverters: W 0.42 L 4 (both types): a few uA of drive into the next
-*   L 4 gate (about 15 fF) sets the turn-on delay above.
-* Bodies: NMOS at VSSA, PMOS at VDDA. Internal nodes per channel i: DNi (NAND3),
-* ENi, D1_i, D2_i (delay), PGi (PMOS gate, low = on), NGi (NMOS gate, high = on);
-* the readout bench reads NGi and PGi for bbm_ns.
+* colmux: 8:1 readout column mux
 .subckt colmux VDDA VSSA IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 SEL0 SEL1 SEL2 OUT
-* select inverters: SELkB = not SELk (logic size)
+
+* select inverters
+* All logic uses L 0.25 because at L 0.15 the decoder leaked 0.54 uA at
+* ff_hot. Speed does not matter in a 500 ns slot.
 XMSP0 SEL0B SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSN0 SEL0B SEL0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSP1 SEL1B SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSN1 SEL1B SEL1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSP2 SEL2B SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSN2 SEL2B SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-*
-* channel 0: SEL2 SEL1 SEL0 = 000 (channels 1-7 repeat it with their own literals)
-* NAND3 of the literals -> DN0 (low when selected); logic size
+
+* channel 0 (SEL = 000), repeated for channels 1-7
+* decoder NAND3, DN0 low when selected
 XM0AP0 DN0 SEL0B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0AP1 DN0 SEL1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0AP2 DN0 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0AN0 DN0 SEL0B A01 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0AN1 A01 SEL1B A02 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0AN2 A02 SEL2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* inverter -> EN0 (high when selected); logic size
+* EN0 high when selected
 XM0BP EN0 DN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM0BN EN0 DN0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* delay: two long inverters EN0 -> D1_0 -> D2_0 (W 0.42 L 4: the turn-on delay)
+* turn-on delay, two L 4 inverters
+* A channel turns on only after EN0 has held through this delay (5-8 ns) but
+* turns off at once. The old TG is then off before the new one is on, and a
+* short decoder glitch never reaches a TG.
 XM0CP D1_0 EN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0CN D1_0 EN0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0DP D2_0 D1_0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0DN D2_0 D1_0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NAND2(EN0, D2_0) -> PG0: low only when EN0 has held for the delay; logic size
+* PG0 low when EN0 has held for the delay
 XM0EP0 PG0 EN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0EP1 PG0 D2_0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0EN0 PG0 EN0 E0 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0EN1 E0 D2_0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* inverter PG0 -> NG0; logic size
+* NG0 = not PG0
 XM0FP NG0 PG0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM0FN NG0 PG0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the TG IN0 <-> OUT: nfet_01v8 W 0.42 L 0.15, pfet_01v8_lvt W 1.0 L 0.35 (R_on, see above)
+* transmission gate, PG0 and NG0 probed by the readout bench
+* Minimum size keeps junction capacitance and charge injection off OUT. The
+* lvt PMOS carries mid-range at ss_cold (R_on at most 65 kohm over the
+* signal range there, budget 1 Mohm).
 XM0TN OUT NG0 IN0 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0TP OUT PG0 IN0 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-* channel 1: SEL2 SEL1 SEL0 = 001
+
+* channel 1 (SEL = 001)
 XM1AP0 DN1 SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1AP1 DN1 SEL1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1AP2 DN1 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -87,8 +66,8 @@ XM1FP NG1 PG1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.243
 XM1FN NG1 PG1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1TN OUT NG1 IN1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1TP OUT PG1 IN1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-* channel 2: SEL2 SEL1 SEL0 = 010
+
+* channel 2 (SEL = 010)
 XM2AP0 DN2 SEL0B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2AP1 DN2 SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2AP2 DN2 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -109,8 +88,8 @@ XM2FP NG2 PG2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.243
 XM2FN NG2 PG2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2TN OUT NG2 IN2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2TP OUT PG2 IN2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-* channel 3: SEL2 SEL1 SEL0 = 011
+
+* channel 3 (SEL = 011)
 XM3AP0 DN3 SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3AP1 DN3 SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3AP2 DN3 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -131,8 +110,8 @@ XM3FP NG3 PG3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.243
 XM3FN NG3 PG3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3TN OUT NG3 IN3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3TP OUT PG3 IN3 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-* channel 4: SEL2 SEL1 SEL0 = 100
+
+* channel 4 (SEL = 100)
 XM4AP0 DN4 SEL0B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4AP1 DN4 SEL1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4AP2 DN4 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -153,8 +132,8 @@ XM4FP NG4 PG4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.243
 XM4FN NG4 PG4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4TN OUT NG4 IN4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4TP OUT PG4 IN4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-* channel 5: SEL2 SEL1 SEL0 = 101
+
+* channel 5 (SEL = 101)
 XM5AP0 DN5 SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5AP1 DN5 SEL1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5AP2 DN5 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -175,8 +154,8 @@ XM5FP NG5 PG5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.243
 XM5FN NG5 PG5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5TN OUT NG5 IN5 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5TP OUT PG5 IN5 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-* channel 6: SEL2 SEL1 SEL0 = 110
+
+* channel 6 (SEL = 110)
 XM6AP0 DN6 SEL0B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6AP1 DN6 SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6AP2 DN6 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -197,8 +176,8 @@ XM6FP NG6 PG6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.243
 XM6FN NG6 PG6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6TN OUT NG6 IN6 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6TP OUT PG6 IN6 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-* channel 7: SEL2 SEL1 SEL0 = 111
+
+* channel 7 (SEL = 111)
 XM7AP0 DN7 SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7AP1 DN7 SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7AP2 DN7 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

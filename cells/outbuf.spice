@@ -1,30 +1,17 @@
-* outbuf: the AOUT source follower (architecture, §3 Blocks and ports; §4
-* Budgets: cell -> AOUT gain >= 0.95, buffer current <= 4 uA, AOUT within
-* 1 mV of final at the end of a 500 ns slot into the 1 pF ADC capacitor).
-* IN is the column mux output (a cell's OTA output through one TG); OUT is AOUT.
-* Sizes from the gm/ID tables of sizing/gmid.py (sizing/tables/gmid_*.csv,
-* W = 4 um, |VDS| = 0.6 V); rows quoted as (device, corner, L, gm/ID: ID/W
-* uA/um, VGS).
+* outbuf: AOUT source follower
 .subckt outbuf VDDA VSSA VBN IN OUT
-* Follower: nfet_01v8_lvt in an isolated p-well with its body at OUT (SPICE:
-* body pin = OUT), so VGS does not grow with the body effect along the range
-* and Cgs, Cgb are bootstrapped. 4 uA in W 15 L 1 = 0.27 uA/um: weak
-* inversion, gm/ID about 23, VGS about 0.53 V at ss_cold (nfet_01v8_lvt
-* ss_cold L 1: gm/ID 22 at 0.44 uA/um, VGS 0.55; 24 at 0.24 uA/um, VGS 0.53),
-* 0.47 V tt, 0.41 V ff_hot. Wide for a low VGS, because at ss_cold the sink's
-* headroom at the bottom of the range is AOUT = IN - VGS. W stops at 15: the
-* unbootstrapped gate-drain overlap makes the input capacitance grow with W
-* (4.6 fF at W 15, readout bench cin_buf_ff at tt; budget 5 fF). L 1 rather
-* than 0.5: lower output conductance (gain) and better matching at the same
-* VGS. Drain at VDDA: VDS = VDDA - AOUT >= 0.45 V, saturated over the range.
+
+* follower, lvt in an isolated p-well with its body at OUT (no body effect)
+* W 15 L 1 runs in weak inversion (VGS about 0.53 V at ss_cold) to leave the
+* sink headroom at the bottom of the range. W is capped by the unbootstrapped
+* gate-drain overlap (4.6 fF of input at W 15, budget 5 fF), and L 1 is for gain
+* and matching.
 XMF VDDA IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* sink, about 3.7 uA from four short devices (W 4 L 1, 0.92 uA each)
-* the short devices keep the sink's gate-drain overlap near 4 fF: each AOUT
-* step kicks VBN through it, and VBN also biases every cell's tail, where a
-* tail current step moves the floating Y by Cgs1/C_Y times the pair's VGS
-* change (W 8 L 4 copies, 9 fF of overlap, left 2-5 mV on the readouts)
-* slew 4 V/us into 1 pF on a falling step; rising steps ride on the
-* follower's gm and settle sooner
+
+* sink, four short devices of about 0.92 uA each
+* Short devices keep the overlap into VBN near 4 fF. Each AOUT step kicks VBN,
+* which also biases every cell's tail and moves the floating Y (W 8 L 4
+* devices left 2-5 mV on the readouts).
 XMS1 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

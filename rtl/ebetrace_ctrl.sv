@@ -105,8 +105,7 @@ module ebetrace_ctrl (
         else        held <= track;
     end
 
-    // track toggles on the rising edge that starts a slot and held copies it
-    // on the next falling edge, so SAMPLE is high over the slot's first half.
-    // The two flops never change on the same edge, so the XOR cannot glitch.
+    // sample is high over the first half of each slot
+    // track and held change on opposite edges, so the XOR cannot glitch
     assign sample = track ^ held;
 endmodule

@@ -58,10 +58,9 @@ module tb_ebetrace_ctrl;
         #5 look;
     end
 
-    // SAMPLE rises on the rising edge where the slot starts, falls on the
-    // next falling edge, and SEL holds from the rise to 100 ns after the fall.
-    // A SEL change in the same time step as the rise starts the slot. An
-    // asynchronous reset aborts the slot, so the order is not checked in reset.
+    // sample edge order and sel hold around each pulse
+    // A sel change in the same time step as the sample rise belongs to the new
+    // slot. The order is not checked in reset, which aborts the slot.
     realtime t_sample_rise = -1.0e9, t_sample_fall = -1.0e9;
     realtime hold_min = 1.0e9;
     logic    in_pulse = 1'b0;

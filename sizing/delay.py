@@ -1,27 +1,14 @@
 """Delay tables for the digital blocks (clock generator, bezel driver).
 
-Sweeps, in ngspice through kit.py, at the corners tt, ss_cold and ff_hot:
-  inv       inverter, L = 0.15, W_n / W_p pairs, loads 5 fF .. 10 pF
-  nand2     2-input NAND (series NMOS, parallel PMOS), L = 0.15, the input
-            next to the output switching, the other input at the supply
-  inv_long  long-L inverter used as a delay stage, W_n = 0.42, W_p = 0.84,
-            L = 0.5 .. 8, loads 5 .. 40 fF
-  dly_rise  one-sided delay stage: long pfet 0.42/L (slow rise), short nfet
-            0.42/0.15 (prompt fall), L = 2 .. 8, loads 5 .. 40 fF
-  dly_fall  the mirror: long nfet 0.42/L (slow fall), short pfet 0.42/0.15
-The l_um column is the long device's L (both devices' for inv and inv_long).
-for sky130_fd_pr__nfet_01v8 / pfet_01v8. Each row: tpHL and tpLH (input
-vdd/2 to output vdd/2), output fall and rise time (90-10 % and 10-90 %), the
-input capacitance (charge drawn from the input source on the rising input
-edge, divided by vdd, Miller included) and the input slew used.
-The input is an ideal ramp of 0.3 ns (0-100 %).
-
-Each device has ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per finger; widths
-above 4 um are split into fingers of at most 4 um (m copies).
-
-Usage:  python3 sizing/delay.py [--corners tt,ss_cold,ff_hot] [--out sizing/tables]
-Writes sizing/tables/{inv,nand2,inv_long,dly_rise,dly_fall}.csv; the first line of each names
-this generator, the command and the date.
+Gates of nfet_01v8 and pfet_01v8 at tt, ss_cold and ff_hot:
+  inv       inverter, L 0.15, loads 5 fF to 10 pF
+  nand2     2-input NAND, L 0.15, the input next to the output switching
+  inv_long  inverter with both devices long, W 0.42/0.84, L 0.5 to 8
+  dly_rise  long pfet 0.42/L and short nfet 0.42/0.15 (slow rise)
+  dly_fall  long nfet 0.42/L and short pfet 0.42/0.15 (slow fall)
+The l_um column is the long device's L. The input capacitance is the charge
+drawn on the rising input edge over vdd, Miller included. The input is an
+ideal 0.3 ns ramp.
 """
 import argparse
 import datetime

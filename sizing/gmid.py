@@ -1,19 +1,8 @@
 """gm/ID tables of the kit's core devices, swept in ngspice.
 
-For each device (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt), each
-channel length and each corner, one DC sweep of |VGS| at fixed |VDS| with the
-source tied to the body gives gm, ID, gds and Cgg of a W = 4 um single-finger
-device. The table is interpolated at a grid of gm/ID and written as
-sizing/tables/gmid_<device>_<corner>.csv with the columns
-
-    l_um, gm_id (1/V), vgs (|V|), id_w (uA/um), gm_gds (V/V), ft_mhz,
-    cgg_w (fF/um)
-
-fT = gm / (2 pi Cgg). Use: pick L from gm_gds (gain) and fT; pick gm/ID from
-the current budget; then W = ID / id_w.
-
-    python3 sizing/gmid.py            # tt only
-    python3 sizing/gmid.py --all      # tt, ss_cold, ff_hot
+One DC sweep of |VGS| at fixed |VDS| per device, length and corner, with the
+source on the body and W = 4 um, interpolated on a grid of gm/ID. Writes
+sizing/tables/gmid_<device>_<corner>.csv, at tt or with --all at every corner.
 """
 import math
 import sys
@@ -54,7 +43,7 @@ def deck(dev, kind, lengths, corner):
         saves += [f"{m}[gm]", f"{m}[id]", f"{m}[gds]", f"{m}[cgg]"]
     if kind == "n":
         lines += [f"vd d 0 {VDS}", "vg g 0 0", "vs s 0 0"]
-    else:  # source at vdd; sweep vg downwards through vsg
+    else:  # source at vdd, vg swept down
         lines += ["vs s 0 {vdd}", f"vd d 0 {{vdd-{VDS}}}", "vg g 0 {vdd}"]
     lines += [
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

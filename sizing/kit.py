@@ -1,10 +1,7 @@
-"""Shared helpers for the sizing sweeps: the kit header for one corner, and an
-ngspice runner.
+"""Kit header and ngspice runner for the sizing sweeps.
 
-The header is the same set of SKY130 model files that `signoff sim` places
-before a deck (the kit's libs.tech/combined tree), so a table swept here uses
-the models that sign-off simulates. Corners are read from the locked limits
-file of the specification, never restated here.
+The header loads the same model files that `signoff sim` places before a deck.
+Corners are read from the locked limits file.
 """
 import os
 import subprocess
@@ -19,7 +16,7 @@ COMBINED = PDK / "libs.tech" / "combined"
 
 
 def corners():
-    """The specification's corners, by name, as dicts (process, vdd, temp, res, cap)."""
+    """Corners by name, as dicts (process, vdd, temp, res, cap)."""
     with open(LIMITS, "rb") as f:
         data = tomllib.load(f)
     out = {}

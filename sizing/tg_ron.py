@@ -1,16 +1,12 @@
 """Transmission-gate on-resistance across the signal range, at every corner.
 
-For each named TG below, the NMOS gate sits at VDDA and the PMOS gate at VSSA
-(switch on), bodies at the rails; one terminal is swept 0 ... vdd and the other
-is held 1 mV above it, so R_on = 1 mV / I. ss_cold binds (design review R11:
-NMOS Vth with body effect and the PMOS Vth both near the middle of the range).
+Each TG is on with its bodies at the rails. One terminal is swept from 0 to
+vdd with the other 1 mV above it, so R_on = 1 mV / I. ss_cold binds, because
+both thresholds sit near the middle of the range there.
 
-Writes sizing/tables/tg_ron_<NAME>.csv (V against R_on in ohm, one column per
-corner) and prints the worst R_on over [0.5 V, vdd - 0.2 V] for each TG and
-corner, and for the mux over its signal range [VSTART - 0.56 V, VSTART + 0.03 V]
-with VSTART from the benches' rule (benches/vstart.inc).
-
-Run: python3 sizing/tg_ron.py   (about 20 s; three ngspice runs, one a corner)
+Writes sizing/tables/tg_ron_<NAME>.csv and prints the worst R_on over
+[0.5 V, vdd - 0.2 V] for each TG and corner, and for the mux over its signal
+range [VSTART - 0.56 V, VSTART + 0.03 V].
 """
 import re
 import sys
@@ -21,14 +17,13 @@ import kit  # noqa: E402
 
 # name: (nmos model, Wn, Ln, pmos model, Wp, Lp)   sizes in um
 TGS = {
-    # colmux: 8:1 readout mux (mux R_on <= 1 Mohm at ss_cold, architecture §4)
+    # colmux, R_on budget 1 Mohm at ss_cold
     "MUX": ("nfet_01v8", 0.42, 0.15, "pfet_01v8_lvt", 1.0, 0.35),
 }
 
 
 def cell_tg(prefix):
-    """S1, S2 or SR as drawn in the sensor cell (read from cells/sensor_cell.spice,
-    so the table cannot drift from the cell)."""
+    """S1, S2 or SR, read from cells/sensor_cell.spice so the table follows the cell."""
     text = (kit.ROOT / "cells" / "sensor_cell.spice").read_text()
     out = []
     for half in ("N", "P"):

@@ -1,7 +1,6 @@
-"""Design review R12: when a .meas of the phase-margin deck fails, the deck
-prints a failing figure (pm_deg = -1e6), never an old value. The deliberate
-test bug tests/faults/ota_pm_no_crossing.patch is applied to a copy of the
-deck, which is then run in ngspice with the kit header at tt."""
+"""A failed .meas in the phase-margin deck must print pm_deg = -1e6, never an
+old value. The deliberate test bug tests/faults/ota_pm_no_crossing.patch is
+applied to a copy of the deck, which is run at tt."""
 import os
 import re
 import shutil
@@ -18,8 +17,8 @@ def run_deck(deck_path, workdir):
     body = deck_path.read_text().splitlines()
     cells = "".join(f".include {ROOT / 'cells' / c}.spice\n" for c in ("bias", "ota"))
     text = body[0] + "\n" + kit.header("tt") + cells + "\n".join(body[1:]) + "\n"
-    # ngspice itself, not kit.run: the failed .meas lines print errors that
-    # kit.run would stop on, and the deck's own answer to them is under test.
+    # ngspice directly, because kit.run stops on the errors that the failed
+    # .meas lines print and the deck's answer to them is under test
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "deck.sp").write_text(text)
     # the deck includes the project's VSTART rule through $ROOT

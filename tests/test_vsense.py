@@ -1,5 +1,4 @@
-"""Tests of the Vsense post script (benches/vsense.py) on the synthetic
-frames of tests/cases/ (written by tests/cases/make_cases.py)."""
+"""Vsense post script on the synthetic frames of tests/cases/."""
 import importlib.util
 import json
 import subprocess
@@ -73,7 +72,7 @@ def test_ridge_and_valley_in_both_orders_agree():
 
 
 def test_staircase_falls_with_n():
-    """Design review R1: a cell output falls with each transfer."""
+    """A cell output falls with each transfer."""
     cols = make_cases.frame([1.0] * 8, 8)
     t = cols["time"]
     v = [cols["shield0"][abs(t - (3 * make_cases.T + k * make_cases.T)).argmin()] for k in range(9)]

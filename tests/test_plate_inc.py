@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).parent))
+LAYOUT = Path(__file__).resolve().parents[1] / "layout"
+sys.path.insert(0, str(LAYOUT))
 import plate_inc  # noqa: E402
 
 MAGIC = """* NGSPICE file created from plate_shield.ext - technology: sky130A
@@ -58,7 +59,8 @@ def test_garbled_value_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    run = subprocess.run([sys.executable, str(Path(__file__).parent / "plate_inc.py"), str(tmp_path / "none.spice"),
+    run = subprocess.run([sys.executable, str(LAYOUT / "plate_inc.py"), str(tmp_path / "none.spice"),
                           str(tmp_path / "plate.inc")], capture_output=True, text=True)
     assert run.returncode != 0
+    assert "plate_inc.py:" in run.stderr
     assert not (tmp_path / "plate.inc").exists()

@@ -298,11 +298,12 @@ hwire m1 [expr {[tg_side S1 1] - 0.1}] [expr {[tg_side S2 0] + 0.1}] 19.5
 hwire m1 [expr {[tg_side S2 1] - 0.1}] [expr {[tg_side SR 0] + 0.1}] 19.5
 hwire m1 [expr {[tg_side SR 1] - 0.1}] 50.0 19.5
 
-# X up to the plate's via on the met4 island
+# X up to the plate's via on the met4 island. Its met3 stays within the
+# island: any more of it faces the OUT patch and adds to C_drawn.
 via1 25.0 19.5
 vwire m2 25.0 19.5 24.3
 via2 25.0 24.3
-rect m3 23.8 23.8 26.2 26.2
+rect m3 24.6 23.9 25.4 25.4
 via3 25.0 25.0
 
 # Y down to the pair's A gates; no clock line crosses it

@@ -309,6 +309,15 @@ via3 25.0 25.0
 # Y down to the pair's A gates; no clock line crosses it
 vwire m1 27.6 10.65 19.5
 
+# OUT lines between Y and the clock lines below the switches. Y follows OUT,
+# so its coupling to them is harmless, while each fF from PH2 to Y moves Y
+# by about 35 mV on every transfer; Magic counts sidewall coupling out to 8 um.
+hwire m1 0.9 27.1 13.2
+to_shield 6.0 13.2
+to_shield 20.0 13.2
+hwire m1 27.95 36.5 16.0
+to_shield 29.0 16.0
+
 # clocks: PH1, PH2, PH1B to the left edge, RSTI, RSTIB, PH2B to the right
 gate_stub S1N 1 bot 16.75
 hwire m1 0.0 [expr {[gate S1N 1] + $dev(S1N,pad)}] 16.9

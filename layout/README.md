@@ -1,4 +1,139 @@
-# Sensor plate and shield
+# Sensor cell layout
+
+The sensor cell is drawn by one Magic script, `sensor_cell.tcl`. It reads the
+plate and shield that `plate_shield.py` writes (the default `filled` shape),
+flattens them into the cell `sensor_cell`, places every transistor and the MIM
+with the kit's device generators (`magic::gencell sky130::...`), and paints
+the wiring, vias and wells in µm. Nothing is routed automatically. The GDS is
+built, never committed:
+
+```
+sh layout/build.sh          # build/gds/sensor_cell.gds
+sh layout/build.sh plate    # also signoff extract and build/plate.inc
+signoff run signoff/sensor_cell.toml
+klayout -zz -r layout/png.py    # doc/sensor_cell_layout.png
+```
+
+Each device is generated away from the cell, measured there (its diffusion,
+guard ring and gate pads, read back with `select area`), and then moved so
+that its diffusion is centred on the place given in the script. Source and
+drain columns and gate pads are found from that measurement, the finger
+pitch (L + 0.29 µm) and the pad width, so the wiring follows the generator's
+drawing rather than copied numbers. The whole cell lies within the 50 × 50 µm
+plate.
+
+![sensor cell layout](../doc/sensor_cell_layout.png)
+
+## Floorplan
+
+Places are diffusion centres in µm, with the plate from 0 to 50 µm in x and y.
+
+| block | devices as drawn | place | notes |
+|---|---|---|---|
+| input pair | XM1, XM2: one nfet_01v8, nf 6, w 7, l 4, fingers dummy A B B A dummy | (17.0, 6.0) | deep n-well, p-well tap to TAIL; A gates (Y) strapped above, B gates (OUT) below |
+| tail | XM5: nfet_01v8, nf 2, w 8, l 4 | (39.3, 5.8) | |
+| MOS capacitor | XCM: nfet_01v8_lvt, w 1.8, l 1 | (30.0, 13.7) | |
+| C_S | cap_mim_m3_1, w = l = 1.2 (wmin, lmin 1) | (34.2, 13.8) | fill opened from 30.6 to 36.2 by 11.8 to 15.8 |
+| S1, S2, SR | three transmission gates, nfet below pfet | x 23.7, 26.3, 28.9; y 18.5 and 20.5 | PLATE between S1 and S2, Y between S2 and SR |
+| plate via | met2 riser, via2, via3 | (25.0, 25.0) | lands on the met4 island under the plate's via4 |
+| level shifter | XM6: nfet_01v8_lvt, nf 8, w 10, l 0.5 | (7.5, 40.0) | own deep n-well, p-well tap to G |
+| shift sink | XM7: nfet_01v8, w 0.42, l 4 | (25.0, 37.5) | |
+| chopper | four transmission gates, OUT\|DB, DB\|D1, D1\|DA, DA\|OUT | x 32.7 to 40.5; y 38.5 and 40.5 | |
+| mirror | XMA, XMB: one pfet_01v8_lvt, nf 6, w 1, l 4, fingers dummy A B B A dummy | (34.0, 46.5) | DA loop over the top on met2 |
+
+The pair and the mirror are common-centroid rows in a single generated device,
+with a dummy finger at each end. Each dummy has its gate, source and drain on
+the outer drain net (D1 in the pair, DA in the mirror), so LVS drops it. The
+generator's `w` is the width of one finger: the pair's two fingers each of
+w 7 give W 14.
+
+The circuit uses li, met1 and met2. met3 is used only in the inner 6 µm
+square (the plate's landing), for the vias up to the OUT fill and around the
+MIM. met4 is used only for the MIM's top plate and its strap to Y. Every
+device's body tap is tied with metal: nfet rings in a row are joined on li,
+and each row has one contact to its supply.
+
+| supply or port | metal | where |
+|---|---|---|
+| VDDA | met2 | left edge and top edge |
+| VSSA | met2 | bottom edge and right edge |
+| PH1, PH2, PH1B | met1 | left edge, y 16.9, 16.3, 21.9 |
+| RSTI, VSTART, RSTIB, PH2B | met1 | right edge, y 16.9, 19.5, 21.9, 22.5 |
+| CHOPB, VBN, CHOP | met1 | right edge, y 36.3, 35.2, 42.8 |
+| PLATE | met5 | the plate |
+| OUT | met3 | the fill |
+
+Y runs from the switches straight down to the pair, between the clock lines
+of S2 (to the left) and of SR (to the right), and no clock line crosses it.
+Two met1 lines tied to OUT run between Y and the clock lines below the
+switches. Magic counts sidewall coupling out to 8 µm, and without them PH2 to
+Y was 0.23 fF, which moved Y by about 7 mV on every transfer at ss_cold. The
+plate's met3 landing is kept within the met4 island, because a 2.4 µm pad
+facing the OUT patch added 0.8 fF to C_drawn.
+
+## Checks and extracted figures
+
+`signoff run signoff/sensor_cell.toml` (2026-12-22) passes drc (the kit's
+KLayout deck and Magic's full rules), lvs (23 devices and 14 ports), pex,
+spec, rebuilt and faults. The planted fault
+`tests/faults/tail_via_missing.patch` leaves out the via from TAIL to the
+tail's drain, and lvs catches it.
+
+The figures below come from `signoff extract signoff/sensor_cell.toml
+sensor_cell` (capacitance only, no corner) on 2026-12-22. `benches/plate.inc`
+is written from the same netlist by
+`python3 layout/plate_inc.py build/extracted/sensor_cell.spice build/plate.inc --island y`.
+
+| plate to | fF |
+|---|---|
+| OUT (C_drawn) | 54.95 |
+| VSSA, with the substrate | 9.13 |
+| VDDA | 0.84 |
+| D1, TAIL, G, DA, DB | 0.16, 0.11, 0.07, 0.04, 0.01 |
+| every clock line, VBN and VSTART | 0.19 together |
+| all nets but OUT and Y (cplate_gnd) | 10.54 |
+| Y (inside the island, not in cplate_gnd) | 0.79 |
+
+| net | wiring capacitance, fF | largest parts |
+|---|---|---|
+| OUT | 184.2 | PLATE 55.0, VSSA 46.0, VDDA 20.8, D1 15.2, TAIL 11.1, G 7.1, VBN 6.0, DA 6.0, Y 4.7 |
+| Y | 17.7 | TAIL 5.2, OUT 4.7, VSSA 3.2, D1 2.1, VDDA 1.4, PLATE 0.8, PH2 0.09 |
+
+Without the plate, OUT carries 129 fF of wiring, against the 50 fF wire load
+of the benches. About 40 fF of it is the fill over the substrate and the
+wells, the rest is the cell's own wiring under the fill.
+
+The row `cell_step` of `signoff/sensor_cell.toml` runs `layout/cell_alone.sp`:
+one extracted cell with a 1 fF finger, C_shield 80 fF in all, and ideal clocks
+through kit inverters. It prints the fall of OUT over the eighth transfer.
+The row's bounds (30 to 45 mV) hold the step near the values below and fail
+a cell that does not transfer.
+
+| corner | step8_mv |
+|---|---|
+| tt | 34.57 |
+| ss_cold | 33.30 |
+| ff_hot | 34.62 |
+
+The row bench on this extracted cell was run once, at ss_cold
+(2026-12-22), from a copy of `benches/row.sp` and `benches/row_frame.inc`
+that includes `benches/plate.inc` and leaves out the 8 fF plate load and the
+50 fF OUT load. It gave vsense_mv 128.7 (162.7 on the schematic with the
+bench loads), n_steps 8 and droop_mv 3.8 (0.93 on the schematic). With the
+capacitors of Y's wiring taken out of the extracted netlist, vsense_mv was
+152.8, so Y's 17.7 fF of wiring costs about 24 mV at ss_cold.
+
+## Not done
+
+- Y's wiring capacitance is not reduced yet. OUT lines beside and under the
+  Y bus (li under met1) would bootstrap most of it.
+- OUT's wiring load (129 fF without the plate) is above the 50 fF budget,
+  and the loop's phase margin with it has not been checked.
+- The droop in the row bench (3.8 mV at ss_cold) is not explained.
+- The ports are not placed for abutment in the row, and the cell has no LEF.
+  Antenna rules and density are not checked.
+
+## Plate and shield
 
 Every sensor cell sits under a 50 × 50 µm met5 plate (net PLATE). The shield
 (net OUT, driven by the cell's follower) lies below it. The shield has two
@@ -8,7 +143,7 @@ at or below 55 fF, so that the bench capacitor C_shield − C_drawn stays
 positive over the whole 60-100 fF range. `plate_shield.py` (gdstk) draws the
 plate, the shield and the plate's via, and writes GDS under `build/plate/`.
 
-## Chosen shape
+### Chosen shape
 
 In the kit's extraction rules, a met4 sheet is far too strong. met5 over met4
 is 68.3 aF/µm², so a full sheet under the plate gives 171 fF. The plate over
@@ -55,7 +190,7 @@ For the cell layout, these rules follow from the shape:
 - OUT carries 40 fF to substrate from the fill alone, before the coupling to
   the cell's own wiring. The wire-load budget for OUT is 50 fF.
 
-## Extracted capacitance
+### Plate alone, extracted
 
 Each shape was written by `plate_shield.py` with the arguments given, then
 extracted in two ways. Magic 8.3.629 ran `extract_plate.tcl`, which performs
@@ -102,7 +237,7 @@ hole and the patch's inner square face the cell's own metal, and the final
 C_drawn and C_Xg come from the extracted cell. Magic's capacitances have no
 process corner.
 
-## Plate include for the benches
+### Plate include for the benches
 
 `plate_inc.py` reads a flat extracted netlist, from `signoff extract` or from
 Magic's `ext2spice`. From it, it writes a SPICE include with `cdrawn`, the
@@ -124,31 +259,16 @@ $ python3 layout/plate_inc.py build/extracted/plate_shield.spice build/plate.inc
 ```
 
 ngspice reads this include and takes `{cdrawn}` as 53.98 fF.
-`test_plate_inc.py` holds the script's tests (pytest).
+`tests/test_plate_inc.py` holds the script's tests (pytest).
 
-## Drawing the transistors
+## Device generator notes
 
-The transistor part of `sensor_cell` will be drawn by one Magic Tcl script,
-using nothing but the kit's device generators. The script will read
-`build/plate/plate_shield.gds` and place every device with
-`magic::gencell sky130::<device> <instance> w .. l .. nf ..` at a box set in
-µm. It will wire the devices on li, met1 and met2 with `paint` and the
-contact types, put the plate's via stack and OUT's via3 in place, label every
-port in the top cell, and write `build/gds/sensor_cell.gds` for signoff. A
-common-centroid pair is made of separate single-finger instances in an ABBA
-row, wired by the script. The same goes for the mirror and its chopper. The
-NMOS pair and the buffer's follower sit in an isolated p-well. The script
-draws it by placing the nfet with its guard ring (the body tap) and then
-running `sky130::deep_nwell_draw` on a box around it, which paints the deep
-n-well and its n-well ring with taps.
-
-This flow was tried on a throwaway test cell, using an nfet_01v8 (w 2, l 1)
-in a deep n-well, a pfet_01v8_lvt (w 1, l 0.35) and two cap_mim_m3_1. The
-layout was flattened, labelled and run with `signoff run --only drc,lvs`
-against a four-device schematic. LVS matched every device and port. The
-isolated p-well was extracted as its own net (the nfet's body), the deep
-n-well as another net, and the MIM with its top plate first. These traps were
-found:
+Before the cell was drawn, the flow was tried on a throwaway cell with an
+nfet_01v8 (w 2, l 1) in a deep n-well, a pfet_01v8_lvt (w 1, l 0.35) and two
+cap_mim_m3_1, checked with `signoff run --only drc,lvs`. LVS matched every
+device and port, the isolated p-well was extracted as its own net (the
+nfet's body) and the MIM with its top plate first. These traps were found
+there and in the cell:
 
 - `cap_mim_m3_1` is clamped to w = l = 2 µm (8 fF before the perimeter),
   with only a line on stderr, unless `wmin 1 lmin 1` are passed to gencell.
@@ -156,24 +276,39 @@ found:
   matched in LVS and passed DRC.
 - `box values` returns internal units (0.005 µm), while bare numbers given
   to `box` are lambda (0.01 µm). Always give `um`.
-- `deep_nwell_draw` on a box 0.67 µm clear of the nfet's guard ring on two
-  sides and 3.1 µm on the others failed nwell.6 in KLayout and nwell.5a/7 in
-  Magic on the near sides. A box 4.3 µm clear passed.
+- `deep_nwell_draw` paints the n-well ring from 0.4 µm outside its box to
+  1.03 µm inside it. A box 0.67 µm clear of the nfet's guard ring put the ring
+  over the taps and failed nwell.6 in KLayout and nwell.5a/7 in Magic. The
+  cell uses 1.2 µm (pair) and 1.5 µm (level shifter), which pass. A deep
+  n-well must stay 4.5 µm from any other n-well and 6.3 µm from another deep
+  n-well.
 - The wells are extracted as plain capacitors, with no voltage dependence and
   no leakage. The deep n-well of 13.9 × 16.2 µm gave 21 fF from the p-well
   (the nfet's body) to the deep n-well and 32 fF from the deep n-well to
   substrate. The first loads whatever the body is tied to, such as the OTA's
   tail, or the buffer's output for its follower.
 - A pfet_01v8_lvt at w = 1 µm gets gate met1 pads of 0.071 µm², below m1.6
-  (0.083 µm²) in both decks. The gate wiring must widen them.
+  (0.083 µm²) in both decks. The gate wiring widens them, and the script
+  leaves no minimum pad bare.
 - With nf > 1, each finger's gate has its own contacts, and Magic extracted
-  one gate net per finger. The script must strap them.
+  one gate net per finger. The script straps them with met1 bars.
 - The generator names each subcell by a hash of its parameters (the same on
   every run). The .mag and GDS can therefore stay in build/, rebuilt from the
   script.
 - Labels inside the plate_shield subcell are not top-cell labels. The cell
-  script must flatten plate_shield or label PLATE and OUT again in the top
-  cell.
+  script flattens plate_shield, erases its labels and labels PLATE and OUT
+  again in the top cell.
 - With no substrate tap, `signoff extract` names the substrate
   `untied_substrate` and ties it to ground through 1 mΩ. In the cell, the
   VSSA taps take that role.
+- `w` is the width of one finger, and LVS adds the fingers of a net.
+- Unrelated met3 must stay 1.34 µm from capm (capm.11 in Magic, capm.2b_a in
+  KLayout), so the OUT fill cannot come close to the MIM. The bottom plate's
+  own met3 may, so it is widened over most of the opening.
+- met3 wider than 3 µm needs 0.4 µm to other met3 (met3.3d), which sets the
+  gaps around the widened bottom plate.
+- A transistor without its lower gate contact (`botc 0`) has a smaller guard
+  ring on that side, and its columns can then be extended through the ring
+  on met1. The script measures each device instead of assuming a size.
+- Magic's extraction counts sidewall coupling out to 8 µm (`sidehalo 8`),
+  shielded by shapes in between.

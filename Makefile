@@ -1,13 +1,14 @@
 # Ebetrace: build the controller model, run the row, the tests and the sizing sweeps.
 #   make          the controller model for d_cosim, then the row bench at tt (figures printed)
 #   make test     the controller's Icarus bench and the pytest suite
-#   make check    the README's test command: make test, the whole sign-off run, the pending list
+#   make check    the README's test command: make test, the layout, both sign-off runs, the pending list
+#   make layout   the sensor cell's GDS, its extraction and build/plate.inc
 #   make sizing   the gm/ID, delay, follower-range and switch sweeps (tables in sizing/tables/)
 PYTHON ?= python3
 CONFIG := signoff/ebetrace.toml
 VVP := build/rtl/ebetrace_ctrl.vvp
 
-.PHONY: all rtl row test test-rtl test-py check signoff sizing clean
+.PHONY: all rtl row test test-rtl test-py check signoff layout sizing clean
 
 all: row
 
@@ -33,7 +34,12 @@ test-py:
 
 test: test-rtl test-py
 
-signoff: $(VVP)
+layout:
+	sh layout/build.sh plate
+
+# every configuration in signoff/ but the locked limits it includes
+signoff: $(VVP) layout
+	signoff run signoff/sensor_cell.toml
 	signoff run $(CONFIG)
 
 check: test signoff

@@ -39,5 +39,5 @@ XTBD1P DB CHOP D1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12
 * 8.5 mV at W 80, cell bench at ff_hot)
 XM6 VDDA D1 G G sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=11.6 as=11.6 pd=82.3 ps=82.3
 * shift sink, about 50 nA from the unit (W 0.42 against 8)
-XM7 G VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.68 l=16 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM7 G VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ota

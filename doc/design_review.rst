@@ -67,17 +67,20 @@ with the design failures.
      - high
      - The plate's capacitance to fixed nodes counts in C_eff. Benches load
        the plate with 15 fF until it is drawn, and the MIM was made smaller.
-     - The drawn plate and shield, extracted on their own, give 7.8 fF to
-       the substrate with an OUT-tied met3 fill under the plate, and the
-       benches load the plate with 8 fF. Extracted cell: open,
-       ``sensor_cell_layout``, ``extracted_rows``.
+     - The drawn cell's extraction gives 10.5 fF from the plate to other
+       nets with an OUT-tied met3 fill under the plate; the schematic benches
+       load the plate with 8 fF. The row on the extracted cell is open,
+       ``extracted_rows`` (Vsense 128.7 mV at ss_cold).
    * - R6
      - A bench C_shield placed beside a drawn plate-to-shield capacitance
        would double it, with noise, settling and leak doubling too.
      - high
      - C_shield is the total. Benches add C_shield − C_drawn, with C_drawn
        from a generated include held by a rebuilt check.
-     - No drawn plate yet (``cdrawn`` = 0). Open, ``sensor_cell_layout``.
+     - ``benches/plate.inc`` is generated from the drawn cell's extraction
+       (C_drawn 54.95 fF) and held equal by the rebuilt check of
+       ``signoff/sensor_cell.toml``. The row's benches use it once the
+       extracted cell enters them: open, ``extracted_rows``.
    * - R7
      - The plan's own noise terms at ff_hot summed above 2 mV.
      - high
@@ -100,9 +103,9 @@ with the design failures.
      - high
      - Offset budget restated, mirror area from the lvt coefficient (see
        R19).
-     - ``mismatch`` bench, 30 fixed seeds: 19.9 mV at tt (first cut
-       45.2 mV). Met, with no margin. The architecture's 14 mV is open,
-       ``offset_budget_14mv``.
+     - ``mismatch`` bench, 30 fixed seeds: 20.06 mV at tt (first cut
+       45.2 mV). Open, ``ebetrace:spec:mismatch``, with three attempts, and
+       the architecture's 14 mV, ``offset_budget_14mv``.
    * - R10
      - A residual of OUT − Y at S2's opening is multiplied by the shield's
        ratio every transfer and fails the shield row.
@@ -182,7 +185,7 @@ with the design failures.
      - high
      - The mirror is chopped every transfer and the pair is sized for
        σVos at most 0.45 mV.
-     - ``mismatch`` bench: 19.9 mV at tt. ``ota_pm`` in both chop states
+     - ``mismatch`` bench: 20.06 mV at tt, open. ``ota_pm`` in both chop states
        (at least 65.9°). ``clkgen.chop_edges``, ``chop_edge_ns`` and
        ``chop_still_max_mv`` hold the toggle's timing and its rest state,
        and the planted fault ``tests/faults/chop_stuck.patch`` fails

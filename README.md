@@ -31,9 +31,11 @@ small MIM capacitor beside a MOS capacitor, so the island capacitance moves by
 
 ## Results
 
-Transistor-level schematic: the plate is drawn and extracted on its own (8 fF
-to substrate, used as the bench load), the transistors of the cell are not yet
-extracted into the row. Run: `signoff run signoff/ebetrace.toml`, 2026-12-22,
+Transistor-level schematic. The sensor cell is drawn and passes DRC, LVS and
+extraction on its own (`signoff run signoff/sensor_cell.toml`: plate to shield
+54.95 fF, plate to other nets 10.5 fF), but the extracted cell misses Vsense at
+ss_cold, so the row's configuration still simulates the schematic, with the
+drawn plate's 8 fF to substrate and 50 fF on OUT as bench loads. Run: `signoff run signoff/ebetrace.toml`, 2026-12-22,
 on the revised cell. The limits are the specification's. Rows below the line
 are the project's own, from the architecture's budgets.
 
@@ -42,7 +44,7 @@ are the project's own, from the architecture's budgets.
 | Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 185.4 mV | 162.4 mV | 207.4 mV | ≥ 150 mV | met (schematic) |
 | shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 3.1 mV | 3.1 mV | 11.2 mV | ≤ 15 mV | met (schematic) |
 | linearity (`row.lin_err_pct`) | 1.22 % | 0.91 % | 1.76 % | ≤ 3 % | met (schematic) |
-| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 19.9 mV | – | – | ≤ 20 mV | met (schematic), no margin |
+| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 20.06 mV | – | – | ≤ 20 mV | **missed** (pending; first cut 45.2 mV) |
 | output noise (`model.noise_mv`) | – | – | – | ≤ 2 mV | **not built** (pending) |
 | OTA phase margin, both chop states (`ota_pm.pm_deg`) | 66.2° | 70.0° | 65.9° | ≥ 60° | met (schematic) |
 | row current (`row.i_row_ua`), bezel apart | 22.3 µA | – | – | ≤ 25 µA | met (schematic) |
@@ -72,7 +74,8 @@ Run the row (the controller model for d_cosim, then the row bench at tt, figures
 
     make
 
-Run the tests (the controller's Icarus bench, pytest, the whole sign-off run, the pending list;
+Run the tests (the controller's Icarus bench, pytest, the drawn cell and both sign-off runs, the
+pending list;
 this is what CI runs):
 
     make check
@@ -91,8 +94,9 @@ this is what CI runs):
 |---|---|
 | `cells/` | one block a file, hand-written SPICE with the reason for each size: `ota`, `sensor_cell`, `bias`, `clkgen`, `bezel_drv`, `colmux`, `outbuf`, the row top `ebetrace_row` |
 | `rtl/` | `ebetrace_ctrl.sv`, the frame controller, and its Icarus bench |
-| `benches/` | plain ngspice decks `row`, `row16`, `shield`, `mismatch`, `ota_pm`, `clkgen`, `readout`, `cell`, and the Vsense post script `vsense.py` |
-| `sizing/` | gm/ID, delay, follower-range and switch on-resistance sweeps, their tables, and the sizing notes |
-| `signoff/` | the configuration, the locked limits' copy and `pending` |
+| `benches/` | plain ngspice decks `row`, `row16`, `shield`, `mismatch`, `ota_pm`, `clkgen`, `readout`, `cell`, `cell_noise`, the Vsense post script `vsense.py`, and `plate.inc` (generated from the drawn cell's extraction by `layout/plate_inc.py`) |
+| `layout/` | the sensor cell in Magic (`sensor_cell.tcl` with the kit's device generators), the plate and shield by `plate_shield.py` (gdstk), `build.sh`, the cell-alone bench |
+| `sizing/` | gm/ID, delay, follower-range and switch on-resistance sweeps, the paper budget (`budget.py`), the crossing configuration, their tables, and the sizing notes |
+| `signoff/` | the row's configuration (`ebetrace.toml`), the drawn cell's (`sensor_cell.toml`), the locked limits' copy and `pending` |
 | `tests/` | pytest; `tests/cases/` synthetic staircases (written by `tests/cases/make_cases.py`); `tests/faults/` planted test bugs |
-| `doc/` | `design_review.rst` (each design-review finding and what covers it), `failures.md` |
+| `doc/` | `design_review.rst` (each design-review finding and what covers it), `failures.md`, `sensor_cell_layout.png` |

@@ -108,7 +108,18 @@ run outside the project).
     Cause, in part: the larger pair raised C_eff by about 5 fF and its gate
     couples more of the front end's mismatch onto the floating Y. Kept
     W 14 L 4. A better-matched shift sink (W 1.68 L 16 in place of W 0.42 L 4)
-    brought the figure to 19.9 mV.
+    brought the figure to 19.9 mV, but it does not fit the drawn cell's
+    floorplan beside the chopper, so the drawn W 0.42 L 4 stays (20.06 mV).
+19. **The extracted cell lost Vsense at ss_cold.** On the drawn cell the row
+    bench gave 128.7 mV at ss_cold against 162.7 mV on the schematic. Cause:
+    Y's wiring adds about 18 fF to the island (with those capacitors deleted
+    from the extracted netlist Vsense came back to 152.8 mV), and OUT carries
+    129 fF against the 50 fF budget, 40 fF of it the OUT-tied met3 fill that
+    hides the plate from the substrate. Cutting the MOS capacitor to W 0.8
+    gave 153.9 mV at the cell at ss_cold but 17.6 mV on the shield row at
+    ff_hot, over the specification's 15 mV. Not fixed: the row's configuration
+    stays on the schematic, and the Y and OUT routing of the layout is the
+    next step.
 17. **The clock generator bench was voided when CHOP never toggled.** Cause:
     a failed measurement that later lines used stops the run. Fix: the bench
     lists those measurements in `may_fail` and prints failing figures.
@@ -163,6 +174,15 @@ Best: 0.52 / 1.18 / 2.35 mV at ss_cold / tt / ff_hot.
 The hold starts with a PH1 rise and a CHOP edge, which step the isolated Y by
 about 10 mV at ff_hot, and the cell settles from that through the level
 shifter during the first slot.
+
+### Mismatch (`mismatch`, at most 20 mV sigma)
+
+Best drawn design: 20.06 mV at tt (first cut 45.2 mV).
+
+1. Mirror chopped, pair W 14 L 4: 20.06 mV.
+2. Pair W 28 L 4: 21.5 mV.
+3. Shift sink W 1.68 L 16: 19.93 mV, met on the schematic, but the device
+   does not fit the drawn floorplan and was reverted.
 
 ### Follower range (`follower_flat_range`)
 

@@ -131,6 +131,17 @@ proc place_cap {name x y args} {
 }
 
 # source/drain column k (0..nf) and gate k (1..nf), x of their centres
+# deep n-well around a device's ring, its tap strapped to VDDA on the left edge
+proc isolated_well {name margin y} {
+    global dev
+    lassign $dev($name,ring) left bottom right top
+    box [um [expr {$left - $margin}]] [um [expr {$bottom - $margin}]] [um [expr {$right + $margin}]] [um [expr {$top + $margin}]]
+    sky130::deep_nwell_draw
+    mcon [expr {$left - $margin - 0.03}] $y
+    hwire m1 0.42 [expr {$left - $margin - 0.03}] $y
+    via1 0.55 $y
+}
+
 proc column {name k} {
     global dev
     return [expr {$dev($name,left) + 0.145 + $k * $dev($name,pitch)}]
@@ -257,12 +268,7 @@ hwire m1 [expr {$x - 0.14}] [expr {$x + 0.49}] 4.0 0.23
 via1 [expr {$x + 0.36}] 4.0
 hwire m2 [column pair 2] 39.3 4.0
 
-lassign $dev(pair,ring) left bottom right top
-box [um [expr {$left - 1.2}]] [um [expr {$bottom - 1.2}]] [um [expr {$right + 1.2}]] [um [expr {$top + 1.2}]]
-sky130::deep_nwell_draw
-mcon [expr {$left - 1.23}] 6.0
-hwire m1 0.42 [expr {$left - 1.23}] 6.0
-via1 0.55 6.0
+isolated_well pair 1.2 6.0
 
 # ---- tail ----
 place tail nfet_01v8 39.3 5.8 w 8 l 4 nf 2 topc 1 botc 0
@@ -383,12 +389,7 @@ mcon $x 42.0
 hwire m1 [expr {$x - 0.14}] 11.63 42.0 0.23
 via1 11.5 42.0
 
-lassign $dev(shift,ring) left bottom right top
-box [um [expr {$left - 1.5}]] [um [expr {$bottom - 1.5}]] [um [expr {$right + 1.5}]] [um [expr {$top + 1.5}]]
-sky130::deep_nwell_draw
-mcon [expr {$left - 1.53}] 40.0
-hwire m1 0.42 [expr {$left - 1.53}] 40.0
-via1 0.55 40.0
+isolated_well shift 1.5 40.0
 
 # D1 from the pair up to the level shifter and the chopper
 vwire m2 14.5 8.0 35.7

@@ -74,9 +74,8 @@ Run the row (the controller model for d_cosim, then the row bench at tt, figures
 
     make
 
-Run the tests (the controller's Icarus bench, pytest, the drawn cell and both sign-off runs, the
-pending list;
-this is what CI runs):
+Run the tests (the controller's Icarus bench, pytest, the drawn cell, both sign-off runs and the
+pending list; this is what CI runs):
 
     make check
 

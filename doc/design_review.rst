@@ -111,8 +111,8 @@ with the design failures.
        ratio every transfer and fails the shield row.
      - medium
      - PH2 settling and phase margin checked at C_shield = 100 fF.
-     - ``shield.dvout_mv`` (11.2 mV at ff_hot), ``ota_pm.pm_deg`` at
-       100 fF (at least 65.9°), ``cell.settle_pct``. Tightened by R21.
+     - ``shield.dvout_mv`` (11.7 mV at ff_hot), ``ota_pm.pm_deg`` at
+       100 fF (at least 65.8°), ``cell.settle_pct``. Tightened by R21.
    * - R11
      - At ss_cold in the middle of the range the transmission gates are
        nearly off, so S1 and the mux settle far too slowly.
@@ -149,7 +149,7 @@ with the design failures.
        tens of millivolts over the readout.
      - medium
      - SR in standard Vt, L = 0.5 µm.
-     - ``row.droop_mv`` (row ``droop``): 2.35 mV at ff_hot on the revised
+     - ``row.droop_mv`` (row ``droop``): 2.41 mV at ff_hot on the revised
        cell, from the Y step that starts the hold rather than leakage. Open,
        ``ebetrace:spec:droop``.
    * - R16
@@ -186,7 +186,7 @@ with the design failures.
      - The mirror is chopped every transfer and the pair is sized for
        σVos at most 0.45 mV.
      - ``mismatch`` bench: 20.06 mV at tt, open. ``ota_pm`` in both chop states
-       (at least 65.9°). ``clkgen.chop_edges``, ``chop_edge_ns`` and
+       (at least 65.8°). ``clkgen.chop_edges``, ``chop_edge_ns`` and
        ``chop_still_max_mv`` hold the toggle's timing and its rest state,
        and the planted fault ``tests/faults/chop_stuck.patch`` fails
        ``spec:chop_edges``.
@@ -205,8 +205,8 @@ with the design failures.
      - high
      - Systematic tracking at most 1 mV and PH2 settling at most 0.3 % at
        every corner.
-     - Rows ``ph2_settling`` (0.32-0.81 %), ``tracking`` (1.30 mV at
-       ff_hot) and ``shield_margin`` (11.2 mV at ff_hot). Open, with three
+     - Rows ``ph2_settling`` (0.29-0.87 %), ``tracking`` (1.36 mV at
+       ff_hot) and ``shield_margin`` (11.7 mV at ff_hot). Open, with three
        attempts each. The specification's 15 mV shield row is met.
    * - R22
      - At ss_cold the follower's input capacitance is flat over only

@@ -131,11 +131,12 @@ run outside the project).
 
 ### PH2 settling (`ph2_settling`, at most 0.3 % of the step)
 
-Best: 0.32 / 0.56 / 0.81 % at ss_cold / tt / ff_hot (signoff run).
+Best: 0.29 / 0.56 / 0.87 % at ss_cold / tt / ff_hot (`.ci/run`, clean
+clone).
 
 1. Mirror W 12 L 8 behind the W 16 shifter: 1.1-2.3 % (scratch cell runs).
 2. Mirror W 2 L 4, shifter W 80 at 50 nA: 0.25 / 0.47 / 0.75 % (scratch),
-   0.32 / 0.56 / 0.81 % on the real front end.
+   0.29 / 0.56 / 0.87 % on the real front end.
 3. Shifter current raised four times (sink W 1.68 L 4): 0.41 / 0.63 % at
    tt / ff_hot, but the shield figure at ff_hot rose to 16.4 mV, over the
    specification's 15 mV. Reverted.
@@ -145,12 +146,12 @@ costs shift, and shift costs tracking at ff_hot (item 11).
 
 ### Tracking (`tracking`, mean OUT − Y at S2's opening within ±1 mV)
 
-Best: −0.40 / 0.34 / 1.30 mV at ss_cold / tt / ff_hot.
+Best: −0.48 / 0.30 / 1.36 mV at ss_cold / tt / ff_hot.
 
 1. W 16 shifter, VSTART 0.65 V + 0.41 vdd: 2.5 mV at ff_hot.
 2. Same, VSTART 0.115 V + 0.74 vdd: 1.15 mV at ff_hot.
 3. W 80 shifter, mirror W 2 L 4: 1.34 mV at ff_hot (scratch), 1.30 mV on
-   the real front end.
+   the real front end (1.36 mV with the drawn W 0.42 L 4 shift sink).
 
 The loop gain is 31-46 dB over the window. Reaching 1 mV at ff_hot needs the
 balance point about 0.1 V lower or some 4 dB more gain, and every shift that
@@ -158,13 +159,14 @@ lowers it at ff_hot also lowers it at ss_cold, where the range needs it.
 
 ### Shield margin (`shield_margin`, at most 10.5 mV)
 
-Best: 11.2 mV at ff_hot. The specification's shield row (15 mV) is met at
+Best: 11.2 mV at ff_hot (11.7 mV with the drawn shift sink). The specification's shield row (15 mV) is met at
 every corner. The same three attempts as the tracking row: 20.7, 10.1 and
 11.2 mV at ff_hot.
 
 ### Hold droop (`droop`, at most 2 mV)
 
-Best: 0.52 / 1.18 / 2.35 mV at ss_cold / tt / ff_hot.
+Best: 0.52 / 1.18 / 2.35 mV at ss_cold / tt / ff_hot (0.39 / 1.35 /
+2.41 mV with the drawn shift sink).
 
 1. Sink from W 8 L 4 copies: 2.03 mV at tt, 2.41 mV at ff_hot.
 2. Sink W 4 L 1: 1.35 mV at tt, 2.41 mV at ff_hot.

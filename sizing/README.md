@@ -36,93 +36,50 @@ of the follower range.
 
 ## Follower range
 
-`python3 sizing/follower_range.py` (about 2 s) sweeps the OTA as a unity
-follower (bias unit, 2 µA tail, 50 fF on OUT) per corner and writes
+`python3 sizing/follower_range.py` (about 3 s) sweeps the OTA as a unity
+follower (chopper in one state, bias unit, 50 fF on OUT) per corner, writes
 `tables/follower_<corner>.csv` (IN, OUT − IN, loop gain from dOUT/dIN, input
-capacitance at 1 MHz, every 20 mV). Run on 2026-12-22 with the sizes in
-cells/ota.spice:
+capacitance at 1 MHz, every 20 mV) and checks the window [VSTART − 0.5 V,
+VSTART + 30 mV] at the rule of `benches/vstart.inc`. Run on 2026-12-22 with
+the revised OTA:
 
-| corner | linear IN range (loop gain ≥ 40 dB, Cin ≤ 5 fF) | width |
-|---|---|---|
-| tt | 0.825 - 1.425 V | 0.60 V |
-| ss_cold | 0.855 - 1.230 V | 0.375 V |
-| ff_hot | 0.795 - 1.585 V | 0.79 V |
+| corner | flat range (Cin within 1 fF) | window | Cin over the window | loop gain over the window | OUT − IN |
+|---|---|---|---|---|---|
+| tt | 0.78 - 1.34 V | 0.947 - 1.477 V | 5.7 - 9.9 fF | ≥ 31.3 dB | −2.5 .. 1.9 mV |
+| ss_cold | 0.80 - 1.20 V | 0.814 - 1.344 V | 5.8 - 11.0 fF | ≥ 30.2 dB | −3.3 .. 1.2 mV |
+| ff_hot | 0.74 - 1.48 V | 1.080 - 1.610 V | 5.7 - 9.7 fF | ≥ 31.3 dB | −1.6 .. 2.9 mV |
 
-The bottom is VGS1 + VDS,sat of the tail (the tail leaves saturation, the
-pair's Cgs is no longer bootstrapped and Cin climbs to 20-60 fF); it hardly
-moves with the supply. The top is M4's VSD (and M1's VDS under the lvt
-mirror's VSG); it moves with the supply. **The required window [VSTART −
-0.56 V, VSTART + 0.03 V] (0.59 V) does not fit at ss_cold**: the 5T follower
-with an nfet_01v8 pair at 2 µA gives 0.375 V there by this measure (gain
-36 dB and Cin 12 fF at 0.80 V; 30 dB at 1.35 V). Trials that did not widen
-it (follower sweeps, scratch): pair L = 8 (gain +3 dB, range narrower at the
-bottom, Cin up); mirror L = 8 (VSG up, top down 0.1 V); an nfet_01v8_lvt pair
-(bottom down 0.1 V, gain −4 dB, top down: M1 then limits).
+The bottom is VGS1 + VDS,sat of the tail. The wide bias unit (W 8 L 4, the
+tail two of them) moved it from 0.90 V to 0.80 V at ss_cold. The top is where
+the mirror's output device leaves saturation. The level shift keeps M1
+saturated well above it, so the first cut's limit at the pair (1.14-1.20 V at
+ss_cold) is gone. The window still reaches above the flat range at every
+corner, because VSTART is chosen for tracking rather than for the range.
 
-**VSTART rule: VSTART = 0.65 V + 0.41·vdd** (tt 1.388 V, ss_cold 1.314 V,
-ff_hot 1.462 V). It is the least-squares line through the points that centre
-the required window on each corner's range; a rule vdd − X cannot centre it
-at every corner (no common X: the top moves with vdd, the bottom does not).
-The cell bench agrees with it: at ss_cold a lower VSTART (vdd − 0.40) pushed
-the 1.5 fF cell into the tail's triode region (cell-level linearity error
-9.4%), a higher one (vdd − 0.25) compressed the first steps (Vsense −4%); at
-ff_hot vdd − 0.30 gave 5.9% because the small-signal cells sat in the
-compressed top. Benches write it as `.param vstart={0.65+0.41*vdd}`.
+**VSTART rule: VSTART = 0.115 V + 0.74·vdd** (1.314 V at ss_cold, 1.447 V at
+tt, 1.580 V at ff_hot). The OTA's systematic OUT − Y is about (VD1 − OUT)/A,
+and its balance point VD1 climbs from about 1.1 V at ss_cold to 1.8 V at
+ff_hot. The steeper rule starts the staircase nearer to it at every corner.
+With the earlier rule (0.65 V + 0.41·vdd) the shield figure at ff_hot was
+15.5 mV on a scratch cell run, with this one 10.1 mV on the same sizes.
 
-Over the required window at this rule (follower sweep): minimum loop gain
-40.5 dB (tt), 31.4 dB (ss_cold, at the window's ends), 43.1 dB (ff_hot);
-largest Cin 4.5 fF (tt), 21 fF (ss_cold, at VSTART − 0.56 V), 2.0 fF
-(ff_hot).
+## Sizes of the island
 
-## Window for C_S
+Vsense at ss_cold binds the island capacitance C_eff from above:
+Vsense = n·vdd·(1/(1 + C_eff) − 0.5/(0.5 + C_eff)) with C_eff in fF, so
+158 mV at AOUT after a 0.98 buffer needs C_eff ≤ 38.5 fF. Its spread binds
+from below: at a given Vsense at ss_cold, a smaller C_eff at ff_hot raises
+every kT/C term there. The MIM spreads +20/−18 % with the corners and the
+MOS capacitor's oxide −3.7/+3.7 % the other way, so C_S is mostly a MOS
+capacitor (nfet_01v8_lvt W 1.8 L 1 with its gate on Y, about 15 fF) beside a
+1.2 µm MIM (about 3.6 fF at tt). With the plate's 8 fF to substrate, the
+switches and the OTA's input, the row bench measures C_eff 38.5 / 37.5 /
+36.9 fF at ss_cold / tt / ff_hot (ratio 1.04).
 
-Equations (architecture §2; design review R7, R9), n = 8, C_isl = C_shield +
-C_f + C_px ≈ 80 + 1 + 15 = 96 fF:
-
-- Vsense at ss_cold: Vsense = n·Vdd·(1/(1 + C_Y') − 0.5/(0.5 + C_Y'))·(1 − L_A)
-  (C_Y' in fF), with the gain leak L_A ≈ (n + 1)/2 · C_isl/((1 + A)·C_Y');
-  C_Y' = C_S(ss) + C_plate + C_other, C_S(ss) = (w + 0.245)²·2.23 fF/µm² for
-  a square MIM of side w (kit: (w + 0.15)²·2.0 at tt, (w + 0.055)²·1.77 at
-  ff_hot).
-- Noise at ff_hot (358 K): reset √(kT/C_Y'); per transfer S1 √(kT·C_isl)/C_Y'
-  (its sum over n in rms: √n times); the pair through its bootstrapped gate
-  capacitance onto the floating Y, δY = (Cgs1/C_Y')·δVgs1 (R8), which grows
-  with the pair area W1·L1 (Cgg1 ≈ 21 fF/µm × W1 at L = 4).
-- Offset at tt: σ(Vout) = (1 + n·C_isl/C_Y')·σ(Vos), σ(Vos)² =
-  (3.36/√(W1L1))² + ((gm3/gm1)·10.9/√(W3L3))² mV², which falls with the pair
-  and mirror areas.
-
-A smaller C_S raises Vsense (∝ ≈ 1/C_Y') but also the swing of the 1.5 fF
-cell (n·Vdd·1.5/(1.5 + C_Y')), which must stay inside the follower range, and
-the noise and offset gains (both ∝ 1/C_Y'). A larger pair cuts offset and
-raises the R8 noise.
-
-Choice: **MIM w = l = 2.45 µm**: C_S = 13.5 fF (tt), 16.2 fF (ss_cold),
-11.1 fF (ff_hot). C_Y' of the parts, measured by an AC current into the
-island {X, Y} at 100 kHz with S2 closed, the follower running, the 15 fF plate
-load and no C_shield (scratch run, 2026-12-22): tt 33.9-34.7 fF; ss_cold
-36.8 fF in the middle of the range, 42.7 fF at VSTART and 44.2 fF at VSTART −
-0.5 V (the OTA input capacitance rises at both ends, see Follower range);
-ff_hot 31.4-31.7 fF. The budget of 37.6 fF at ss_cold holds in the middle of
-the range only. With these values:
-
-- Vsense at the cell (benches/cell.sp, 2026-12-22): 200.2 mV tt, 161.4 mV
-  ss_cold, 242.6 mV ff_hot; the ideal equation with the parts' C_Y' gives
-  202 mV (tt, 34.2 fF) and 169 mV (ss_cold, 36.8 fF): the simulated ss_cold
-  figure is 4.5% below it (gain leak at 39-45 dB; the bench's cy_eff_ff, the
-  C_Y' that the ideal equation needs for the simulated Vsense, is 38.6 fF).
-  At AOUT after a follower of gain 0.95, 153 mV at ss_cold: above 150 mV, with
-  little margin.
-- Noise at ff_hot (hand figures from the equations): reset 0.40 mV; S1 0.69
-  mV per transfer, 1.96 mV over 8 in rms alone: the 2 mV row is not met by
-  these terms together (R7's finding stands); the pair term (Cgg1 ≈ 82 fF
-  against C_Y' ≈ 31 fF) is not yet measured (needs the cell .noise run with Y
-  floating).
-- Offset at tt (hand figures): σ(Vos) = √(0.84² + (0.57·10.9/√24)²) = 1.5
-  mV; offset gain 1 + 8·96/34 = 23.6; σ(Vout) ≈ 36 mV against the 20 mV row:
-  not met (a mirror of 100 µm² and a pair of 40 µm² would be needed, and that
-  area costs phase margin and R8 noise). The offset-cancelled readout of
-  architecture §6 is the planned answer.
+The pair is W 14 L 4 (56 µm², σVos 0.45 mV) and keeps its roles. The mirror
+is chopped, so its own size is set by the level shifter's pole: W 2 L 4 puts
+about 0.13 pF on G, which the shifter drives from 50 nA. The first cut's
+sizes and their reasons are in the design failures page.
 
 ## Paper budget
 

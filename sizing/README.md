@@ -17,22 +17,22 @@ strong-inversion side interpolated at gm/ID = 4 ... 24 V⁻¹: |VGS|, ID/W
 (µA/µm), gm/gds, fT = gm/(2π·Cgg) in MHz, and Cgg/W (fF/µm).
 
 Use: L from gm/gds (gain) and fT; gm/ID from the current; W = ID / (ID/W).
-Rows used for the OTA (cells/ota.spice quotes them beside each device):
+Rows at the revised OTA's current densities (read off the tables):
 
-| device, corner | L | gm/ID | ID/W µA/µm | gm/gds | VGS |
+| device, corner | L | ID/W µA/µm | gm/ID | gm/gds | VGS |
 |---|---|---|---|---|---|
-| nfet_01v8 tt (pair) | 4 | 18 | 0.21 | 275 | 0.61 |
-| nfet_01v8 tt (tail, bias unit) | 4 | 10 | 1.15 | 235 | 0.74 |
-| pfet_01v8_lvt tt (mirror) | 4 | 10 | 0.155 | 261 | 0.61 |
-| pfet_01v8_lvt ss_cold (mirror) | 4 | 12 | 0.141 | 279 | 0.75 |
+| nfet_01v8 tt (pair, W 14 at 1 µA) | 4 | 0.071 | 21.4 | 244 | 0.55 |
+| nfet_01v8 tt (tail, W 16 at 2 µA; bias unit W 8 at 1 µA) | 4 | 0.125 | 19.9 | 263 | 0.58 |
+| pfet_01v8_lvt tt (mirror, W 2 at 1 µA) | 4 | 0.5 | 6.8 | 179 | 0.75 |
+| pfet_01v8_lvt ss_cold (mirror) | 4 | 0.5 | 7.8 | 213 | 0.88 |
 
 What the tables show for a 5-transistor follower: intrinsic gain tops out
 near 280 (nfet, L = 4) to 370 (L = 8) and 275-460 for the lvt PMOS, so the
-OTA gain gm1/(gds2 + gds4) stays near 45-47 dB with both at L ≥ 4: the 54 dB
-of the architecture's budget is out of a 5T's reach at these currents, and
-its Vsense loss is carried instead (below). The lvt PMOS needs VSG ≈ 0.70-0.76
-V at ss_cold even in weak inversion (0.41 V at ff_hot), which sets the top
-of the follower range.
+OTA gain gm1/(gds2 + gds4) stays near 45-47 dB with both at L ≥ 4, so the 54 dB
+of the architecture's budget is out of a five-transistor OTA's reach at these
+currents, and its Vsense loss is carried instead. The small chopped mirror
+sits in moderate inversion (VSG 0.75 V at tt, 0.88 V at ss_cold), which the
+level shift between its diode node and its gate makes up for.
 
 ## Follower range
 

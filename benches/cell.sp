@@ -4,7 +4,7 @@ Ebetrace cell bench
 * (k = 1..8) starts on the clock edge at 1.5 us + (k - 1) 0.5 us; S2 opens at
 * the next edge.
 * Figures: vsense_cell_mv (0.5 against 1.0 fF at the cell outputs after 8
-* transfers), ceff_ff (the island capacitance that the 1.0 fF cell's mean
+* transfers), ceff_steps_ff (the island capacitance that the 1.0 fF cell's mean
 * step over transfers 2..8 implies, vdd 1 fF / |step| - 1 fF), sys_mv (OUT - Y
 * of the 1.0 fF cell at S2's opening, mean over the 8 transfers), settle_pct
 * (largest change of that OUT - Y from S2's opening to the end of the next
@@ -74,8 +74,7 @@ meas tran v05 find out05 at=5.497u
 let vsense_cell_mv = 1e3*(v05 - v10[8])
 let steps = v10[2,8] - v10[1,7]
 let step_mean = mean(steps)
-let ceff_ff = vddv/abs(step_mean) - 1
-let ceff_ff = ceff_ff*1e15*1e-15
+let ceff_steps_ff = vddv/abs(step_mean) - 1
 let sys_mv = 1e3*mean(e_open)
 let settle_pct = 100*vecmax(abs(e_open - e_late))/abs(step_mean)
 let swap_step_mv = 1e3*vecmax(abs(ysw[1,7]))
@@ -86,11 +85,11 @@ let droop_mv = 1e3*abs(vh2 - vh1)
 
 if step_mean >= 0
   let vsense_cell_mv = -1e6
-  let ceff_ff = 1e6
+  let ceff_steps_ff = 1e6
   let settle_pct = 1e6
 end
 echo "vsense_cell_mv = $&vsense_cell_mv"
-echo "ceff_ff = $&ceff_ff"
+echo "ceff_steps_ff = $&ceff_steps_ff"
 echo "sys_mv = $&sys_mv"
 echo "settle_pct = $&settle_pct"
 echo "swap_step_mv = $&swap_step_mv"

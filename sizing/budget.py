@@ -18,7 +18,9 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import kit  # noqa: E402
+import vsense as vsense_post  # noqa: E402
 
 TABLES = Path(__file__).resolve().parent / "tables"
 WORK = kit.ROOT / "build" / "sizing" / "budget"
@@ -276,17 +278,17 @@ def signoff_sim(bench, corner, config=CONFIG, out_dir=None):
 
 
 def ceff_from_vsense(vsense, vdd):
-    """C in fF from Vsense = n vdd (1/(1 + C) - 0.5/(0.5 + C)), the larger root."""
-    ratio = vsense / (N * vdd)
-    if not 0 < ratio < 0.3:
-        raise BudgetError(f"no C_eff fits Vsense {vsense * 1e3:.1f} mV at {vdd} V")
-    b = 0.5 - 1.5 * ratio
-    return (b + math.sqrt(b * b - 2 * ratio * ratio)) / (2 * ratio)
+    """C in fF from the cell-output Vsense of the 0.5 and 1.0 fF cells, solved as
+    the row's post script solves it."""
+    try:
+        return vsense_post.ceff_from_vsense(vsense, N, vdd, 0.5, 1.0)
+    except vsense_post.WaveError as e:
+        raise BudgetError(str(e))
 
 
 def run_cell_bench(corner):
     figs = need(signoff_sim("cell", corner),
-                ["vsense_cell_mv", "ceff_ff", "sys_mv", "settle_pct", "swap_step_mv",
+                ["vsense_cell_mv", "ceff_steps_ff", "sys_mv", "settle_pct", "swap_step_mv",
                  "hold_step_mv", "droop_mv", "vout8_1p0_mv"], f"cell bench, {corner}")
     vdd = kit.corners()[corner]["vdd"]
     figs["c_eff"] = ceff_from_vsense(figs["vsense_cell_mv"] * 1e-3, vdd) * 1e-15
@@ -526,7 +528,7 @@ def top_shares(case, cell, count=4):
 def report(b, cell):
     lines = [
         f"corner {b['corner']}: cell bench vsense_cell_mv {b['bench']['vsense_cell_mv']:.2f}, "
-        f"ceff_ff {b['bench']['ceff_ff']:.2f}",
+        f"ceff_steps_ff {b['bench']['ceff_steps_ff']:.2f}",
         f"  C_eff {b['c_eff'] * 1e15:.2f} fF (from vsense_cell_mv), C_Xg {b['c_xg'] * 1e15:.2f} fF, "
         f"C_Y {b['c_y'] * 1e15:.2f} fF, C_ser {b['c_ser'] * 1e15:.2f} fF",
         f"  offset: pair {b['sigma_pair']:.2f} mV, mirror {b['sigma_mirror']:.2f} mV "
@@ -567,7 +569,7 @@ def write_table(b, cell):
     path = TABLES / f"budget_{b['corner']}.csv"
     rows = [
         ("vsense_cell", b["bench"]["vsense_cell_mv"], "mV"),
-        ("ceff_bench_steps", b["bench"]["ceff_ff"], "fF"),
+        ("ceff_bench_steps", b["bench"]["ceff_steps_ff"], "fF"),
         ("sys_out_minus_y", b["bench"]["sys_mv"], "mV"),
         ("settle", b["bench"]["settle_pct"], "%"),
         ("c_eff", b["c_eff"] * 1e15, "fF"),

@@ -202,7 +202,7 @@ n = 8.
 |---|---|---|---|
 | vsense_cell_mv (cell bench) | 161.77 | 184.41 | 205.81 |
 | C_eff from vsense_cell_mv (fF) | 38.54 | 37.53 | 36.97 |
-| ceff_ff (cell bench, steps 2-8 of the 1.0 fF cell) | 37.01 | 38.89 | 41.57 |
+| ceff_steps_ff (cell bench, steps 2-8 of the 1.0 fF cell) | 37.01 | 38.89 | 41.57 |
 | C_Xg (fF) | 9.16 | 9.07 | 8.98 |
 | C_Y (fF) | 28.39 | 27.46 | 26.99 |
 | offset gain | 19.7 | 20.2 | 20.5 |
@@ -252,7 +252,7 @@ here.
 
 Two readings of C_eff disagree. Solved from vsense_cell_mv, C_eff falls from
 38.5 fF at ss_cold to 37.0 fF at ff_hot (ratio 1.04 against the budget's
-1.10). The cell bench's ceff_ff, taken from the mean step of transfers 2 to
+1.10). The cell bench's ceff_steps_ff, taken from the mean step of transfers 2 to
 8 of one cell, rises from 37.0 to 41.6 fF. Those steps include the moves of
 Y outside PH2 that the bench prints beside them (swap_step_mv 3.1, 6.3 and
 9.9 mV), and a move common to both cells drops out of the Vsense difference.

@@ -18,6 +18,7 @@ Ebetrace cell bench
 .include $ROOT/benches/vstart.inc
 .include $ROOT/benches/frame_ctrl.inc
 .include $ROOT/benches/frontend.inc
+.include $ROOT/benches/plate.inc
 
 XC05 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib chop chopb vstart plate05 out05 sensor_cell
 XC10 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib chop chopb vstart plate10 out10 sensor_cell
@@ -28,15 +29,9 @@ RF10 bezel f10 1meg
 CF10 f10 plate10 1f
 RF15 bezel f15 1meg
 CF15 f15 plate15 1.5f
-CP05 plate05 0 8f
-CP10 plate10 0 8f
-CP15 plate15 0 8f
-CS05 plate05 out05 80f
-CS10 plate10 out10 80f
-CS15 plate15 out15 80f
-CO05 out05 0 50f
-CO10 out10 0 50f
-CO15 out15 0 50f
+CS05 plate05 out05 {80f - cdrawn}
+CS10 plate10 out10 {80f - cdrawn}
+CS15 plate15 out15 {80f - cdrawn}
 
 .control
 save out05 out10 out15 xc10.y chop vdda

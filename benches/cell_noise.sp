@@ -11,6 +11,7 @@ Ebetrace cell noise in PH2 and hold, Y floating
 * fails prints 1e6.
 .option num_threads=1
 .include $ROOT/benches/vstart.inc
+.include $ROOT/benches/plate.inc
 VDD vdda 0 {vdd}
 VVS vstart 0 {vstart}
 IB vdda ibias 1u
@@ -32,10 +33,8 @@ XC vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib chop chopb vstart plate out sensor_ce
 RTIE xc.y ytie 1G
 VTIE ytie 0 {vstart}
 
-* loads of the cell bench
-CSH plate out 80f
-CPL plate 0 8f
-CW out 0 50f
+* loads of the cell bench; the drawn cell brings its plate and OUT wiring
+CSH plate out {80f - cdrawn}
 RF bezel finger 1meg
 CF finger plate 1f
 * .noise needs an input source with an AC value; the input-referred figures are not used

@@ -6,12 +6,11 @@ Ebetrace mismatch bench
 .include $ROOT/benches/vstart.inc
 .include $ROOT/benches/frame_ctrl.inc
 .include $ROOT/benches/frontend.inc
+.include $ROOT/benches/plate.inc
 XC1 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib chop chopb vstart plate1 out1 sensor_cell
 RF1 bezel f1 1meg
 CF1 f1 plate1 1f
-CP1 plate1 0 8f
-CS1 plate1 out1 80f
-CO1 out1 0 50f
+CS1 plate1 out1 {80f - cdrawn}
 .control
 save out1
 tran 0.5n 5.6u 0 1n

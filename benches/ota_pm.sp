@@ -13,6 +13,7 @@ Ebetrace OTA loop gain in the sensor cell
 * A failed measurement prints pm_deg = -1e6 (or gain_db = -1e6).
 .option num_threads=1
 .include $ROOT/benches/vstart.inc
+.include $ROOT/benches/plate.inc
 VDD vdda 0 {vdd}
 
 .subckt loop_case VDDA x o s1=1 ylo=0 ch=1
@@ -29,7 +30,7 @@ VRON ron 0 0
 VROFF roff 0 {vdd}
 VY yref 0 {vstart - 0.5*ylo}
 XCS y 0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-XCM 0 y 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XCM 0 y 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XS1N p g1 x 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1P p g1b x VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS2N p g2 y 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -37,10 +38,11 @@ XS2P p g2b y VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1
 XSRN y ron yref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSRP y roff yref VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 RTIE y yref 1G
-* C_shield 100 fF, plate and OUT wire loads, a 1 fF finger to the still bezel
+* C_shield 100 fF, the drawn cell's plate and OUT wiring as loads to ground,
+* a 1 fF finger to the still bezel
 CSH p x 100f
-CPL p 0 8f
-CW x 0 50f
+CPL p 0 {cplate_gnd}
+CW x 0 {cout_wire}
 RF p f 1meg
 CF f 0 1f
 .ends loop_case

@@ -6,12 +6,12 @@ XROW vdda 0 vddb ibias vstart clk en rst sel0 sel1 sel2
 + shield0 shield1 shield2 shield3 shield4 shield5 shield6 shield7
 + bezel aout ebetrace_row cwire=40f
 
-* finger, plate and shield loads per cell
+* finger and shield loads per cell
 * Fingers are 1 Mohm in series with C_finger (0.2, 0.5, 1.0, 1.5 fF, twice)
-* from the bezel. The plate's 8 fF to substrate comes from the drawn plate and
-* shield (7.8 fF) until the whole cell is extracted. cdrawn is the drawn
-* plate-to-shield capacitance, 0 for the schematic.
-.param cshield=80f cdrawn=0
+* from the bezel. The drawn cell brings its own plate, shield and wiring
+* capacitance, so only C_shield - C_drawn is added.
+.include $ROOT/benches/plate.inc
+.param cshield=80f
 .param cf0=0.2f cf1=0.5f cf2=1.0f cf3=1.5f
 RF0 bezel f0 1meg
 CF0 f0 plate0 {cf0}
@@ -29,14 +29,6 @@ RF6 bezel f6 1meg
 CF6 f6 plate6 {cf2}
 RF7 bezel f7 1meg
 CF7 f7 plate7 {cf3}
-CP0 plate0 0 8f
-CP1 plate1 0 8f
-CP2 plate2 0 8f
-CP3 plate3 0 8f
-CP4 plate4 0 8f
-CP5 plate5 0 8f
-CP6 plate6 0 8f
-CP7 plate7 0 8f
 CS0 plate0 shield0 {cshield - cdrawn}
 CS1 plate1 shield1 {cshield - cdrawn}
 CS2 plate2 shield2 {cshield - cdrawn}
@@ -45,14 +37,6 @@ CS4 plate4 shield4 {cshield - cdrawn}
 CS5 plate5 shield5 {cshield - cdrawn}
 CS6 plate6 shield6 {cshield - cdrawn}
 CS7 plate7 shield7 {cshield - cdrawn}
-CO0 shield0 0 50f
-CO1 shield1 0 50f
-CO2 shield2 0 50f
-CO3 shield3 0 50f
-CO4 shield4 0 50f
-CO5 shield5 0 50f
-CO6 shield6 0 50f
-CO7 shield7 0 50f
 * bezel ring
 CBEZ bezel 0 10p
 * ADC sample capacitor

@@ -6,19 +6,15 @@ Ebetrace shield bench
 .include $ROOT/benches/vstart.inc
 .include $ROOT/benches/frame_ctrl.inc
 .include $ROOT/benches/frontend.inc
-.param cdrawn=0
+.include $ROOT/benches/plate.inc
 XC60 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib chop chopb vstart plate60 out60 sensor_cell
 XC100 vdda 0 vbn ph1 ph1b ph2 ph2b rsti rstib chop chopb vstart plate100 out100 sensor_cell
 RF60 bezel f60 1meg
 CF60 f60 plate60 1f
 RF100 bezel f100 1meg
 CF100 f100 plate100 1f
-CP60 plate60 0 8f
-CP100 plate100 0 8f
 CS60 plate60 out60 {60f - cdrawn}
 CS100 plate100 out100 {100f - cdrawn}
-CO60 out60 0 50f
-CO100 out100 0 50f
 .control
 save out60 out100 en
 tran 0.5n 5.6u 0 1n

@@ -7,11 +7,12 @@ XOTA VDDA VSSA VBN Y OUT OUT CHOP CHOPB ota
 
 * C_S: a small MIM beside a MOS capacitor
 * the MIM spreads +20/-18 % with the corners and the MOS capacitor's oxide
-* -3.7/+3.7 % the other way, so most of C_S is MOS: C_eff 37.4 / 36.3 / 35.7 fF
-* at ss_cold / tt / ff_hot on the cell bench (ratio 1.05)
+* -3.7/+3.7 % the other way, so most of C_S is MOS
 XCS Y VSSA sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 * lvt gate on Y, channel at VSSA: Y >= 0.8 V keeps it in strong inversion
-XCM VSSA Y VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1.8 l=1 ad=0.52 as=0.52 pd=4.18 ps=4.18
+* W 1.3 leaves room for the drawn plate's 10 fF to substrate and Y's wiring:
+* Vsense about 160 mV at ss_cold on the extracted cell
+XCM VSSA Y VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
 * S1, plate to OUT in PH1
 * minimum TG, lvt PMOS for the middle of the range at ss_cold; its

@@ -32,10 +32,15 @@ def lines_of(text):
 
 def plate_capacitances(text, plate, shield):
     """The plate's capacitance to each other net, in farads, from a flat extracted netlist."""
+    return net_capacitances(text, plate, (plate, shield))
+
+
+def net_capacitances(text, net, known):
+    """A net's wiring capacitance to each other net, in farads; known nets gather their split pieces."""
     def owner(node):
         # pieces of a net split by resistance extraction are NET__n
         base = node.split("__")[0]
-        return base if base in (plate, shield) else node
+        return base if base in known else node
 
     found = defaultdict(float)
     for line in lines_of(text):
@@ -46,12 +51,12 @@ def plate_capacitances(text, plate, shield):
         value = next((word.split("=", 1)[1] for word in words[3:] if word.lower().startswith("c=")), words[3])
         if value[0].isalpha():
             continue  # a capacitor device with a model, not wiring
-        if plate in (first, second) and first != second:
-            found[second if first == plate else first] += farads(value)
+        if net in (first, second) and first != second:
+            found[second if first == net else first] += farads(value)
     return found
 
 
-def include(found, plate, shield, source, island=()):
+def include(found, plate, shield, source, island=(), wiring=None):
     if shield not in found:
         raise ValueError(f"no capacitor joins {plate} and {shield} in {source}")
     drawn = found[shield]
@@ -61,6 +66,10 @@ def include(found, plate, shield, source, island=()):
              f"* from {source}",
              f".param cdrawn={drawn * 1e15:.4g}f",
              f".param cplate_gnd={sum(value for _, value in others) * 1e15:.4g}f"]
+    if wiring is not None:
+        # the shield's wiring load for benches that rebuild the cell from its schematic
+        load = sum(value for net, value in wiring.items() if net != plate and net not in island)
+        lines.append(f".param cout_wire={load * 1e15:.4g}f")
     lines += [f"* {plate} to {net}: {value * 1e15:.4g}f" for net, value in others]
     lines += [f"* {plate} to {net}: {value * 1e15:.4g}f, inside the island, not in cplate_gnd" for net, value in inside]
     return "\n".join(lines) + "\n"
@@ -79,7 +88,8 @@ def main():
     try:
         text = Path(args.netlist).read_text()
         found = plate_capacitances(text, args.plate, args.shield)
-        content = include(found, args.plate, args.shield, args.netlist, args.island)
+        wiring = net_capacitances(text, args.shield, (args.plate, args.shield))
+        content = include(found, args.plate, args.shield, args.netlist, args.island, wiring)
     except (OSError, ValueError) as error:
         sys.exit(f"plate_inc.py: {error}")
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)

@@ -27,6 +27,7 @@ WORK = kit.ROOT / "build" / "sizing" / "budget"
 CONFIG = kit.ROOT / "signoff" / "ebetrace.toml"
 CELL_BENCH = kit.ROOT / "benches" / "cell.sp"
 NOISE_BENCH = kit.ROOT / "benches" / "cell_noise.sp"
+PLATE_INC = kit.ROOT / "benches" / "plate.inc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 N = 8
@@ -147,22 +148,36 @@ def cell_structure(cells_dir):
     }
 
 
+def plate_params():
+    """cdrawn, cplate_gnd and cout_wire of the drawn cell (benches/plate.inc)."""
+    found = {}
+    for line in PLATE_INC.read_text().splitlines():
+        m = re.fullmatch(r"\.param (\w+)=(\S+)", line.strip())
+        if m:
+            found[m.group(1)] = spice_number(m.group(2))
+    missing = {"cdrawn", "cplate_gnd", "cout_wire"} - found.keys()
+    if missing:
+        raise BudgetError(f"{PLATE_INC.name}: no {sorted(missing)}")
+    return found
+
+
 def bench_loads():
-    """C_shield and the plate load, equal on the cell bench and the noise deck."""
-    loads = {}
-    for path, shield, plate in ((CELL_BENCH, "CS10", "CP10"),
-                                (NOISE_BENCH, "CSH", "CPL")):
-        values = {}
+    """C_shield of the cell bench and the noise deck, which must agree, and the
+    drawn plate's load to ground."""
+    shields = {}
+    for path, name in ((CELL_BENCH, "CS10"), (NOISE_BENCH, "CSH")):
         for line in path.read_text().splitlines():
             words = line.split()
-            if words and words[0] in (shield, plate):
-                values[words[0]] = spice_number(words[3])
-        if len(values) != 2:
-            raise BudgetError(f"{path.name}: no {shield} or {plate}")
-        loads[path.name] = (values[shield], values[plate])
-    if len(set(loads.values())) != 1:
-        raise BudgetError(f"C_shield and plate load differ between decks: {loads}")
-    return next(iter(loads.values()))
+            if words and words[0] == name:
+                m = re.fullmatch(r"\{(\S+) - cdrawn\}", " ".join(words[3:]))
+                if not m:
+                    raise BudgetError(f"{path.name}: {name} is not C_shield - cdrawn")
+                shields[path.name] = spice_number(m.group(1))
+        if path.name not in shields:
+            raise BudgetError(f"{path.name}: no {name}")
+    if len(set(shields.values())) != 1:
+        raise BudgetError(f"C_shield differs between decks: {shields}")
+    return next(iter(shields.values())), plate_params()["cplate_gnd"]
 
 
 # runs
@@ -179,6 +194,17 @@ def deck_body(path):
     """A bench deck without its title line, which would not be first here."""
     lines = path.read_text().replace("$ROOT", str(kit.ROOT)).splitlines()
     return "\n".join(["* " + lines[0]] + lines[1:]) + "\n"
+
+
+def schematic_noise_body():
+    """The noise deck on the schematic cell: the drawn cell's plate-to-shield,
+    plate and OUT wiring capacitance become lumped loads."""
+    body = deck_body(NOISE_BENCH)
+    if body.count("{80f - cdrawn}") != 1:
+        raise BudgetError(f"{NOISE_BENCH.name}: expected one C_shield - cdrawn")
+    body = body.replace("{80f - cdrawn}", "80f")
+    loads = "CPL plate 0 {cplate_gnd}\nCWIRE out 0 {cout_wire}\n"
+    return body.replace("\n.control", "\n" + loads + ".control", 1)
 
 
 def figures(text):
@@ -358,7 +384,7 @@ def checked_cases(out, cases, where):
 
 
 def run_noise(corner, cells_dir):
-    out = kit.run(compose(corner, cells_dir, deck_body(NOISE_BENCH)), WORK / corner / "noise")
+    out = kit.run(compose(corner, cells_dir, schematic_noise_body()), WORK / corner / "noise")
     cases = [f"{stem}_{chop}" for chop in CHOP_STATES for stem in
              ("ph2_hi_out_minus_y", "ph2_lo_out_minus_y", "ph2_hi_y", "ph2_lo_y",
               "hold_hi_out_minus_y", "hold_lo_out_minus_y", "hold_hi_y", "hold_lo_y",
@@ -369,7 +395,7 @@ def run_noise(corner, cells_dir):
 def run_charge(corner, cells_dir, c_shield, c_xg, c_y):
     """The noise deck's circuit in PH2, probing the charge that the plate takes
     off Y when S2 opens, (C_sh + C_Xg + C_f) Y - C_sh OUT, over C_Y."""
-    body = deck_body(NOISE_BENCH)
+    body = schematic_noise_body()
     if body.count(".control") != 1:
         raise BudgetError(f"{NOISE_BENCH.name}: expected one .control block")
     circuit = body[:body.index(".control")]

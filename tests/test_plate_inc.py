@@ -47,6 +47,14 @@ def test_island_nets_left_out():
     assert "PLATE to Y: 1f, inside the island" in text
 
 
+
+def test_shield_wiring_load():
+    found = plate_inc.plate_capacitances(SIGNOFF, "PLATE", "OUT")
+    wiring = plate_inc.net_capacitances(SIGNOFF, "OUT", ("PLATE", "OUT"))
+    text = plate_inc.include(found, "PLATE", "OUT", "x.spice", island=["Y"], wiring=wiring)
+    # OUT to VSSA only: the plate and the island are not wiring load
+    assert ".param cout_wire=40f" in text
+
 def test_no_shield_capacitor_fails():
     found = plate_inc.plate_capacitances(MAGIC.replace("C0 OUT PLATE", "C0 OUT Q"), "PLATE", "OUT")
     with pytest.raises(ValueError):

@@ -198,3 +198,25 @@ the top.
    0.5-0.9 fF), but tracking and shield failed at ff_hot (item 11).
 3. W 80 shifter under the W 2 L 4 mirror (kept): flat to 1.20 V; the small
    mirror's output device leaves saturation first at the top.
+
+### OTA loop gain (`ota_gain_54db`, the architecture's 54 dB budget)
+
+Best: 33-34 dB at Y = VSTART and 45-46 dB at VSTART − 0.5 V (`ota_pm`,
+every corner). The gain falls at the top of the range because the mirror's
+output device (pfet_01v8_lvt W 2 L 4 at 1 µA, VSG 0.60 V, vdsat 0.31 V at
+ff_hot) is then only about 0.08 V out of triode.
+
+1. Mirror L 2 (W 4), first cut: 42.7 dB in the middle of the range (item 1).
+2. Pair at L 8: 3 dB more, but the range's bottom fell back (item 2).
+3. Wider mirrors at ff_hot, on the schematic cell bench and shield bench
+   (2026-12-22, run folders of `signoff sim signoff/ebetrace.toml cell` and
+   `shield` at ff_hot with the mirror's size changed): W 4 L 2, W 6 L 2 and
+   W 8 L 4 raised the gain at Y = VSTART from 34.0 to 37.4, 38.7 and
+   41.1 dB, but the lower VSG also lifted D1, and with it the balance point,
+   above the staircase. Mean OUT − Y rose from 1.36 mV to 4.5, 4.6 and
+   2.8 mV, and the shield figure from 11.7 mV to 38.0, 38.9 and 24.2 mV.
+   Reverted.
+
+The loop gain at the top of the range and the balance point are set by the
+same VSG, so more gain needs a mirror that keeps its VSG (and a lower shift)
+or a cascode that the chopper's switches leave no headroom for.

@@ -7,6 +7,11 @@ locking disable
 set shield_gds [expr {[info exists ::env(PLATE_GDS)] ? $::env(PLATE_GDS) : "build/plate/plate_shield.gds"}]
 set output [expr {[info exists ::env(CELL_GDS)] ? $::env(CELL_GDS) : "build/gds/sensor_cell.gds"}]
 
+# sizes that follow the schematic
+set cm_width 1.8
+set sink_width 0.42
+set sink_length 4
+
 # ---- drawing helpers, all in um ----
 
 proc um {value} {
@@ -27,6 +32,17 @@ proc hwire {layer x0 x1 y {width 0.3}} {
 proc vwire {layer x y0 y1 {width 0.3}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+# Manhattan path through the points given, each segment extended by half
+# its width so that the corners are square
+proc path {layer width args} {
+    set half [expr {$width / 2.0}]
+    foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
+        if {$x1 eq ""} break
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+    }
 }
 
 proc square {layer x y half {long 0}} {
@@ -106,6 +122,8 @@ proc place {name device x y args} {
     move to [um [expr {[lindex $outline 0] + $dx}]] [um [expr {[lindex $outline 1] + $dy}]]
     select clear
 
+    set dev($name,device) $device
+    set dev($name,y) $y
     set length [dict get $parameters l]
     set dev($name,nf) [dict get $parameters nf]
     set dev($name,l) $length
@@ -130,18 +148,16 @@ proc place_cap {name x y args} {
     select clear
 }
 
-# source/drain column k (0..nf) and gate k (1..nf), x of their centres
-# deep n-well around a device's ring, its tap strapped to VDDA on the left edge
-proc isolated_well {name margin y} {
+# deep n-well around a device's ring; its tap ring is VDDA
+proc isolated_well {name margin} {
     global dev
     lassign $dev($name,ring) left bottom right top
     box [um [expr {$left - $margin}]] [um [expr {$bottom - $margin}]] [um [expr {$right + $margin}]] [um [expr {$top + $margin}]]
     sky130::deep_nwell_draw
-    mcon [expr {$left - $margin - 0.03}] $y
-    hwire m1 0.42 [expr {$left - $margin - 0.03}] $y
-    via1 0.55 $y
+    set dev($name,well) [list [expr {$left - $margin}] [expr {$bottom - $margin}] [expr {$right + $margin}] [expr {$top + $margin}]]
 }
 
+# source/drain column k (0..nf) and gate k (1..nf), x of their centres
 proc column {name k} {
     global dev
     return [expr {$dev($name,left) + 0.145 + $k * $dev($name,pitch)}]
@@ -208,6 +224,43 @@ proc tgate {name x y nfet pfet nl pl} {
     }
 }
 
+# contact column k of a flattened device, redrawn between y0 and y1 only;
+# without metal the column keeps li and no met1
+proc recontact {name k y0 y1 {metal 1}} {
+    global dev
+    set x [column $name $k]
+    set diff [expr {[string match *pfet* $dev($name,device)] ? "pdiff" : "ndiff"}]
+    set contact [expr {$diff eq "pdiff" ? "pdc" : "ndc"}]
+    box [um [expr {$x - 0.14}]] [um [expr {$dev($name,bottom) - 0.2}]] [um [expr {$x + 0.14}]] [um [expr {$dev($name,top) + 0.2}]]
+    erase li
+    erase mcon
+    erase m1
+    erase $contact
+    rect $diff [expr {$x - 0.14}] $dev($name,bottom) [expr {$x + 0.14}] $dev($name,top)
+    set count [expr {max(1, int(($y1 - $y0 - 0.17) / 0.36 + 1e-6) + 1)}]
+    set first [expr {($y0 + $y1) / 2.0 - ($count - 1) * 0.18}]
+    set last [expr {$first + ($count - 1) * 0.36}]
+    for {set y $first} {$y < $last + 0.01} {set y [expr {$y + 0.36}]} {
+        square $contact $x $y 0.085
+        if {$metal} {
+            square mcon $x $y 0.085
+        }
+    }
+    rect li [expr {$x - 0.085}] [expr {$first - 0.165}] [expr {$x + 0.085}] [expr {$last + 0.165}]
+    if {$metal} {
+        rect m1 [expr {$x - 0.115}] [expr {$first - 0.145}] [expr {$x + 0.115}] [expr {$last + 0.145}]
+    }
+}
+
+# column k without met1, so that other metal can cross it
+proc bare_column {name k} {
+    global dev
+    set x [column $name $k]
+    box [um [expr {$x - 0.14}]] [um [expr {$dev($name,bottom) - 0.2}]] [um [expr {$x + 0.14}]] [um [expr {$dev($name,top) + 0.2}]]
+    erase mcon
+    erase m1
+}
+
 proc tg_side {name k} {
     set xn [column ${name}N $k]
     set xp [column ${name}P $k]
@@ -230,61 +283,63 @@ box 30.6um 11.8um 36.2um 15.8um
 erase m3
 rect m3 31.83 12.2 35.8 15.4
 
-# ---- supplies: VDDA on the left and top edges, VSSA on the bottom and right ----
-vwire m2 0.55 1.1 49.7 0.5
-hwire m2 0.3 48.9 49.45 0.5
-hwire m2 1.1 49.7 0.55 0.5
-vwire m2 49.45 0.3 48.9 0.5
+# ---- input pair: dummy B A A B dummy, isolated p-well with its body at TAIL ----
+# columns OUT OUT TAIL D1 TAIL OUT OUT; A is XM1 (gate Y), B is XM2 (gate OUT).
+# All gate pads are on top, where the Y pads sit between the OUT pads.
+place pair nfet_01v8 17.0 6.0 w 7 l 4 nf 6 topc 1 botc 0
+flatten -doinplace pair
+isolated_well pair 1.2
+lassign $dev(pair,toppad) pad_low pad_high
+set pad_y [expr {($pad_low + $pad_high) / 2.0}]
 
-# ---- input pair: dummy A B B A dummy, isolated p-well with its body at TAIL ----
-# columns D1 D1 TAIL OUT TAIL D1 D1; A is XM1 (gate Y), B is XM2 (gate OUT)
-place pair nfet_01v8 17.0 6.0 w 7 l 4 nf 6
-dummy_tie pair 1 0 top
-dummy_tie pair 6 6 top
-
-# gates: A to Y above, B to OUT below
-gate_stub pair 2 top 10.95
-gate_stub pair 5 top 10.95
-hwire m1 [expr {[gate pair 2] - $dev(pair,pad)}] 27.75 10.8
-gate_stub pair 3 bot 1.03
-gate_stub pair 4 bot 1.03
-hwire m1 [expr {[gate pair 3] - $dev(pair,pad)}] [expr {[gate pair 4] + $dev(pair,pad)}] 1.2 0.34
-to_shield 17.0 1.2
-
-# drains and sources
+# OUT: dummies, B gates and their drains joined over the pads
+rect m1 [expr {[column pair 0] - 0.115}] $pad_low [expr {[gate pair 2] + $dev(pair,pad)}] $pad_high
+rect m1 [expr {[gate pair 5] - $dev(pair,pad)}] $pad_low [expr {[column pair 6] + 0.115}] $pad_high
 foreach k {0 1 5 6} {
-    via1 [column pair $k] 8.0
+    rect m1 [expr {[column pair $k] - 0.115}] [expr {$dev(pair,top) - 0.3}] [expr {[column pair $k] + 0.115}] $pad_high
 }
-hwire m2 [column pair 0] [column pair 6] 8.0
+to_shield [column pair 1] 6.0
+to_shield [column pair 5] 6.0
+
+# TAIL: sources down to the tap ring on li
 foreach k {2 4} {
-    via1 [column pair $k] 4.0
+    rect li [expr {[column pair $k] - 0.085}] [ring_line pair bottom] [expr {[column pair $k] + 0.085}] [expr {$dev(pair,bottom) + 0.2}]
 }
-to_shield [column pair 3] 6.0
 
-# body tap to TAIL, and TAIL on to the tail device
-set x [ring_line pair right]
-mcon $x 4.0
-hwire m1 [expr {$x - 0.14}] [expr {$x + 0.49}] 4.0 0.23
-via1 [expr {$x + 0.36}] 4.0
-hwire m2 [column pair 2] 39.3 4.0
+# D1: one short contact at the bottom of the shared drain, which keeps the
+# drain's metal away from the two Y gates beside it
+recontact pair 3 [expr {$dev(pair,bottom) + 0.1}] [expr {$dev(pair,bottom) + 0.9}]
+vwire m1 17.0 0.185 [expr {$dev(pair,bottom) + 0.3}] 0.23
+mcon 17.0 0.3
 
-isolated_well pair 1.2 6.0
+# Y: A gates joined over the drain, then on met2 over the OUT pads to the spine
+rect m1 [expr {[gate pair 3] - $dev(pair,pad)}] $pad_low [expr {[gate pair 4] + $dev(pair,pad)}] $pad_high
+via1 20.6 $pad_y x
+hwire m2 20.44 27.75 $pad_y
 
 # ---- tail ----
-place tail nfet_01v8 39.3 5.8 w 8 l 4 nf 2 topc 1 botc 0
-via1 [column tail 1] 4.0
+place tail nfet_01v8 43.4 5.8 w 8 l 4 nf 2 topc 1 botc 0
 foreach k {0 2} {
-    column_stub tail $k 0.55
-    via1 [column tail $k] 0.55
-    mcon [column tail $k] [ring_line tail bottom]
+    rect li [expr {[column tail $k] - 0.085}] [ring_line tail bottom] [expr {[column tail $k] + 0.085}] [expr {$dev(tail,bottom) + 0.2}]
 }
+set x [ring_line tail right]
+mcon $x 5.0
+hwire m1 $x 49.55 5.0
+mcon 49.55 5.0
 
-# VBN: tail gates, on to the shift sink above
+# TAIL from the pair's tap ring to the tail's drain
+set x [ring_line pair right]
+mcon $x 5.0
+hwire m1 $x 38.3 5.0
+via1 38.3 5.0
+hwire m2 38.3 [column tail 1] 5.0
+via1 [column tail 1] 5.0
+
+# VBN: tail gates, up the right side to the shift sink
 lassign $dev(tail,toppad) low high
-set vbn_y [expr {($low + $high) / 2.0}]
-hwire m1 [expr {[gate tail 1] - $dev(tail,pad)}] 46.65 $vbn_y 0.23
-via1 46.5 $vbn_y
-vwire m2 46.5 $vbn_y 35.2
+hwire m1 [expr {[gate tail 1] - $dev(tail,pad)}] 48.95 [expr {($low + $high) / 2.0}] 0.23
+vwire m1 48.95 [expr {($low + $high) / 2.0}] 11.0 0.23
+mcon 48.95 11.0
 
 # ---- switches S1 (plate to OUT), S2 (plate to Y), SR (Y to VSTART) ----
 tgate S1 23.7 18.5 nfet_01v8 pfet_01v8_lvt 0.15 0.35
@@ -312,18 +367,6 @@ via2 25.0 24.3
 rect m3 24.6 23.9 25.4 25.4
 via3 25.0 25.0
 
-# Y down to the pair's A gates; no clock line crosses it
-vwire m1 27.6 10.65 19.5
-
-# OUT lines between Y and the clock lines below the switches. Y follows OUT,
-# so its coupling to them is harmless, while each fF from PH2 to Y moves Y
-# by about 35 mV on every transfer; Magic counts sidewall coupling out to 8 um.
-hwire m1 0.9 27.1 13.2
-to_shield 6.0 13.2
-to_shield 20.0 13.2
-hwire m1 27.95 36.5 16.0
-to_shield 29.0 16.0
-
 # clocks: PH1, PH2, PH1B to the left edge, RSTI, RSTIB, PH2B to the right
 gate_stub S1N 1 bot 16.75
 hwire m1 0.0 [expr {[gate S1N 1] + $dev(S1N,pad)}] 16.9
@@ -338,181 +381,237 @@ hwire m1 [expr {[gate S2P 1] - $dev(S2P,pad)}] 50.0 22.5
 gate_stub SRP 1 top 22.05
 hwire m1 [expr {[gate SRP 1] - $dev(SRP,pad)}] 50.0 21.9
 
-# wells and substrate
-set x [ring_line S1P left]
-mcon $x 20.5
-hwire m1 0.42 $x 20.5
-via1 0.55 20.5
+# substrate tie of the switch row
 set x [ring_line SRN right]
 mcon $x 18.5
-hwire m1 $x 49.6 18.5
-via1 49.45 18.5
+hwire m1 $x 49.55 18.5
+mcon 49.55 18.5
+
+# ---- Y spine: met2 over an OUT strip on met1, under the OUT fill ----
+# Y follows OUT, so the strip turns Y's capacitance to the substrate and
+# the wells into capacitance to OUT, which costs no signal.
+vwire m2 27.6 [expr {$pad_y - 0.15}] 19.65
+via1 27.6 19.5
+rect m1 27.0 $pad_high 28.2 14.4
+rect m1 27.0 15.35 28.2 17.2
+to_shield 26.95 16.0
 
 # ---- C_S: MOS capacitor and MIM ----
-place cm nfet_01v8_lvt 30.0 13.7 w 1.8 l 1 topc 1 botc 0
+place cm nfet_01v8_lvt 29.35 13.7 w $cm_width l 1 topc 1 botc 0
+flatten -doinplace cm
+foreach k {0 1} {
+    recontact cm $k [expr {$dev(cm,bottom) + 0.06}] [expr {$dev(cm,bottom) + 0.4}] 0
+    rect li [expr {[column cm $k] - 0.085}] [ring_line cm bottom] [expr {[column cm $k] + 0.085}] [expr {$dev(cm,bottom) + 0.2}]
+}
 lassign $dev(cm,toppad) low high
 set y [expr {($low + $high) / 2.0}]
 hwire m1 27.45 31.36 $y 0.23
+via1 27.6 $y x
 via1 31.2 $y x
 vwire m2 31.2 13.2 $y
 via2 31.2 13.2
 rect m3 31.035 13.0 31.365 13.99
 via3 31.2 13.8
-foreach k {0 1} {
-    column_stub cm $k 12.3
-    mcon [column cm $k] [ring_line cm bottom]
-}
-hwire m1 29.1 49.6 12.3
-via1 49.45 12.3
+
+# VSSA under the MIM opening's lower edge, to the trunk
+mcon [column cm 0] [ring_line cm bottom]
+vwire m1 [column cm 0] 11.6 [ring_line cm bottom] 0.23
+hwire m1 [column cm 0] 49.55 11.6 0.23
+mcon 49.55 11.6
 
 place_cap cs 34.2 13.8 w 1.2 l 1.2 wmin 1 lmin 1
 rect m4 31.035 13.55 33.2 14.05
 via2 34.8 13.8
 via1 34.8 13.8
-vwire m1 34.8 12.3 13.8
+vwire m1 34.8 11.6 13.8
 
-# ---- level shifter XM6: its own isolated p-well, body at G ----
-# columns alternate G (even) and VDDA (odd); gates D1 along the bottom
-place shift nfet_01v8_lvt 7.5 40.0 w 10 l 0.5 nf 8 topc 0 botc 1
-lassign $dev(shift,botpad) low high
-hwire m1 [expr {[gate shift 1] - $dev(shift,pad)}] [expr {[gate shift 8] + $dev(shift,pad)}] [expr {($low + $high) / 2.0}] 0.23
-rect m1 7.87 34.2 8.13 $high
-via1 8.0 34.2
-hwire m2 8.0 14.5 34.2
-for {set k 0} {$k <= 8} {incr k} {
-    via1 [column shift $k] [expr {$k % 2 ? 38.0 : 42.0}]
-}
-hwire m2 [column shift 0] 27.145 42.0
-hwire m2 0.55 [column shift 7] 38.0
-set x [ring_line shift right]
-mcon $x 42.0
-hwire m1 [expr {$x - 0.14}] 11.63 42.0 0.23
-via1 11.5 42.0
-
-isolated_well shift 1.5 40.0
-
-# D1 from the pair up to the level shifter and the chopper
-vwire m2 14.5 8.0 35.7
-
-# ---- shift sink XM7 ----
-place sink nfet_01v8 25.0 37.5 w 0.42 l 4 topc 0 botc 1
-gate_stub sink 1 bot 35.05
-hwire m1 [expr {[gate sink 1] - $dev(sink,pad)}] 50.0 35.2
-via1 46.5 35.2
-column_stub sink 1 42.16
-via1 [column sink 1] 42.0
-set x [ring_line sink left]
-mcon $x 37.5
-hwire m1 $x [column sink 0] 37.5 0.23
+# ---- D1: along the bottom and up the right side, on li ----
+set d1_x 36.5
+path li 0.17 17.0 0.3 $d1_x 0.3 $d1_x 33.0
 
 # ---- chopper: four TGs, OUT|DB DB|D1 D1|DA DA|OUT ----
 # C2 (DB-OUT) and C1 (DA-D1) pass on CHOP, C4 (DB-D1) and C3 (DA-OUT) on CHOPB
-set step 2.6
+set chop_y 30.0
 foreach name {C2 C4 C1 C3} n {0 1 2 3} {
-    tgate $name [expr {32.7 + $n * $step}] 38.5 nfet_01v8 pfet_01v8_lvt 0.15 0.35
+    tgate $name [expr {24.6 + $n * 2.6}] $chop_y nfet_01v8 pfet_01v8_lvt 0.15 0.35
 }
-rect nwell [expr {[ring C2P left] - 0.18}] [expr {[ring C2P bottom] - 0.18}] \
-    [expr {[ring C3P right] + 0.18}] [expr {[ring C3P top] + 0.18}]
-foreach {one two} {C2 C4 C4 C1 C1 C3} {
+foreach {one two} {C2 C4 C1 C3} {
     rect li [expr {[ring ${one}N right] - 0.1}] [ring ${one}N bottom] [expr {[ring ${two}N left] + 0.1}] [expr {[ring ${one}N bottom] + 0.17}]
-    rect li [expr {[ring ${one}P right] - 0.1}] [expr {[ring ${one}P top] - 0.17}] [expr {[ring ${two}P left] + 0.1}] [ring ${one}P top]
 }
+rect li [expr {[ring C4P right] - 0.1}] [expr {[ring C4P top] - 0.17}] [expr {[ring C1P left] + 0.1}] [ring C4P top]
 
-hwire m1 31.7 [expr {[tg_side C2 0] + 0.1}] 39.5
-to_shield 31.85 39.5
-foreach {one two x} {C2 C4 34.0 C4 C1 36.6 C1 C3 39.2} {
-    hwire m1 [expr {[tg_side $one 1] - 0.1}] [expr {[tg_side $two 0] + 0.1}] 39.5
-    via1 $x 39.5
+set node_y [expr {$chop_y + 1.0}]
+to_shield [expr {[tg_side C2 0] + 0.13}] $node_y
+foreach {one two} {C2 C4 C4 C1 C1 C3} {
+    hwire m1 [expr {[tg_side $one 1] - 0.1}] [expr {[tg_side $two 0] + 0.1}] $node_y
 }
-hwire m1 [expr {[tg_side C3 1] - 0.1}] 41.5 39.5
-to_shield 41.35 39.5
+to_shield [expr {[tg_side C3 1] - 0.13}] $node_y
+set db [expr {([tg_side C2 1] + [tg_side C4 0]) / 2.0}]
+set d1 [expr {([tg_side C4 1] + [tg_side C1 0]) / 2.0}]
+set da [expr {([tg_side C1 1] + [tg_side C3 0]) / 2.0}]
 
 # gate lines: T1 CHOPB and T2 CHOP above, B1 CHOP and B2 CHOPB below
-gate_stub C2P 1 top 42.35
-gate_stub C1P 1 top 42.35
-hwire m1 [expr {[gate C2P 1] - $dev(C2P,pad)}] 42.15 42.2
-hwire m1 31.15 50.0 42.8
-gate_stub C2N 1 bot 36.75
-gate_stub C1N 1 bot 36.75
-hwire m1 31.15 [expr {[gate C1N 1] + $dev(C1N,pad)}] 36.9
-gate_stub C3N 1 bot 36.15
-hwire m1 [expr {[gate C4N 1] - $dev(C4N,pad)}] 50.0 36.3
+set t1 [expr {$chop_y + 3.5}]
+set t2 [expr {$chop_y + 4.1}]
+set b1 [expr {$chop_y - 1.9}]
+set b2 [expr {$chop_y - 2.5}]
+gate_stub C2P 1 top [expr {$t1 + 0.15}]
+gate_stub C1P 1 top [expr {$t1 + 0.15}]
+hwire m1 [expr {[gate C2P 1] - $dev(C2P,pad)}] [expr {[gate C1P 1] + $dev(C1P,pad)}] $t1
 foreach name {C4 C3} {
     set x [gate ${name}P 1]
-    gate_stub ${name}P 1 top 41.71
-    via1 $x 41.55
-    vwire m2 $x 41.55 42.8
-    via1 $x 42.8
+    gate_stub ${name}P 1 top [expr {$t1 - 0.49}]
+    via1 $x [expr {$t1 - 0.65}]
+    vwire m2 $x [expr {$t1 - 0.65}] $t2
+    via1 $x $t2
 }
-set x [gate C4N 1]
-gate_stub C4N 1 bot 37.29
-via1 $x 37.45
-vwire m2 $x 36.3 37.45
-via1 $x 36.3
-vwire m2 31.3 36.9 42.8
-via1 31.3 36.9
-via1 31.3 42.8
-vwire m2 42.0 36.3 42.2
-via1 42.0 36.3
-via1 42.0 42.2
+hwire m1 [expr {[gate C4P 1] - 0.2}] [expr {[gate C3P 1] + 0.2}] $t2
+gate_stub C2N 1 bot [expr {$b1 - 0.15}]
+gate_stub C1N 1 bot [expr {$b1 - 0.15}]
+foreach name {C4 C3} {
+    set x [gate ${name}N 1]
+    gate_stub ${name}N 1 bot [expr {$b1 + 0.54}]
+    via1 $x [expr {$b1 + 0.7}]
+    vwire m2 $x $b2 [expr {$b1 + 0.7}]
+    via1 $x $b2
+}
 
-# D1 down to the trunk, DA and DB up to the mirror
-vwire m2 36.6 35.7 39.5
-hwire m2 14.5 36.6 35.7
-vwire m2 34.0 39.5 46.5
-vwire m2 39.2 39.5 45.7
-hwire m2 39.2 42.58 45.7
+# CHOP: B1 and T2 joined on the left; CHOPB: B2 and T1 on the right
+set left [expr {[gate C2N 1] - 1.3}]
+set right [expr {[gate C3N 1] + 1.3}]
+hwire m1 $left 50.0 $b1
+hwire m1 [expr {[gate C4N 1] - 0.2}] 50.0 $b2
+hwire m1 $left [expr {[gate C4P 1] + 0.2}] $t2
+vwire m2 $left $b1 $t2
+via1 $left $b1
+via1 $left $t2
+hwire m1 [expr {[gate C1P 1]}] $right $t1
+vwire m2 $right $b2 $t1
+via1 $right $b2
+via1 $right $t1
 
-# substrate (with the sink's ring) and well ties
+# D1 into the chopper from below, between C4 and C1
+path li 0.17 $d1 $node_y $d1 [expr {$b2 - 0.5}] $d1_x [expr {$b2 - 0.5}]
+mcon $d1 $node_y
+
+# substrate ties of the chopper's nfets
 set x [ring_line C3N right]
-mcon $x 38.5
-hwire m1 $x 49.6 38.5
-via1 49.45 38.5
-rect li [expr {[ring sink right] - 0.1}] 37.6 [expr {[ring C2N left] + 0.1}] 37.77
-set x [ring C2P left]
-rect li $x [expr {[ring C2P top] - 0.3}] [expr {$x + 0.17}] 44.7
-mcon [expr {$x + 0.085}] 44.6
+mcon $x $chop_y
+hwire m1 $x 49.55 $chop_y
+mcon 49.55 $chop_y
+set y [expr {$chop_y - 0.7}]
+mcon [ring_line C4N right] $y
+mcon [ring_line C1N left] $y
+hwire m1 [ring_line C4N right] [ring_line C1N left] $y 0.23
 
-# ---- mirror: dummy A B B A dummy, columns DA DA VDDA DB VDDA DA DA ----
-place mirror pfet_01v8_lvt 34.0 46.5 w 1 l 4 nf 6 topc 1 botc 0
-dummy_tie mirror 1 0 top
-dummy_tie mirror 6 6 top
+# ---- mirror: A B, columns DB VDDA DA, in the chopper's n-well ----
+place mirror pfet_01v8_lvt 28.5 36.5 w 2 l 4 nf 2 topc 1 botc 0
+rect nwell [expr {[ring mirror left] - 0.18}] [expr {[ring C2P bottom] - 0.18}] \
+    [expr {[ring C3P right] + 0.18}] [expr {[ring mirror top] + 0.18}]
 lassign $dev(mirror,toppad) low high
-rect m1 [expr {[gate mirror 2] - $dev(mirror,pad)}] $low [expr {[gate mirror 5] + $dev(mirror,pad)}] $high
-set x [expr {[gate mirror 2] - $dev(mirror,pad) + 0.4}]
-via1 $x [expr {($low + $high) / 2.0}] x
-vwire m2 $x 42.0 [expr {($low + $high) / 2.0}]
+set gate_y [expr {($low + $high) / 2.0}]
+rect m1 [expr {[gate mirror 1] - $dev(mirror,pad)}] $low [expr {[gate mirror 2] + $dev(mirror,pad)}] $high
 
-foreach k {2 4} {
-    column_stub mirror $k 44.45
-    mcon [column mirror $k] [ring_line mirror bottom]
+# DB and DA up to the mirror's drains; they cross the gate lines on li
+set y [expr {$t2 + 0.5}]
+foreach {node k} [list $db 0 $da 2] {
+    mcon $node $node_y
+    set x [column mirror $k]
+    path li 0.17 $node $node_y $node $y $x $y
+    mcon $x $y
+    vwire m1 $x $y [expr {$dev(mirror,bottom) + 0.3}] 0.23
 }
-hwire m1 29.6 48.35 44.6
-via1 48.2 44.6
-vwire m2 48.2 44.6 49.45
 
-foreach k {0 1 3 5 6} {
-    via1 [column mirror $k] 46.5
+# VDDA: the mirror's source to its ring and down to the middle pfet rings
+set x [column mirror 1]
+rect li [expr {$x - 0.085}] [ring_line mirror bottom] [expr {$x + 0.085}] [expr {$dev(mirror,bottom) + 0.2}]
+vwire li $x [ring_line C4P top] [ring_line mirror bottom] 0.17
+
+# ---- level shifter XM6: its own isolated p-well, body at G ----
+# columns alternate G (even) and VDDA (odd); gates D1 along the bottom. The
+# G columns keep only li, up into the tap ring, so that the VDDA strap can
+# cross them on met1.
+place shift nfet_01v8_lvt 43.2 38.5 w 10 l 0.5 nf 8 topc 0 botc 1
+flatten -doinplace shift
+isolated_well shift 1.2
+for {set k 0} {$k <= 8} {incr k 2} {
+    bare_column shift $k
+    rect li [expr {[column shift $k] - 0.085}] [expr {$dev(shift,top) - 0.2}] [expr {[column shift $k] + 0.085}] [ring_line shift top]
 }
-hwire m2 [column mirror 0] [column mirror 1] 46.5
-hwire m2 [column mirror 5] [column mirror 6] 46.5
-vwire m2 42.58 45.7 46.5
-vwire m2 [column mirror 0] 46.5 48.6
-hwire m2 [column mirror 0] [column mirror 6] 48.6
-vwire m2 [column mirror 6] 46.5 48.6
+set strap_y 38.5
+hwire m1 [lindex $dev(shift,well) 0] [expr {[column shift 7] + 0.115}] $strap_y
+mcon [lindex $dev(shift,well) 0] $strap_y
+
+# D1: gate pads strapped, joined to the riser
+lassign $dev(shift,botpad) low high
+set y [expr {($low + $high) / 2.0}]
+path li 0.17 $d1_x 33.0 $d1_x $y
+hwire m1 $d1_x [expr {[gate shift 8] + $dev(shift,pad)}] $y 0.23
+mcon $d1_x $y
+
+# G: mirror gates to the tap ring's left side
+hwire m1 [expr {[gate mirror 2] + $dev(mirror,pad)}] [ring_line shift left] $gate_y 0.23
+mcon [ring_line shift left] $gate_y
+
+# VDDA: the right pfet ring and the mirror's ring to the deep n-well's tap
+set y [expr {[ring C3P bottom] + 1.0}]
+mcon [ring_line C3P right] $y
+hwire m1 [ring_line C3P right] [lindex $dev(shift,well) 0] $y 0.23
+mcon [lindex $dev(shift,well) 0] $y
+
+set y $dev(mirror,y)
+mcon [ring_line mirror right] $y
+hwire m1 [ring_line mirror right] [lindex $dev(shift,well) 0] $y 0.23
+mcon [lindex $dev(shift,well) 0] $y
+
+# ---- shift sink XM7, right-aligned above the level shifter ----
+set sink_right 47.8
+place sink nfet_01v8 [expr {$sink_right - ($sink_length + 0.29) / 2.0 - 0.145}] \
+    [expr {[lindex $dev(shift,well) 3] + 0.4 + 0.35 + 0.56 + $sink_width / 2.0}] \
+    w $sink_width l $sink_length topc 1 botc 0
+# G: drain (right column) down to the level shifter's tap ring
+set x [column sink 1]
+vwire m1 $x [ring_line shift top] [expr {$dev(sink,bottom) + 0.3}] 0.23
+hwire m1 [ring_line shift right] $x [ring_line shift top] 0.23
+mcon [ring_line shift right] [ring_line shift top]
+# VSSA: source to the ring, the ring to the trunk
+rect li [expr {[column sink 0] - 0.085}] [ring_line sink bottom] [expr {[column sink 0] + 0.085}] [expr {$dev(sink,bottom) + 0.2}]
+set y [expr {($dev(sink,bottom) + $dev(sink,top)) / 2.0}]
+mcon [ring_line sink right] $y
+hwire m1 [ring_line sink right] 49.55 $y 0.23
+mcon 49.55 $y
+# VBN: gates from the riser
+lassign $dev(sink,toppad) low high
+set y [expr {[ring sink top] + 0.3}]
+rect m1 [expr {[gate sink 1] - 0.115}] $low [expr {[gate sink 1] + 0.115}] $y
+path m1 0.23 [gate sink 1] $y 48.95 $y
+mcon 48.95 $y
+path li 0.17 48.95 11.0 48.95 $y
+
+# ---- supplies ----
+# VSSA: one trunk on li along the right edge
+vwire li 49.55 0.5 49.5 0.3
+
+# VDDA: from the left pfet ring down past the plate's via to the switch row's
+# n-well, then on to the pair's deep n-well
+set x 22.3
+set y [expr {[ring C2P bottom] + 0.5}]
+path li 0.17 [ring_line mirror left] $dev(mirror,y) $x $dev(mirror,y) $x [lindex $dev(pair,well) 3]
+path li 0.17 [ring_line C2P left] $y $x $y
+path li 0.17 $x 20.5 [ring_line S1P left] 20.5
 
 # ---- ports ----
-port VDDA m2 0.55 25.0
-port VSSA m2 25.0 0.55
-port VBN m1 49.9 35.2
+port VDDA li $x 26.0
+port VSSA li 49.55 25.0
+port VBN m1 48.95 10.5
 port PH1 m1 0.1 16.9
 port PH1B m1 0.1 21.9
 port PH2 m1 0.1 16.3
 port PH2B m1 49.9 22.5
 port RSTI m1 49.9 16.9
 port RSTIB m1 49.9 21.9
-port CHOP m1 49.9 42.8
-port CHOPB m1 49.9 36.3
+port CHOP m1 49.9 $b1
+port CHOPB m1 49.9 $b2
 port VSTART m1 49.9 19.5
 port PLATE m5 25.0 49.0
 port OUT m3 1.0 30.0

@@ -149,12 +149,13 @@ proc place_cap {name x y args} {
 }
 
 # deep n-well around a device's ring; its tap ring is VDDA
-proc isolated_well {name margin} {
+proc isolated_well {name margin {above 0}} {
     global dev
     lassign $dev($name,ring) left bottom right top
-    box [um [expr {$left - $margin}]] [um [expr {$bottom - $margin}]] [um [expr {$right + $margin}]] [um [expr {$top + $margin}]]
+    set above [expr {max($margin, $above)}]
+    set dev($name,well) [list [expr {$left - $margin}] [expr {$bottom - $margin}] [expr {$right + $margin}] [expr {$top + $above}]]
+    box {*}[lmap value $dev($name,well) {um $value}]
     sky130::deep_nwell_draw
-    set dev($name,well) [list [expr {$left - $margin}] [expr {$bottom - $margin}] [expr {$right + $margin}] [expr {$top + $margin}]]
 }
 
 # source/drain column k (0..nf) and gate k (1..nf), x of their centres
@@ -212,10 +213,10 @@ proc dummy_tie {name k column side} {
 
 # transmission gate: nfet (gate pad below) under an lvt or standard pfet (pad above),
 # left and right source/drain joined on met1
-proc tgate {name x y nfet pfet nl pl} {
+proc tgate {name x y nfet pfet nl pl {sides {0 1}}} {
     place ${name}N $nfet $x $y w 0.42 l $nl topc 0 botc 1
     place ${name}P $pfet $x [expr {$y + 2.0}] w 0.42 l $pl topc 1 botc 0
-    foreach k {0 1} {
+    foreach k $sides {
         set xn [column ${name}N $k]
         set xp [column ${name}P $k]
         set outer [expr {$k ? max($xn, $xp) + 0.115 : min($xn, $xp) - 0.115}]
@@ -277,11 +278,9 @@ flatten -doinplace $shield
 box -1um -1um 51um 51um
 erase labels
 
-# MIM opening in the fill: unrelated met3 must stay 1.34 um from capm, so
-# the bottom plate (VSSA) is widened to cover most of it
-box 30.6um 11.8um 36.2um 15.8um
+# MIM opening in the fill: unrelated met3 must stay 1.34 um from capm
+box 29.1um 11.8um 34.7um 15.8um
 erase m3
-rect m3 31.83 12.2 35.8 15.4
 
 # ---- input pair: dummy B A A B dummy, isolated p-well with its body at TAIL ----
 # columns OUT OUT TAIL D1 TAIL OUT OUT; A is XM1 (gate Y), B is XM2 (gate OUT).
@@ -308,7 +307,7 @@ foreach k {2 4} {
 
 # D1: one short contact at the bottom of the shared drain, which keeps the
 # drain's metal away from the two Y gates beside it
-recontact pair 3 [expr {$dev(pair,bottom) + 0.1}] [expr {$dev(pair,bottom) + 0.9}]
+recontact pair 3 [expr {$dev(pair,bottom) + 0.1}] [expr {$dev(pair,bottom) + 0.45}]
 vwire m1 17.0 0.185 [expr {$dev(pair,bottom) + 0.3}] 0.23
 mcon 17.0 0.3
 
@@ -344,7 +343,7 @@ mcon 48.95 11.0
 # ---- switches S1 (plate to OUT), S2 (plate to Y), SR (Y to VSTART) ----
 tgate S1 23.7 18.5 nfet_01v8 pfet_01v8_lvt 0.15 0.35
 tgate S2 26.3 18.5 nfet_01v8 pfet_01v8_lvt 0.15 0.35
-tgate SR 28.9 18.5 nfet_01v8 pfet_01v8 0.5 0.5
+tgate SR 28.9 18.5 nfet_01v8 pfet_01v8 0.5 0.5 0
 rect nwell [expr {[ring S1P left] - 0.18}] [expr {[ring S1P bottom] - 0.18}] \
     [expr {[ring SRP right] + 0.18}] [expr {[ring SRP top] + 0.18}]
 foreach {one two} {S1 S2 S2 SR} {
@@ -356,8 +355,11 @@ foreach {one two} {S1 S2 S2 SR} {
 hwire m1 22.65 [expr {[tg_side S1 0] + 0.1}] 19.5
 to_shield 22.8 19.5
 hwire m1 [expr {[tg_side S1 1] - 0.1}] [expr {[tg_side S2 0] + 0.1}] 19.5
-hwire m1 [expr {[tg_side S2 1] - 0.1}] [expr {[tg_side SR 0] + 0.1}] 19.5
-hwire m1 [expr {[tg_side SR 1] - 0.1}] 50.0 19.5
+
+# VSTART: SR's two columns joined well to the right of its Y side
+set x [expr {[tg_side SR 1] + 0.9}]
+path m1 0.23 [column SRN 1] 18.5 $x 18.5 $x 20.5 [column SRP 1] 20.5
+hwire m1 $x 50.0 19.5
 
 # X up to the plate's via on the met4 island. Its met3 stays within the
 # island: any more of it faces the OUT patch and adds to C_drawn.
@@ -383,47 +385,97 @@ hwire m1 [expr {[gate SRP 1] - $dev(SRP,pad)}] 50.0 21.9
 
 # substrate tie of the switch row
 set x [ring_line SRN right]
-mcon $x 18.5
-hwire m1 $x 49.55 18.5
-mcon 49.55 18.5
+mcon $x 17.75
+hwire m1 $x 49.55 17.75 0.23
+mcon 49.55 17.75
 
-# ---- Y spine: met2 over an OUT strip on met1, under the OUT fill ----
-# Y follows OUT, so the strip turns Y's capacitance to the substrate and
-# the wells into capacitance to OUT, which costs no signal.
-vwire m2 27.6 [expr {$pad_y - 0.15}] 19.65
-via1 27.6 19.5
-rect m1 27.0 $pad_high 28.2 14.4
-rect m1 27.0 15.35 28.2 17.2
-to_shield 26.95 16.0
+# ---- Y spine: met2 between OUT walls, over an OUT strip on met1 ----
+# Y follows OUT, so OUT metal around it turns Y's capacitance to the
+# substrate and the wells into capacitance to OUT, which costs no signal.
+# Magic shields an edge's fringe only by metal beside it on its own layer,
+# hence the met2 walls; the strip below takes the area term. The MOS
+# capacitor sits under the spine with its gate pad on it.
+set spine_top 19.0
+vwire m2 27.6 [expr {$pad_y - 0.15}] [expr {$spine_top + 0.15}]
 
-# ---- C_S: MOS capacitor and MIM ----
-place cm nfet_01v8_lvt 29.35 13.7 w $cm_width l 1 topc 1 botc 0
+place cm nfet_01v8_lvt 27.6 [expr {[lindex $dev(pair,well) 3] + 0.4 + 0.4 + 0.56 + $cm_width / 2.0}] w $cm_width l 1 topc 1 botc 0
 flatten -doinplace cm
 foreach k {0 1} {
     recontact cm $k [expr {$dev(cm,bottom) + 0.06}] [expr {$dev(cm,bottom) + 0.4}] 0
     rect li [expr {[column cm $k] - 0.085}] [ring_line cm bottom] [expr {[column cm $k] + 0.085}] [expr {$dev(cm,bottom) + 0.2}]
 }
 lassign $dev(cm,toppad) low high
-set y [expr {($low + $high) / 2.0}]
-hwire m1 27.45 31.36 $y 0.23
-via1 27.6 $y x
-via1 31.2 $y x
-vwire m2 31.2 13.2 $y
-via2 31.2 13.2
-rect m3 31.035 13.0 31.365 13.99
-via3 31.2 13.8
+set cm_y [expr {($low + $high) / 2.0}]
+via1 27.6 $cm_y
 
-# VSSA under the MIM opening's lower edge, to the trunk
-mcon [column cm 0] [ring_line cm bottom]
-vwire m1 [column cm 0] 11.6 [ring_line cm bottom] 0.23
-hwire m1 [column cm 0] 49.55 11.6 0.23
+# OUT strips under the spine, above and below the MOS capacitor's pad and
+# along the pad's stub to the MIM, joined on the pad's left
+set strip_top [expr {min($dev(cm,top), $low - 0.19)}]
+rect m1 26.5 $pad_high 28.5 $strip_top
+rect m1 28.5 [expr {$strip_top - 0.3}] 29.0 $strip_top
+rect m1 26.6 [expr {$high + 0.19}] 28.53 18.05
+rect m1 28.53 [expr {$high + 0.19}] 29.0 [expr {$high + 0.49}]
+rect m1 26.5 $pad_high 26.98 [expr {$high + 0.25}]
+
+# the pair's Y pads get an OUT line above them, over the tap ring
+rect m1 [expr {[gate pair 2] + $dev(pair,pad) - 0.35}] [expr {$pad_high + 0.16}] 27.0 [expr {$pad_high + 0.46}]
+
+# met2 walls along the strap and the spine
+set wall 0.44
+set upper [expr {$pad_y + $wall}]
+set lower [expr {$pad_y - $wall}]
+set left [expr {27.6 - $wall}]
+set right [expr {27.6 + $wall}]
+set top [expr {$spine_top - $wall}]
+hwire m2 19.95 $left $upper
+hwire m2 19.95 $right $lower
+vwire m2 20.1 $lower $upper
+vwire m2 $left $upper $top
+vwire m2 $right $lower $top
+foreach x {21.0 23.5 25.8} {
+    via1 $x $upper x
+}
+via1 [column pair 5] [expr {$lower - 0.02}]
+via1 [column pair 6] [expr {$lower - 0.02}]
+foreach y [list 11.5 [expr {$strip_top - 0.5}] [expr {$high + 0.6}] 17.6] {
+    via1 $left $y
+    via1 $right $y
+}
+
+# the spine reaches the Y sides of S2 and SR on met2; the space between
+# them, under the branch, is OUT
+via1 [expr {[tg_side S2 1] - 0.165}] $spine_top
+via1 [expr {[tg_side SR 0] + 0.115}] $spine_top
+hwire m2 [expr {[tg_side S2 1] - 0.165}] [expr {[tg_side SR 0] + 0.115}] $spine_top
+rect m1 [expr {[tg_side S2 1] + 0.14}] 18.05 [expr {[tg_side SR 0] - 0.16}] 20.6
+to_shield 27.6 20.05
+
+# VSSA: the MOS capacitor's ring and the MIM's bottom plate, along the
+# opening's lower edge to the trunk
+set x [ring_line cm right]
+mcon $x [ring_line cm bottom]
+path m1 0.23 $x [ring_line cm bottom] $x 11.6 49.55 11.6
 mcon 49.55 11.6
 
-place_cap cs 34.2 13.8 w 1.2 l 1.2 wmin 1 lmin 1
-rect m4 31.035 13.55 33.2 14.05
-via2 34.8 13.8
-via1 34.8 13.8
-vwire m1 34.8 11.6 13.8
+# MIM: its top plate (Y) reached from the MOS capacitor's pad; the
+# generator's met4 contact to the bottom plate is removed, since it faces
+# the plate, and the bottom plate goes down to VSSA instead
+place_cap cs 32.6 13.8 w 1.2 l 1.2 wmin 1 lmin 1
+flatten -doinplace cs
+box 33.55um 12.95um 34.2um 14.65um
+erase m4
+erase via3
+rect m3 33.55 13.0 34.13 14.6
+via2 33.2 13.4
+via1 33.2 13.4
+vwire m1 33.2 11.6 13.4
+
+hwire m1 27.6 29.86 $cm_y 0.23
+via1 29.7 $cm_y x
+via2 29.7 $cm_y
+rect m3 29.535 13.55 29.865 [expr {$cm_y + 0.165}]
+via3 29.7 13.8
+rect m4 29.535 13.55 31.6 14.05
 
 # ---- D1: along the bottom and up the right side, on li ----
 set d1_x 36.5

@@ -278,8 +278,13 @@ flatten -doinplace $shield
 box -1um -1um 51um 51um
 erase labels
 
-# MIM opening in the fill: unrelated met3 must stay 1.34 um from capm
-box 29.1um 11.8um 34.7um 15.8um
+# MIM opening in the fill: unrelated met3 must stay 1.34 um from capm. Its
+# right part holds the bottom plate's VSSA met3, which keeps C_drawn at
+# 55 fF: an opening with nothing in it adds more fringe from the fill's
+# edges to the plate than it removes.
+box 29.1um 11.8um 36.2um 16.4um
+erase m3
+box 32.8um 11.0um 36.2um 11.8um
 erase m3
 
 # ---- input pair: dummy B A A B dummy, isolated p-well with its body at TAIL ----
@@ -287,7 +292,7 @@ erase m3
 # All gate pads are on top, where the Y pads sit between the OUT pads.
 place pair nfet_01v8 17.0 6.0 w 7 l 4 nf 6 topc 1 botc 0
 flatten -doinplace pair
-isolated_well pair 1.2
+isolated_well pair 1.2 1.8
 lassign $dev(pair,toppad) pad_low pad_high
 set pad_y [expr {($pad_low + $pad_high) / 2.0}]
 
@@ -408,6 +413,28 @@ lassign $dev(cm,toppad) low high
 set cm_y [expr {($low + $high) / 2.0}]
 via1 27.6 $cm_y
 
+# the tap ring stops at the diffusion's top, and OUT li takes its place
+# around the gate pad, so that the pad's fringe ends on OUT
+lassign $dev(cm,ring) left bottom right top
+foreach {x0 y0 x1} [list [expr {$left - 0.05}] [expr {$top - 0.3}] [expr {$right + 0.05}] \
+        [expr {$left - 0.05}] [expr {$dev(cm,top) + 0.05}] [expr {$left + 0.3}] \
+        [expr {$right - 0.3}] [expr {$dev(cm,top) + 0.05}] [expr {$right + 0.05}]] {
+    box [um $x0] [um $y0] [um $x1] [um [expr {$top + 0.05}]]
+    erase li
+    erase psc
+    erase psd
+}
+foreach x [list $left [expr {$right - 0.35}]] {
+    box [um [expr {$x - 0.05}]] [um [expr {$bottom + 0.4}]] [um [expr {$x + 0.4}]] [um [expr {$top + 0.05}]]
+    erase psc
+}
+set x0 [expr {[gate cm 1] - $dev(cm,pad) - 0.19}]
+set x1 [expr {[gate cm 1] + $dev(cm,pad) + 0.19}]
+rect li [expr {$x0 - 0.17}] [expr {$dev(cm,top) + 0.2}] $x0 [expr {$high + 0.55}]
+rect li $x1 [expr {$dev(cm,top) + 0.2}] [expr {$x1 + 0.17}] [expr {$high + 0.55}]
+rect li [expr {$x0 - 0.17}] [expr {$high + 0.38}] [expr {$x1 + 0.17}] [expr {$high + 0.55}]
+mcon 27.6 [expr {$high + 0.465}]
+
 # OUT strips under the spine, above and below the MOS capacitor's pad and
 # along the pad's stub to the MIM, joined on the pad's left
 set strip_top [expr {min($dev(cm,top), $low - 0.19)}]
@@ -465,7 +492,7 @@ flatten -doinplace cs
 box 33.55um 12.95um 34.2um 14.65um
 erase m4
 erase via3
-rect m3 33.55 13.0 34.13 14.6
+rect m3 33.2 11.4 35.8 16.0
 via2 33.2 13.4
 via1 33.2 13.4
 vwire m1 33.2 11.6 13.4

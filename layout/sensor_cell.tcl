@@ -400,7 +400,7 @@ mcon 49.55 17.75
 # Magic shields an edge's fringe only by metal beside it on its own layer,
 # hence the met2 walls; the strip below takes the area term. The MOS
 # capacitor sits under the spine with its gate pad on it.
-set spine_top 19.0
+set spine_top 19.5
 vwire m2 27.6 [expr {$pad_y - 0.15}] [expr {$spine_top + 0.15}]
 
 place cm nfet_01v8_lvt 27.6 [expr {[lindex $dev(pair,well) 3] + 0.4 + 0.4 + 0.56 + $cm_width / 2.0}] w $cm_width l 1 topc 1 botc 0
@@ -487,22 +487,24 @@ mcon 49.55 11.6
 # MIM: its top plate (Y) reached from the MOS capacitor's pad; the
 # generator's met4 contact to the bottom plate is removed, since it faces
 # the plate, and the bottom plate goes down to VSSA instead
-place_cap cs 32.6 13.8 w 1.2 l 1.2 wmin 1 lmin 1
+set mim_y 14.45
+place_cap cs 32.6 $mim_y w 1.2 l 1.2 wmin 1 lmin 1
 flatten -doinplace cs
-box 33.55um 12.95um 34.2um 14.65um
+box 33.55um [um [expr {$mim_y - 0.85}]] 34.2um [um [expr {$mim_y + 0.85}]]
 erase m4
 erase via3
 rect m3 33.2 11.4 35.8 16.0
-via2 33.2 13.4
-via1 33.2 13.4
-vwire m1 33.2 11.6 13.4
+via2 33.2 [expr {$mim_y - 0.4}]
+via1 33.2 [expr {$mim_y - 0.4}]
+vwire m1 33.2 11.6 [expr {$mim_y - 0.4}]
 
 hwire m1 27.6 29.86 $cm_y 0.23
 via1 29.7 $cm_y x
 via2 29.7 $cm_y
-rect m3 29.535 13.55 29.865 [expr {$cm_y + 0.165}]
-via3 29.7 13.8
-rect m4 29.535 13.55 31.6 14.05
+set y [expr {$mim_y + 0.15}]
+rect m3 29.535 [expr {$y - 0.2}] 29.865 [expr {$cm_y + 0.165}]
+via3 29.7 $y
+rect m4 29.535 [expr {$y - 0.25}] 31.55 [expr {$y + 0.25}]
 
 # ---- D1: along the bottom and up the right side, on li ----
 set d1_x 36.5

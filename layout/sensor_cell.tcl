@@ -279,9 +279,9 @@ box -1um -1um 51um 51um
 erase labels
 
 # MIM opening in the fill: unrelated met3 must stay 1.34 um from capm. Its
-# right part holds the bottom plate's VSSA met3, which keeps C_drawn at
-# 55 fF: an opening with nothing in it adds more fringe from the fill's
-# edges to the plate than it removes.
+# right part holds a VSSA met3 plate, which keeps C_drawn under 55 fF: an
+# opening with nothing in it adds more fringe from the fill's edges to the
+# plate than it removes.
 box 29.1um 11.8um 36.2um 16.4um
 erase m3
 box 32.8um 11.0um 36.2um 11.8um
@@ -484,20 +484,37 @@ mcon $x [ring_line cm bottom]
 path m1 0.23 $x [ring_line cm bottom] $x 11.6 49.55 11.6
 mcon 49.55 11.6
 
-# MIM: its top plate (Y) reached from the MOS capacitor's pad; the
-# generator's met4 contact to the bottom plate is removed, since it faces
-# the plate, and the bottom plate goes down to VSSA instead
+# MIM: its top plate (Y) reached from the MOS capacitor's pad
+# The bottom plate is cut back to capm plus the 0.14 um that capm.3 asks,
+# with one tab for its via, so that less of it lies under the top plate's
+# fringe. The generator's met4 contact to the bottom plate goes as well,
+# since it faced the plate.
 set mim_y 14.45
 place_cap cs 32.6 $mim_y w 1.2 l 1.2 wmin 1 lmin 1
 flatten -doinplace cs
-box 33.55um [um [expr {$mim_y - 0.85}]] 34.2um [um [expr {$mim_y + 0.85}]]
+set cl [expr {32.6 - 1.33}]
+set cr [expr {32.6 - 0.13}]
+set cb [expr {$mim_y - 0.6}]
+set ct [expr {$mim_y + 0.6}]
+box [um [expr {$cr + 0.14}]] [um [expr {$mim_y - 0.85}]] 34.2um [um [expr {$mim_y + 0.85}]]
 erase m4
 erase via3
-rect m3 33.2 11.4 35.8 16.0
-via2 33.2 [expr {$mim_y - 0.4}]
-via1 33.2 [expr {$mim_y - 0.4}]
-vwire m1 33.2 11.6 [expr {$mim_y - 0.4}]
+erase m3
+box [um [expr {$cl - 0.3}]] [um [expr {$mim_y - 0.85}]] [um [expr {$cr + 0.14}]] [um [expr {$mim_y + 0.85}]]
+erase m3
+rect m3 [expr {$cl - 0.14}] [expr {$cb - 0.14}] [expr {$cr + 0.14}] [expr {$ct + 0.14}]
+set x [expr {$cr - 0.4}]
+set y [expr {$cb - 0.1 - 0.14}]
+rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $cb
+via2 $x $y
+via1 $x $y
+vwire m1 $x 11.6 $y
 
+# VSSA met3 in the opening's right part, clear of capm like any other met3
+rect m3 [expr {$cr + 1.36}] 11.4 35.8 16.0
+via2 34.8 11.75
+via1 34.8 11.75
+vwire m1 34.8 11.6 11.75
 hwire m1 27.6 29.86 $cm_y 0.23
 via1 29.7 $cm_y x
 via2 29.7 $cm_y

@@ -356,6 +356,33 @@ foreach {one two} {S1 S2 S2 SR} {
     rect li [expr {[ring ${one}P right] - 0.1}] [expr {[ring ${one}P top] - 0.17}] [expr {[ring ${two}P left] + 0.1}] [ring ${one}P top]
 }
 
+# The Y and X sides of the switches cross the guard rings between their
+# nfets and pfets; the rings are opened there, so that the island's met1
+# lies over the bare substrate and n-well rather than over tap li.
+foreach name {S1N S1P S2N S2P SRN SRP} {
+    flatten -doinplace $name
+}
+foreach {name x0 x1} [list S2N [expr {[column S2N 1] - 0.35}] [expr {[ring S2N right] + 0.05}] \
+        S2P [expr {[column S2P 1] - 0.35}] [expr {[ring S2P right] + 0.05}] \
+        SRN [expr {[ring SRN left] - 0.05}] [expr {[column SRN 0] + 0.35}] \
+        SRP [expr {[ring SRP left] - 0.05}] [expr {[column SRP 0] + 0.35}] \
+        S1N [expr {[column S1N 1] - 0.35}] [expr {[ring S1N right] + 0.05}] \
+        S1P [expr {[column S1P 1] - 0.35}] [expr {[ring S1P right] + 0.05}] \
+        S2N [expr {[ring S2N left] - 0.05}] [expr {[column S2N 0] + 0.35}] \
+        S2P [expr {[ring S2P left] - 0.05}] [expr {[column S2P 0] + 0.35}]] {
+    set side [expr {[string index $name end] eq "N" ? "top" : "bottom"}]
+    set edge [ring $name $side]
+    set y0 [expr {$side eq "top" ? $edge - 0.25 : $edge - 0.05}]
+    set y1 [expr {$side eq "top" ? $edge + 0.05 : $edge + 0.25}]
+    box [um [expr {$x0 - 0.45}]] [um $y0] [um [expr {$x1 + 0.45}]] [um $y1]
+    erase psc
+    erase nsc
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    erase li
+    erase psd
+    erase nsd
+}
+
 # OUT, X, Y and VSTART along the middle of the row
 hwire m1 22.65 [expr {[tg_side S1 0] + 0.1}] 19.5
 to_shield 22.8 19.5

@@ -388,6 +388,14 @@ hwire m1 22.65 [expr {[tg_side S1 0] + 0.1}] 19.5
 to_shield 22.8 19.5
 hwire m1 [expr {[tg_side S1 1] - 0.1}] [expr {[tg_side S2 0] + 0.1}] 19.5
 
+# an OUT line over SR's gates, between its Y and VSTART columns
+set x [gate SRN 1]
+lassign $dev(SRN,botpad) low high
+set bottom [expr {$high + 0.14}]
+lassign $dev(SRP,toppad) low high
+rect m1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] [expr {$low - 0.14}]
+to_shield $x 20.3
+
 # VSTART: SR's two columns joined well to the right of its Y side
 set x [expr {[tg_side SR 1] + 0.9}]
 path m1 0.23 [column SRN 1] 18.5 $x 18.5 $x 20.5 [column SRP 1] 20.5

@@ -519,25 +519,36 @@ mcon $x [ring_line cm bottom]
 path m1 0.23 $x [ring_line cm bottom] $x 11.6 49.55 11.6
 mcon 49.55 11.6
 
-# MIM: its top plate (Y) reached from the MOS capacitor's pad
-# The bottom plate is cut back to capm plus the 0.14 um that capm.3 asks,
-# with one tab for its via, so that less of it lies under the top plate's
-# fringe. The generator's met4 contact to the bottom plate goes as well,
-# since it faced the plate.
+# MIM: the generator's plates are trimmed to what the rules ask, so that
+# little of the bottom plate (VSSA) lies under the top plate's fringe. The
+# top plate keeps one contact under a small met4 pad, well inside capm.
+# The bottom plate is cut back to capm plus the 0.14 um of capm.3, with one
+# tab for its via, and loses the generator's met4 contact, which faced the
+# plate.
+set mim_x 32.6
 set mim_y 14.45
-place_cap cs 32.6 $mim_y w 1.2 l 1.2 wmin 1 lmin 1
+place_cap cs $mim_x $mim_y w 1.2 l 1.2 wmin 1 lmin 1
 flatten -doinplace cs
-set cl [expr {32.6 - 1.33}]
-set cr [expr {32.6 - 0.13}]
+set cl [expr {$mim_x - 1.33}]
+set cr [expr {$mim_x - 0.13}]
 set cb [expr {$mim_y - 0.6}]
 set ct [expr {$mim_y + 0.6}]
-box [um [expr {$cr + 0.14}]] [um [expr {$mim_y - 0.85}]] 34.2um [um [expr {$mim_y + 0.85}]]
+set cx [expr {($cl + $cr) / 2.0}]
+box [um [expr {$cr + 0.14}]] [um [expr {$mim_y - 0.85}]] [um [expr {$mim_x + 1.6}]] [um [expr {$mim_y + 0.85}]]
 erase m4
 erase via3
 erase m3
 box [um [expr {$cl - 0.3}]] [um [expr {$mim_y - 0.85}]] [um [expr {$cr + 0.14}]] [um [expr {$mim_y + 0.85}]]
 erase m3
 rect m3 [expr {$cl - 0.14}] [expr {$cb - 0.14}] [expr {$cr + 0.14}] [expr {$ct + 0.14}]
+box [um [expr {$cl + 0.05}]] [um [expr {$cb + 0.05}]] [um [expr {$cr - 0.05}]] [um [expr {$ct - 0.05}]]
+erase m4
+erase mimcc
+box [um [expr {$cx - 0.16}]] [um [expr {$mim_y - 0.16}]] [um [expr {$cx + 0.16}]] [um [expr {$mim_y + 0.16}]]
+paint mimcc
+square m4 $cx $mim_y 0.165
+
+# bottom plate down to VSSA
 set x [expr {$cr - 0.4}]
 set y [expr {$cb - 0.1 - 0.14}]
 rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $cb
@@ -550,13 +561,15 @@ rect m3 [expr {$cr + 1.36}] 11.4 35.8 16.0
 via2 34.8 11.75
 via1 34.8 11.75
 vwire m1 34.8 11.6 11.75
+
+# Y from the MOS capacitor's pad to a landing 1.34 um from capm, then on
+# met4 to the top plate's contact
 hwire m1 27.6 29.86 $cm_y 0.23
 via1 29.7 $cm_y x
 via2 29.7 $cm_y
-set y [expr {$mim_y + 0.15}]
-rect m3 29.535 [expr {$y - 0.2}] 29.865 [expr {$cm_y + 0.165}]
-via3 29.7 $y
-rect m4 29.535 [expr {$y - 0.25}] 31.55 [expr {$y + 0.25}]
+rect m3 29.535 [expr {$mim_y - 0.2}] 29.865 [expr {$cm_y + 0.165}]
+via3 29.7 $mim_y
+rect m4 29.535 [expr {$mim_y - 0.165}] $cx [expr {$mim_y + 0.165}]
 
 # ---- D1: along the bottom and up the right side, on li ----
 set d1_x 36.5

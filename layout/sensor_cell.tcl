@@ -125,7 +125,6 @@ proc place {name device x y args} {
     set dev($name,device) $device
     set dev($name,y) $y
     set length [dict get $parameters l]
-    set dev($name,nf) [dict get $parameters nf]
     set dev($name,l) $length
     set dev($name,pitch) [expr {$length + 0.29}]
     set dev($name,pad) [expr {max($length - 0.04, 0.29) / 2.0}]
@@ -187,28 +186,6 @@ proc gate_stub {name k side y} {
     lassign $dev($name,${side}pad) low high
     set edge [expr {$side eq "top" ? $low : $high}]
     rect m1 [expr {$x - $dev($name,pad)}] $edge [expr {$x + $dev($name,pad)}] $y
-}
-
-# met1 column k stretched to y
-proc column_stub {name k y} {
-    global dev
-    set x [column $name $k]
-    set edge [expr {$y > $dev($name,top) ? $dev($name,bottom) : $dev($name,top)}]
-    rect m1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $y
-}
-
-# a dummy finger's gate pad tied to its outer column
-proc dummy_tie {name k column side} {
-    global dev
-    set x [column $name $column]
-    lassign $dev($name,${side}pad) low high
-    set g [gate $name $k]
-    set inner [expr {$x < $g ? $x + 0.27 : $x - 0.27}]
-    if {$side eq "top"} {
-        rect m1 [expr {$x - 0.115}] [expr {$dev($name,top) - 0.15}] $inner $high
-    } else {
-        rect m1 [expr {$x - 0.115}] [expr {$dev($name,bottom) + 0.15}] $inner $low
-    }
 }
 
 # transmission gate: nfet (gate pad below) under an lvt or standard pfet (pad above),
@@ -430,11 +407,9 @@ hwire m1 $x 49.55 17.75 0.23
 mcon 49.55 17.75
 
 # ---- Y spine: met2 between OUT walls, over an OUT strip on met1 ----
-# Y follows OUT, so OUT metal around it turns Y's capacitance to the
-# substrate and the wells into capacitance to OUT, which costs no signal.
-# Magic shields an edge's fringe only by metal beside it on its own layer,
-# hence the met2 walls; the strip below takes the area term. The MOS
-# capacitor sits under the spine with its gate pad on it.
+# Y follows OUT, so capacitance from Y to OUT costs no signal. Magic shields
+# an edge's fringe to the substrate only by metal beside it on the same
+# layer, hence the walls; the strip below takes the area term.
 set spine_top 19.5
 vwire m2 27.6 [expr {$pad_y - 0.15}] [expr {$spine_top + 0.15}]
 
@@ -519,12 +494,11 @@ mcon $x [ring_line cm bottom]
 path m1 0.23 $x [ring_line cm bottom] $x 11.6 49.55 11.6
 mcon 49.55 11.6
 
-# MIM: the generator's plates are trimmed to what the rules ask, so that
-# little of the bottom plate (VSSA) lies under the top plate's fringe. The
-# top plate keeps one contact under a small met4 pad, well inside capm.
-# The bottom plate is cut back to capm plus the 0.14 um of capm.3, with one
-# tab for its via, and loses the generator's met4 contact, which faced the
-# plate.
+# MIM: the top plate keeps one contact under a small met4 pad well inside
+# capm, and the bottom plate (VSSA) is cut back to the 0.14 um of capm.3
+# with one tab for its via, so that little of it lies under the top plate's
+# fringe. The generator's met4 contact to the bottom plate faced the plate
+# and is removed.
 set mim_x 32.6
 set mim_y 14.45
 place_cap cs $mim_x $mim_y w 1.2 l 1.2 wmin 1 lmin 1
@@ -747,8 +721,8 @@ path li 0.17 [ring_line C2P left] $y $x $y
 path li 0.17 $x 20.5 [ring_line S1P left] 20.5
 
 # ---- ports ----
-port VDDA li $x 26.0
-port VSSA li 49.55 25.0
+port VDDA m1 37.0 $dev(mirror,y)
+port VSSA m1 49.45 $chop_y
 port VBN m1 48.95 10.5
 port PH1 m1 0.1 16.9
 port PH1B m1 0.1 21.9

@@ -19,8 +19,18 @@ guard ring and gate pads, read back with `select area`), and then moved so
 that its diffusion is centred on the place given in the script. Source and
 drain columns and gate pads are found from that measurement, the finger
 pitch (L + 0.29 µm) and the pad width, so the wiring follows the generator's
-drawing rather than copied numbers. The whole cell lies within the 50 × 50 µm
-plate.
+drawing rather than copied numbers. Where a contact column or a guard ring
+side would sit next to Y, the device is flattened into the cell and the
+column's contacts are redrawn over a short length, or the ring side is
+removed. The whole cell lies within the 50 × 50 µm plate.
+
+Three sizes that follow the schematic are variables at the top of the
+script: the MOS capacitor's width (`cm_width`, 1.8 µm) and the shift sink's
+width and length (`sink_width` 0.42 µm, `sink_length` 4 µm). The drawing
+follows a change of any of them, and the sink has room for W 1.68 µm, L 16 µm
+above the level shifter. With `cm_width` 1.45 and with the sink at W 1.68,
+L 16 the script gives a layout that is clean in both DRC decks (LVS then
+fails until the schematic has the same sizes).
 
 ![sensor cell layout](../doc/sensor_cell_layout.png)
 
@@ -30,78 +40,103 @@ Places are diffusion centres in µm, with the plate from 0 to 50 µm in x and y.
 
 | block | devices as drawn | place | notes |
 |---|---|---|---|
-| input pair | XM1, XM2: one nfet_01v8, nf 6, w 7, l 4, fingers dummy A B B A dummy | (17.0, 6.0) | deep n-well, p-well tap to TAIL; A gates (Y) strapped above, B gates (OUT) below |
-| tail | XM5: nfet_01v8, nf 2, w 8, l 4 | (39.3, 5.8) | |
-| MOS capacitor | XCM: nfet_01v8_lvt, w 1.8, l 1 | (30.0, 13.7) | |
-| C_S | cap_mim_m3_1, w = l = 1.2 (wmin, lmin 1) | (34.2, 13.8) | fill opened from 30.6 to 36.2 by 11.8 to 15.8 |
+| input pair | XM1, XM2: one nfet_01v8, nf 6, w 7, l 4, fingers dummy B A A B dummy | (17.0, 6.0) | deep n-well, p-well tap to TAIL, all gate pads on top |
+| tail | XM5: nfet_01v8, nf 2, w 8, l 4 | (43.4, 5.8) | |
+| MOS capacitor | XCM: nfet_01v8_lvt, w `cm_width`, l 1 | (27.6, 14.43) | under the Y spine, its gate pad on it |
+| C_S | cap_mim_m3_1, w = l = 1.2 (wmin, lmin 1) | cell centre (32.6, 14.45) | capm from 31.27 to 32.47, fill opened from 29.1 to 36.2 by 11.8 to 16.4 |
 | S1, S2, SR | three transmission gates, nfet below pfet | x 23.7, 26.3, 28.9; y 18.5 and 20.5 | PLATE between S1 and S2, Y between S2 and SR |
 | plate via | met2 riser, via2, via3 | (25.0, 25.0) | lands on the met4 island under the plate's via4 |
-| level shifter | XM6: nfet_01v8_lvt, nf 8, w 10, l 0.5 | (7.5, 40.0) | own deep n-well, p-well tap to G |
-| shift sink | XM7: nfet_01v8, w 0.42, l 4 | (25.0, 37.5) | |
-| chopper | four transmission gates, OUT\|DB, DB\|D1, D1\|DA, DA\|OUT | x 32.7 to 40.5; y 38.5 and 40.5 | |
-| mirror | XMA, XMB: one pfet_01v8_lvt, nf 6, w 1, l 4, fingers dummy A B B A dummy | (34.0, 46.5) | DA loop over the top on met2 |
+| chopper | four transmission gates, OUT\|DB, DB\|D1, D1\|DA, DA\|OUT | x 24.6 to 32.4; y 30.0 and 32.0 | |
+| mirror | XMB, XMA: one pfet_01v8_lvt, nf 2, w 2, l 4, columns DB VDDA DA | (28.5, 36.5) | in the chopper's n-well |
+| level shifter | XM6: nfet_01v8_lvt, nf 8, w 10, l 0.5 | (43.2, 38.5) | own deep n-well, p-well tap to G |
+| shift sink | XM7: nfet_01v8, w `sink_width`, l `sink_length` | (45.51, 46.78) | right end at x 47.8 for any length |
 
-The pair and the mirror are common-centroid rows in a single generated device,
-with a dummy finger at each end. Each dummy has its gate, source and drain on
-the outer drain net (D1 in the pair, DA in the mirror), so LVS drops it. The
-generator's `w` is the width of one finger: the pair's two fingers each of
-w 7 give W 14.
+The pair is a common-centroid row in one generated device. The two A
+fingers (Y) share the middle drain column (D1), and the B fingers (OUT) and
+the dummies sit outside them, so D1 is a single column and Y's gate pads lie
+between OUT pads. The dummies have gate, source and drain on OUT, so LVS
+drops them. D1's column keeps one contact at its bottom end, from which D1
+leaves downwards. The mirror needs no common centroid, because chopping
+removes its offset, and as two fingers beside each other it keeps DA and
+DB short. The generator's `w` is the width of one finger: the pair's two
+fingers each of w 7 give W 14.
 
-The circuit uses li, met1 and met2. met3 is used only in the inner 6 µm
-square (the plate's landing), for the vias up to the OUT fill and around the
-MIM. met4 is used only for the MIM's top plate and its strap to Y. Every
-device's body tap is tied with metal: nfet rings in a row are joined on li,
-and each row has one contact to its supply.
+The OTA's own nodes run mostly on li, which couples to the OUT fill less than
+half as much as met1 per µm of wire. D1 runs on li along the bottom edge and
+up at x 36.5 to the level shifter and the chopper. G, DA and DB are a few
+µm long. met3 is used only in the inner 6 µm square (the plate's landing), for
+the vias up to the OUT fill and around the MIM. met4 is used only for the
+MIM's top plate and its strap to Y. Every device's body tap is tied with
+metal.
 
 | supply or port | metal | where |
 |---|---|---|
-| VDDA | met2 | left edge and top edge |
-| VSSA | met2 | bottom edge and right edge |
+| VSSA | li trunk, label on met1 | right edge, x 49.55, from y 0.5 to 49.5 |
+| VDDA | li, label on met1 | from the pair's deep n-well up x 22.3 to the switch row and the mirror, then met1 to the level shifter's deep n-well (label at 37.0, 36.5) |
 | PH1, PH2, PH1B | met1 | left edge, y 16.9, 16.3, 21.9 |
 | RSTI, VSTART, RSTIB, PH2B | met1 | right edge, y 16.9, 19.5, 21.9, 22.5 |
-| CHOPB, VBN, CHOP | met1 | right edge, y 36.3, 35.2, 42.8 |
+| CHOPB, CHOP | met1 | right edge, y 27.5, 28.1 |
+| VBN | met1 | right edge at the tail, y 10.5, then li up x 48.95 to the sink |
 | PLATE | met5 | the plate |
 | OUT | met3 | the fill |
 
-Y runs from the switches straight down to the pair, between the clock lines
-of S2 (to the left) and of SR (to the right), and no clock line crosses it.
-Two met1 lines tied to OUT run between Y and the clock lines below the
-switches. Magic counts sidewall coupling out to 8 µm, and without them PH2 to
-Y was 0.23 fF, which moved Y by about 7 mV on every transfer at ss_cold. The
-plate's met3 landing is kept within the met4 island, because a 2.4 µm pad
-facing the OUT patch added 0.8 fF to C_drawn.
+Y is kept between OUT metal wherever it runs, because Y follows OUT, so
+capacitance from Y to OUT costs no signal. The A gates' pads are joined on
+met1 between the OUT pads, with an OUT line above them over the tap ring.
+From there Y runs on met2 over the OUT pads and up a spine at x 27.6 to the
+switches, with OUT met2 walls 0.14 µm beside it and OUT met1 strips under
+it. Magic shields an edge's fringe to the substrate only by metal beside it
+on the same layer, so the walls matter more than the strips (on a test
+layout extracted with Magic, a met2 line over a 1.2 µm OUT strip kept most
+of its capacitance to the substrate, and OUT walls beside it removed nearly
+all of it). The MOS capacitor sits under the spine. Its tap
+ring stops at the top of its diffusion, and OUT li surrounds its gate pad.
+The spine reaches the Y sides of S2 and SR on met2, the space between those
+two sides is OUT met1, and an OUT line over SR's gates separates its Y and
+VSTART columns. The guard rings of the switches are opened where their Y
+and X sides cross them. The MIM's top plate keeps one contact under a small
+met4 pad, and its bottom plate is cut back to the 0.14 µm enclosure of
+capm.3 with one tab for its via.
+
+The MIM opening in the fill must keep unrelated met3 1.34 µm from capm. An
+empty opening raises C_drawn, because the fringe from the fill's edges to the
+plate outweighs the area taken out, so the opening's right part holds a VSSA
+met3 plate 0.4 µm inside its edges.
 
 ## Checks and extracted figures
 
 `signoff run signoff/sensor_cell.toml` (2026-12-22) passes drc (the kit's
-KLayout deck and Magic's full rules), lvs (23 devices and 14 ports), pex,
-spec, rebuilt and faults. The planted fault
-`tests/faults/tail_via_missing.patch` leaves out the via from TAIL to the
-tail's drain, and lvs catches it.
+KLayout deck and Magic's full rules), lvs, pex, spec, rebuilt and faults.
+The planted fault `tests/faults/tail_via_missing.patch` leaves out the via
+from TAIL to the tail's drain, and lvs catches it.
 
 The figures below come from `signoff extract signoff/sensor_cell.toml
-sensor_cell` (capacitance only, no corner) on 2026-12-22. `benches/plate.inc`
-is written from the same netlist by
+sensor_cell` (capacitance only, no corner) on 2026-12-22, summed by net
+pair. `benches/plate.inc` is written from the same netlist by
 `python3 layout/plate_inc.py build/extracted/sensor_cell.spice build/plate.inc --island y`.
 
 | plate to | fF |
 |---|---|
 | OUT (C_drawn) | 54.95 |
-| VSSA, with the substrate | 9.13 |
-| VDDA | 0.84 |
-| D1, TAIL, G, DA, DB | 0.16, 0.11, 0.07, 0.04, 0.01 |
-| every clock line, VBN and VSTART | 0.19 together |
-| all nets but OUT and Y (cplate_gnd) | 10.54 |
-| Y (inside the island, not in cplate_gnd) | 0.79 |
+| VSSA, with the substrate | 9.03 |
+| VDDA | 0.69 |
+| TAIL, G, D1, DA, DB | 0.13, 0.04, 0.02, 0.01, 0.01 |
+| every clock line, VBN and VSTART | 0.23 together |
+| all nets but OUT and Y (cplate_gnd) | 10.15 |
+| Y (inside the island, not in cplate_gnd) | 0.68 |
 
 | net | wiring capacitance, fF | largest parts |
 |---|---|---|
-| OUT | 184.2 | PLATE 55.0, VSSA 46.0, VDDA 20.8, D1 15.2, TAIL 11.1, G 7.1, VBN 6.0, DA 6.0, Y 4.7 |
-| Y | 17.7 | TAIL 5.2, OUT 4.7, VSSA 3.2, D1 2.1, VDDA 1.4, PLATE 0.8, PH2 0.09 |
+| Y | 16.12 | OUT 10.35, TAIL 3.45, VSSA 1.05, PLATE 0.68, VDDA 0.36, D1 0.08, RSTI 0.05, VSTART 0.04, PH2B 0.03 |
+| OUT | 149.45 | PLATE 54.95, VSSA 38.58, TAIL 13.41, VDDA 10.46, Y 10.35, D1 2.60, CHOP 2.51, G 2.50, VBN 2.46, CHOPB 2.42 |
+| G | 27.46 | VDDA 20.75 (the level shifter's p-well), D1 3.34, OUT 2.50 |
+| D1 | 18.96 | VDDA 5.90, VSSA 5.62, G 3.34, OUT 2.60 |
 
-Without the plate, OUT carries 129 fF of wiring, against the 50 fF wire load
-of the benches. About 40 fF of it is the fill over the substrate and the
-wells, the rest is the cell's own wiring under the fill.
+Y's capacitance to nets other than OUT, TAIL and PLATE is 1.64 fF. OUT
+couples 6.62 fF to the OTA's high-impedance nodes (D1 2.60, G 2.50, DA 0.76,
+DB 0.76). Without the plate, OUT carries 94.5 fF of wiring, against the 50 fF
+wire load of the benches. About 40 fF of it is the fill over the substrate
+and the wells.
 
 The row `cell_step` of `signoff/sensor_cell.toml` runs `layout/cell_alone.sp`:
 one extracted cell with a 1 fF finger, C_shield 80 fF in all, and ideal clocks
@@ -111,25 +146,33 @@ a cell that does not transfer.
 
 | corner | step8_mv |
 |---|---|
-| tt | 34.57 |
-| ss_cold | 33.30 |
-| ff_hot | 34.62 |
+| tt | 38.37 |
+| ss_cold | 36.92 |
+| ff_hot | 38.66 |
 
-The row bench on this extracted cell was run once, at ss_cold
-(2026-12-22), from a copy of `benches/row.sp` and `benches/row_frame.inc`
-that includes `benches/plate.inc` and leaves out the 8 fF plate load and the
-50 fF OUT load. It gave vsense_mv 128.7 (162.7 on the schematic with the
-bench loads), n_steps 8 and droop_mv 3.8 (0.93 on the schematic). With the
-capacitors of Y's wiring taken out of the extracted netlist, vsense_mv was
-152.8, so Y's 17.7 fF of wiring costs about 24 mV at ss_cold.
+The cell bench was run on this extracted cell with `signoff sim` at ss_cold
+and ff_hot (2026-12-22), from a copy of `benches/cell.sp` that includes
+`benches/plate.inc`, takes C_shield − C_drawn between plate and OUT, and
+leaves out the 8 fF plate load and the 50 fF OUT load.
+
+| corner | vsense_cell_mv | settle_pct | sys_mv | droop_mv |
+|---|---|---|---|---|
+| ss_cold | 146.46 | 0.23 | -0.65 | 1.52 |
+| ff_hot | 185.81 | 0.47 | 0.98 | 4.23 |
 
 ## Not done
 
-- Y's wiring capacitance is not reduced yet. OUT lines beside and under the
-  Y bus (li under met1) would bootstrap most of it.
-- OUT's wiring load (129 fF without the plate) is above the 50 fF budget,
+- vsense_cell_mv at ss_cold (146.5 mV) is still under the 150 mV of the
+  cell_vsense row. What is left of Y's loss is spread over the pair's gate
+  pads (0.4 fF), the MOS capacitor's gate pad (0.3 fF), the MIM with its
+  strap (0.45 fF) and the Y sides of the switches (0.4 fF), and cplate_gnd
+  (10.15 fF) is 2 fF above the benches' 8 fF.
+- settle_pct at ff_hot (0.47 %) is above the 0.3 % of the ph2_settling row
+  on the cell bench.
+- OUT's wiring load (94.5 fF without the plate) is above the 50 fF budget,
   and the loop's phase margin with it has not been checked.
-- The droop in the row bench (3.8 mV at ss_cold) is not explained.
+- The row bench has not been run on this layout, so the droop of the row
+  (3.8 mV at ss_cold on the previous layout) is not rechecked.
 - The ports are not placed for abutment in the row, and the cell has no LEF.
   Antenna rules and density are not checked.
 
@@ -304,11 +347,20 @@ there and in the cell:
 - `w` is the width of one finger, and LVS adds the fingers of a net.
 - Unrelated met3 must stay 1.34 µm from capm (capm.11 in Magic, capm.2b_a in
   KLayout), so the OUT fill cannot come close to the MIM. The bottom plate's
-  own met3 may, so it is widened over most of the opening.
+  own met3 may, but a separate VSSA plate in the opening is unrelated met3.
 - met3 wider than 3 µm needs 0.4 µm to other met3 (met3.3d), which sets the
-  gaps around the widened bottom plate.
+  gaps around the opening's VSSA plate.
 - A transistor without its lower gate contact (`botc 0`) has a smaller guard
   ring on that side, and its columns can then be extended through the ring
   on met1. The script measures each device instead of assuming a size.
 - Magic's extraction counts sidewall coupling out to 8 µm (`sidehalo 8`),
   shielded by shapes in between.
+- A flattened device can have a contact column erased and redrawn: erase
+  li, mcon, met1 and the contact type (`ndc` or `pdc`) in the column, paint
+  the diffusion back, and draw licons at a 0.36 µm pitch (mcon.2 asks
+  0.19 µm between mcons) with li 0.08 µm and met1 0.06 µm past the ends.
+  LVS sees the same device.
+- A guard ring side can be cut the same way, but contacts cut in half
+  fail licon.7 and li.5: erase the ring's contacts 0.45 µm beyond the cut.
+- Magic's MIM top-plate contact (`mimcc`) must be painted 0.32 µm square.
+  A 0.2 µm box gives no via3 in the GDS and leaves the plate unconnected.

@@ -1,6 +1,8 @@
 Ebetrace mismatch bench
-* vout_mv: the 1.0 fF cell output 3 ns before the edge that ends the eighth
-* transfer, one run per mismatch sample
+* vout_mv: the 1.0 fF cell output at the first SAMPLE fall of the hold, where
+* the readout takes it, one run per mismatch sample. The chopper's eighth edge
+* starts the hold; before it the mirror is one state away from where the
+* frame began and its mismatch has not cancelled.
 .option num_threads=1
 .param nsel1=0 nsel0=1
 .include $ROOT/benches/vstart.inc
@@ -12,10 +14,16 @@ RF1 bezel f1 1meg
 CF1 f1 plate1 1f
 CS1 plate1 out1 {80f - cdrawn}
 .control
-save out1
-tran 0.5n 5.6u 0 1n
-meas tran v1 find v(out1) at=5.497u
-let vout = v1 * 1e3
+save out1 sample vdda
+tran 0.5n 6u 0 1n
+let half = vdda[0] / 2
+let vout = 1e6
+let tsample = 0
+meas tran tsample when v(sample)=$&half fall=1 from=5.5u
+if tsample > 5.5u
+  meas tran v1 find v(out1) at=$&tsample
+  let vout = v1 * 1e3
+end
 echo "vout_mv = $&vout"
 .endc
 .end

@@ -8,7 +8,7 @@ set shield_gds [expr {[info exists ::env(PLATE_GDS)] ? $::env(PLATE_GDS) : "buil
 set output [expr {[info exists ::env(CELL_GDS)] ? $::env(CELL_GDS) : "build/gds/sensor_cell.gds"}]
 
 # sizes that follow the schematic
-set cm_width 1.8
+set cm_width 1.3
 set sink_width 0.42
 set sink_length 4
 

@@ -25,12 +25,12 @@ column's contacts are redrawn over a short length, or the ring side is
 removed. The whole cell lies within the 50 × 50 µm plate.
 
 Three sizes that follow the schematic are variables at the top of the
-script: the MOS capacitor's width (`cm_width`, 1.8 µm) and the shift sink's
+script: the MOS capacitor's width (`cm_width`, 1.3 µm) and the shift sink's
 width and length (`sink_width` 0.42 µm, `sink_length` 4 µm). The drawing
 follows a change of any of them, and the sink has room for W 1.68 µm, L 16 µm
-above the level shifter. With `cm_width` 1.45 and with the sink at W 1.68,
-L 16 the script gives a layout that is clean in both DRC decks (LVS then
-fails until the schematic has the same sizes).
+above the level shifter. With the sink at W 1.68, L 16 the script gives a
+layout that is clean in both DRC decks (LVS then fails until the schematic
+has the same size).
 
 ![sensor cell layout](../doc/sensor_cell_layout.png)
 
@@ -117,26 +117,26 @@ pair. `benches/plate.inc` is written from the same netlist by
 
 | plate to | fF |
 |---|---|
-| OUT (C_drawn) | 54.95 |
+| OUT (C_drawn) | 54.96 |
 | VSSA, with the substrate | 9.03 |
 | VDDA | 0.69 |
 | TAIL, G, D1, DA, DB | 0.13, 0.04, 0.02, 0.01, 0.01 |
 | every clock line, VBN and VSTART | 0.23 together |
 | all nets but OUT and Y (cplate_gnd) | 10.15 |
-| Y (inside the island, not in cplate_gnd) | 0.68 |
+| Y (inside the island, not in cplate_gnd) | 0.67 |
 
 | net | wiring capacitance, fF | largest parts |
 |---|---|---|
-| Y | 16.12 | OUT 10.35, TAIL 3.45, VSSA 1.05, PLATE 0.68, VDDA 0.36, D1 0.08, RSTI 0.05, VSTART 0.04, PH2B 0.03 |
-| OUT | 149.45 | PLATE 54.95, VSSA 38.58, TAIL 13.41, VDDA 10.46, Y 10.35, D1 2.60, CHOP 2.51, G 2.50, VBN 2.46, CHOPB 2.42 |
+| Y | 16.01 | OUT 10.27, TAIL 3.45, VSSA 1.04, PLATE 0.67, VDDA 0.36, D1 0.08, RSTI 0.05, VSTART 0.04, PH2B 0.03 |
+| OUT | 149.41 | PLATE 54.96, VSSA 38.61, TAIL 13.41, VDDA 10.46, Y 10.27, D1 2.60, CHOP 2.51, G 2.50, VBN 2.46, CHOPB 2.42 |
 | G | 27.46 | VDDA 20.75 (the level shifter's p-well), D1 3.34, OUT 2.50 |
 | D1 | 18.96 | VDDA 5.90, VSSA 5.62, G 3.34, OUT 2.60 |
 
-Y's capacitance to nets other than OUT, TAIL and PLATE is 1.64 fF. OUT
+Y's capacitance to nets other than OUT, TAIL and PLATE is 1.63 fF. OUT
 couples 6.62 fF to the OTA's high-impedance nodes (D1 2.60, G 2.50, DA 0.76,
-DB 0.76). Without the plate, OUT carries 94.5 fF of wiring, against the 50 fF
-wire load of the benches. About 40 fF of it is the fill over the substrate
-and the wells.
+DB 0.76). Without the plate and Y, OUT carries 84.2 fF of wiring
+(`cout_wire` in `benches/plate.inc`), about 40 fF of it the fill over the
+substrate and the wells. The phase-margin bench loads OUT with it.
 
 The row `cell_step` of `signoff/sensor_cell.toml` runs `layout/cell_alone.sp`:
 one extracted cell with a 1 fF finger, C_shield 80 fF in all, and ideal clocks
@@ -146,35 +146,20 @@ a cell that does not transfer.
 
 | corner | step8_mv |
 |---|---|
-| tt | 38.37 |
-| ss_cold | 36.92 |
-| ff_hot | 38.66 |
+| tt | 42.02 |
+| ss_cold | 40.74 |
+| ff_hot | 41.90 |
 
-The cell bench was run on this extracted cell with `signoff sim` at ss_cold
-and ff_hot (2026-12-22), from a copy of `benches/cell.sp` that includes
-`benches/plate.inc`, takes C_shield − C_drawn between plate and OUT, and
-leaves out the 8 fF plate load and the 50 fF OUT load.
-
-| corner | vsense_cell_mv | settle_pct | sys_mv | droop_mv |
-|---|---|---|---|---|
-| ss_cold | 146.46 | 0.23 | -0.65 | 1.52 |
-| ff_hot | 185.81 | 0.47 | 0.98 | 4.23 |
+The row's configuration (`signoff/ebetrace.toml`) simulates this extracted
+cell in every bench that holds a sensor cell; its figures are in the README's
+results table.
 
 ## Not done
 
-- vsense_cell_mv at ss_cold (146.5 mV) is still under the 150 mV of the
-  cell_vsense row. What is left of Y's loss is spread over the pair's gate
-  pads (0.4 fF), the MOS capacitor's gate pad (0.3 fF), the MIM with its
-  strap (0.45 fF) and the Y sides of the switches (0.4 fF), and cplate_gnd
-  (10.15 fF) is 2 fF above the benches' 8 fF.
-- settle_pct at ff_hot (0.47 %) is above the 0.3 % of the ph2_settling row
-  on the cell bench.
-- OUT's wiring load (94.5 fF without the plate) is above the 50 fF budget,
-  and the loop's phase margin with it has not been checked.
-- The row bench has not been run on this layout, so the droop of the row
-  (3.8 mV at ss_cold on the previous layout) is not rechecked.
 - The ports are not placed for abutment in the row, and the cell has no LEF.
   Antenna rules and density are not checked.
+- The shift sink is drawn at W 0.42, L 4; the room for W 1.68, L 16 is not
+  used yet.
 
 ## Plate and shield
 

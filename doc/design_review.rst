@@ -10,9 +10,11 @@ severity, judged from its failing case: high where a specified row fails or
 the row misbehaves, medium where a margin or a check is missing, low where
 only the structure of the project is concerned.
 
-Figures come from ``signoff run signoff/ebetrace.toml`` on the schematic,
-2026-12-22, on the revised cell (chopped mirror, level-shifted diode, MIM
-beside a MOS capacitor), unless a row names the first cut. Paper budget
+Figures come from ``signoff sim signoff/ebetrace.toml BENCH --corner C``,
+2026-12-22, commit 8e2ce4e, on the drawn revised cell (chopped mirror,
+level-shifted diode, MIM beside a MOS capacitor), which the row's
+configuration simulates from its extraction, unless a row names the first
+cut or the schematic. Paper budget
 figures come from ``python3 sizing/budget.py``, 2026-12-22. "Open" names the
 key in ``signoff/pending``. The attempts made on each open row are recorded
 with the design failures.
@@ -41,7 +43,8 @@ with the design failures.
      - Mirror in pfet_01v8_lvt, with a level-shifted diode since revision 2.
        VSTART = 0.115 V + 0.74·vdd.
      - ``sizing/follower_range.py``, ``row.step_ratio_pct``,
-       ``row.out_minus_y_mv``. First step 1.7-7.3 %, met. The flat range
+       ``row.out_minus_y_mv``. First step 4.4-11.4 % (a stretch row, 11.4 % at
+       ff_hot). The flat range
        is carried by R22.
    * - R3
      - The OTA's finite gain leaks Y toward its balance point every
@@ -51,15 +54,15 @@ with the design failures.
        loss is carried in the Vsense budget.
      - ``ota_pm.gain_db`` (33-34 dB at Y = VSTART, 45-46 dB at
        VSTART − 0.5 V) and ``row.vsense_mv``, which meets 150 mV at every
-       corner (162.4 mV at ss_cold). Open, ``ota_gain_54db``.
+       corner (164.7 mV at ss_cold). Open, ``ota_gain_54db``.
    * - R4
      - At ss_cold a small MIM capacitor spreads about +18 %, not the
        ±11.5 % assumed, so the island capacitance is larger there.
      - medium
      - The island capacitance is budgeted at ss_cold with the kit's
        formula.
-     - ``row.vsense_mv`` at ss_cold (162.4 mV) and ``row.ceff_ff`` held in
-       35.2-38.72 fF (rows ``ceff_min``, ``ceff_max``): 38.5 fF at
+     - ``row.vsense_mv`` at ss_cold (164.7 mV) and ``row.ceff_ff`` held in
+       35.2-38.72 fF (rows ``ceff_min``, ``ceff_max``): 38.1 fF at
        ss_cold. Met.
    * - R5
      - A shielded plate keeps 15-19 fF to the substrate, which would take
@@ -67,10 +70,10 @@ with the design failures.
      - high
      - The plate's capacitance to fixed nodes counts in C_eff. Benches load
        the plate with 15 fF until it is drawn, and the MIM was made smaller.
-     - The drawn cell's extraction gives 10.5 fF from the plate to other
-       nets with an OUT-tied met3 fill under the plate; the schematic benches
-       load the plate with 8 fF. The row on the extracted cell is open,
-       ``extracted_rows`` (Vsense 128.7 mV at ss_cold).
+     - The drawn cell's extraction gives 10.2 fF from the plate to other
+       nets with an OUT-tied met3 fill under the plate, and the row's
+       benches simulate the extracted cell: ``row.vsense_mv`` 164.7 mV at
+       ss_cold. Met.
    * - R6
      - A bench C_shield placed beside a drawn plate-to-shield capacitance
        would double it, with noise, settling and leak doubling too.
@@ -78,9 +81,9 @@ with the design failures.
      - C_shield is the total. Benches add C_shield − C_drawn, with C_drawn
        from a generated include held by a rebuilt check.
      - ``benches/plate.inc`` is generated from the drawn cell's extraction
-       (C_drawn 54.95 fF) and held equal by the rebuilt check of
-       ``signoff/sensor_cell.toml``. The row's benches use it once the
-       extracted cell enters them: open, ``extracted_rows``.
+       (C_drawn 54.96 fF) and held equal by the rebuilt check of
+       ``signoff/sensor_cell.toml``. The row, cell, shield and mismatch
+       benches add C_shield − C_drawn to the extracted cell. Met.
    * - R7
      - The plan's own noise terms at ff_hot summed above 2 mV.
      - high
@@ -103,16 +106,17 @@ with the design failures.
      - high
      - Offset budget restated, mirror area from the lvt coefficient (see
        R19).
-     - ``mismatch`` bench, 30 fixed seeds: 20.06 mV at tt (first cut
-       45.2 mV). Open, ``ebetrace:spec:mismatch``, with three attempts, and
-       the architecture's 14 mV, ``offset_budget_14mv``.
+     - ``mismatch`` bench, 30 fixed seeds, read at the hold's first SAMPLE
+       fall: 17.2 mV at tt (first cut 45.2 mV). Met. The architecture's
+       14 mV is open, ``offset_budget_14mv``.
    * - R10
      - A residual of OUT − Y at S2's opening is multiplied by the shield's
        ratio every transfer and fails the shield row.
      - medium
      - PH2 settling and phase margin checked at C_shield = 100 fF.
-     - ``shield.dvout_mv`` (11.7 mV at ff_hot), ``ota_pm.pm_deg`` at
-       100 fF (at least 65.8°), ``cell.settle_pct``. Tightened by R21.
+     - ``shield.dvout_mv`` (8.9 mV at ff_hot), ``ota_pm.pm_deg`` at
+       100 fF with the drawn cell's plate and OUT wiring (at least 73.0°),
+       ``cell.settle_pct``. Tightened by R21.
    * - R11
      - At ss_cold in the middle of the range the transmission gates are
        nearly off, so S1 and the mux settle far too slowly.
@@ -149,8 +153,8 @@ with the design failures.
        tens of millivolts over the readout.
      - medium
      - SR in standard Vt, L = 0.5 µm.
-     - ``row.droop_mv`` (row ``droop``): 2.41 mV at ff_hot on the revised
-       cell, from the Y step that starts the hold rather than leakage. Open,
+     - ``row.droop_mv`` (row ``droop``): 2.06 mV at ff_hot, from the Y step
+       that starts the hold rather than leakage. Open,
        ``ebetrace:spec:droop``.
    * - R16
      - Near VSTART, S1 conducts through its PMOS, and the bezel must not
@@ -185,8 +189,9 @@ with the design failures.
      - high
      - The mirror is chopped every transfer and the pair is sized for
        σVos at most 0.45 mV.
-     - ``mismatch`` bench: 20.06 mV at tt, open. ``ota_pm`` in both chop states
-       (at least 65.8°). ``clkgen.chop_edges``, ``chop_edge_ns`` and
+     - ``mismatch`` bench: 17.2 mV at tt, met; before the hold's chopper
+       edge the mirror's share had not cancelled (23.7 mV there).
+       ``ota_pm`` in both chop states (at least 73.0°). ``clkgen.chop_edges``, ``chop_edge_ns`` and
        ``chop_still_max_mv`` hold the toggle's timing and its rest state,
        and the planted fault ``tests/faults/chop_stuck.patch`` fails
        ``spec:chop_edges``.
@@ -196,8 +201,8 @@ with the design failures.
      - high
      - A small MIM beside a strong-inversion MOS capacitor, spread at most
        1.10.
-     - ``row.ceff_ff`` within 35.2-38.72 fF at every corner: 38.5 / 37.5 /
-       36.9 fF at ss_cold / tt / ff_hot, a ratio of 1.04 (first cut 1.24).
+     - ``row.ceff_ff`` within 35.2-38.72 fF at every corner: 38.1 / 37.0 /
+       36.5 fF at ss_cold / tt / ff_hot, a ratio of 1.04 (first cut 1.24).
        Met.
    * - R21
      - The shield row reaches 14.95 mV at ff_hot, from 1.5-1.8 mV of
@@ -205,9 +210,9 @@ with the design failures.
      - high
      - Systematic tracking at most 1 mV and PH2 settling at most 0.3 % at
        every corner.
-     - Rows ``ph2_settling`` (0.29-0.87 %), ``tracking`` (1.36 mV at
-       ff_hot) and ``shield_margin`` (11.7 mV at ff_hot). Open, with three
-       attempts each. The specification's 15 mV shield row is met.
+     - Rows ``ph2_settling`` (0.20-0.42 %) and ``tracking`` (1.06 mV at
+       ff_hot), open with their attempts, and ``shield_margin`` (8.9 mV at
+       ff_hot), met. The specification's 15 mV shield row is met.
    * - R22
      - At ss_cold the follower's input capacitance is flat over only
        0.32-0.375 V of a 0.5 V swing and climbs to 10-60 fF at the ends.
@@ -248,8 +253,8 @@ with the design failures.
      - Only the mirror is chopped. The pair keeps its roles and is sized for
        offset.
      - ``cell.swap_step_mv`` (3.1 / 6.3 / 9.9 mV at ss_cold / tt / ff_hot,
-       the same in every transfer, so it cancels in Vsense) and
-       ``row.vsense_mv`` at ss_cold (162.4 mV).
+       on the schematic, the same in every transfer, so it cancels in
+       Vsense) and ``row.vsense_mv`` at ss_cold (164.7 mV).
    * - R27
      - The reset and S2 kT/C land on Y's own capacitance, not on C_eff,
        so the plan's noise terms were low.
@@ -275,9 +280,10 @@ with the design failures.
      - high
      - Follower range fixed first, MIM at most 6 fF, MOS capacitor at least
        13 fF, junction and follower spreads counted.
-     - ``row.vsense_mv`` at ss_cold (162.4 mV), ``row.ceff_ff`` (38.5 fF at
+     - ``row.vsense_mv`` at ss_cold (164.7 mV), ``row.ceff_ff`` (38.1 fF at
        ss_cold) and ``sizing/follower_range.py``. MIM 1.2 µm (about 3.6 fF
-       at tt), MOS capacitor W 1.8 L 1 (about 15 fF).
+       at tt), MOS capacitor W 1.3 L 1 (about 11 fF), leaving room for the
+       drawn plate's 10 fF and Y's wiring.
 
 Not covered by any test yet: the first-step reference after SR opens (the
 row bench takes step 1 from the end of reset, as the specification defines

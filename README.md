@@ -31,42 +31,46 @@ small MIM capacitor beside a MOS capacitor, so the island capacitance moves by
 
 ## Results
 
-Transistor-level schematic. The sensor cell is drawn and passes DRC, LVS and
+The sensor cell is drawn (`layout/sensor_cell.tcl`) and passes DRC, LVS and
 extraction on its own (`signoff run signoff/sensor_cell.toml`: plate to shield
-54.95 fF, plate to other nets 10.5 fF), but the extracted cell misses Vsense at
-ss_cold, so the row's configuration still simulates the schematic, with the
-drawn plate's 8 fF to substrate and 50 fF on OUT as bench loads. Run: `.ci/run` on a clean clone, 2026-12-22, commit
-f77388a (the revised cell). The limits are the specification's. Rows below the line
-are the project's own, from the architecture's budgets.
+54.96 fF, plate to other nets 10.15 fF). The row's configuration simulates the
+extracted sensor cell and every other block from its schematic, so a figure of
+a bench holding sensor cells is marked extracted. The OTA alone (`ota_pm`),
+the clock generator, the readout path and the controller are schematic. Runs:
+`signoff sim signoff/ebetrace.toml BENCH --corner C`, 2026-12-22, commit
+8e2ce4e; the clock generator, readout and controller figures are from `.ci/run`
+at commit f77388a (those blocks have not changed since). The limits are the
+specification's. Rows below the line are the project's own, from the
+architecture's budgets.
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 185.6 mV | 162.4 mV | 207.5 mV | ≥ 150 mV | met (schematic) |
-| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 2.7 mV | 3.8 mV | 11.7 mV | ≤ 15 mV | met (schematic) |
-| linearity (`row.lin_err_pct`) | 1.24 % | 0.96 % | 1.80 % | ≤ 3 % | met (schematic) |
-| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 20.06 mV | – | – | ≤ 20 mV | **missed** (pending; first cut 45.2 mV) |
+| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 188.7 mV | 164.7 mV | 211.6 mV | ≥ 150 mV | met (extracted) |
+| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 1.2 mV | 4.7 mV | 8.9 mV | ≤ 15 mV | met (extracted) |
+| linearity (`row.lin_err_pct`) | 1.37 % | 1.05 % | 1.95 % | ≤ 3 % | met (extracted) |
+| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 17.2 mV | – | – | ≤ 20 mV | met (extracted; first cut 45.2 mV) |
 | output noise (`model.noise_mv`) | – | – | – | ≤ 2 mV | **not built** (pending) |
-| OTA phase margin, both chop states (`ota_pm.pm_deg`) | 67.0° | 71.9° | 65.8° | ≥ 60° | met (schematic) |
-| row current (`row.i_row_ua`), bezel apart | 22.3 µA | – | – | ≤ 25 µA | met (schematic) |
+| OTA phase margin, both chop states, drawn loads (`ota_pm.pm_deg`) | 73.3° | 78.3° | 73.0° | ≥ 60° | met (schematic OTA) |
+| row current (`row.i_row_ua`), bezel apart | 22.5 µA | 21.6 µA | 24.2 µA | ≤ 25 µA | met (extracted) |
 | model agreement (`model.vsense_err_pct`) | – | – | – | ≤ 10 % | **not built** (pending) |
 | controller bench and reset test (`ctrl`) | 0 failures, 0 unknown | | | 0 | met |
 | controller flow (`flow`) | – | | | slack ≥ 0, 0 violations | **not built** (pending) |
-| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 209.8 mV | 186.7 mV | 226.8 mV | ≥ 150 mV | met |
-| stretch: first step (`row.step_ratio_pct`) | 4.8 % | 2.0 % | 7.7 % | ≤ 10 % | met |
-| C_eff of the island (`row.ceff_ff`) | 37.5 fF | 38.5 fF | 36.9 fF | 35.2-38.72 fF (ratio 1.10) | met |
-| PH2 settling at S2's opening (`cell.settle_pct`) | 0.56 % | 0.29 % | 0.87 % | ≤ 0.3 % | **missed** at tt and ff_hot (pending) |
-| OUT − Y at S2's opening, mean (`cell.sys_mv`) | 0.30 mV | −0.48 mV | 1.36 mV | ±1 mV | **missed** at ff_hot (pending) |
-| shield with 30 % margin | 2.7 mV | 3.8 mV | 11.7 mV | ≤ 10.5 mV | **missed** at ff_hot (pending) |
-| hold droop (`row.droop_mv`) | 1.35 mV | 0.39 mV | 2.41 mV | ≤ 2 mV | **missed** at ff_hot (pending) |
+| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 214.2 mV | 190.4 mV | 230.0 mV | ≥ 150 mV | met (extracted) |
+| stretch: first step (`row.step_ratio_pct`) | 7.5 % | 4.4 % | 11.4 % | ≤ 10 % | missed at ff_hot (stretch, gates nothing) |
+| C_eff of the island (`row.ceff_ff`) | 37.0 fF | 38.1 fF | 36.5 fF | 35.2-38.72 fF (ratio 1.10) | met (extracted) |
+| PH2 settling at S2's opening (`cell.settle_pct`) | 0.36 % | 0.20 % | 0.42 % | ≤ 0.3 % | **missed** at tt and ff_hot (pending) |
+| OUT − Y at S2's opening, mean (`cell.sys_mv`) | 0.16 mV | −0.56 mV | 1.06 mV | ±1 mV | **missed** at ff_hot (pending) |
+| shield with 30 % margin | 1.2 mV | 4.7 mV | 8.9 mV | ≤ 10.5 mV | met (extracted) |
+| hold droop (`row.droop_mv`) | 1.40 mV | 0.56 mV | 2.06 mV | ≤ 2 mV | **missed** at ff_hot (pending) |
 | hold margin, SAMPLE fall to next SEL change (`row.hold_margin_ns`) | 250.2 ns | 250.3 ns | 250.1 ns | ≥ 100 ns | met |
-| readout at SAMPLE's fall (`readout.settle_err_mv`) | 0.09 mV | 0.86 mV | 0.10 mV | ≤ 1 mV | met |
-| non-overlap / bezel fall margin / CHOP edge (worst, ff_hot) | | | 6.5 / 6.1 / 6.9 ns | ≥ 5 / 3 / 5 ns | met |
+| readout at SAMPLE's fall (`readout.settle_err_mv`) | 0.09 mV | 0.86 mV | 0.10 mV | ≤ 1 mV | met (schematic) |
+| non-overlap / bezel fall margin / CHOP edge (worst, ff_hot) | | | 6.5 / 6.1 / 6.9 ns | ≥ 5 / 3 / 5 ns | met (schematic) |
 
 Bezel driver current (`row.i_bezel_ua`, excluded from the row current): 16.1 µA at tt.
-Everything not met, and every part of the specification not built yet (the drawn
-and extracted cell, the model, the controller's flow, the datasheet), is listed
-with its figure and reason in `signoff/pending`, which CI prints. The attempts
-made on each missed row are in `doc/failures.md`.
+Everything not met, and every part of the specification not built yet (the
+model, the controller's flow, the datasheet), is listed with its figure and
+reason in `signoff/pending`, which CI prints. The attempts made on each missed
+row are in `doc/failures.md`.
 
 ## Commands
 

@@ -105,87 +105,125 @@ run outside the project).
 16. **A pair of W 28 L 4 did not lower the mismatch figure.** It gave
     21.5 mV against 20.1 mV at W 14 L 4 in the mismatch bench, although the
     same change took a cell-only run with ideal clocks from 15.0 to 10.1 mV.
-    Cause, in part: the larger pair raised C_eff by about 5 fF and its gate
-    couples more of the front end's mismatch onto the floating Y. Kept
-    W 14 L 4. A better-matched shift sink (W 1.68 L 16 in place of W 0.42 L 4)
-    brought the figure to 19.9 mV, but it does not fit the drawn cell's
-    floorplan beside the chopper, so the drawn W 0.42 L 4 stays (20.06 mV).
-19. **The extracted cell lost Vsense at ss_cold.** On the drawn cell the row
-    bench gave 128.7 mV at ss_cold against 162.7 mV on the schematic. Cause:
-    Y's wiring adds about 18 fF to the island (with those capacitors deleted
-    from the extracted netlist Vsense came back to 152.8 mV), and OUT carries
-    129 fF against the 50 fF budget, 40 fF of it the OUT-tied met3 fill that
-    hides the plate from the substrate. Cutting the MOS capacitor to W 0.8
-    gave 153.9 mV at the cell at ss_cold but 17.6 mV on the shield row at
-    ff_hot, over the specification's 15 mV. Not fixed: the row's configuration
-    stays on the schematic, and the Y and OUT routing of the layout is the
-    next step.
+    Cause, in part: the larger pair raised C_eff by about 5 fF. Kept
+    W 14 L 4. Both figures were read before the hold's chopper edge, where
+    the mirror's mismatch had not cancelled (item 20). A better-matched shift
+    sink (W 1.68 L 16 in place of W 0.42 L 4) brought the figure to 19.9 mV
+    there; its share proved negligible, and the drawn W 0.42 L 4 stays.
 17. **The clock generator bench was voided when CHOP never toggled.** Cause:
     a failed measurement that later lines used stops the run. Fix: the bench
     lists those measurements in `may_fail` and prints failing figures.
 18. **Scratch cell runs started in parallel shared one folder** and gave
     the same figures for different sizes. Fix: each run has its own folder;
     the affected figures were run again.
+19. **The extracted cell lost Vsense at ss_cold.** On the first drawn cell the
+    row bench gave 128.7 mV at ss_cold against 162.7 mV on the schematic.
+    Cause: Y's wiring had 7.1 fF to nets that do not follow it (VSSA, D1,
+    VDDA), the plate has 10 fF to substrate against the benches' 8 fF, and OUT
+    coupled 29.6 fF to the OTA's high-impedance nodes (D1, G, DA, DB), which
+    also slowed the follower (settling 1.64 % at ff_hot). Capacitors deleted by
+    group from the extracted netlist showed each share (cell bench, ss_cold and
+    ff_hot). Fix: the layout was reworked (Y on a met2 spine between OUT
+    walls over OUT strips, the pair drawn with one D1 column, the OTA's nodes
+    gathered at one corner): Y's loss 1.63 fF, OUT to the OTA's nodes 6.6 fF.
+    The MOS capacitor went from W 1.8 to W 1.3 to give the plate's extra
+    capacitance back. Row bench on the extracted cell: 164.7 mV at ss_cold,
+    shield 8.9 mV at ff_hot, C_eff 36.5-38.1 fF.
+20. **The mismatch figure rose to 23.7 mV on the extracted cell, and the
+    chopper seemed to cancel little of the mirror's mismatch.** A 10 mV gate
+    offset on one mirror device moved the output by 38 mV, against 205 mV for
+    one pair device. Cause: the bench read the cell 3 ns before the PH1 rise
+    that starts the hold, which is also the chopper's eighth edge. The
+    isolated Y follows each step of OUT at a chopper edge through its
+    bootstrapped capacitance, and these steps cancel only when the chopper is
+    back in the state in which SR released Y. At the bench's instant it was
+    one state away. Fix: the bench reads the cell at the hold's first SAMPLE
+    fall, where the readout takes it. The same mirror offset then moves the
+    output by 6 mV, and the figure is 17.2 mV (30 samples, tt). A second
+    cell sharing the front end gave the same sigma for the difference of the
+    two outputs (24.9 mV at the old instant), so the figure is cell-to-cell.
+21. **The planted fault on the level shifter's gate no longer reached the
+    row.** Cause: the row's configuration simulates the sensor cell from its
+    layout, so a patch of the OTA's schematic changes nothing there, and the
+    phase-margin bench still gave 82.8 degrees with it. Fix: the planted
+    circuit fault is now the output follower's body tied to VSSA
+    (`tests/faults/follower_body_on_rail.patch`), which the vsense row
+    catches (143.8 mV at ss_cold).
 
 ## Rows with recorded attempts
 
+Figures on the extracted cell come from `signoff sim signoff/ebetrace.toml
+BENCH --corner C` (2026-12-22, commit 8e2ce4e).
+
 ### PH2 settling (`ph2_settling`, at most 0.3 % of the step)
 
-Best: 0.29 / 0.56 / 0.87 % at ss_cold / tt / ff_hot (`.ci/run`, clean
-clone).
+Best: 0.20 / 0.36 / 0.42 % at ss_cold / tt / ff_hot (extracted cell).
 
 1. Mirror W 12 L 8 behind the W 16 shifter: 1.1-2.3 % (scratch cell runs).
 2. Mirror W 2 L 4, shifter W 80 at 50 nA: 0.25 / 0.47 / 0.75 % (scratch),
-   0.29 / 0.56 / 0.87 % on the real front end.
+   0.29 / 0.56 / 0.87 % on the real front end, schematic.
 3. Shifter current raised four times (sink W 1.68 L 4): 0.41 / 0.63 % at
    tt / ff_hot, but the shield figure at ff_hot rose to 16.4 mV, over the
    specification's 15 mV. Reverted.
+4. Reworked layout (OUT kept off D1 and G): 0.20 / 0.36 / 0.42 %.
 
 The tail is the level shifter's pole on the mirror gate. Making it faster
-costs shift, and shift costs tracking at ff_hot (item 11).
+costs shift, and shift costs tracking at ff_hot (item 11). A smaller mirror
+(W 1 L 2 or W 1.5 L 3, a quarter or half of the gate) left the settling at
+ff_hot at 0.81-0.82 % on the schematic and raised the shield figure to
+16.3 and 13.4 mV.
 
 ### Tracking (`tracking`, mean OUT − Y at S2's opening within ±1 mV)
 
-Best: −0.48 / 0.30 / 1.36 mV at ss_cold / tt / ff_hot.
+Best: −0.56 / 0.16 / 1.06 mV at ss_cold / tt / ff_hot (extracted cell).
 
 1. W 16 shifter, VSTART 0.65 V + 0.41 vdd: 2.5 mV at ff_hot.
 2. Same, VSTART 0.115 V + 0.74 vdd: 1.15 mV at ff_hot.
-3. W 80 shifter, mirror W 2 L 4: 1.34 mV at ff_hot (scratch), 1.30 mV on
-   the real front end (1.36 mV with the drawn W 0.42 L 4 shift sink).
+3. W 80 shifter, mirror W 2 L 4: 1.30 mV at ff_hot on the schematic, 1.06 mV
+   on the reworked layout.
+4. VSTART at ff_hot raised from 1.58 to 1.60 V (run folder of the cell and row
+   benches at ff_hot with the value changed): 0.90 mV, but settling rose to
+   0.49 % and linearity from 1.95 to 2.31 %. Not taken.
 
-The loop gain is 31-46 dB over the window. Reaching 1 mV at ff_hot needs the
-balance point about 0.1 V lower or some 4 dB more gain, and every shift that
-lowers it at ff_hot also lowers it at ss_cold, where the range needs it.
+The loop gain is 33-46 dB over the window, 34 dB at its top, where the
+mirror's output device is near triode. Reaching 1 mV at ff_hot needs the
+staircase higher (which compresses the top of the range) or more gain at the
+top (see the OTA loop gain below).
 
 ### Shield margin (`shield_margin`, at most 10.5 mV)
 
-Best: 11.2 mV at ff_hot (11.7 mV with the drawn shift sink). The specification's shield row (15 mV) is met at
-every corner. The same three attempts as the tracking row: 20.7, 10.1 and
-11.2 mV at ff_hot.
+Met on the extracted cell: 1.2 / 4.7 / 8.9 mV at tt / ss_cold / ff_hot.
+On the schematic the best had been 11.2 mV at ff_hot (20.7, 10.1 and 11.2 mV
+over three attempts). The reworked layout removed most of OUT's coupling to
+the OTA's nodes, which had slowed the follower.
 
 ### Hold droop (`droop`, at most 2 mV)
 
-Best: 0.52 / 1.18 / 2.35 mV at ss_cold / tt / ff_hot (0.39 / 1.35 /
-2.41 mV with the drawn shift sink).
+Best: 0.56 / 1.40 / 2.06 mV at ss_cold / tt / ff_hot (extracted cell).
 
 1. Sink from W 8 L 4 copies: 2.03 mV at tt, 2.41 mV at ff_hot.
 2. Sink W 4 L 1: 1.35 mV at tt, 2.41 mV at ff_hot.
 3. Better-matched shift sink (W 1.68 L 16): 1.18 mV at tt, 2.35 mV at
    ff_hot.
+4. Reworked layout: 2.06 mV at ff_hot.
 
 The hold starts with a PH1 rise and a CHOP edge, which step the isolated Y by
-about 10 mV at ff_hot, and the cell settles from that through the level
+about 15 mV at ff_hot, and the cell settles from that through the level
 shifter during the first slot.
 
 ### Mismatch (`mismatch`, at most 20 mV sigma)
 
-Best drawn design: 20.06 mV at tt (first cut 45.2 mV).
+Met: 17.2 mV at tt on the extracted cell (item 20). The architecture's 14 mV
+budget is still missed (`offset_budget_14mv`). Gate offsets of 10 mV on each
+device in turn (the bench's run folder with mismatch off) gave output moves of
+205 and 213 mV for the two pair devices, 6 mV for one mirror device in hold,
+and under 3 mV for every other device, so the pair's 0.45 mV sigma through
+the offset gain of about 21 is the largest term.
 
-1. Mirror chopped, pair W 14 L 4: 20.06 mV.
-2. Pair W 28 L 4: 21.5 mV.
-3. Shift sink W 1.68 L 16: 19.93 mV, met on the schematic, but the device
-   does not fit the drawn floorplan and was reverted.
-
+1. Mirror chopped, pair W 14 L 4: 20.06 mV (schematic, old instant).
+2. Pair W 28 L 4: 21.5 mV (schematic, old instant).
+3. Shift sink W 1.68 L 16: 19.93 mV (schematic, old instant); its share is
+   below 0.1 mV, so the drawn W 0.42 L 4 stays.
 ### Follower range (`follower_flat_range`)
 
 The window [VSTART − 0.5 V, VSTART + 30 mV] at ss_cold is 0.81-1.34 V; the

@@ -158,6 +158,14 @@ cell bench's vout8 of the 0.5 and 1.0 fF cells and loaded the plate with
 | **sum** | **3.81** | **4.82** | **6.02** |
 | sum, charge view | 4.54 | 5.98 | 7.69 |
 
+Run again on 2026-12-22 with the MOS capacitor at W 1.3 (cells of commit
+7a758b2), the cell bench then on the extracted cell and the noise deck on
+the schematic with the drawn cell's plate and OUT wiring (`benches/plate.inc`)
+as lumped loads, the sums are 3.27 / 3.74 / 4.20 mV at ss_cold / tt / ff_hot
+(charge view 3.39 / 3.86 / 4.35 mV), with C_eff 38.2 / 37.2 / 36.7 fF,
+C_Xg 11.3 / 11.2 / 11.1 fF and C_Y 25.9 / 25.0 / 24.5 fF. The tables in
+`sizing/tables/budget_*.csv` are from this run.
+
 The noise deck's own figures (µV rms, whole circuit, the larger of the two
 Y levels) and their largest shares at tt:
 

@@ -4,11 +4,13 @@
 #   make check    the README's test command: make test, the layout, both sign-off runs, the pending list
 #   make layout   the sensor cell's GDS, its extraction and build/plate.inc
 #   make sizing   the gm/ID, delay, follower-range and switch sweeps (tables in sizing/tables/)
+#   make flow     the controller through the OpenROAD flow on sky130_fd_sc_hd (figures printed)
+#   make gate-sim the controller's Icarus bench on the routed netlist
 PYTHON ?= python3
 CONFIG := signoff/ebetrace.toml
 VVP := build/rtl/ebetrace_ctrl.vvp
 
-.PHONY: all rtl row test test-rtl test-py check signoff layout sizing clean
+.PHONY: all rtl row test test-rtl test-py check signoff layout sizing flow gate-sim clean
 
 all: row
 
@@ -51,6 +53,29 @@ sizing:
 	$(PYTHON) sizing/delay.py
 	$(PYTHON) sizing/follower_range.py
 	$(PYTHON) sizing/tg_ron.py
+
+# the routed controller; the flow writes only under build/flow
+FLOW_NETLIST := build/flow/results/sky130hd/ebetrace_ctrl/base/6_final.v
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+flow:
+	sh flow/run_flow.sh
+
+$(FLOW_NETLIST): rtl/ebetrace_ctrl.sv flow/config.mk flow/ebetrace_ctrl.sdc flow/run_flow.sh
+	sh flow/run_flow.sh
+
+# Zero cell delay by default: the bench checks sample's edges at the clock's
+# own instants, which a unit delay (GATE_DELAY='#1') moves by 1 ns.
+GATE_DELAY ?=
+gate-sim: $(FLOW_NETLIST) rtl/tb_ebetrace_ctrl.sv
+	mkdir -p build/gate
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=$(GATE_DELAY) -o build/gate/tb_ebetrace_ctrl.vvp \
+		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v \
+		$(FLOW_NETLIST) rtl/tb_ebetrace_ctrl.sv
+	vvp -n build/gate/tb_ebetrace_ctrl.vvp > build/gate/tb_ebetrace_ctrl.log
+	cat build/gate/tb_ebetrace_ctrl.log
+	grep -Eq '^[0-9]+ passed, 0 failed$$' build/gate/tb_ebetrace_ctrl.log
+	grep -Eq '^unknown_outputs = 0$$' build/gate/tb_ebetrace_ctrl.log
 
 clean:
 	rm -rf build

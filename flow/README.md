@@ -18,7 +18,7 @@ stays in `$FLOW_HOME`, and only its design configuration lives here.
 
 The script needs `FLOW_HOME`, `PDK_ROOT`, yosys and openroad. It removes the
 previous run, then writes everything (logs, reports, ODB, GDS) under
-build/flow, and takes about 1.5 minutes. Its standard output is three figures,
+build/flow, and takes under 1.5 minutes. Its standard output is three figures,
 and the remaining counts go to standard error. It exits 1 when the flow fails
 or when a report or metric it reads is missing or unreadable, so a stale or
 partial run never prints a pass.
@@ -64,16 +64,16 @@ Yosys 0.69.
 
 | Quantity | Value |
 |---|---|
-| Setup slack | 147.36 ns (slow corner, `held` to `sample`) |
-| Hold slack | 0.183 ns (fast corner, `err` to itself) |
+| Setup slack | 147.38 ns (slow corner, `held` to `sample`) |
+| Hold slack | 0.185 ns (fast corner, `err` to itself) |
 | Violations | 0 (routing DRC 0, antenna 0, slew, capacitance and fanout 0) |
-| Cells | 154, of which 22 registers, 30 tap cells, 3 clock buffers, 15 repair buffers (238 fill cells aside) |
+| Cells | 154, of which 22 registers, 30 tap cells, 3 clock buffers, 15 repair buffers (219 fill cells aside) |
 | Cell area | 1319 um2, 54 % of the 2432 um2 core |
-| Flow time | 60 s of stages, 90 s for the whole bench, 4 cores |
+| Flow time | 54 s of stages, 81 s for the whole bench, 4 cores |
 
 The same slacks were read again in a separate openroad session on
 6_final.odb with the final SDC and SPEF. Without the derate, the setup slack
-is 147.48 ns and the hold slack 0.197 ns.
+is 147.50 ns and the hold slack 0.198 ns.
 
 ## Gate-level simulation
 
@@ -84,7 +84,9 @@ The target runs the controller's own Icarus testbench (rtl/tb_ebetrace_ctrl.sv)
 on the routed netlist 6_final.v, with the kit's cell models (primitives.v and
 sky130_fd_sc_hd.v, `-DFUNCTIONAL`). It fails on any failed check and on any
 output that is unknown after the first reset. Flops start unknown in these
-models, so the reset test is a real one. The flow is run first when the
+models, so the reset test is a real one. With the reset pin of the `busy`
+register tied high in a copy of the netlist, the testbench reported
+`unknown_outputs = 1` and 7 failed checks. The flow is run first when the
 netlist is missing or older than its sources.
 
 | Command, 2026-12-22 | Result |

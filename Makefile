@@ -54,7 +54,7 @@ sizing:
 	$(PYTHON) sizing/follower_range.py
 	$(PYTHON) sizing/tg_ron.py
 
-# the routed controller; the flow writes only under build/flow
+# routed controller, written under build/flow
 FLOW_NETLIST := build/flow/results/sky130hd/ebetrace_ctrl/base/6_final.v
 CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 

@@ -8,8 +8,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # slow and fast Liberty, repaired together
 # The kit has no view at 1.62 V or 1.98 V. ss at 1.60 V and -40 C is slower than
-# ss at 100 C, and ff at 1.95 V and -40 C is the fastest view, so both bound the
-# specification's range (a drive 3 % short of 1.98 V aside).
+# ss at 100 C, and ff at 1.95 V and -40 C is the fastest view in the kit.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

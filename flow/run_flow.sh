@@ -1,6 +1,6 @@
 #!/bin/sh
-# Only the last three lines of stdout are figures; everything else goes to
-# build/flow/flow.log. A missing report or metric exits 1.
+# Standard output carries the three figures alone, and the flow's own output
+# goes to build/flow/flow.log. A missing report or metric exits 1.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work="$root/build/flow"

@@ -236,9 +236,12 @@ with the design failures.
      - ``vsense_tt``, ``logic_bench``, ``logic_reset``, ``flow_setup``,
        ``flow_hold`` and ``flow_violations`` are locked.
      - ``ctrl.failures`` and ``ctrl.unknown_outputs``: 0 and 0, met. The
-       ``flow`` command bench is not built: open,
-       ``ebetrace:spec:flow_setup``, ``ebetrace:spec:flow_hold``,
-       ``ebetrace:spec:flow_violations``.
+       ``flow`` command bench (``sh flow/run_flow.sh``, stock OpenROAD flow
+       on sky130_fd_sc_hd, slow and fast Liberty, 5 % derate; ``signoff sim
+       signoff/ebetrace.toml flow``, 2026-12-22): setup slack 147.4 ns, hold
+       slack 0.185 ns, 0 violations, met. The routed netlist passes the
+       controller's bench (``make gate-sim``, zero delay: 74 passed,
+       0 unknown outputs).
    * - R25
      - Project files cited the plan, review IDs and issues, and the review
        table was not where the specification asks for it.

@@ -4,11 +4,12 @@
 #   make check    the README's test command: make test, the layout, both sign-off runs, the pending list
 #   make layout   the sensor cell's GDS, its extraction and build/plate.inc
 #   make sizing   the gm/ID, delay, follower-range and switch sweeps (tables in sizing/tables/)
+#   make plots    the datasheet's plots (row bench at tt, the model's Vsense sweep; needs matplotlib)
 PYTHON ?= python3
 CONFIG := signoff/ebetrace.toml
 VVP := build/rtl/ebetrace_ctrl.vvp
 
-.PHONY: all rtl row test test-rtl test-py check signoff layout sizing clean
+.PHONY: all rtl row test test-rtl test-py check signoff layout sizing plots clean
 
 all: row
 
@@ -51,6 +52,14 @@ sizing:
 	$(PYTHON) sizing/delay.py
 	$(PYTHON) sizing/follower_range.py
 	$(PYTHON) sizing/tg_ron.py
+
+# The Vsense plot needs doc/vsense_vs_n.csv from the model's sweep, and fails
+# without it.
+plots: $(VVP) layout
+	signoff sim $(CONFIG) row --corner tt --out build/plots/row
+	$(PYTHON) doc/plots.py staircase build/plots/row/spec/row/tt/row_wave.txt doc/row_staircase.png \
+		--note "signoff sim $(CONFIG) row --corner tt, $$(date -u +%F), commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/plots.py vsense doc/vsense_vs_n.csv doc/vsense_vs_n.png
 
 clean:
 	rm -rf build

@@ -8,6 +8,8 @@ the island capacitance C_eff (about 37 fF) with -Vdd·C_f/(C_f + C_eff) per tran
 8:1 mux and a source follower read the cells into a 1 pF ADC sample capacitor, one 500 ns slot
 each. A SystemVerilog controller sequences the frame.
 
+The [datasheet](doc/datasheet.md) gives the pins, operating conditions, frame timing and results.
+
 ```
  CLK 2MHz ─┐        ┌─────────────────────── ebetrace_row ──────────────────────────┐
  START ─┐  │        │  IBIAS→[bias]─VBN──────────────┬──────────────┐               │

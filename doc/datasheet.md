@@ -1,0 +1,273 @@
+# Ebetrace datasheet
+
+Ebetrace is an eight-cell capacitive fingerprint read-out row in SKY130, for a
+mobile fingerprint sensor. Each cell is an active output voltage feedback
+(AOVF) charge-transfer integrator under a 50 × 50 µm met5 sensor plate. The
+cell output drives the shield under its own plate, so the 60-100 fF between
+plate and shield carries no charge, and a finger of 0.2-1.5 fF moves the cell
+output by −Vdd·C_f/(C_f + C_eff) per transfer, with an island capacitance
+C_eff of about 37 fF. After n = 4, 8 or 16 transfers an 8:1 column mux and a
+source follower read the eight cells, one 500 ns slot each, into a 1 pF ADC
+sample capacitor. A SystemVerilog controller sequences the frame.
+
+The integrator OTA is a five-transistor NMOS-input follower. Its PMOS mirror
+is chopped, so the mirror's offset changes sign from one transfer to the next
+and cancels over the even transfer counts. A level shift between the mirror's
+diode node and its gate keeps the input pair saturated at the top of the
+range at ss_cold.
+
+## Block diagram
+
+```
+ CLK 2MHz ─┐        ┌─────────────────────── ebetrace_row ──────────────────────────┐
+ START ─┐  │        │  IBIAS→[bias]─VBN──────────────┬──────────────┐               │
+ NSEL ──┤  ▼        │                               │              │               │
+ ┌──────┴─────────┐ │  CLK,EN,RST→[clkgen]─PH1/PH2,RSTI,CHOP (+ inverses)           │
+ │ ebetrace_ctrl  │─┼─ EN,RST     │    └─PH1→[bezel_drv]─BEZEL──┐  │               │
+ │ (SV)           │─┼─ SEL[2:0]   ▼                   finger: 1MΩ+C_f               │
+ └──────┬─────────┘ │  8 x [sensor_cell]: PLATE_i ◄──────────┘  │                   │
+   SAMPLE,BUSY,DONE │        OUT_i (= SHIELD_i) ──► [colmux] ──► [outbuf] ──► AOUT ─┼─ 1 pF (ADC)
+                    │  VSTART ─► every cell's reset switch                          │
+                    └────────────────────────────────────────────────────────────────┘
+```
+
+| block | function | simulated as |
+|---|---|---|
+| `sensor_cell` | AOVF integrator: OTA with chopped mirror, switches S1 (plate to OUT in PH1), S2 (plate to Y in PH2), SR (Y to VSTART), C_S of MIM and MOS capacitor, plate and shield | extracted layout |
+| `bias` | diode for the bench current; VBN to the eight OTA tails, the level-shift sinks and the buffer sink | schematic |
+| `clkgen` | non-overlapping PH1/PH2 from CLK, reset drivers, CHOP toggle, drivers for eight cells | schematic |
+| `bezel_drv` | inverter chain from PH1 to the bezel, on its own supply VDDB | schematic |
+| `colmux` | 3:8 decoder and eight transmission gates, break before make | schematic |
+| `outbuf` | nfet_01v8_lvt source follower in an isolated p-well, NMOS sink | schematic |
+| `ebetrace_ctrl` | frame controller | SystemVerilog, co-simulated in Icarus |
+
+## Pins
+
+Row (`ebetrace_row`):
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDDA | supply | analog | row supply, 1.62-1.98 V |
+| VSSA | supply | analog | ground |
+| VDDB | supply | bezel | bezel driver supply, at VDDA's level |
+| IBIAS | input | analog | bias current, 1 µA into the pin |
+| VSTART | input | analog | start voltage of every cell's Y at reset |
+| CLK | input | VDDA logic | 2 MHz frame clock, PH1 while high, PH2 while low |
+| EN | input | VDDA logic | transfers while high; low holds PH1 on |
+| RST | input | VDDA logic | resets every cell to VSTART and clears CHOP |
+| SEL0..SEL2 | input | VDDA logic | cell read out on AOUT |
+| PLATE0..PLATE7 | inout | analog | sensor plates (met5), one per cell |
+| SHIELD0..SHIELD7 | output | analog | cell outputs, each driving its own plate's shield |
+| BEZEL | output | VDDB | bezel drive, PH1 buffered |
+| AOUT | output | analog | buffered cell voltage into the ADC's 1 pF |
+
+Controller (`ebetrace_ctrl`):
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| clk | input | clk | the row's CLK |
+| rst_n | input | asynchronous | reset, active low |
+| start | input | clk | starts a frame when idle, ignored while busy |
+| nsel[1:0] | input | clk | transfers per frame: 00 = 4, 01 = 8, 10 = 16, 11 refused |
+| en, rst, sel[2:0] | output | clk, rising edge | the row's EN, RST and SEL0..SEL2 |
+| sample | output | clk, both edges | ADC track (high) and hold (falling edge) |
+| busy | output | clk | high from the frame's start to the end of slot 7 |
+| done | output | clk | high after a frame until the next start |
+| err | output | clk | high after a start with nsel = 11 (no frame) |
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply VDDA = VDDB | 1.62-1.98 V |
+| temperature | −20 to 85 °C |
+| corners | tt (1.80 V, 27 °C); ss_cold (ss, 1.62 V, −20 °C, resistors and capacitors high); ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low) |
+| VSTART | 0.115 V + 0.74·VDDA (1.314 V at ss_cold, 1.447 V at tt, 1.580 V at ff_hot) |
+| IBIAS | 1 µA from an ideal source |
+| CLK | 2 MHz, rail to rail, 50 % duty, 1 ns edges |
+| C_shield (plate to shield, total) | 60-100 fF, 80 fF unless a row names another |
+| finger | 1 MΩ in series with C_f = 0.2-1.5 fF, from BEZEL to the plate |
+| linear range | C_f up to 1.5 fF at n = 8, up to 0.5 fF at n = 16 |
+| bezel load | 10 pF to ground besides the eight fingers |
+| AOUT load | 1 pF to ground (ADC sample capacitor) |
+
+VSTART follows the supply because the OTA's balance point climbs with it. The
+rule starts the staircase near that point and keeps the whole signal window,
+VSTART − 0.5 V to VSTART + 30 mV, below the top of the follower's range. A
+fixed offset below the supply suits no single corner.
+
+The drawn plate already holds 54.96 fF to its shield, so a system reaches a
+given C_shield by adding C_shield − 54.96 fF (5.04-45.04 fF over the
+specified range) in parallel.
+
+## Frame timing
+
+A frame starts at the rising CLK edge at which the controller sees START high
+while idle. NSEL is taken at that edge. Every controller output changes on a
+rising CLK edge, inside PH1, except that SAMPLE falls on a falling edge.
+
+| interval | CLK cycles | EN | RST | SEL | SAMPLE | row |
+|---|---|---|---|---|---|---|
+| idle | | low | low | 0 | low | PH1 on, clocks still |
+| reset | 2 | low | high | 0 | low | Y set to VSTART, PH1 on, bezel high, CHOP cleared |
+| transfers | n | high | low | 0 | low | one transfer a cycle |
+| readout | 8 | low | low | 0..7 | high for the first 250 ns of each slot | hold: PH1 on, S2 open, clocks still; AOUT follows cell SEL |
+| end | | low | low | 0 | low | DONE high, BUSY low |
+
+A frame takes 2 + n + 8 cycles: 7 µs at n = 4, 9 µs at n = 8 and 13 µs at
+n = 16.
+
+Each transfer is one CLK cycle. While CLK is high (PH1), S1 holds the plate
+at OUT and the bezel rises after S1 has closed. When CLK falls, S1 opens, the
+bezel falls after it, and after the non-overlap S2 joins the plate to Y
+(PH2). The bezel's fall, coupled through the finger, is shared over the
+island {plate, Y}, and OUT follows Y down by one step. When CLK rises again,
+S2 opens before S1 closes. CHOP toggles at each PH1 rise that ends a
+transfer, after PH2 has fallen, so an n = 8 frame has eight CHOP edges. The
+last is at the first PH1 rise of the hold, which therefore starts with CHOP in
+its reset state.
+
+Each readout slot runs from one SEL change to the next. SAMPLE rises with SEL
+and falls on the falling CLK edge 250 ns later, which is the ADC's hold
+instant. A cell's value is AOUT at that edge. SEL then stays for another
+250 ns. Each cell's output is disturbed by the mux's charge when SEL selects
+it and has settled well before SAMPLE falls (Figure 1).
+
+![n = 8 staircase and readout](row_staircase.png)
+
+*Figure 1. n = 8 frame of the row at tt. Top: the outputs of cells 0-3
+(SHIELD0..SHIELD3, fingers 0.2, 0.5, 1.0 and 1.5 fF) through reset, the eight
+transfers and the hold. Bottom: AOUT with SAMPLE, and the readouts at
+SAMPLE's falls. Run: `signoff sim signoff/ebetrace.toml row --corner tt`,
+2026-12-22, commit ef3b89b, extracted cell; drawn by `make plots`.*
+
+The timing rules that the clock generator and the readout must hold are rows
+of the results below (non-overlap, bezel fall margin, bezel edge, CHOP edge,
+hold margin, readout settling).
+
+## Results
+
+Every figure below was run on 2026-12-22 at commit ef3b89b, one corner a run,
+as `signoff sim signoff/ebetrace.toml BENCH --corner C` (the controller bench
+without a corner), after `make rtl` and `sh layout/build.sh plate`. Each
+figure agrees with the README's results table where both give it. The row's
+configuration simulates the sensor cell from its extracted layout and every
+other block from its schematic, so a figure of a bench that holds sensor
+cells is marked **extracted**. Note that `signoff sim` prints "on the
+schematic" for every row, although its netlist of the sensor cell is the
+extracted one. The worst figure is the one nearest its limit over the corners
+at which the row is judged. **Model** marks a figure of the error-and-noise
+model or, for the controller, of its SystemVerilog model.
+
+### Specification rows
+
+| row | figure | limit | worst (corner) | basis | bench | status |
+|---|---|---|---|---|---|---|
+| Vsense, 0.5 against 1.0 fF, n = 8, at AOUT | `row.vsense_mv` | ≥ 150 mV | 164.7 mV (ss_cold) | extracted | `row` | met |
+| main function at tt | `row.vsense_mv` | ≥ 150 mV | 188.7 mV (tt) | extracted | `row` | met |
+| shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 8.9 mV (ff_hot) | extracted | `shield` | met |
+| linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.95 % (ff_hot) | extracted | `row` | met |
+| cell-to-cell sigma, 1 fF, 30 fixed seeds | `mismatch.vout_mv` | ≤ 20 mV | 17.2 mV (tt) | extracted | `mismatch` | met |
+| output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | *pending: the model is not built yet* | model (estimate from .noise) | `model` | pending |
+| OTA phase margin, C_shield 100 fF, drawn loads | `ota_pm.pm_deg` | ≥ 60° | 73.0° (ff_hot) | schematic OTA, extracted loads | `ota_pm` | met |
+| row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 22.5 µA (tt) | extracted | `row` | met |
+| model against transistors, Vsense at n = 8 | `model.vsense_err_pct` | ≤ 10 % | *pending: the model is not built yet* | model | `model` | pending |
+| controller bench, failed checks | `ctrl.failures` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
+| controller reset test, unknown outputs | `ctrl.unknown_outputs` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
+| controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | *pending: the flow is not built yet* | *pending* | `flow` | pending |
+| controller hold slack, slow and fast, 5 % derate | `flow.hold_slack_ns` | ≥ 0 ns | *pending: the flow is not built yet* | *pending* | `flow` | pending |
+| controller routing and DRC violations | `flow.violations` | 0 | *pending: the flow is not built yet* | *pending* | `flow` | pending |
+| stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 190.4 mV (ss_cold) | extracted | `row16` | met |
+| stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 11.4 % (ff_hot) | extracted | `row` | missed at ff_hot (gates nothing) |
+
+The mismatch row ran on the extracted cell, which is what the row's
+configuration simulates, and not on the schematic that the specification
+names.
+
+### Project rows
+
+These rows carry the architecture's budgets (architecture, §4 Budgets).
+
+| row | figure | limit | worst (corner) | basis | bench | status |
+|---|---|---|---|---|---|---|
+| non-overlap of PH1 and PH2 | `clkgen.nonoverlap_ns` | ≥ 5 ns | 6.48 ns (ff_hot) | schematic | `clkgen` | met |
+| bezel fall after S1 opens | `clkgen.bezel_fall_margin_ns` | ≥ 3 ns | 6.12 ns (ff_hot) | schematic | `clkgen` | met |
+| bezel edge, 10-90 %, into 10 pF | `clkgen.bezel_edge_ns` | ≤ 30 ns | 16.2 ns (ss_cold) | schematic | `clkgen` | met |
+| PH2 pulses for 8 cycles of EN | `clkgen.ph2_pulses` | 8 | 8 (every corner) | schematic | `clkgen` | met |
+| PH2 or PH1 glitches in reset and hold | `clkgen.ph2_glitch` | 0 | 0 (every corner) | schematic | `clkgen` | met |
+| clock generator current | `clkgen.i_clkgen_ua` | ≤ 2 µA at tt | 0.87 µA (tt) | schematic | `clkgen` | met |
+| CHOP edge after the PH2 fall | `clkgen.chop_edge_ns` | ≥ 5 ns | 6.89 ns (ff_hot) | schematic | `clkgen` | met |
+| CHOP edges in an n = 8 frame | `clkgen.chop_edges` | 8 | 8 (every corner) | schematic | `clkgen` | met |
+| CHOP at rest through reset and hold | `clkgen.chop_still_max_mv` | ≤ 100 mV | 0.075 mV (ff_hot) | schematic | `clkgen` | met |
+| transfers counted, n = 8 | `row.n_steps` | 8 | 8 (every corner) | extracted | `row` | met |
+| transfers counted, n = 16 | `row16.n_steps` | 16 | 16 (every corner) | extracted | `row16` | met |
+| hold droop, first to last SAMPLE fall | `row.droop_mv` | ≤ 2 mV | 2.06 mV (ff_hot) | extracted | `row` | **missed** at ff_hot |
+| hold margin, SAMPLE fall to next SEL change | `row.hold_margin_ns` | ≥ 100 ns | 250.1 ns (ff_hot) | extracted | `row` | met |
+| buffer gain, cell to AOUT | `readout.gain_min` | ≥ 0.95 | 0.980 (ss_cold) | schematic | `readout` | met |
+| readout at SAMPLE's fall against final | `readout.settle_err_mv` | ≤ 1 mV | 0.86 mV (ss_cold) | schematic | `readout` | met |
+| buffer current | `readout.i_buf_ua` | ≤ 4 µA at tt | 3.69 µA (tt) | schematic | `readout` | met |
+| C_eff, lower end | `row.ceff_ff` | ≥ 35.2 fF | 36.5 fF (ff_hot) | extracted | `row` | met |
+| C_eff, upper end | `row.ceff_ff` | ≤ 38.72 fF | 38.1 fF (ss_cold) | extracted | `row` | met |
+| Vsense at the cell outputs, 0.5 against 1.0 fF | `cell.vsense_cell_mv` | ≥ 150 mV | 163.1 mV (ss_cold) | extracted | `cell` | met |
+| PH2 settling at S2's opening, 1 fF | `cell.settle_pct` | ≤ 0.3 % of step | 0.42 % (ff_hot) | extracted | `cell` | **missed** at tt and ff_hot |
+| OUT − Y at S2's opening, mean | `cell.sys_mv` | −1 to 1 mV | 1.06 mV (ff_hot) | extracted | `cell` | **missed** at ff_hot |
+| shield with 30 % margin | `shield.dvout_mv` | ≤ 10.5 mV | 8.9 mV (ff_hot) | extracted | `shield` | met |
+
+### Current
+
+The row current is the average of I(VDDA) plus the bias current over one
+n = 8 frame. The bezel driver has its own supply pin, VDDB, and its current is
+reported apart and excluded from the row current. The limit applies at tt.
+
+| current (µA, n = 8 frame average) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| row: VDDA and IBIAS (`row.i_row_ua`) | 22.5 | 21.6 | 24.2 |
+| bezel driver: VDDB (`row.i_bezel_ua`) | 16.1 | 14.5 | 17.9 |
+
+### Vsense against n
+
+*Figure 2, pending: Vsense and rms output noise against n = 1..16 from the
+model. `make plots` draws it as `vsense_vs_n.png` from the model's sweep
+(`vsense_vs_n.csv`) once the model is built. The caption is to name the
+model's run (command, corner, date or commit).*
+
+### Extracted sensor cell
+
+The sensor cell passes DRC, LVS and extraction on its own (`signoff run
+signoff/sensor_cell.toml`, 2026-12-22). Its capacitances come from `signoff
+extract signoff/sensor_cell.toml sensor_cell` (capacitance only, no corner),
+summed by net pair.
+
+| capacitance | fF |
+|---|---|
+| plate to shield (OUT), C_drawn | 54.96 |
+| plate to every net but OUT and Y | 10.15 |
+| plate to Y, inside the island | 0.67 |
+| OUT wiring without the plate and Y | 84.2 |
+
+![sensor cell layout](sensor_cell_layout.png)
+
+*Figure 3. The sensor cell as drawn (`layout/sensor_cell.tcl`), under its
+50 × 50 µm plate.*
+
+## Pending
+
+The row ends SIGNOFF OPEN. Each open item stands in `signoff/pending`, which
+CI prints, and the attempts on each missed row are recorded in the design
+failures (Rows with recorded attempts).
+
+| item | why |
+|---|---|
+| noise | the error-and-noise model is not built yet. A paper budget of the schematic cell at commit 50fa4ad (`python3 sizing/budget.py`, its tables in `sizing/tables/`) puts the estimate at 3.08 / 3.51 / 3.95 mV at ss_cold / tt / ff_hot, above the 2 mV limit. The architecture (§6, risk 1) shows that kT/C alone nears 2 mV at ff_hot once Vsense meets at ss_cold. |
+| model agreement | the error-and-noise model is not built yet |
+| flow setup slack, hold slack, violations | the controller has not been through sky130_fd_sc_hd and OpenROAD yet |
+| PH2 settling | the level shifter's pole on the mirror gate leaves a slow tail. More shifter current raises the shift, and with it the systematic OUT − Y at ff_hot. |
+| tracking | the OTA's loop gain falls to 34 dB at the top of the range, where the mirror's output device nears triode |
+| hold droop | the hold starts with a PH1 rise and a CHOP edge, which step the isolated Y, and the cell settles from that through the level shifter during the first slot |
+| first step (stretch) | missed at ff_hot, gates nothing |
+
+Three budgets of the architecture that no sign-off row judges also stand in
+`signoff/pending` with their figures: the follower's flat input range at
+ss_cold, the OTA loop gain (GAIN_PLACE against 54 dB, carried in Vsense, which
+meets its row) and the offset budget (17.2 mV against 14 mV, while the
+specification's 20 mV row is met).

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots of Ebetrace.
-
-    python3 doc/plots.py staircase WAVE PNG   row bench waveform (row_wave.txt)
-    python3 doc/plots.py vsense CSV PNG       the model's Vsense against n
-
-A missing or unreadable input stops the script with exit status 1 and writes
-no plot.
-"""
+"""Datasheet plots of Ebetrace from the row bench's waveform and the model's sweep."""
 import argparse
 import csv
 import os

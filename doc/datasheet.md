@@ -131,7 +131,7 @@ Each readout slot runs from one SEL change to the next. SAMPLE rises with SEL
 and falls on the falling CLK edge 250 ns later, which is the ADC's hold
 instant. A cell's value is AOUT at that edge. SEL then stays for another
 250 ns. Each cell's output is disturbed by the mux's charge when SEL selects
-it and has settled well before SAMPLE falls (Figure 1).
+it, and recovers before SAMPLE falls (Figure 1).
 
 ![n = 8 staircase and readout](row_staircase.png)
 
@@ -147,15 +147,14 @@ hold margin, readout settling).
 
 ## Results
 
-Every figure below was run on 2026-12-22 at commit ef3b89b, one corner a run,
-as `signoff sim signoff/ebetrace.toml BENCH --corner C` (the controller bench
-without a corner), after `make rtl` and `sh layout/build.sh plate`. Each
+Every figure below was run at commit ef3b89b, between 23:45 on 2026-12-22
+and 00:01 on 2026-12-23 (UTC), one corner a run, as `signoff sim
+signoff/ebetrace.toml BENCH --corner C` (the controller bench without a
+corner), after `make rtl` and `sh layout/build.sh plate`. Each
 figure agrees with the README's results table where both give it. The row's
 configuration simulates the sensor cell from its extracted layout and every
 other block from its schematic, so a figure of a bench that holds sensor
-cells is marked **extracted**. Note that `signoff sim` prints "on the
-schematic" for every row, although its netlist of the sensor cell is the
-extracted one. The worst figure is the one nearest its limit over the corners
+cells is marked **extracted**. The worst figure is the one nearest its limit over the corners
 at which the row is judged. **Model** marks a figure of the error-and-noise
 model or, for the controller, of its SystemVerilog model.
 
@@ -268,6 +267,6 @@ failures (Rows with recorded attempts).
 
 Three budgets of the architecture that no sign-off row judges also stand in
 `signoff/pending` with their figures: the follower's flat input range at
-ss_cold, the OTA loop gain (GAIN_PLACE against 54 dB, carried in Vsense, which
-meets its row) and the offset budget (17.2 mV against 14 mV, while the
-specification's 20 mV row is met).
+ss_cold, the OTA loop gain (33.4-46.5 dB over the signal window against
+54 dB, carried in Vsense, which meets its row) and the offset budget
+(17.2 mV against 14 mV, while the specification's 20 mV row is met).

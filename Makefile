@@ -6,11 +6,12 @@
 #   make sizing   the gm/ID, delay, follower-range and switch sweeps (tables in sizing/tables/)
 #   make flow     the controller through the OpenROAD flow on sky130_fd_sc_hd (figures printed)
 #   make gate-sim the controller's Icarus bench on the routed netlist
+#   make plots    the datasheet's plots (row bench at tt, the model's Vsense sweep; needs matplotlib)
 PYTHON ?= python3
 CONFIG := signoff/ebetrace.toml
 VVP := build/rtl/ebetrace_ctrl.vvp
 
-.PHONY: all rtl row test test-rtl test-py check signoff layout sizing flow gate-sim clean
+.PHONY: all rtl row test test-rtl test-py check signoff layout sizing flow gate-sim plots clean
 
 all: row
 
@@ -76,6 +77,13 @@ gate-sim: $(FLOW_NETLIST) rtl/tb_ebetrace_ctrl.sv
 	cat build/gate/tb_ebetrace_ctrl.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/gate/tb_ebetrace_ctrl.log
 	grep -Eq '^unknown_outputs = 0$$' build/gate/tb_ebetrace_ctrl.log
+# The Vsense plot needs doc/vsense_vs_n.csv from the model's sweep, and fails
+# without it.
+plots: $(VVP) layout
+	signoff sim $(CONFIG) row --corner tt --out build/plots/row
+	$(PYTHON) doc/plots.py staircase build/plots/row/spec/row/tt/row_wave.txt doc/row_staircase.png \
+		--note "signoff sim $(CONFIG) row --corner tt, $$(date -u +%F), commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/plots.py vsense doc/vsense_vs_n.csv doc/vsense_vs_n.png
 
 clean:
 	rm -rf build

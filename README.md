@@ -24,9 +24,10 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, frame ti
 ```
 
 Each cell's OTA is a five-transistor NMOS-input follower whose PMOS mirror is
-chopped: CHOP toggles at every PH1 rise during the transfers, so the mirror's
-offset changes sign from one transfer to the next and cancels over the even
-transfer counts. A level shift between the mirror's diode node and its gate
+chopped: CHOP toggles at the PH1 rise that starts each transfer after the
+first and at the one that starts the hold (eight edges at n = 8), so the
+mirror's offset changes sign from one transfer to the next and cancels by the
+time the cells are read. A level shift between the mirror's diode node and its gate
 keeps the input pair saturated at the top of the range at ss_cold. C_S is a
 small MIM capacitor beside a MOS capacitor, so the island capacitance moves by
 4 % between corners. VSTART = 0.115 V + 0.74·vdd.
@@ -56,7 +57,7 @@ architecture's budgets.
 | row current (`row.i_row_ua`), bezel apart | 22.5 µA | 21.6 µA | 24.2 µA | ≤ 25 µA | met (extracted) |
 | model agreement (`model.vsense_err_pct`) | – | – | – | ≤ 10 % | **not built** (pending) |
 | controller bench and reset test (`ctrl`) | 0 failures, 0 unknown | | | 0 | met |
-| controller flow (`flow`) | – | | | slack ≥ 0, 0 violations | **not built** (pending) |
+| controller flow, slow and fast Liberty, 5 % derate (`flow`) | setup 147.4 ns, hold 0.185 ns, 0 violations | | | slack ≥ 0, 0 violations | met (routed; `signoff sim signoff/ebetrace.toml flow`, commit fc679c5) |
 | stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 214.2 mV | 190.4 mV | 230.0 mV | ≥ 150 mV | met (extracted) |
 | stretch: first step (`row.step_ratio_pct`) | 7.5 % | 4.4 % | 11.4 % | ≤ 10 % | missed at ff_hot (stretch, gates nothing) |
 | C_eff of the island (`row.ceff_ff`) | 37.0 fF | 38.1 fF | 36.5 fF | 35.2-38.72 fF (ratio 1.10) | met (extracted) |
@@ -91,7 +92,9 @@ pending list; this is what CI runs):
   is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means everything that
   failed is listed in `signoff/pending`; the row ends OPEN today.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (the controller is co-simulated in the row
-  benches), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest.
+  benches), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, gdstk and pytest.
+- Magic, Netgen and KLayout for the sensor cell's layout; Yosys (read_slang) and
+  OpenROAD-flow-scripts (`$FLOW_HOME`) for the controller's flow; matplotlib for `make plots`.
 
 ## Layout of the project
 

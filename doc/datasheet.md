@@ -150,7 +150,10 @@ hold margin, readout settling).
 Every figure below was run at commit ef3b89b, between 23:45 on 2026-12-22
 and 00:01 on 2026-12-23 (UTC), one corner a run, as `signoff sim
 signoff/ebetrace.toml BENCH --corner C` (the controller bench without a
-corner), after `make rtl` and `sh layout/build.sh plate`. Each
+corner), after `make rtl` and `sh layout/build.sh plate`. The flow's
+figures come from `signoff sim signoff/ebetrace.toml flow` (2026-12-22,
+commit fc679c5; slow corner ss_n40C_1v60, fast corner ff_n40C_1v95, the
+kit's nearest Liberty views). Each
 figure agrees with the README's results table where both give it. The row's
 configuration simulates the sensor cell from its extracted layout and every
 other block from its schematic, so a figure of a bench that holds sensor
@@ -173,9 +176,9 @@ model or, for the controller, of its SystemVerilog model.
 | model against transistors, Vsense at n = 8 | `model.vsense_err_pct` | ≤ 10 % | *pending: the model is not built yet* | model | `model` | pending |
 | controller bench, failed checks | `ctrl.failures` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
 | controller reset test, unknown outputs | `ctrl.unknown_outputs` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
-| controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | *pending: the flow is not built yet* | *pending* | `flow` | pending |
-| controller hold slack, slow and fast, 5 % derate | `flow.hold_slack_ns` | ≥ 0 ns | *pending: the flow is not built yet* | *pending* | `flow` | pending |
-| controller routing and DRC violations | `flow.violations` | 0 | *pending: the flow is not built yet* | *pending* | `flow` | pending |
+| controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | 147.4 ns (slow) | routed, sky130_fd_sc_hd | `flow` | met |
+| controller hold slack, slow and fast, 5 % derate | `flow.hold_slack_ns` | ≥ 0 ns | 0.185 ns (fast) | routed, sky130_fd_sc_hd | `flow` | met |
+| controller routing and DRC violations | `flow.violations` | 0 | 0 | routed, sky130_fd_sc_hd | `flow` | met |
 | stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 190.4 mV (ss_cold) | extracted | `row16` | met |
 | stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 11.4 % (ff_hot) | extracted | `row` | missed at ff_hot (gates nothing) |
 
@@ -257,9 +260,8 @@ failures (Rows with recorded attempts).
 
 | item | why |
 |---|---|
-| noise | the error-and-noise model is not built yet. A paper budget of the schematic cell at commit 50fa4ad (`python3 sizing/budget.py`, its tables in `sizing/tables/`) puts the estimate at 3.08 / 3.51 / 3.95 mV at ss_cold / tt / ff_hot, above the 2 mV limit. The architecture (§6, risk 1) shows that kT/C alone nears 2 mV at ff_hot once Vsense meets at ss_cold. |
+| noise | the error-and-noise model is not built yet. A paper budget (`python3 sizing/budget.py`, its tables in `sizing/tables/`, MOS capacitor W 1.3, drawn loads) puts the estimate at 3.27 / 3.74 / 4.20 mV at ss_cold / tt / ff_hot, above the 2 mV limit. The architecture (§6, risk 1) shows that kT/C alone nears 2 mV at ff_hot once Vsense meets at ss_cold. |
 | model agreement | the error-and-noise model is not built yet |
-| flow setup slack, hold slack, violations | the controller has not been through sky130_fd_sc_hd and OpenROAD yet |
 | PH2 settling | the level shifter's pole on the mirror gate leaves a slow tail. More shifter current raises the shift, and with it the systematic OUT − Y at ff_hot. |
 | tracking | the OTA's loop gain falls to 34 dB at the top of the range, where the mirror's output device nears triode |
 | hold droop | the hold starts with a PH1 rise and a CHOP edge, which step the isolated Y, and the cell settles from that through the level shifter during the first slot |

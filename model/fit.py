@@ -1,0 +1,137 @@
+"""Model parameters from the block figures of one corner (model/blocks.py)."""
+from statistics import mean
+
+from .blocks import BlockRunError
+from .charge import Cell, NoiseInputs
+
+# transfers 2..4 of the block run: the first has no S2 opening, PH1 rise or
+# CHOP edge before it, and the fourth's jump runs into hold
+FIT_STEPS = (2, 3, 4)
+
+
+def field(block, *keys):
+    value = block
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise BlockRunError(f"block figures lack {'.'.join(keys)}")
+        value = value[key]
+    return value
+
+
+def slope(low, high, low_in, high_in, what):
+    if abs(high_in - low_in) < 1e-3:
+        raise BlockRunError(f"{what}: levels {low_in} and {high_in} too close for a gain")
+    return (high - low) / (high_in - low_in)
+
+
+def island(block):
+    """C_Xg, follower gain and buffer gain."""
+    plate = field(block, "plate")
+    c_xg = (plate["cx_hi"] + plate["cx_lo"]) / 2 - field(block, "plate_inc", "cdrawn")
+    op = field(block, "follower_op")
+    gain = slope(op["out_lo_v_c1"], op["out_hi_v_c1"], op["y_lo_v_c1"], op["y_hi_v_c1"],
+                 "follower")
+    hold = field(block, "hold_op")
+    buffer_gain = slope(hold["aout_lo"], hold["aout_hi"], hold["out_lo"], hold["out_hi"],
+                        "readout")
+    if not 0 < c_xg < 100e-15:
+        raise BlockRunError(f"plate capacitance to fixed nodes {c_xg:.3g} F out of range")
+    if not 0.5 < gain <= 1.05 or not 0.5 < buffer_gain <= 1.05:
+        raise BlockRunError(f"follower gain {gain:.4g}, buffer gain {buffer_gain:.4g}")
+    return c_xg, gain, buffer_gain
+
+
+def own_moves(block):
+    """Y's moves on its own after S2's opening (S2's charge, the PH1 rise, the
+    CHOP edge), per level of Y: both cells, transfers 1..4."""
+    x = field(block, "xfer")
+    return [(x[f"y_{c}_{k}"], x[f"s2_{c}_{k}"] + x[f"ph1_{c}_{k}"])
+            for c in "fz" for k in range(1, 5)]
+
+
+def line(points):
+    xs, ys = zip(*points)
+    x_mean, y_mean = mean(xs), mean(ys)
+    spread = sum((v - x_mean) ** 2 for v in xs)
+    if spread <= 0:
+        raise BlockRunError("injection: every level of Y alike")
+    return sum((a - x_mean) * (b - y_mean) for a, b in points) / spread
+
+
+def injection(block, c_xg, c_eff, slope):
+    """Per-transfer step of the cell without a finger, less its tracking-error
+    charge, at that cell's mean level."""
+    x = field(block, "xfer")
+    c_shield = field(block, "c_shield")
+    steps = [x[f"y_z_{k}"] - x[f"y_z_{k - 1}"]
+             - (c_shield + c_xg) * x[f"e_z_{k - 1}"] / c_eff for k in FIT_STEPS]
+    level = mean(x[f"y_z_{k - 1}"] for k in FIT_STEPS)
+    return mean(steps), level
+
+
+def cell(block):
+    """The cell of the model, its C_Y solved from the block run's steps."""
+    c_xg, gain, buffer_gain = island(block)
+    c_f = field(block, "c_f")
+    c_shield = field(block, "c_shield")
+    x = field(block, "xfer")
+    vdd = mean(x[f"bez_{k}"] for k in range(1, 5))
+    follower = (1.0 - gain) * c_shield
+    slope = line(own_moves(block))
+
+    # (C_f + C_eff) (dY - injection) = -C_f Vdd + (C_sh + C_Xg + C_f) e, per transfer;
+    # the injection's own error charge depends on C_eff, so the pair is iterated
+    c_eff = 40e-15
+    for _ in range(20):
+        shift, level = injection(block, c_xg, c_eff, slope)
+        totals = []
+        for k in FIT_STEPS:
+            start = x[f"y_f_{k - 1}"]
+            charge = -c_f * vdd + (c_shield + c_xg + c_f) * x[f"e_f_{k - 1}"]
+            dy = x[f"y_f_{k}"] - start - shift - slope * (start - level)
+            if dy >= 0 or charge >= 0:
+                raise BlockRunError(f"transfer {k}: Y step {dy:.4g} V, charge {charge:.3g} C")
+            totals.append(charge / dy)
+        c_eff = mean(totals) - c_f
+    c_y = c_eff - c_xg - follower
+    if c_y <= 0:
+        raise BlockRunError(f"C_Y {c_y:.3g} F is not positive")
+    levels = [x[f"y_f_{k}"] for k in range(1, 5)]
+    return Cell(vdd=vdd, c_y=c_y, c_xg=c_xg, c_shield=c_shield, gain=gain,
+                error=mean(x[f"e_f_{k}"] for k in range(1, 5)), y_ref=mean(levels),
+                injection=shift, injection_slope=slope, y_injection=level,
+                buffer_gain=buffer_gain)
+
+
+def start_level(block, cell):
+    """Y before transfer 1, moved by the first transfer's own share of SR's
+    injection so that the model's transfers are all alike."""
+    x = field(block, "xfer")
+    first = (x["y_z_1"] - x["y_z_0"]
+             - (cell.c_shield + cell.c_xg) * x["e_z_1"] / cell.c_eff())
+    return x["y_f_0"] + first - cell.switch_charge(x["y_z_0"])
+
+
+def worst(cases, stem, part):
+    found = [v[part] for name, v in cases.items()
+             if name.startswith(stem.split("*")[0]) and name.endswith(tuple(("_c0", "_c1")))
+             and all(piece in name for piece in stem.split("*"))]
+    if not found:
+        raise BlockRunError(f"no noise case {stem}")
+    return max(found)
+
+
+def noise(block):
+    cases = field(block, "noise")
+    readout = field(block, "readout")
+    return NoiseInputs(
+        temp_c=field(block, "temp"),
+        c_f=field(block, "c_f"),
+        ota_s2=worst(cases, "ph2_*_out_minus_y", "circuit"),
+        ota_s1=worst(cases, "hold_*_out_minus_y", "circuit"),
+        y_ph2=worst(cases, "ph2_*_y_", "circuit"),
+        y_hold=worst(cases, "hold_*_y_", "circuit"),
+        # the chopped mirror's low-frequency noise cancels over the even n; the pair's stays
+        pair_low=worst(cases, "lowf_out_minus_y", "pair"),
+        readout=max(v["circuit"] for v in readout.values()),
+    )

@@ -4,11 +4,13 @@
 #   make check    the README's test command: make test, the layout, both sign-off runs, the pending list
 #   make layout   the sensor cell's GDS, its extraction and build/plate.inc
 #   make sizing   the gm/ID, delay, follower-range and switch sweeps (tables in sizing/tables/)
+#   make model-sweep   the model's Vsense and noise for n = 1..16 at tt (doc/vsense_vs_n.*)
+#   make model-ktc     the plate's reset kT/C against a seeded-noise transient
 PYTHON ?= python3
 CONFIG := signoff/ebetrace.toml
 VVP := build/rtl/ebetrace_ctrl.vvp
 
-.PHONY: all rtl row test test-rtl test-py check signoff layout sizing clean
+.PHONY: all rtl row test test-rtl test-py check signoff layout sizing model-sweep model-ktc clean
 
 all: row
 
@@ -51,6 +53,17 @@ sizing:
 	$(PYTHON) sizing/delay.py
 	$(PYTHON) sizing/follower_range.py
 	$(PYTHON) sizing/tg_ron.py
+
+# The model bench's row may miss (noise), so its exit status is not used here;
+# the sweep fails on a missing or stale block-run file.
+MODEL_RUN := build/model/sweep_sim
+model-sweep: $(VVP) layout
+	rm -rf $(MODEL_RUN)
+	-signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	$(PYTHON) -m model.sweep $(MODEL_RUN)/spec/model/tt/block_runs.json
+
+model-ktc:
+	$(PYTHON) -m model.ktc_check --corner tt --runs 8 --openings 100
 
 clean:
 	rm -rf build

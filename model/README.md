@@ -1,0 +1,151 @@
+# Charge-transfer model
+
+The model follows one sensor cell through its transfers with the charge
+equation of the island {X, Y}, and sums every noise term at AOUT. Its
+parameters come from block runs that the model bench makes at the same corner,
+on the extracted sensor cell and the schematic bias, clock generator, bezel
+driver, column mux and output buffer. Figures from the model are estimates:
+ngspice has no periodic noise analysis, so the clocked circuit's noise is
+built from .noise runs and kT/C terms.
+
+## Transfer equation
+
+With e = OUT − Y (the follower's error) and C_P = C_Xg + C_f, the island's
+charge from S1's opening to S2's opening gives
+
+    (C_f + C_eff) ΔY = −C_f·Vdd + (C_sh + C_Xg + C_f)·e(Y) ,  C_eff = C_Y + C_Xg + (1 − A)·C_sh
+
+followed by the switches' own step on Y, δ(Y) = δ₀ + s·(Y − Y_δ). The error
+is linear in Y, e(Y) = e₀ + (A − 1)(Y − Y₀), so the follower's finite gain A
+enters both C_eff and the error charge. With ideal switches (δ = 0) and
+A = 1, e = 0 the step is the plain ΔY = −Vdd·C_f/(C_f + C_eff). Vsense is the
+smaller finger's OUT minus the larger's after n transfers, and the buffer's
+gain g takes it to AOUT.
+
+## Parameters
+
+| parameter | block run (benches/) | how it is taken |
+|---|---|---|
+| Vdd (bezel swing) | model_xfer.sp | bezel high in PH1 minus bezel low before S2 opens, mean of 4 transfers |
+| C_Y, C_eff | model_xfer.sp | steps 2 to 4 of the 1.0 fF cell, less δ(Y) and the error charge, solved for C_f + C_eff |
+| δ₀ (S2, SR and chopper injection) | model_xfer.sp | steps 2 to 4 of the same cell without a finger, less its error charge |
+| s (δ against Y) | model_xfer.sp | slope of Y's own moves after S2's opening (S2's charge, PH1 rise, CHOP edge) against Y, both cells |
+| e₀, Y₀ | model_xfer.sp | OUT − Y 3 ns before S2 opens, mean of 4 transfers of the 1.0 fF cell |
+| A | cell_noise.sp | operating points in PH2 with Y at VSTART and VSTART − 0.3 V |
+| g | model_hold.sp | operating points in hold, AOUT against OUT |
+| C_Xg | model_plate.sp | plate capacitance at 100 kHz with S1, S2 open, less cdrawn of plate.inc |
+| C_sh | bench | 80 fF |
+| noise inputs | cell_noise.sp, model_hold.sp | see below |
+
+The cell without a finger is needed because one finger's steps cannot tell
+C_eff from a constant injection. The transfer-1 step differs from the others
+(SR opens at its start), so the model starts from Y after reset moved by that
+difference, common to every finger.
+
+## Noise terms
+
+Each term is referred to Y, then multiplied by A·g to AOUT. C_X = C_sh + C_Xg
++ C_f is the plate's capacitance when S1 opens and C_ser is C_X in series with
+C_Y. Charges on Y alone divide by C_Y, charges on the island by C_f + C_eff.
+
+| term | per event | events |
+|---|---|---|
+| reset (SR) | √(kT/C_Y) | 1 |
+| S1 kT/C | √(kT·C_X)/(C_f + C_eff) | n |
+| S2 kT/C | √(kT·C_ser)/C_Y | n |
+| OTA error at S2's opening | C_sh·e_PH2/(C_f + C_eff) | n |
+| OTA error at S1's opening | C_P·e_hold/(C_f + C_eff) | n |
+| pair's gate coupling onto Y | C_P·√(y_PH2² + y_hold²)/(C_f + C_eff) | n |
+| unchopped pair 1/f | e_low,pair·(1 + n·(C_sh + C_P)/(C_f + C_eff)) | 1 |
+| readout in hold | AOUT noise in hold | 1 |
+
+e_PH2 and e_hold are the rms of OUT − Y, and y_PH2 and y_hold the rms of Y,
+from cell_noise.sp (200 kHz to 3 GHz, Y floating through 1 GΩ), the worst of
+both Y levels and both chop states. The switches' shares are left out (their
+kT/C is a term of its own), as are the tie and finger resistors. e_low,pair is
+the pair's share of OUT − Y from 10 Hz to 200 kHz; the mirror's share is
+chopped and cancels over the even n. The readout term is the .noise of AOUT
+in hold through the column mux and buffer into 1 pF (model_hold.sp). The terms
+are summed as uncorrelated.
+
+The OTA's weights follow from the charge equation: at S2's opening the shield
+puts C_sh·e on the island, while at S1's opening only the plate's capacitance
+to fixed nodes and the finger see X = OUT, so the weight is C_P and not
+C_sh + C_Xg.
+
+## Figures
+
+`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-22, extracted
+sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
+"transistors" is benches/cell.sp in the same run.
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| noise_mv (estimate) | 2.726 | 3.108 | 3.508 |
+| vsense_err_pct | 3.04 | 4.00 | 6.68 |
+| Vsense, model (mV) | 158.12 | 178.57 | 193.52 |
+| Vsense, transistors (mV) | 163.08 | 186.01 | 207.37 |
+| C_eff (fF) | 39.04 | 37.89 | 36.99 |
+| C_Y (fF) | 26.31 | 25.28 | 24.45 |
+| C_Xg (fF) | 11.99 | 11.90 | 11.81 |
+| A | 0.9908 | 0.9912 | 0.9909 |
+| g | 0.9826 | 0.9835 | 0.9839 |
+| e₀ (mV) | −1.13 | −0.41 | 0.47 |
+| δ₀ (mV per transfer) | 4.04 | 6.49 | 9.05 |
+
+Noise terms at AOUT, in mV rms after 8 transfers:
+
+| term | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| reset | 0.355 | 0.395 | 0.438 |
+| S1 kT/C | 1.240 | 1.391 | 1.555 |
+| S2 kT/C | 0.886 | 0.990 | 1.103 |
+| OTA at S2's opening | 0.776 | 0.875 | 0.987 |
+| OTA at S1's opening | 0.146 | 0.169 | 0.193 |
+| gate coupling | 1.612 | 1.871 | 2.131 |
+| pair 1/f | 0.452 | 0.521 | 0.602 |
+| readout in hold | 1.248 | 1.423 | 1.602 |
+| kT/C terms alone | 1.565 | 1.752 | 1.956 |
+| sum | 2.726 | 3.108 | 3.508 |
+
+The noise row (at most 2 mV) is not met at any corner. The three kT/C terms
+alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.96 mV at ff_hot,
+which is the bound of the architecture (§6) that holds once Vsense is met at
+ss_cold. The rest comes mostly from the pair's gate coupling onto the
+floating Y and the readout in hold, both driven through the tail node.
+
+The model stays 3 to 7 % below the transistors. It takes C_eff and the
+injection from transfers 2 to 4 near VSTART, and the 1.0 fF cell's Y goes
+about 0.35 V lower by n = 8, where the follower's input capacitance and the
+switches' charge differ from their values near VSTART.
+
+## Sweep
+
+`make model-sweep` runs the model bench at tt and writes doc/vsense_vs_n.csv
+and doc/vsense_vs_n.png: Vsense at AOUT (0.5 against 1.0 fF, 0.2 against
+0.5 fF) and the noise estimate for n = 1 to 16. The model has no range limit
+of the follower, so the 1.0 fF cell beyond n = 8 (outside the specified
+linear range) is an extrapolation. At tt the noise estimate is 1.76 mV at
+n = 1 and 2.00 mV at n = 2, and the kT/C terms alone reach 2 mV at n = 11.
+
+## Check of the reset kT/C
+
+`make model-ktc` (model/ktc_check.py) resets the plate (C_sh 80 fF, C_Xg
+11.9 fF, C_f 1 fF to fixed nodes) to an ideal OUT through the kit's S1 gate,
+with a seeded Gaussian source (trrandom, 20 ps) in series whose density is
+the .noise of the closed gate at 10 kHz (13.3 nV/√Hz at tt). Each run opens S1
+100 times, and the rms of the plate voltage 10 ns after each opening, less
+its mean (the gate's injection), is compared with √(kT/C_X) = 211.2 µV.
+
+| tt, 8 runs × 100 openings | µV rms | of kT/C_X |
+|---|---|---|
+| per run | 167.8, 177.7, 187.0, 187.6, 159.0, 166.3, 168.9, 172.9 | |
+| pooled | 173.7 | 0.822 |
+| .noise of the closed gate (1 kHz to 100 GHz) | 186.3 | 0.882 |
+
+The runs spread by 4.8 % of kT/C_X (7.1 % expected from 100 samples). The
+transient leaves 18 % less than the model's term: the source keeps the closed
+gate's density while the gate's resistance rises as it opens, so it
+underestimates the noise frozen at the opening, and the closed gate's own
+.noise gives 12 % less than kT/C_X. The model's S1 term is therefore not low
+against this check, which counts as met. Only tt was run.

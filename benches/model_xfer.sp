@@ -8,7 +8,9 @@ Ebetrace model block run: the first transfers of one cell
 * e_c_k (Y and OUT - Y 3 ns before S2 opens), s2_c_k (Y's move across S2's
 * opening), ph1_c_k (Y's move over the next 200 ns: PH1 rise, CHOP edge,
 * bezel rise), bez_k (bezel swing). y_c_0 is Y just before SR opens and sr_c
-* Y's move from there to the first PH2. A failed measurement prints 1e6.
+* Y's move from there to the first PH2. Every measured vector is set to 1e6
+* before its measure, so a failed one prints 1e6 and never the value of the
+* transfer before.
 .option num_threads=1
 .param nsel1=0 nsel0=0
 .include $ROOT/benches/vstart.inc
@@ -30,19 +32,19 @@ tran 0.5n 3.75u 0 1n
 let e_f = outf - xc.y
 let e_z = outz - xz.y
 
-let v = 1e6
+let y0f = 1e6
 meas tran y0f find xc.y at=1.497u
 let v = y0f
 echo "y_f_0 = $&v"
-let v = 1e6
+let y0z = 1e6
 meas tran y0z find xz.y at=1.497u
 let v = y0z
 echo "y_z_0 = $&v"
-let v = 1e6
+let ysr = 1e6
 meas tran ysr find xc.y at=1.74u
 let v = ysr - y0f
 echo "sr_f = $&v"
-let v = 1e6
+let ysr = 1e6
 meas tran ysr find xz.y at=1.74u
 let v = ysr - y0z
 echo "sr_z = $&v"
@@ -53,40 +55,41 @@ while k <= 4
   let t_opened = 1.5u + k*0.5u + 4n
   let t_after = 1.5u + k*0.5u + 200n
   let t_high = 1.5u + (k - 1)*0.5u + 240n
-  let v = 1e6
+  let bh = 1e6
   meas tran bh find bezel at=$&t_high
+  let bl = 1e6
   meas tran bl find bezel at=$&t_open
   let v = bh - bl
   echo "bez_$&k = $&v"
-  let v = 1e6
+  let yk = 1e6
   meas tran yk find xc.y at=$&t_open
   let v = yk
   echo "y_f_$&k = $&v"
-  let v = 1e6
+  let ek = 1e6
   meas tran ek find e_f at=$&t_open
   let v = ek
   echo "e_f_$&k = $&v"
-  let v = 1e6
+  let yo = 1e6
   meas tran yo find xc.y at=$&t_opened
   let v = yo - yk
   echo "s2_f_$&k = $&v"
-  let v = 1e6
+  let ya = 1e6
   meas tran ya find xc.y at=$&t_after
   let v = ya - yo
   echo "ph1_f_$&k = $&v"
-  let v = 1e6
+  let yk = 1e6
   meas tran yk find xz.y at=$&t_open
   let v = yk
   echo "y_z_$&k = $&v"
-  let v = 1e6
+  let ek = 1e6
   meas tran ek find e_z at=$&t_open
   let v = ek
   echo "e_z_$&k = $&v"
-  let v = 1e6
+  let yo = 1e6
   meas tran yo find xz.y at=$&t_opened
   let v = yo - yk
   echo "s2_z_$&k = $&v"
-  let v = 1e6
+  let ya = 1e6
   meas tran ya find xz.y at=$&t_after
   let v = ya - yo
   echo "ph1_z_$&k = $&v"

@@ -48,8 +48,8 @@ def report(block, result, vsense_transistors):
         f"tracking_mv = {cell.error * 1e3:.4f}",
         f"injection_mv = {cell.injection * 1e3:.4f}",
         f"sr_injection_mv = {x['sr_z'] * 1e3:.4f}",
-        f"s2_opening_mv = {sum(x[f's2_z_{k}'] for k in (1, 2, 3)) / 3 * 1e3:.4f}",
-        f"ph1_chop_mv = {sum(x[f'ph1_z_{k}'] for k in (1, 2, 3)) / 3 * 1e3:.4f}",
+        f"s2_opening_mv = {sum(x[f's2_z_{k}'] for k in fit.MOVES) / len(fit.MOVES) * 1e3:.4f}",
+        f"ph1_chop_mv = {sum(x[f'ph1_z_{k}'] for k in fit.MOVES) / len(fit.MOVES) * 1e3:.4f}",
     ]
     for name, value, count in result["terms"]:
         lines.append(f"term_{name}_mv = {value * count ** 0.5 * 1e3:.4f}")

@@ -4,9 +4,10 @@ from statistics import mean
 from .blocks import BlockRunError
 from .charge import Cell, NoiseInputs
 
-# transfers 2..4 of the block run: the first has no S2 opening, PH1 rise or
-# CHOP edge before it, and the fourth's jump runs into hold
+# steps 2..4 of the block run; the first starts with SR's opening
 FIT_STEPS = (2, 3, 4)
+# the fourth transfer's own move runs into hold, which has no CHOP edge
+MOVES = (1, 2, 3)
 
 
 def field(block, *keys):
@@ -43,10 +44,10 @@ def island(block):
 
 def own_moves(block):
     """Y's moves on its own after S2's opening (S2's charge, the PH1 rise, the
-    CHOP edge), per level of Y: both cells, transfers 1..4."""
+    CHOP edge), per level of Y: both cells."""
     x = field(block, "xfer")
     return [(x[f"y_{c}_{k}"], x[f"s2_{c}_{k}"] + x[f"ph1_{c}_{k}"])
-            for c in "fz" for k in range(1, 5)]
+            for c in "fz" for k in MOVES]
 
 
 def line(points):
@@ -58,7 +59,7 @@ def line(points):
     return sum((a - x_mean) * (b - y_mean) for a, b in points) / spread
 
 
-def injection(block, c_xg, c_eff, slope):
+def injection(block, c_xg, c_eff):
     """Per-transfer step of the cell without a finger, less its tracking-error
     charge, at that cell's mean level."""
     x = field(block, "xfer")
@@ -83,7 +84,7 @@ def cell(block):
     # the injection's own error charge depends on C_eff, so the pair is iterated
     c_eff = 40e-15
     for _ in range(20):
-        shift, level = injection(block, c_xg, c_eff, slope)
+        shift, level = injection(block, c_xg, c_eff)
         totals = []
         for k in FIT_STEPS:
             start = x[f"y_f_{k - 1}"]
@@ -112,13 +113,16 @@ def start_level(block, cell):
     return x["y_f_0"] + first - cell.switch_charge(x["y_z_0"])
 
 
-def worst(cases, stem, part):
-    found = [v[part] for name, v in cases.items()
-             if name.startswith(stem.split("*")[0]) and name.endswith(tuple(("_c0", "_c1")))
-             and all(piece in name for piece in stem.split("*"))]
-    if not found:
-        raise BlockRunError(f"no noise case {stem}")
-    return max(found)
+def worst(cases, names, part):
+    missing = [n for n in names if n not in cases]
+    if missing:
+        raise BlockRunError(f"no noise case {missing[0]}")
+    return max(cases[n][part] for n in names)
+
+
+def both(state, probe):
+    """Both Y levels and both chop states of one probe."""
+    return [f"{state}_{level}_{probe}_{chop}" for level in ("hi", "lo") for chop in ("c1", "c0")]
 
 
 def noise(block):
@@ -127,11 +131,11 @@ def noise(block):
     return NoiseInputs(
         temp_c=field(block, "temp"),
         c_f=field(block, "c_f"),
-        ota_s2=worst(cases, "ph2_*_out_minus_y", "circuit"),
-        ota_s1=worst(cases, "hold_*_out_minus_y", "circuit"),
-        y_ph2=worst(cases, "ph2_*_y_", "circuit"),
-        y_hold=worst(cases, "hold_*_y_", "circuit"),
+        ota_s2=worst(cases, both("ph2", "out_minus_y"), "circuit"),
+        ota_s1=worst(cases, both("hold", "out_minus_y"), "circuit"),
+        y_ph2=worst(cases, both("ph2", "y"), "circuit"),
+        y_hold=worst(cases, both("hold", "y"), "circuit"),
         # the chopped mirror's low-frequency noise cancels over the even n; the pair's stays
-        pair_low=worst(cases, "lowf_out_minus_y", "pair"),
+        pair_low=worst(cases, ["lowf_out_minus_y_c1", "lowf_out_minus_y_c0"], "pair"),
         readout=max(v["circuit"] for v in readout.values()),
     )

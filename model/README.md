@@ -75,49 +75,58 @@ C_sh + C_Xg.
 
 ## Figures
 
-`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-22, extracted
-sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
+`signoff sim signoff/ebetrace.toml model --corner C`, model code of commit
+eef16ed, extracted sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
 "transistors" is benches/cell.sp in the same run.
 
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| noise_mv (estimate) | 2.726 | 3.108 | 3.508 |
-| vsense_err_pct | 3.04 | 4.00 | 6.68 |
-| Vsense, model (mV) | 158.12 | 178.57 | 193.52 |
+| noise_mv (estimate) | 2.739 | 3.129 | 3.541 |
+| vsense_err_pct | 3.49 | 4.61 | 7.51 |
+| Vsense, model (mV) | 157.40 | 177.43 | 191.79 |
 | Vsense, transistors (mV) | 163.08 | 186.01 | 207.37 |
-| C_eff (fF) | 39.04 | 37.89 | 36.99 |
-| C_Y (fF) | 26.31 | 25.28 | 24.45 |
+| C_eff (fF) | 38.79 | 37.56 | 36.54 |
+| C_Y (fF) | 26.07 | 24.95 | 24.01 |
 | C_Xg (fF) | 11.99 | 11.90 | 11.81 |
 | A | 0.9908 | 0.9912 | 0.9909 |
 | g | 0.9826 | 0.9835 | 0.9839 |
 | e₀ (mV) | −1.13 | −0.41 | 0.47 |
-| δ₀ (mV per transfer) | 4.04 | 6.49 | 9.05 |
+| δ₀ (mV per transfer) | 4.08 | 6.53 | 9.08 |
+| s (mV/V) | 18.5 | 13.1 | 1.8 |
 
 Noise terms at AOUT, in mV rms after 8 transfers:
 
 | term | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| reset | 0.355 | 0.395 | 0.438 |
-| S1 kT/C | 1.240 | 1.391 | 1.555 |
-| S2 kT/C | 0.886 | 0.990 | 1.103 |
-| OTA at S2's opening | 0.776 | 0.875 | 0.987 |
-| OTA at S1's opening | 0.146 | 0.169 | 0.193 |
-| gate coupling | 1.612 | 1.871 | 2.131 |
-| pair 1/f | 0.452 | 0.521 | 0.602 |
+| reset | 0.357 | 0.397 | 0.443 |
+| S1 kT/C | 1.248 | 1.403 | 1.573 |
+| S2 kT/C | 0.891 | 0.998 | 1.116 |
+| OTA at S2's opening | 0.780 | 0.883 | 0.998 |
+| OTA at S1's opening | 0.147 | 0.171 | 0.195 |
+| gate coupling | 1.622 | 1.887 | 2.157 |
+| pair 1/f | 0.454 | 0.525 | 0.609 |
 | readout in hold | 1.248 | 1.423 | 1.602 |
-| kT/C terms alone | 1.565 | 1.752 | 1.956 |
-| sum | 2.726 | 3.108 | 3.508 |
+| kT/C terms alone | 1.574 | 1.767 | 1.979 |
+| sum | 2.739 | 3.129 | 3.541 |
 
 The noise row (at most 2 mV) is not met at any corner. The three kT/C terms
-alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.96 mV at ff_hot,
+alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.98 mV at ff_hot,
 which is the bound of the architecture (§6) that holds once Vsense is met at
 ss_cold. The rest comes mostly from the pair's gate coupling onto the
 floating Y and the readout in hold, both driven through the tail node.
 
-The model stays 3 to 7 % below the transistors. It takes C_eff and the
+The model stays 3 to 8 % below the transistors. It takes C_eff and the
 injection from transfers 2 to 4 near VSTART, and the 1.0 fF cell's Y goes
 about 0.35 V lower by n = 8, where the follower's input capacitance and the
 switches' charge differ from their values near VSTART.
+
+## Planted fault
+
+tests/faults/bias_diode_narrow.patch draws the bias diode at W 4 instead of
+W 8, which doubles the current of every copy of VBN. The follower's gain falls
+to 0.982 at tt and the model misses the transistors by 11.7 / 12.7 / 14.5 %
+at ss_cold / tt / ff_hot (the bench run on a patched copy, model code of
+commit eef16ed), so the model_agreement row fails.
 
 ## Sweep
 
@@ -126,7 +135,8 @@ and doc/vsense_vs_n.png: Vsense at AOUT (0.5 against 1.0 fF, 0.2 against
 0.5 fF) and the noise estimate for n = 1 to 16. The model has no range limit
 of the follower, so the 1.0 fF cell beyond n = 8 (outside the specified
 linear range) is an extrapolation. At tt the noise estimate is 1.76 mV at
-n = 1 and 2.00 mV at n = 2, and the kT/C terms alone reach 2 mV at n = 11.
+n = 1 and 2.01 mV at n = 2, the kT/C terms alone reach 2 mV at n = 11, and
+Vsense of 0.2 against 0.5 fF at n = 16 is 206.8 mV at AOUT.
 
 ## Check of the reset kT/C
 

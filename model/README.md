@@ -44,7 +44,8 @@ difference, common to every finger.
 
 ## Noise terms
 
-Each term is referred to Y, then multiplied by A·g to AOUT. C_X = C_sh + C_Xg
+Each term but the readout is referred to Y, then multiplied by A·g to AOUT.
+C_X = C_sh + C_Xg
 + C_f is the plate's capacitance when S1 opens and C_ser is C_X in series with
 C_Y. Charges on Y alone divide by C_Y, charges on the island by C_f + C_eff.
 
@@ -68,10 +69,11 @@ chopped and cancels over the even n. The readout term is the .noise of AOUT
 in hold through the column mux and buffer into 1 pF (model_hold.sp). The terms
 are summed as uncorrelated.
 
-The OTA's weights follow from the charge equation: at S2's opening the shield
-puts C_sh·e on the island, while at S1's opening only the plate's capacitance
-to fixed nodes and the finger see X = OUT, so the weight is C_P and not
-C_sh + C_Xg.
+The OTA's weights follow from the charge equation and differ from those of
+the architecture (§4 Budgets, C_sh + C_Xg at S2's opening and C_Xg at S1's).
+At S2's opening X equals Y, so only the shield carries OUT − Y onto the
+island. At S1's opening X takes OUT's value, which C_Xg and the finger then
+hold, while the shield's charge is zero whatever OUT is.
 
 ## Figures
 
@@ -127,6 +129,14 @@ W 8, which doubles the current of every copy of VBN. The follower's gain falls
 to 0.982 at tt and the model misses the transistors by 11.7 / 12.7 / 14.5 %
 at ss_cold / tt / ff_hot (the bench run on a patched copy, model code of
 commit eef16ed), so the model_agreement row fails.
+
+## Running it
+
+The sign-off command runs the bench as `python3 -m model.bench` in the run's
+folder, which keeps every block run's deck and log and block_runs.json, the
+figures the model took. By hand, `python3 -m model.bench --header H --netlist N
+--dir D` takes a kit header and the sensor cell's netlist. tests/test_model.py
+holds the model's tests.
 
 ## Sweep
 

@@ -44,10 +44,10 @@ def island(block):
 
 def own_moves(block):
     """Y's moves on its own after S2's opening (S2's charge, the PH1 rise, the
-    CHOP edge), per level of Y: both cells."""
+    CHOP edge) against Y, from the cell with the finger: the cell without one
+    stays near VSTART and tells nothing of the slope."""
     x = field(block, "xfer")
-    return [(x[f"y_{c}_{k}"], x[f"s2_{c}_{k}"] + x[f"ph1_{c}_{k}"])
-            for c in "fz" for k in MOVES]
+    return [(x[f"y_f_{k}"], x[f"s2_f_{k}"] + x[f"ph1_f_{k}"]) for k in MOVES]
 
 
 def line(points):

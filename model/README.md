@@ -29,7 +29,7 @@ gain g takes it to AOUT.
 | Vdd (bezel swing) | model_xfer.sp | bezel high in PH1 minus bezel low before S2 opens, mean of 4 transfers |
 | C_Y, C_eff | model_xfer.sp | steps 2 to 4 of the 1.0 fF cell, less δ(Y) and the error charge, solved for C_f + C_eff |
 | δ₀ (S2, SR and chopper injection) | model_xfer.sp | steps 2 to 4 of the same cell without a finger, less its error charge |
-| s (δ against Y) | model_xfer.sp | slope of Y's own moves after S2's opening (S2's charge, PH1 rise, CHOP edge) against Y, both cells |
+| s (δ against Y) | model_xfer.sp | slope of Y's own moves after S2's opening (S2's charge, PH1 rise, CHOP edge) against Y, transfers 1 to 3 of the 1.0 fF cell |
 | e₀, Y₀ | model_xfer.sp | OUT − Y 3 ns before S2 opens, mean of 4 transfers of the 1.0 fF cell |
 | A | cell_noise.sp | operating points in PH2 with Y at VSTART and VSTART − 0.3 V |
 | g | model_hold.sp | operating points in hold, AOUT against OUT |

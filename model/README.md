@@ -78,46 +78,46 @@ hold, while the shield's charge is zero whatever OUT is.
 ## Figures
 
 `signoff sim signoff/ebetrace.toml model --corner C`, model code of commit
-eef16ed, extracted sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
+84a4390, extracted sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
 "transistors" is benches/cell.sp in the same run.
 
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| noise_mv (estimate) | 2.739 | 3.129 | 3.541 |
-| vsense_err_pct | 3.49 | 4.61 | 7.51 |
-| Vsense, model (mV) | 157.40 | 177.43 | 191.79 |
+| noise_mv (estimate) | 2.719 | 3.086 | 3.448 |
+| vsense_err_pct | 2.79 | 3.36 | 5.16 |
+| Vsense, model (mV) | 158.54 | 179.75 | 196.67 |
 | Vsense, transistors (mV) | 163.08 | 186.01 | 207.37 |
-| C_eff (fF) | 38.79 | 37.56 | 36.54 |
-| C_Y (fF) | 26.07 | 24.95 | 24.01 |
+| C_eff (fF) | 39.18 | 38.24 | 37.84 |
+| C_Y (fF) | 26.45 | 25.63 | 25.30 |
 | C_Xg (fF) | 11.99 | 11.90 | 11.81 |
 | A | 0.9908 | 0.9912 | 0.9909 |
 | g | 0.9826 | 0.9835 | 0.9839 |
 | e₀ (mV) | −1.13 | −0.41 | 0.47 |
-| δ₀ (mV per transfer) | 4.08 | 6.53 | 9.08 |
-| s (mV/V) | 18.5 | 13.1 | 1.8 |
+| δ₀ (mV per transfer) | 4.02 | 6.45 | 8.99 |
+| s (mV/V) | 23.1 | 21.5 | 17.9 |
 
 Noise terms at AOUT, in mV rms after 8 transfers:
 
 | term | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| reset | 0.357 | 0.397 | 0.443 |
-| S1 kT/C | 1.248 | 1.403 | 1.573 |
-| S2 kT/C | 0.891 | 0.998 | 1.116 |
-| OTA at S2's opening | 0.780 | 0.883 | 0.998 |
-| OTA at S1's opening | 0.147 | 0.171 | 0.195 |
-| gate coupling | 1.622 | 1.887 | 2.157 |
-| pair 1/f | 0.454 | 0.525 | 0.609 |
+| reset | 0.354 | 0.392 | 0.431 |
+| S1 kT/C | 1.236 | 1.379 | 1.521 |
+| S2 kT/C | 0.883 | 0.981 | 1.081 |
+| OTA at S2's opening | 0.773 | 0.867 | 0.965 |
+| OTA at S1's opening | 0.145 | 0.168 | 0.189 |
+| gate coupling | 1.607 | 1.854 | 2.085 |
+| pair 1/f | 0.450 | 0.517 | 0.590 |
 | readout in hold | 1.248 | 1.423 | 1.602 |
-| kT/C terms alone | 1.574 | 1.767 | 1.979 |
-| sum | 2.739 | 3.129 | 3.541 |
+| kT/C terms alone | 1.559 | 1.737 | 1.915 |
+| sum | 2.719 | 3.086 | 3.448 |
 
 The noise row (at most 2 mV) is not met at any corner. The three kT/C terms
-alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.98 mV at ff_hot,
+alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.92 mV at ff_hot,
 which is the bound of the architecture (§6) that holds once Vsense is met at
 ss_cold. The rest comes mostly from the pair's gate coupling onto the
 floating Y and the readout in hold, both driven through the tail node.
 
-The model stays 3 to 8 % below the transistors. It takes C_eff and the
+The model stays 3 to 5 % below the transistors. It takes C_eff and the
 injection from transfers 2 to 4 near VSTART, and the 1.0 fF cell's Y goes
 about 0.35 V lower by n = 8, where the follower's input capacitance and the
 switches' charge differ from their values near VSTART.
@@ -126,9 +126,9 @@ switches' charge differ from their values near VSTART.
 
 tests/faults/bias_diode_narrow.patch draws the bias diode at W 4 instead of
 W 8, which doubles the current of every copy of VBN. The follower's gain falls
-to 0.982 at tt and the model misses the transistors by 11.7 / 12.7 / 14.5 %
+to 0.982 at tt and the model misses the transistors by 11.0 / 11.6 / 13.1 %
 at ss_cold / tt / ff_hot (the bench run on a patched copy, model code of
-commit eef16ed), so the model_agreement row fails.
+commit 84a4390), so the model_agreement row fails.
 
 ## Running it
 
@@ -144,9 +144,9 @@ holds the model's tests.
 and doc/vsense_vs_n.png: Vsense at AOUT (0.5 against 1.0 fF, 0.2 against
 0.5 fF) and the noise estimate for n = 1 to 16. The model has no range limit
 of the follower, so the 1.0 fF cell beyond n = 8 (outside the specified
-linear range) is an extrapolation. At tt the noise estimate is 1.76 mV at
-n = 1 and 2.01 mV at n = 2, the kT/C terms alone reach 2 mV at n = 11, and
-Vsense of 0.2 against 0.5 fF at n = 16 is 206.8 mV at AOUT.
+linear range) is an extrapolation. At tt the noise estimate is 1.75 mV at
+n = 1 and 1.99 mV at n = 2, the kT/C terms alone reach 2 mV at n = 11, and
+Vsense of 0.2 against 0.5 fF at n = 16 is 216.7 mV at AOUT.
 
 ## Check of the reset kT/C
 

@@ -113,9 +113,10 @@ Noise terms at AOUT, in mV rms after 8 transfers:
 
 The noise row (at most 2 mV) is not met at any corner. The three kT/C terms
 alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.92 mV at ff_hot,
-which is the bound of the architecture (§6) that holds once Vsense is met at
-ss_cold. The rest comes mostly from the pair's gate coupling onto the
-floating Y and the readout in hold, both driven through the tail node.
+close to the bound of about 2 mV that the architecture (§6) gives once
+Vsense is met at ss_cold, and leave 0.56 mV for every other term. The rest
+comes mostly from the pair's gate coupling onto the floating Y and the
+readout in hold, both driven through the tail node.
 
 The model stays 3 to 5 % below the transistors. It takes C_eff and the
 injection from transfers 2 to 4 near VSTART, and the 1.0 fF cell's Y goes

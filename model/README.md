@@ -114,7 +114,7 @@ Noise terms at AOUT, in mV rms after 8 transfers:
 The noise row (at most 2 mV) is not met at any corner. The three kT/C terms
 alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.92 mV at ff_hot,
 close to the bound of about 2 mV that the architecture (§6) gives once
-Vsense is met at ss_cold, and leave 0.56 mV for every other term. The rest
+Vsense is met at ss_cold, and leave 0.58 mV rms for every other term. The rest
 comes mostly from the pair's gate coupling onto the floating Y and the
 readout in hold, both driven through the tail node.
 

@@ -156,17 +156,22 @@ Vsense of 0.2 against 0.5 fF at n = 16 is 216.7 mV at AOUT.
 with a seeded Gaussian source (trrandom, 20 ps) in series whose density is
 the .noise of the closed gate at 10 kHz (13.3 nV/√Hz at tt). Each run opens S1
 100 times, and the rms of the plate voltage 10 ns after each opening, less
-its mean (the gate's injection), is compared with √(kT/C_X) = 211.2 µV.
+its mean (the gate's injection), is compared with √(kT/C_X).
 
-| tt, 8 runs × 100 openings | µV rms | of kT/C_X |
-|---|---|---|
-| per run | 167.8, 177.7, 187.0, 187.6, 159.0, 166.3, 168.9, 172.9 | |
-| pooled | 173.7 | 0.822 |
-| .noise of the closed gate (1 kHz to 100 GHz) | 186.3 | 0.882 |
+| corner, runs × openings | kT/C_X (µV) | pooled (µV) | pooled / kT/C_X | closed gate's .noise / kT/C_X | spread of the runs |
+|---|---|---|---|---|---|
+| tt, 8 × 100 | 211.2 | 173.7 | 0.822 | 0.882 | 4.8 % |
+| ss_cold, 4 × 100 | 193.9 | 165.0 | 0.851 | 0.855 | 5.4 % |
+| ff_hot, 4 × 100 | 230.8 | 194.8 | 0.844 | 0.897 | 3.0 % |
 
-The runs spread by 4.8 % of kT/C_X (7.1 % expected from 100 samples). The
-transient leaves 18 % less than the model's term: the source keeps the closed
-gate's density while the gate's resistance rises as it opens, so it
-underestimates the noise frozen at the opening, and the closed gate's own
-.noise gives 12 % less than kT/C_X. The model's S1 term is therefore not low
-against this check, which counts as met. Only tt was run.
+The eight runs at tt gave 167.8, 177.7, 187.0, 187.6, 159.0, 166.3, 168.9 and
+172.9 µV (seeds 1 to 8). The ss_cold and ff_hot rows come from
+`python3 -m model.ktc_check --corner C --c-xg X` with the model bench's C_Xg
+and the default 4 runs.
+
+The spread of the runs is within the 7.1 % that 100 samples give. The
+transient leaves 15 to 18 % less than the model's term. The likely reasons
+are that the source keeps the closed gate's density while the gate's
+resistance rises as it opens, and that the closed gate's own .noise is 10 to
+15 % below kT/C_X. The model's S1 term is therefore not low against this
+check, which counts as met.

@@ -144,10 +144,8 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "run.sp"
         deck.write_text(self.deck(bench))
-        # the bench includes and the controller's d_cosim path name $ROOT
-        env = dict(os.environ, ROOT=str(ROOT))
         r = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                           text=True, timeout=timeout, env=env)
+                           text=True, timeout=timeout)
         out = r.stdout + r.stderr
         (folder / "run.log").write_text(out)
         bad = [l for l in out.splitlines()

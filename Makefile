@@ -6,7 +6,7 @@
 #   make sizing   the gm/ID, delay, follower-range and switch sweeps (tables in sizing/tables/)
 #   make flow     the controller through the OpenROAD flow on sky130_fd_sc_hd (figures printed)
 #   make gate-sim the controller's Icarus bench on the routed netlist
-#   make plots    the datasheet's plots (row bench at tt, the model's Vsense sweep; needs matplotlib)
+#   make plots    the datasheet's staircase plot (row bench at tt; needs matplotlib)
 #   make model-sweep   the model's Vsense and noise for n = 1..16 at tt (doc/vsense_vs_n.*)
 #   make model-ktc     the plate's reset kT/C against a seeded-noise transient
 PYTHON ?= python3
@@ -80,13 +80,10 @@ gate-sim: $(FLOW_NETLIST) rtl/tb_ebetrace_ctrl.sv
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/gate/tb_ebetrace_ctrl.log
 	grep -Eq '^unknown_outputs = 0$$' build/gate/tb_ebetrace_ctrl.log
 
-# The Vsense plot needs doc/vsense_vs_n.csv from the model's sweep, and fails
-# without it.
 plots: $(VVP) layout
 	signoff sim $(CONFIG) row --corner tt --out build/plots/row
 	$(PYTHON) doc/plots.py staircase build/plots/row/spec/row/tt/row_wave.txt doc/row_staircase.png \
 		--note "signoff sim $(CONFIG) row --corner tt, $$(date -u +%F), commit $$(git rev-parse --short HEAD)"
-	$(PYTHON) doc/plots.py vsense doc/vsense_vs_n.csv doc/vsense_vs_n.png
 
 # The model bench's row may miss (noise), so its exit status is not used here;
 # the sweep fails on a missing or stale block-run file.

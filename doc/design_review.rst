@@ -89,8 +89,8 @@ with the design failures.
      - high
      - The sum is written out and every term is taken to its floor (see
        R17).
-     - ``sizing/budget.py``: 6.02 mV at ff_hot on the first cut. Open,
-       ``ebetrace:spec:noise``.
+     - ``sizing/budget.py``: 6.02 mV at ff_hot on the first cut;
+       ``model.noise_mv`` 3.45 mV at ff_hot. Open, ``ebetrace:spec:noise``.
    * - R8
      - The input pair's gate capacitance couples its noise onto the
        floating Y, which a .noise of the OTA alone misses.
@@ -99,7 +99,8 @@ with the design failures.
        whole cell with Y floating made a model term.
      - ``benches/cell_noise.sp`` (``onoise_hold_y_*``: 1.45 mV at tt) and
        the term "gate coupling onto Y" of ``sizing/budget.py`` (2.86 mV at
-       n = 8, tt). Open, ``model_bench``, ``ebetrace:spec:noise``.
+       n = 8, tt), and the model's term of the same name (1.85 mV at tt).
+       Open, ``ebetrace:spec:noise``.
    * - R9
      - The offset is multiplied by 20-26, so the OTA offset must stay below
        about 0.8 mV, and the mirror's lvt devices dominate it.
@@ -171,8 +172,10 @@ with the design failures.
        goes to its floor, and the row is out of reach only after analysis
        and three recorded attempts.
      - ``sizing/budget.py`` before drawing (first cut 3.81, 4.82 and
-       6.02 mV at ss_cold, tt and ff_hot), later ``model.noise_mv`` at every
-       corner. Open, ``ebetrace:spec:noise``.
+       6.02 mV at ss_cold, tt and ff_hot); ``model.noise_mv`` (``signoff sim
+       signoff/ebetrace.toml model --corner C``, model code of commit
+       84a4390): 2.72 / 3.09 / 3.45 mV, its kT/C terms alone 1.56 / 1.74 /
+       1.92 mV. Open, ``ebetrace:spec:noise``, one attempt recorded.
    * - R18
      - SAMPLE fell on the edge where SEL changes, so an ADC holding on
        SAMPLE's fall may take the next cell.
@@ -265,8 +268,10 @@ with the design failures.
      - Weights corrected (architecture, §2 "Two weights").
      - ``sizing/budget.py`` (reset 0.59 mV, S2 0.55 mV per transfer at
        ff_hot, first cut). Its charge view puts S2 at 1.41 mV, since OUT
-       follows Y in PH2 and C_shield then lies across S2. Later
-       ``model.noise_mv``.
+       follows Y in PH2 and C_shield then lies across S2. The model weighs
+       reset and S2 by C_Y and S1 by C_f + C_eff (``model.noise_mv`` run at
+       every corner, terms in the model's notes): reset 0.43 mV, S2
+       1.08 mV at ff_hot after 8 transfers.
    * - R28
      - A low OTA noise at S2's opening needs a bandwidth at which 22 % of
        the step is unsettled, and three noise terms were missing.
@@ -275,8 +280,9 @@ with the design failures.
        corner), lower OTA noise per µA, and the terms at S1's opening, of
        the pair's gate coupling and of the readout in hold added.
      - ``benches/cell_noise.sp`` and ``sizing/budget.py`` (every term), the
-       ``shield`` bench, later ``model.noise_mv``. Open,
-       ``ebetrace:spec:noise``.
+       ``shield`` bench, and ``model.noise_mv`` with every term at every
+       corner (``signoff sim signoff/ebetrace.toml model``, model code of
+       commit 84a4390). Open, ``ebetrace:spec:noise``.
    * - R29
      - At ss_cold the plain follower and a 10 fF MIM take C_eff to about
        42 fF and Vsense to about 146 mV.

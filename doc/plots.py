@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots of Ebetrace from the row bench's waveform and the model's sweep."""
+"""The datasheet's staircase plot of Ebetrace from the row bench's waveform."""
 import argparse
-import csv
-import os
 import sys
 from pathlib import Path
 
@@ -84,70 +82,10 @@ def staircase(wave_path, png, note):
     return readouts
 
 
-def read_vsense_csv(path):
-    """The model's sweep: (comment line, n, vsense_mv, noise_mv)."""
-    if not os.path.exists(path):
-        raise PlotError(f"{path} is missing: the model's n = 1..16 sweep writes it, "
-                        "and this plot has nothing to draw until it does")
-    with open(path) as f:
-        lines = f.read().splitlines()
-    if not lines or not lines[0].startswith("#"):
-        raise PlotError(f"{path} does not begin with a comment line naming its run")
-    comment = lines[0].lstrip("# ").strip()
-    rows = list(csv.reader(line for line in lines[1:] if line.strip() and not line.startswith("#")))
-    if not rows:
-        raise PlotError(f"{path} has no header line")
-    header = [h.strip() for h in rows[0]]
-    need = ("n", "vsense_mv", "noise_mv")
-    missing = [h for h in need if h not in header]
-    if missing:
-        raise PlotError(f"{path} lacks the columns {', '.join(missing)}; its header is {header}")
-    cols = {h: [] for h in need}
-    for k, row in enumerate(rows[1:], start=3):
-        if len(row) != len(header):
-            raise PlotError(f"{path} line {k}: {len(row)} fields, the header has {len(header)}")
-        try:
-            values = {h: float(row[header.index(h)]) for h in need}
-        except ValueError:
-            raise PlotError(f"{path} line {k}: not a number row: {','.join(row)[:60]!r}")
-        if not all(np.isfinite(v) for v in values.values()):
-            raise PlotError(f"{path} line {k}: not a finite number")
-        for h in need:
-            cols[h].append(values[h])
-    if len(cols["n"]) < 2:
-        raise PlotError(f"{path} holds fewer than two values of n")
-    n = np.array(cols["n"])
-    if np.any(np.diff(n) <= 0):
-        raise PlotError(f"{path}: n is not increasing")
-    return comment, n, np.array(cols["vsense_mv"]), np.array(cols["noise_mv"])
-
-
-def vsense_vs_n(csv_path, png, note):
-    comment, n, vs, noise = read_vsense_csv(csv_path)
-    fig, left = plt.subplots(figsize=(6.0, 3.6))
-    left.plot(n, vs, "o-", color="tab:blue", ms=3.5, lw=1.0, label="Vsense")
-    left.axhline(150, color="tab:blue", ls=":", lw=0.8)
-    left.axvline(8, color="0.6", ls="--", lw=0.8)
-    left.set_xlabel("transfers n")
-    left.set_ylabel("Vsense (mV)", color="tab:blue")
-    left.grid(alpha=0.3)
-    right = left.twinx()
-    right.plot(n, noise, "s-", color="tab:red", ms=3.0, lw=1.0, label="rms noise")
-    right.axhline(2, color="tab:red", ls=":", lw=0.8)
-    right.set_ylabel("rms noise at AOUT (mV)", color="tab:red")
-    right.set_ylim(bottom=0)
-    handles = left.get_lines()[:1] + right.get_lines()[:1]
-    left.legend(handles, [h.get_label() for h in handles], fontsize=8, loc="upper left")
-    fig.text(0.01, 0.005, note or comment, fontsize=7, color="0.35")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(png, dpi=110)
-    plt.close(fig)
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("plot", choices=("staircase", "vsense"))
-    ap.add_argument("source", help="row_wave.txt for staircase, the model's CSV for vsense")
+    ap.add_argument("plot", choices=("staircase",))
+    ap.add_argument("source", help="row_wave.txt of the row bench")
     ap.add_argument("png")
     ap.add_argument("--note", default="", help="run named under the plot")
     a = ap.parse_args(argv)
@@ -156,12 +94,9 @@ def main(argv=None):
               file=sys.stderr)
         return 1
     try:
-        if a.plot == "staircase":
-            values = staircase(a.source, a.png, a.note)
-            for i, v in enumerate(values):
-                print(f"readout_{i}_mv = {v * 1e3:.6g}")
-        else:
-            vsense_vs_n(a.source, a.png, a.note)
+        values = staircase(a.source, a.png, a.note)
+        for i, v in enumerate(values):
+            print(f"readout_{i}_mv = {v * 1e3:.6g}")
     except PlotError as e:
         print(f"plots.py: {e}", file=sys.stderr)
         return 1

@@ -52,10 +52,10 @@ architecture's budgets.
 | shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 1.2 mV | 4.7 mV | 8.9 mV | ≤ 15 mV | met (extracted) |
 | linearity (`row.lin_err_pct`) | 1.37 % | 1.05 % | 1.95 % | ≤ 3 % | met (extracted) |
 | cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 17.2 mV | – | – | ≤ 20 mV | met (extracted; first cut 45.2 mV) |
-| output noise (`model.noise_mv`) | – | – | – | ≤ 2 mV | **not built** (pending) |
+| output noise, estimate (`model.noise_mv`) | 3.09 mV | 2.72 mV | 3.45 mV | ≤ 2 mV | **missed** (model; pending) |
 | OTA phase margin, both chop states, drawn loads (`ota_pm.pm_deg`) | 73.3° | 78.3° | 73.0° | ≥ 60° | met (schematic OTA) |
 | row current (`row.i_row_ua`), bezel apart | 22.5 µA | 21.6 µA | 24.2 µA | ≤ 25 µA | met (extracted) |
-| model agreement (`model.vsense_err_pct`) | – | – | – | ≤ 10 % | **not built** (pending) |
+| model agreement, Vsense at n = 8 (`model.vsense_err_pct`) | 3.4 % | 2.8 % | 5.2 % | ≤ 10 % | met (model against extracted) |
 | controller bench and reset test (`ctrl`) | 0 failures, 0 unknown | | | 0 | met |
 | controller flow, slow and fast Liberty, 5 % derate (`flow`) | setup 147.4 ns, hold 0.185 ns, 0 violations | | | slack ≥ 0, 0 violations | met (routed; `signoff sim signoff/ebetrace.toml flow`, commit fc679c5) |
 | stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 214.2 mV | 190.4 mV | 230.0 mV | ≥ 150 mV | met (extracted) |
@@ -70,9 +70,9 @@ architecture's budgets.
 | non-overlap / bezel fall margin / CHOP edge (worst, ff_hot) | | | 6.5 / 6.1 / 6.9 ns | ≥ 5 / 3 / 5 ns | met (schematic) |
 
 Bezel driver current (`row.i_bezel_ua`, excluded from the row current): 16.1 µA at tt.
-Everything not met, and every part of the specification not built yet (the
-model, the controller's flow, the datasheet), is listed with its figure and
-reason in `signoff/pending`, which CI prints. The attempts made on each missed
+The model's figures come from `signoff sim signoff/ebetrace.toml model
+--corner C` (model code of commit 84a4390). Everything not met is listed with
+its figure and reason in `signoff/pending`, which CI prints. The attempts made on each missed
 row are in `doc/failures.md`.
 
 ## Commands
@@ -102,9 +102,11 @@ pending list; this is what CI runs):
 |---|---|
 | `cells/` | one block a file, hand-written SPICE with the reason for each size: `ota`, `sensor_cell`, `bias`, `clkgen`, `bezel_drv`, `colmux`, `outbuf`, the row top `ebetrace_row` |
 | `rtl/` | `ebetrace_ctrl.sv`, the frame controller, and its Icarus bench |
-| `benches/` | plain ngspice decks `row`, `row16`, `shield`, `mismatch`, `ota_pm`, `clkgen`, `readout`, `cell`, `cell_noise`, the Vsense post script `vsense.py`, and `plate.inc` (generated from the drawn cell's extraction by `layout/plate_inc.py`) |
+| `benches/` | plain ngspice decks `row`, `row16`, `shield`, `mismatch`, `ota_pm`, `clkgen`, `readout`, `cell`, `cell_noise`, the model's block decks `model_xfer`, `model_plate`, `model_hold`, the Vsense post script `vsense.py`, and `plate.inc` (generated from the drawn cell's extraction by `layout/plate_inc.py`) |
 | `layout/` | the sensor cell in Magic (`sensor_cell.tcl` with the kit's device generators), the plate and shield by `plate_shield.py` (gdstk), `build.sh`, the cell-alone bench |
+| `model/` | the charge-transfer and noise model, its block runs and the `model` command bench, the n = 1..16 sweep and the seeded kT/C check |
+| `flow/` | the controller through Yosys and the OpenROAD flow on sky130_fd_sc_hd, the `flow` command bench |
 | `sizing/` | gm/ID, delay, follower-range and switch on-resistance sweeps, the paper budget (`budget.py`), the crossing configuration, their tables, and the sizing notes |
 | `signoff/` | the row's configuration (`ebetrace.toml`), the drawn cell's (`sensor_cell.toml`), the locked limits' copy and `pending` |
 | `tests/` | pytest; `tests/cases/` synthetic staircases (written by `tests/cases/make_cases.py`); `tests/faults/` planted test bugs |
-| `doc/` | `design_review.rst` (each design-review finding and what covers it), `failures.md`, `sensor_cell_layout.png` |
+| `doc/` | `datasheet.md`, `design_review.rst` (each design-review finding and what covers it), `failures.md`, the plots (`row_staircase.png`, `vsense_vs_n.png` with its CSV, `sensor_cell_layout.png`) and `plots.py` |

@@ -150,7 +150,9 @@ hold margin, readout settling).
 Every figure below was run at commit ef3b89b, between 23:45 on 2026-12-22
 and 00:01 on 2026-12-23 (UTC), one corner a run, as `signoff sim
 signoff/ebetrace.toml BENCH --corner C` (the controller bench without a
-corner), after `make rtl` and `sh layout/build.sh plate`. The flow's
+corner), after `make rtl` and `sh layout/build.sh plate`. The model's
+figures come from `signoff sim signoff/ebetrace.toml model --corner C`
+(2026-12-23, model code of commit 84a4390). The flow's
 figures come from `signoff sim signoff/ebetrace.toml flow` (2026-12-22,
 commit fc679c5; slow corner ss_n40C_1v60, fast corner ff_n40C_1v95, the
 kit's nearest Liberty views). Each
@@ -170,10 +172,10 @@ model or, for the controller, of its SystemVerilog model.
 | shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 8.9 mV (ff_hot) | extracted | `shield` | met |
 | linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.95 % (ff_hot) | extracted | `row` | met |
 | cell-to-cell sigma, 1 fF, 30 fixed seeds | `mismatch.vout_mv` | ≤ 20 mV | 17.2 mV (tt) | extracted | `mismatch` | met |
-| output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | *pending: the model is not built yet* | model (estimate from .noise) | `model` | pending |
+| output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | 3.45 mV (ff_hot; 2.72 / 3.09 mV at ss_cold / tt) | model (estimate from .noise and kT/C) | `model` | **missed** (pending) |
 | OTA phase margin, C_shield 100 fF, drawn loads | `ota_pm.pm_deg` | ≥ 60° | 73.0° (ff_hot) | schematic OTA, extracted loads | `ota_pm` | met |
 | row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 22.5 µA (tt) | extracted | `row` | met |
-| model against transistors, Vsense at n = 8 | `model.vsense_err_pct` | ≤ 10 % | *pending: the model is not built yet* | model | `model` | pending |
+| model against transistors, Vsense at n = 8 | `model.vsense_err_pct` | ≤ 10 % | 5.2 % (ff_hot) | model against extracted | `model` | met |
 | controller bench, failed checks | `ctrl.failures` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
 | controller reset test, unknown outputs | `ctrl.unknown_outputs` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
 | controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | 147.4 ns (slow) | routed, sky130_fd_sc_hd | `flow` | met |
@@ -228,10 +230,14 @@ reported apart and excluded from the row current. The limit applies at tt.
 
 ### Vsense against n
 
-*Figure 2, pending: Vsense and rms output noise against n = 1..16 from the
-model. `make plots` draws it as `vsense_vs_n.png` from the model's sweep
-(`vsense_vs_n.csv`) once the model is built. The caption is to name the
-model's run (command, corner, date or commit).*
+![Vsense and noise against n](vsense_vs_n.png)
+
+*Figure 2: Vsense at AOUT (0.5 against 1.0 fF and 0.2 against 0.5 fF) and
+the rms output noise estimate against n = 1..16, from the model at tt
+(`make model-sweep`, 2026-12-23, from the block runs of `signoff sim
+signoff/ebetrace.toml model --corner tt`; data in `vsense_vs_n.csv`). The
+model has no range limit of the follower, so the 1.0 fF cell beyond n = 8 is
+an extrapolation.*
 
 ### Extracted sensor cell
 
@@ -260,8 +266,7 @@ failures (Rows with recorded attempts).
 
 | item | why |
 |---|---|
-| noise | the error-and-noise model is not built yet. A paper budget (`python3 sizing/budget.py`, its tables in `sizing/tables/`, MOS capacitor W 1.3, drawn loads) puts the estimate at 3.27 / 3.74 / 4.20 mV at ss_cold / tt / ff_hot, above the 2 mV limit. The architecture (§6, risk 1) shows that kT/C alone nears 2 mV at ff_hot once Vsense meets at ss_cold. |
-| model agreement | the error-and-noise model is not built yet |
+| noise | the model's estimate is 2.72 / 3.09 / 3.45 mV at ss_cold / tt / ff_hot. Its three kT/C terms alone give 1.56 / 1.74 / 1.92 mV, near the architecture's bound (§6) once Vsense meets at ss_cold. The rest is mostly the pair's gate coupling onto the floating Y and the readout in hold, both driven through the tail node. |
 | PH2 settling | the level shifter's pole on the mirror gate leaves a slow tail. More shifter current raises the shift, and with it the systematic OUT − Y at ff_hot. |
 | tracking | the OTA's loop gain falls to 34 dB at the top of the range, where the mirror's output device nears triode |
 | hold droop | the hold starts with a PH1 rise and a CHOP edge, which step the isolated Y, and the cell settles from that through the level shifter during the first slot |

@@ -224,6 +224,28 @@ the offset gain of about 21 is the largest term.
 2. Pair W 28 L 4: 21.5 mV (schematic, old instant).
 3. Shift sink W 1.68 L 16: 19.93 mV (schematic, old instant); its share is
    below 0.1 mV, so the drawn W 0.42 L 4 stays.
+### Output noise (`noise`, at most 2 mV rms at n = 8)
+
+Model estimate: 2.72 / 3.09 / 3.45 mV at ss_cold / tt / ff_hot (`signoff
+sim signoff/ebetrace.toml model --corner C`, model code of commit 84a4390).
+The three kT/C terms alone, with the model's own C_Y, C_Xg and C_eff, give
+1.56 / 1.74 / 1.92 mV. The rest is mostly the pair's gate coupling onto the
+floating Y (1.85 mV at tt) and the readout in hold (1.42 mV), both driven
+through the tail node, whose noise comes from the pair, the tail device and
+the bias unit.
+
+1. VBN filtered in the bias block (10 MΩ in series, ideal resistor, a
+   scratch copy run with `python3 sizing/budget.py --corner tt`): the paper
+   sum fell from 3.74 to 3.25 mV, the bias unit's share giving way to the
+   resistor's own (0.29-0.46 mV on Y). The cell bench's steps then lost
+   their size (ceff_steps_ff 41.2 to 49.7 fF, vsense_cell_mv 186.0 to
+   181.6 mV), because each AOUT step kicks the slow VBN and moves every
+   floating Y. Not taken.
+
+Two more attempts are to be made before the row can be judged out of reach:
+the bound of the architecture (§6) covers only the kT/C terms, and those
+stay under 2 mV at every corner.
+
 ### Follower range (`follower_flat_range`)
 
 The window [VSTART − 0.5 V, VSTART + 30 mV] at ss_cold is 0.81-1.34 V; the

@@ -242,9 +242,22 @@ the bias unit.
    181.6 mV), because each AOUT step kicks the slow VBN and moves every
    floating Y. Not taken.
 
-Two more attempts are to be made before the row can be judged out of reach:
-the bound of the architecture (§6) covers only the kT/C terms, and those
-stay under 2 mV at every corner.
+2. A larger island capacitance: MOS capacitor W 1.7 in place of W 1.3, drawn
+   and extracted (a scratch copy, `signoff sim signoff/ebetrace.toml model
+   --corner tt` and `row --corner ss_cold`): noise 2.81 mV at tt (reset 0.37,
+   S1 1.27, S2 0.91, OTA at S2's opening 0.81, gate coupling 1.61, readout
+   1.33 mV), while Vsense at ss_cold fell to 150.6 mV, at its limit, and
+   C_eff to 41.7 fF, outside its band. Every term falls with C_eff about as
+   Vsense does, so C_eff alone cannot reach 2 mV. Not taken.
+
+A third attempt is still to be made before the row can be judged out of
+reach. The bound of the architecture (§6) covers only the kT/C terms, which
+stay under 2 mV at every corner. What stands above it, the gate coupling and
+the readout in hold, comes from the tail node's noise seen by the floating Y
+through the pair's gate, so the next attempt is in the OTA's tail and pair
+(a quieter tail, a smaller pair gate against the mismatch row's 2.8 mV of
+room), or in reading the cell so that the hold's noise is sampled twice and
+subtracted.
 
 ### Follower range (`follower_flat_range`)
 

@@ -8,6 +8,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -126,7 +127,7 @@ class Runner:
 
     def inline(self, text):
         """The deck with its project includes in place and $ROOT resolved, as the
-        sign-off command reads a deck: ngspice lowers the case of a d_cosim path."""
+        sign-off command reads a deck."""
         out = []
         for line in text.splitlines():
             words = line.split()
@@ -139,11 +140,27 @@ class Runner:
                 out.append(line.replace("$ROOT", str(ROOT)))
         return "\n".join(out)
 
+    @staticmethod
+    def local_cosim(text, folder):
+        """ngspice lowers the case of a d_cosim path, so each co-simulated model
+        is copied into the run's folder under a lower-case name, as the sign-off
+        command does."""
+        def copy(match):
+            source = Path(match.group(1))
+            if not source.exists():
+                raise BlockRunError(f"missing co-simulation model {source}")
+            name = f"cosim{copy.count}.vvp"
+            copy.count += 1
+            shutil.copyfile(source, folder / name)
+            return f'sim_args=["./{name}"]'
+        copy.count = 0
+        return re.sub(r'sim_args=\["([^"]+)"\]', copy, text)
+
     def run(self, bench, timeout=1800):
         folder = self.workdir / Path(bench).stem
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "run.sp"
-        deck.write_text(self.deck(bench))
+        deck.write_text(self.local_cosim(self.deck(bench), folder))
         r = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                            text=True, timeout=timeout)
         out = r.stdout + r.stderr

@@ -181,3 +181,21 @@ def test_failed_measurement_is_refused():
 def test_missing_deck_or_header_fails(tmp_path):
     with pytest.raises(blocks.BlockRunError, match="missing"):
         blocks.Runner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_cosim_model_copied_under_a_lower_case_name(tmp_path):
+    source = tmp_path / "Upper" / "ctrl.vvp"
+    source.parent.mkdir()
+    source.write_text("model")
+    run = tmp_path / "run"
+    run.mkdir()
+    deck = f'.model ctrl d_cosim simulation="ivlng" sim_args=["{source}"]\n'
+    text = blocks.Runner.local_cosim(deck, run)
+    assert 'sim_args=["./cosim0.vvp"]' in text
+    assert (run / "cosim0.vvp").read_text() == "model"
+
+
+def test_missing_cosim_model_fails(tmp_path):
+    deck = f'.model ctrl d_cosim simulation="ivlng" sim_args=["{tmp_path / "none.vvp"}"]\n'
+    with pytest.raises(blocks.BlockRunError):
+        blocks.Runner.local_cosim(deck, tmp_path)

@@ -175,7 +175,8 @@ with the design failures.
        6.02 mV at ss_cold, tt and ff_hot); ``model.noise_mv`` (``signoff sim
        signoff/ebetrace.toml model --corner C``, model code of commit
        84a4390): 2.72 / 3.09 / 3.45 mV, its kT/C terms alone 1.56 / 1.74 /
-       1.92 mV. Open, ``ebetrace:spec:noise``, two attempts recorded.
+       1.92 mV. Open, ``ebetrace:spec:noise``, three attempts recorded; the
+       bound does not hold the row above 2 mV, so it is not out of reach.
    * - R18
      - SAMPLE fell on the edge where SEL changes, so an ADC holding on
        SAMPLE's fall may take the next cell.

@@ -250,14 +250,26 @@ the bias unit.
    C_eff to 41.7 fF, outside its band. Every term falls with C_eff about as
    Vsense does, so C_eff alone cannot reach 2 mV. Not taken.
 
-A third attempt is still to be made before the row can be judged out of
-reach. The bound of the architecture (§6) covers only the kT/C terms, which
-stay under 2 mV at every corner. What stands above it, the gate coupling and
-the readout in hold, comes from the tail node's noise seen by the floating Y
-through the pair's gate, so the next attempt is in the OTA's tail and pair
-(a quieter tail, a smaller pair gate against the mismatch row's 2.8 mV of
-room), or in reading the cell so that the hold's noise is sampled twice and
-subtracted.
+3. A smaller pair gate: W 10 L 4 in place of W 14 L 4, drawn and extracted
+   (a scratch copy, `signoff sim signoff/ebetrace.toml model --corner tt`,
+   `mismatch`, `row --corner ss_cold`, `shield --corner ff_hot`; the trial
+   layout was not DRC clean). Noise 3.12 mV at tt: the gate coupling fell
+   only from 1.85 to 1.81 mV and the readout from 1.42 to 1.33 mV, while the
+   smaller C_eff (36.4 fF at ss_cold, Vsense 172.4 mV) raised every kT/C
+   term and the OTA's error at S2's opening rose to 1.02 mV. The mismatch
+   figure rose to 22.5 mV, over its 20 mV row. Not taken.
+
+Analysis. The kT/C terms alone, with the model's own capacitances, give
+1.56 / 1.74 / 1.92 mV at ss_cold / tt / ff_hot, so the architecture's bound
+(§6) leaves 0.56 to 1.25 mV rms for every other term. Those terms come from the
+tail node's noise, which reaches the floating Y through the pair's gate in
+PH2 and in hold, and from the readout in hold. Neither the island capacitance
+(attempt 2) nor the pair's gate (attempt 3) moves them much without giving
+back Vsense or matching. The row is not judged out of reach: the bound does
+not hold it above 2 mV at any corner, and what stands above the bound is
+circuit noise that a different readout could remove (the hold's noise
+sampled twice and subtracted, or a quieter tail). That is the next design
+step.
 
 ### Follower range (`follower_flat_range`)
 

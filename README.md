@@ -42,7 +42,9 @@ a bench holding sensor cells is marked extracted. The OTA alone (`ota_pm`),
 the clock generator, the readout path and the controller are schematic. Runs:
 `signoff sim signoff/ebetrace.toml BENCH --corner C`, 2026-12-22, commit
 8e2ce4e; the clock generator, readout and controller figures are from `.ci/run`
-at commit f77388a (those blocks have not changed since). The limits are the
+at commit f77388a (those blocks have not changed since). `.ci/run` on a clean
+clone at commit 7866cd6 (2026-12-23) gave the same figures: SIGNOFF OPEN with
+32 of 36 specification items met, every planted fault caught. The limits are the
 specification's. Rows below the line are the project's own, from the
 architecture's budgets.
 

@@ -19,8 +19,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import kit  # noqa: E402
 import vsense as vsense_post  # noqa: E402
+from model.blocks import figures, need, noise_shares as noise_sections  # noqa: E402
 
 TABLES = Path(__file__).resolve().parent / "tables"
 WORK = kit.ROOT / "build" / "sizing" / "budget"
@@ -205,50 +207,6 @@ def schematic_noise_body():
     body = body.replace("{80f - cdrawn}", "80f")
     loads = "CPL plate 0 {cplate_gnd}\nCWIRE out 0 {cout_wire}\n"
     return body.replace("\n.control", "\n" + loads + ".control", 1)
-
-
-def figures(text):
-    out = {}
-    for line in text.splitlines():
-        m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if m:
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return out
-
-
-def need(figs, names, where):
-    got = {}
-    for name in names:
-        value = figs.get(name)
-        if value is None or not math.isfinite(value) or abs(value) >= 1e5:
-            raise BudgetError(f"{where}: no valid figure {name} ({value})")
-        got[name] = value
-    return got
-
-
-def noise_sections(text):
-    """Per case of the noise deck: {source: V rms}, device totals only."""
-    sections, case = {}, None
-    for line in text.splitlines():
-        if line.startswith("noise case "):
-            case = line.split()[2]
-            sections[case] = {}
-            continue
-        m = re.fullmatch(r"onoise_total([._])(\S+)\s*=\s*(\S+)", line.strip())
-        if m and case:
-            sections[case][m.group(2)] = float(m.group(3))
-    totals = {}
-    for case, items in sections.items():
-        names = sorted(items)
-        # a source's own parts (.id, .1overf, _thermal ...) follow its total
-        tops = [n for n in names
-                if not any(n != p and (n.startswith(p + ".") or n.startswith(p + "_"))
-                           for p in names)]
-        totals[case] = {n: items[n] for n in tops}
-    return totals
 
 
 def source_path(name):

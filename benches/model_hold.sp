@@ -3,8 +3,11 @@ Ebetrace model block run: readout noise in hold
 * 1 Gohm to VSTART (hi) or VSTART - 0.3 V (lo), read through the column mux
 * (SEL = 0) and the output buffer into the 1 pF ADC capacitor.
 * Figures: y_L, out_L, aout_L (operating point, L = hi or lo) and
-* onoise_hold_L_aout_uv (200 kHz to 3 GHz, uV rms), each followed by the
+* onoise_hold_L_aout_uv (10 kHz to 3 GHz, uV rms), each followed by the
 * device shares after a line "noise case hold_L_aout". 1e6 on failure.
+* The band starts at 10 kHz: Y floats from SR's opening to the last readout,
+* about 13 us at n = 8, so only noise slower than that is held in Y's charge
+* and cancels; the 1 Gohm tie's corner lies below 1 kHz.
 .option num_threads=1
 .include $ROOT/benches/vstart.inc
 .include $ROOT/benches/plate.inc
@@ -51,7 +54,7 @@ let v = v(aout)
 echo "aout_hi = $&v"
 destroy all
 let uv = 1e6
-noise v(aout) vbez dec 20 200k 3G 1
+noise v(aout) vbez dec 20 10k 3G 1
 let uv = 1e6*onoise_total
 echo "onoise_hold_hi_aout_uv = $&uv"
 echo "noise case hold_hi_aout"
@@ -70,7 +73,7 @@ let v = v(aout)
 echo "aout_lo = $&v"
 destroy all
 let uv = 1e6
-noise v(aout) vbez dec 20 200k 3G 1
+noise v(aout) vbez dec 20 10k 3G 1
 let uv = 1e6*onoise_total
 echo "onoise_hold_lo_aout_uv = $&uv"
 echo "noise case hold_lo_aout"

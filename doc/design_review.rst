@@ -90,7 +90,8 @@ with the design failures.
      - The sum is written out and every term is taken to its floor (see
        R17).
      - ``sizing/budget.py``: 6.02 mV at ff_hot on the first cut;
-       ``model.noise_mv`` 3.45 mV at ff_hot. Open, ``ebetrace:spec:noise``.
+       ``model.noise_mv`` 3.48 mV at ff_hot (2026-12-23). Out of reach,
+       printed as unmet, ``ebetrace:spec:noise`` (see R17).
    * - R8
      - The input pair's gate capacitance couples its noise onto the
        floating Y, which a .noise of the OTA alone misses.
@@ -173,10 +174,15 @@ with the design failures.
        and three recorded attempts.
      - ``sizing/budget.py`` before drawing (first cut 3.81, 4.82 and
        6.02 mV at ss_cold, tt and ff_hot); ``model.noise_mv`` (``signoff sim
-       signoff/ebetrace.toml model --corner C``, model code of commit
-       84a4390): 2.72 / 3.09 / 3.45 mV, its kT/C terms alone 1.56 / 1.74 /
-       1.92 mV. Open, ``ebetrace:spec:noise``, three attempts recorded; the
-       bound does not hold the row above 2 mV, so it is not out of reach.
+       signoff/ebetrace.toml model --corner C``, 2026-12-23, readout band
+       from 10 kHz): 2.74 / 3.11 / 3.48 mV, its kT/C terms alone 1.56 /
+       1.74 / 1.92 mV, the pair's gate coupling 1.61 / 1.85 / 2.08 mV.
+       The finding holds: the pair's 270 fF to the tail, ten times C_Y,
+       makes Y follow the tail node's noise while it floats. Five attempts
+       and the analysis are in the design failures (Output noise): every
+       way of lowering it costs PH2 settling, tracking or the mismatch row.
+       Out of reach within the specification's cell, printed as unmet,
+       ``ebetrace:spec:noise``.
    * - R18
      - SAMPLE fell on the edge where SEL changes, so an ADC holding on
        SAMPLE's fall may take the next cell.

@@ -54,7 +54,7 @@ architecture's budgets.
 | shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 1.2 mV | 4.7 mV | 8.9 mV | ≤ 15 mV | met (extracted) |
 | linearity (`row.lin_err_pct`) | 1.37 % | 1.05 % | 1.95 % | ≤ 3 % | met (extracted) |
 | cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 17.2 mV | – | – | ≤ 20 mV | met (extracted; first cut 45.2 mV) |
-| output noise, estimate (`model.noise_mv`) | 3.09 mV | 2.72 mV | 3.45 mV | ≤ 2 mV | **missed** (model; pending) |
+| output noise, estimate (`model.noise_mv`) | 3.11 mV | 2.74 mV | 3.48 mV | ≤ 2 mV | **missed**, out of reach (model; pending) |
 | OTA phase margin, both chop states, drawn loads (`ota_pm.pm_deg`) | 73.3° | 78.3° | 73.0° | ≥ 60° | met (schematic OTA) |
 | row current (`row.i_row_ua`), bezel apart | 22.5 µA | 21.6 µA | 24.2 µA | ≤ 25 µA | met (extracted) |
 | model agreement, Vsense at n = 8 (`model.vsense_err_pct`) | 3.4 % | 2.8 % | 5.2 % | ≤ 10 % | met (model against extracted) |

@@ -152,7 +152,8 @@ and 00:01 on 2026-12-23 (UTC), one corner a run, as `signoff sim
 signoff/ebetrace.toml BENCH --corner C` (the controller bench without a
 corner), after `make rtl` and `sh layout/build.sh plate`. The model's
 figures come from `signoff sim signoff/ebetrace.toml model --corner C`
-(2026-12-23, model code of commit 84a4390). The flow's
+(2026-12-23, model code of commit 84a4390 with the readout band from
+10 kHz). The flow's
 figures come from `signoff sim signoff/ebetrace.toml flow` (2026-12-22,
 commit fc679c5; slow corner ss_n40C_1v60, fast corner ff_n40C_1v95, the
 kit's nearest Liberty views). Each
@@ -172,7 +173,7 @@ model or, for the controller, of its SystemVerilog model.
 | shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 8.9 mV (ff_hot) | extracted | `shield` | met |
 | linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.95 % (ff_hot) | extracted | `row` | met |
 | cell-to-cell sigma, 1 fF, 30 fixed seeds | `mismatch.vout_mv` | ≤ 20 mV | 17.2 mV (tt) | extracted | `mismatch` | met |
-| output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | 3.45 mV (ff_hot; 2.72 / 3.09 mV at ss_cold / tt) | model (estimate from .noise and kT/C) | `model` | **missed** (pending) |
+| output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | 3.48 mV (ff_hot; 2.74 / 3.11 mV at ss_cold / tt) | model (estimate from .noise and kT/C) | `model` | **missed**, out of reach (pending) |
 | OTA phase margin, C_shield 100 fF, drawn loads | `ota_pm.pm_deg` | ≥ 60° | 73.0° (ff_hot) | schematic OTA, extracted loads | `ota_pm` | met |
 | row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 22.5 µA (tt) | extracted | `row` | met |
 | model against transistors, Vsense at n = 8 | `model.vsense_err_pct` | ≤ 10 % | 5.2 % (ff_hot) | model against extracted | `model` | met |
@@ -266,7 +267,7 @@ failures (Rows with recorded attempts).
 
 | item | why |
 |---|---|
-| noise | the model's estimate is 2.72 / 3.09 / 3.45 mV at ss_cold / tt / ff_hot. Its three kT/C terms alone give 1.56 / 1.74 / 1.92 mV, near the architecture's bound (§6) once Vsense meets at ss_cold. The rest is mostly the pair's gate coupling onto the floating Y and the readout in hold, both driven through the tail node. |
+| noise | the model's estimate is 2.74 / 3.11 / 3.48 mV at ss_cold / tt / ff_hot. Its three kT/C terms alone give 1.56 / 1.74 / 1.92 mV. The rest is mostly Y's noise while it floats: the input pair's gate capacitance to the tail, ten times Y's own, makes Y follow the tail node's noise. Every way found of lowering it costs PH2 settling, tracking or the mismatch row, so the row is recorded out of reach within this cell (design failures, Output noise). |
 | PH2 settling | the level shifter's pole on the mirror gate leaves a slow tail. More shifter current raises the shift, and with it the systematic OUT − Y at ff_hot. |
 | tracking | the OTA's loop gain falls to 34 dB at the top of the range, where the mirror's output device nears triode |
 | hold droop | the hold starts with a PH1 rise and a CHOP edge, which step the isolated Y, and the cell settles from that through the level shifter during the first slot |

@@ -226,13 +226,14 @@ the offset gain of about 21 is the largest term.
    below 0.1 mV, so the drawn W 0.42 L 4 stays.
 ### Output noise (`noise`, at most 2 mV rms at n = 8)
 
-Model estimate: 2.72 / 3.09 / 3.45 mV at ss_cold / tt / ff_hot (`signoff
-sim signoff/ebetrace.toml model --corner C`, model code of commit 84a4390).
-The three kT/C terms alone, with the model's own C_Y, C_Xg and C_eff, give
-1.56 / 1.74 / 1.92 mV. The rest is mostly the pair's gate coupling onto the
-floating Y (1.85 mV at tt) and the readout in hold (1.42 mV), both driven
-through the tail node, whose noise comes from the pair, the tail device and
-the bias unit.
+Best: model estimate 2.74 / 3.11 / 3.48 mV at ss_cold / tt / ff_hot
+(`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, readout
+band from 10 kHz). Attempts 1 to 3 were run with the readout band from
+200 kHz, which gave 2.72 / 3.09 / 3.45 mV for the same design. The three kT/C
+terms alone, with the model's own C_Y, C_Xg and C_eff, give 1.56 / 1.74 /
+1.92 mV. The rest is mostly the pair's gate coupling onto the floating Y
+(1.85 mV at tt) and the readout in hold (1.48 mV), both from Y's noise while
+it floats.
 
 1. VBN filtered in the bias block (10 MΩ in series, ideal resistor, a
    scratch copy run with `python3 sizing/budget.py --corner tt`): the paper
@@ -259,17 +260,65 @@ the bias unit.
    term and the OTA's error at S2's opening rose to 1.02 mV. The mismatch
    figure rose to 22.5 mV, over its 20 mV row. Not taken.
 
-Analysis. The kT/C terms alone, with the model's own capacitances, give
-1.56 / 1.74 / 1.92 mV at ss_cold / tt / ff_hot, so the architecture's bound
-(§6) leaves 0.56 to 1.25 mV rms for every other term. Those terms come from the
-tail node's noise, which reaches the floating Y through the pair's gate in
-PH2 and in hold, and from the readout in hold. Neither the island capacitance
-(attempt 2) nor the pair's gate (attempt 3) moves them much without giving
-back Vsense or matching. The row is not judged out of reach: the bound does
-not hold it above 2 mV at any corner, and what stands above the bound is
-circuit noise that a different readout could remove (the hold's noise
-sampled twice and subtracted, or a quieter tail). That is the next design
-step.
+4. A filter capacitor on VBN, 2 × W 40 L 20 nfet_01v8_lvt (about 11 pF) in
+   the bias block, 2026-12-23 (the model bench on a scratch worktree at tt,
+   then `signoff sim signoff/ebetrace.toml row`, `cell` and `shield` there).
+   The bias unit's share went and the noise fell from 3.11 to 2.86 mV at tt
+   (5.5 pF gave 2.89 mV, 22 pF 2.85 mV). The row's droop at ff_hot fell from
+   2.06 to 1.38 mV and the shield figure was 1.5 / 4.4 / 9.3 mV, within its
+   margin, but
+   PH2 settling rose from 0.36 / 0.42 % to 0.54 / 0.69 % at tt / ff_hot
+   (0.61 % with 5.5 pF, 0.74 % with 22 pF) and the cell's output over 4 µs of
+   hold moved 8.0 mV in place of 4.8 mV at ff_hot. VBN now recovers from the
+   tails' kicks with a time constant of about 0.55 µs, and every floating Y
+   follows the tail current while it does. Not taken, since the noise row
+   stays missed and a row already missed gets worse.
+
+5. A load on OUT, a MOS capacitor from OUT to VSSA added to a copy of the
+   extracted netlist, 2026-12-23 (the model bench at tt and the cell bench at
+   ff_hot on that copy). W 2 L 8 (about 135 fF): 2.74 mV at tt with the
+   transistors' Vsense 186.0 to 184.6 mV, but PH2 settling at ff_hot rose
+   from 0.42 to 1.83 % and OUT − Y from 1.06 to 1.66 mV. W 4 L 8 and W 8 L 8:
+   2.64 and 2.58 mV, with Vsense down to 181.3 and 172.2 mV. The W 8 load
+   switched onto OUT only while PH1 is high: 2.38 mV (readout 0.59 mV) but
+   Vsense 162.9 mV, since OUT has not settled when S1 opens. On the same
+   copy the pair at W 10 (attempt 3's) with the W 2 load gave 2.76 mV with
+   Vsense 194.0 mV, but that pair misses the mismatch row. A resistor of
+   100 kΩ under each tail device and the bias unit (ideal, on top of
+   attempt 4) cut the tail's share by 2.5 times and the gate coupling only
+   from 1.58 to 1.50 mV, since the pair's own share is then the larger. Not
+   taken.
+
+Analysis. The pair's device on Y has about 270 fF of gate capacitance to the
+tail node, ten times C_Y (26 fF). Current noise of that device, of the tail
+and of the bias unit moves the tail node, and the floating Y follows it, at
+low frequency by (C_g/C_Y)·i_n/g_m. The island settles after S2 closes
+through the same loop, whose bandwidth is about g_m·C_Y/(C_g·C_OUT), so the
+noise power integrated over it goes as kT·C_g/(C_Y·C_OUT) times the OTA's
+noise factor. Each way of lowering it costs another row: a load on OUT, or
+a slower VBN, costs the PH2 settling and the tracking (attempts 4 and 5); a
+smaller pair costs the mismatch row, which the specification asks for
+without trim (attempt 3); a larger C_Y costs Vsense as much as it gains
+(attempt 2); the OTA current is bound by the current row (22.5 of 25 µA).
+The specification fixes the cell (AOVF, an NMOS-input five-transistor OTA).
+
+The bound, worked with the model's own terms. The row needs 2 mV where
+Vsense at ss_cold can fall to 150 mV, so it needs a ratio of Vsense to noise
+of at least 75 at ss_cold, 86 at tt and 95 at ff_hot (the transistors'
+Vsense of the model's runs, 163.1 / 186.0 / 207.4 mV, scaled to 150 mV at
+ss_cold). The design gives 59.5 / 59.8 / 59.6. No trial above raised the
+ratio without missing another row or making a missed row worse, and the
+best trial of all (the W 10 pair with the W 2 load, which misses mismatch
+and PH2 settling) gives 70.4 at tt. Taking the floating-Y terms (gate
+coupling and readout) of that trial, scaled to the design's Vsense (1.29 and
+1.04 mV at tt), every other term at the design's, and every term scaled by
+150/163.1 as if C_eff were raised until Vsense at ss_cold is exactly 150 mV,
+the sum at tt is still 2.40 mV. This floor rests on the trials and the
+scaling above, not on a closed form. The row
+is recorded out of reach within the specification's cell: it stays printed
+as unmet with its best figure, 2.74 / 3.11 / 3.48 mV. What would meet it is
+a change of the cell's structure, for instance an input device whose gate
+capacitance to the tail is small next to C_Y, with the offset trimmed.
 
 ### Follower range (`follower_flat_range`)
 

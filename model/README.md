@@ -66,8 +66,20 @@ both Y levels and both chop states. The switches' shares are left out (their
 kT/C is a term of its own), as are the tie and finger resistors. e_low,pair is
 the pair's share of OUT − Y from 10 Hz to 200 kHz; the mirror's share is
 chopped and cancels over the even n. The readout term is the .noise of AOUT
-in hold through the column mux and buffer into 1 pF (model_hold.sp). The terms
-are summed as uncorrelated.
+in hold through the column mux and buffer into 1 pF (model_hold.sp), from
+10 kHz: Y floats from SR's opening to the last readout, about 13 µs at n = 8,
+so only slower noise is held in Y's charge and cancels. The terms are summed
+as uncorrelated.
+
+Why Y is noisy while it floats. The pair's device on Y has about 270 fF of
+gate capacitance to the tail node (W 14 L 4 in weak inversion), ten times
+C_Y. Current noise of that device, of the tail and of the bias unit (through
+VBN) moves the tail node, and Y follows it through that capacitance: at low
+frequency by (C_g/C_Y)·i_n/g_m. The same loop sets how fast the island
+settles once S2 closes, with a bandwidth of about g_m·C_Y/(C_g·C_OUT), so the
+noise integrated over it goes as kT·C_g/(C_Y·C_OUT). A load on OUT or a
+smaller pair lowers it only by giving up PH2 settling or matching (see the
+design failures, Output noise).
 
 The OTA's weights follow from the charge equation and differ from those of
 the architecture (§4 Budgets, C_sh + C_Xg at S2's opening and C_Xg at S1's).
@@ -77,13 +89,13 @@ hold, while the shield's charge is zero whatever OUT is.
 
 ## Figures
 
-`signoff sim signoff/ebetrace.toml model --corner C`, model code of commit
-84a4390, extracted sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
+`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, readout
+band from 10 kHz (model code of commit 84a4390 otherwise), extracted sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
 "transistors" is benches/cell.sp in the same run.
 
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| noise_mv (estimate) | 2.719 | 3.086 | 3.448 |
+| noise_mv (estimate) | 2.741 | 3.113 | 3.481 |
 | vsense_err_pct | 2.79 | 3.36 | 5.16 |
 | Vsense, model (mV) | 158.54 | 179.75 | 196.67 |
 | Vsense, transistors (mV) | 163.08 | 186.01 | 207.37 |
@@ -107,16 +119,17 @@ Noise terms at AOUT, in mV rms after 8 transfers:
 | OTA at S1's opening | 0.145 | 0.168 | 0.189 |
 | gate coupling | 1.607 | 1.854 | 2.085 |
 | pair 1/f | 0.450 | 0.517 | 0.590 |
-| readout in hold | 1.248 | 1.423 | 1.602 |
+| readout in hold | 1.295 | 1.479 | 1.670 |
 | kT/C terms alone | 1.559 | 1.737 | 1.915 |
-| sum | 2.719 | 3.086 | 3.448 |
+| sum | 2.741 | 3.113 | 3.481 |
 
 The noise row (at most 2 mV) is not met at any corner. The three kT/C terms
 alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.92 mV at ff_hot,
 close to the bound of about 2 mV that the architecture (§6) gives once
 Vsense is met at ss_cold, and leave 0.58 mV rms for every other term. The rest
 comes mostly from the pair's gate coupling onto the floating Y and the
-readout in hold, both driven through the tail node.
+readout in hold, both from Y's noise while it floats. With the band from
+200 kHz, as before 2026-12-23, the sums were 2.719 / 3.086 / 3.448 mV.
 
 The model stays 3 to 5 % below the transistors. It takes C_eff and the
 injection from transfers 2 to 4 near VSTART, and the 1.0 fF cell's Y goes

@@ -290,12 +290,19 @@ transistors. `sizing/crossings.toml` adds them to the project's configuration
 | ss_cold_rc_low | ss | 1.62 | −20 | low |
 | ff_hot_rc_high | ff | 1.98 | 85 | high |
 
-Each block's shortest bench ran once at each crossing on 2026-12-22, cells of
-commit 50fa4ad and benches of commit 47f5213: `signoff sim sizing/crossings.toml BENCH --corner CORNER
---out build/crossings/CORNER/BENCH`. The three corners of the specification
-are given beside them for reference: `signoff sim signoff/ebetrace.toml
-BENCH --corner CORNER` the same day, the cell bench from the budget run
-above. Every figure is from the schematic.
+The sensor cell's own benches (cell, shield) and the OTA's phase-margin bench
+ran once at each crossing on 2026-12-23 at commit 6f46290, with the sensor
+cell taken from its extraction (`sh layout/build.sh plate`, whose plate
+include equals the committed one): `signoff sim sizing/crossings.toml BENCH
+--corner CORNER --out build/crossings/CORNER/BENCH`. The three corners of the
+specification are given beside them from `signoff sim signoff/ebetrace.toml
+BENCH --corner CORNER`, run the same day at the same commit. The phase-margin
+bench simulates the OTA's schematic with the drawn cell's plate and OUT wiring
+loads from the plate include. The readout bench (colmux and outbuf, both
+schematics) ran the same way at all seven corners and repeated the earlier
+figures to the last digit shown. The clock generator's rows are from the
+earlier run of 2026-12-22 (cells of commit 50fa4ad, benches of commit
+47f5213), and its cell and bench have changed only in comments since.
 
 | block, bench | figure | limit or budget | tt | ss_cold | ff_hot | ss_cold_1v98 | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high | misses |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -308,15 +315,16 @@ above. Every figure is from the schematic.
 | colmux and outbuf, readout | gain_min | ≥ 0.95 | 0.983 | 0.980 | 0.984 | 0.983 | 0.981 | 0.980 | 0.984 | none |
 | | settle_err_mv | ≤ 1 | 0.089 | 0.864 | 0.099 | 0.079 | 0.058 | 0.864 | 0.099 | none |
 | | i_buf_ua | ≤ 4 at tt | 3.69 | 3.30 | 4.04 | 3.46 | 3.90 | 3.30 | 4.04 | none (tt only) |
-| sensor_cell, cell | vsense_cell_mv | ≥ 150 | 184.4 | 161.8 | 205.8 | 202.3 | 156.6 | 170.5 | 195.5 | none |
-| | vsense_cell_mv × gain_min | ≥ 158 (row 150 at AOUT) | 181.2 | 158.6 | 202.4 | 198.9 | **153.7** | 167.2 | 192.3 | ff_hot_1v62 (budget) |
-| | C_eff from vsense_cell_mv (fF) | 35.2 to 38.72 | 37.53 | 38.54 | 36.97 | 37.63 | **39.88** | 36.49 | **39.00** | ff_hot_1v62, ff_hot_rc_high |
-| | sys_mv | \|·\| ≤ 1 | 0.34 | −0.40 | **1.30** | 0.39 | 0.12 | −0.34 | **1.24** | ff_hot, ff_hot_rc_high |
-| | settle_pct | ≤ 0.3 | **0.56** | **0.32** | **0.81** | 0.28 | **1.39** | **0.33** | **0.81** | every corner but ss_cold_1v98 |
-| | droop_mv | ≤ 2 | 0.89 | 0.77 | **2.38** | 0.01 | 1.85 | 1.36 | 1.83 | ff_hot |
-| | swap_step_mv, hold_step_mv | | 6.3, 7.5 | 3.1, 3.8 | 9.9, 11.5 | 5.4, 8.5 | 6.9, 5.6 | 3.4, 4.1 | 8.8, 10.5 | |
-| ota, ota_pm | pm_deg | ≥ 60 (target 65) | 66.2 | 70.0 | 65.9 | 65.1 | 68.6 | 71.4 | 64.7 | ff_hot_rc_high (target) |
-| | gain_db | | 34.3 | 33.3 | 33.8 | 40.3 | **21.9** | 33.3 | 33.8 | |
+| sensor_cell, cell | vsense_cell_mv | ≥ 150 | 186.0 | 163.1 | 207.4 | 204.6 | 155.5 | 172.1 | 197.0 | none |
+| | vsense_cell_mv × gain_min | ≥ 158 (row 150 at AOUT) | 182.8 | 159.9 | 203.9 | 201.1 | **152.6** | 168.7 | 193.8 | ff_hot_1v62 (budget) |
+| | C_eff from vsense_cell_mv (fF) | 35.2 to 38.72 | 37.19 | 38.22 | 36.68 | 37.20 | **40.15** | 36.14 | 38.68 | ff_hot_1v62 |
+| | sys_mv | \|·\| ≤ 1 | 0.16 | −0.56 | **1.06** | 0.28 | −0.11 | −0.51 | **1.02** | ff_hot, ff_hot_rc_high |
+| | settle_pct | ≤ 0.3 | **0.36** | 0.20 | **0.42** | **0.32** | **0.97** | 0.22 | **0.44** | every corner but ss_cold and ss_cold_rc_low |
+| | droop_mv | ≤ 2 | **3.03** | **2.28** | **4.75** | **3.40** | 1.63 | **2.83** | **4.49** | every corner but ff_hot_1v62 |
+| | swap_step_mv, hold_step_mv | | 16.2, 10.6 | 10.3, 5.9 | 22.6, 15.6 | 15.1, 11.8 | 16.5, 8.4 | 10.8, 6.2 | 21.1, 14.6 | |
+| sensor_cell, shield | dvout_mv | ≤ 10.5 (row 15) | 1.19 | 4.66 | 8.91 | 2.28 | 0.67 | 4.44 | 8.06 | none |
+| ota, ota_pm | pm_deg | ≥ 60 (target 65) | 73.3 | 78.3 | 73.0 | 72.9 | 74.9 | 79.0 | 72.1 | none |
+| | gain_db | | 34.3 | 33.4 | 33.8 | 40.3 | **21.9** | 33.4 | 33.8 | |
 
 The limits are the rows of `signoff/ebetrace.toml` and, where it has none,
 architecture §4 (hold droop, phase margin target, Vsense margin). The C_eff
@@ -324,25 +332,35 @@ band is that of the row bench's ceff_ff (a 1.10 spread), held here to the
 same quantity from the cell bench. Vsense at AOUT is not measured at the
 crossings. Its estimate is the cell output times the readout bench's
 smallest gain, held to the architecture's 158 mV. The cell bench's droop is
-the 1.0 fF cell's output over 4 µs of hold, which stands for the row's droop
-between the first and the last readout slot.
+the 1.0 fF cell's output from 100 ns into the hold to 4 µs later. It
+includes the cell's settling from the hold's first step, which the row's
+droop (first SAMPLE fall to last) leaves out, so it reads higher than the row
+(3.03 against 1.40 mV at tt, row bench of the same day and commit).
 
-At the three corners the cell already misses PH2 settling (0.32-0.81%),
-tracking at ff_hot (1.30 mV) and the hold droop at ff_hot (2.38 mV). The
-crossings add these:
+At the three corners the drawn cell misses PH2 settling at tt and ff_hot
+(0.36 and 0.42%), tracking at ff_hot (1.06 mV) and the cell bench's droop at
+all three (2.28-4.75 mV). The crossings add these:
 
-- ff_hot_1v62: the follower's loop gain at Y = VSTART falls to 21.9 dB (33-34 dB
-  at the three corners), Vsense at AOUT is estimated at 153.7 mV against the
-  158 mV budget (the row's 150 mV is met), and PH2 settling is 1.39% of the
-  step. It is the lowest Vsense and the highest C_eff of all seven corners.
-- ff_hot_rc_high: the phase margin is 64.7°, below the 65° target and above
-  the 60° row. Systematic OUT − Y is 1.24 mV.
-- Both fast and hot crossings put C_eff above the band's top (39.88 and
-  39.00 fF). Against the lowest, 36.49 fF at ss_cold_rc_low, the spread over
-  all seven corners is 1.09, inside the 1.10 budget.
+- ff_hot_1v62: the follower's loop gain at Y = VSTART falls to 21.9 dB
+  (33-34 dB at the three corners), PH2 settling is 0.97% of the step and
+  C_eff is 40.15 fF, above the band's top. Vsense at AOUT is estimated at
+  152.6 mV against the 158 mV budget (the row's 150 mV is met). It is the
+  lowest Vsense and the highest C_eff of all seven corners, and the only
+  corner whose droop stays under 2 mV (1.63 mV).
+- ff_hot_rc_high: systematic OUT − Y is 1.02 mV and PH2 settling 0.44% of the
+  step. C_eff is 38.68 fF, just inside the band.
+- ss_cold_1v98: PH2 settling is 0.32% of the step.
+- Over all seven corners C_eff runs from 36.14 fF (ss_cold_rc_low) to
+  40.15 fF (ff_hot_1v62), a spread of 1.11 against the 1.10 budget. Over the
+  specification's three corners the spread is 1.04.
+
+The phase margin is at least 72.1° and the shield figure at most 8.91 mV at
+every corner, so neither bench misses a limit or a target.
 
 The clock generator and the readout bench contain no kit resistor or
 capacitor, so their passives crossings equal ss_cold and ff_hot. `signoff
 sim` marks i_buf_ua as missed at ff_hot and ff_hot_rc_high although the row
-holds at tt alone. The lock was not compared for this configuration and
-`signoff run` was not used on it.
+holds at tt alone. It also prints the sensor cell's figures as met or missed
+on the schematic, although the netlist in each run folder is the extraction.
+The lock was not compared for this configuration and `signoff run` was not
+used on it.

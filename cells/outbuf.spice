@@ -10,10 +10,16 @@ XMF VDDA IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.5
 
 * sink, four short devices of about 0.92 uA each
 * Short devices keep the overlap into VBN near 4 fF. Each AOUT step kicks VBN,
-* which also biases every cell's tail and moves the floating Y (W 8 L 4
-* devices left 2-5 mV on the readouts).
-XMS1 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS4 OUT VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* which also biases every cell's tail and moves the floating Y, so the sink's
+* gates sit behind 1.3 Mohm and about 7 pF (tau near 9 us). The largest step
+* (602 to 1143 mV at ff_hot) had pulled every cell's output 3.5-4.2 mV low at
+* the next SAMPLE; behind the filter 0.4-0.5 mV.
+XMS1 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sink gate filter
+XRF VBN VBF VSSA sky130_fd_pr__res_xhigh_po_0p35 l=175
+XCF VSSA VBF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends outbuf

@@ -90,7 +90,7 @@ with the design failures.
      - The sum is written out and every term is taken to its floor (see
        R17).
      - ``sizing/budget.py``: 6.02 mV at ff_hot on the first cut;
-       ``model.noise_mv`` 3.48 mV at ff_hot (2026-12-23). Out of reach,
+       ``model.noise_mv`` 3.47 mV at ff_hot (2026-12-23). Out of reach,
        printed as unmet, ``ebetrace:spec:noise`` (see R17).
    * - R8
      - The input pair's gate capacitance couples its noise onto the
@@ -155,9 +155,12 @@ with the design failures.
        tens of millivolts over the readout.
      - medium
      - SR in standard Vt, L = 0.5 µm.
-     - ``row.droop_mv`` (row ``droop``): 2.06 mV at ff_hot, from the Y step
-       that starts the hold rather than leakage. Open,
-       ``ebetrace:spec:droop``.
+     - ``row.droop_mv`` (row ``droop``): 1.05 / 0.57 / 0.92 mV at ss_cold
+       / tt / ff_hot (``signoff sim signoff/ebetrace.toml row --corner C``,
+       2026-12-23), not leakage but the Y step that starts the hold. The
+       2.06 mV at ff_hot before was mostly the readout's AOUT steps
+       kicking VBN through the buffer's sink, now filtered (design failures,
+       item 22). Met.
    * - R16
      - Near VSTART, S1 conducts through its PMOS, and the bezel must not
        fall before that device has opened.
@@ -175,7 +178,7 @@ with the design failures.
      - ``sizing/budget.py`` before drawing (first cut 3.81, 4.82 and
        6.02 mV at ss_cold, tt and ff_hot); ``model.noise_mv`` (``signoff sim
        signoff/ebetrace.toml model --corner C``, 2026-12-23, readout band
-       from 10 kHz): 2.74 / 3.11 / 3.48 mV, its kT/C terms alone 1.56 /
+       from 10 kHz): 2.73 / 3.10 / 3.47 mV, its kT/C terms alone 1.56 /
        1.74 / 1.92 mV, the pair's gate coupling 1.61 / 1.85 / 2.08 mV.
        The finding holds: the pair's 270 fF to the tail, ten times C_Y,
        makes Y follow the tail node's noise while it floats. Five attempts
@@ -191,8 +194,8 @@ with the design failures.
        250 ns later, and benches read AOUT at SAMPLE's fall.
      - ``row.hold_margin_ns`` (row ``hold_margin``): 250.1 ns at worst.
        The controller bench checks the order (``ctrl.failures`` = 0), and
-       ``readout.settle_err_mv`` reads AOUT at SAMPLE's fall (0.86 mV at
-       ss_cold). Met.
+       ``readout.settle_err_mv`` reads AOUT at SAMPLE's fall (0.38 mV at
+       ff_hot, 2026-12-23). Met.
    * - R19
      - The first cut's offset is 45.2 mV σ at tt, about 1.6 mV of OTA
        offset times 21.

@@ -149,6 +149,27 @@ run outside the project).
     circuit fault is now the output follower's body tied to VSSA
     (`tests/faults/follower_body_on_rail.patch`), which the vsense row
     catches (143.8 mV at ss_cold).
+22. **Cell 4 read 3.3-3.6 mV below cell 0, which has the same finger, and
+    the hold droop missed at ff_hot (2.06 mV).** Cause: the readout's largest
+    AOUT step (cell 3 to cell 4, 602 to 1143 mV at ff_hot) kicked VBN through
+    the buffer sink's gate-drain overlap. VBN also biases every cell's tail,
+    and each floating Y follows its tail, so every cell's output sat 3.5 to
+    4.2 mV low at the next SAMPLE fall and recovered over about 1 µs. The
+    values of each cell at the eight SAMPLE falls of one row run
+    (`signoff sim signoff/ebetrace.toml row --corner ff_hot`, 2026-12-23,
+    waveform read slot by slot) showed the dip at slot 4 in all eight
+    outputs. Fix: the sink's gates sit behind a 1.3 MΩ poly resistor and a
+    6.7 pF MOS capacitor in the buffer. The same runs at ss_cold / tt /
+    ff_hot: droop 1.05 / 0.57 / 0.92 mV, cell 0 against cell 4 1.6 / 1.1 /
+    0.8 mV, readout settling 0.36 / 0.37 / 0.38 mV (it was 0.86 mV at
+    ss_cold). A 2 pF capacitor had left the readout settling at 1.07 /
+    1.13 mV at ss_cold / ff_hot, and 2 pF with 0.3 MΩ at 0.83 / 0.80 mV. The
+    filter's time constant is about 9 µs, so the buffer's current settles
+    about 45 µs after IBIAS is applied. Runs apart on copies of the row's run
+    folder at tt, before the fix, gave the same split: with the buffer's
+    sinks on an ideal copy of VBN, cell 0 read 1.33 mV above cell 4 in place
+    of 3.27 mV; with the mux's input fed from an ideal copy of cell 0's
+    output through reset and transfers, 2.75 mV.
 
 ## Rows with recorded attempts
 
@@ -199,17 +220,20 @@ the OTA's nodes, which had slowed the follower.
 
 ### Hold droop (`droop`, at most 2 mV)
 
-Best: 0.56 / 1.40 / 2.06 mV at ss_cold / tt / ff_hot (extracted cell).
+Met since 2026-12-23: 1.05 / 0.57 / 0.92 mV at ss_cold / tt / ff_hot (item
+22). Before that the best was 0.56 / 1.40 / 2.06 mV.
 
 1. Sink from W 8 L 4 copies: 2.03 mV at tt, 2.41 mV at ff_hot.
 2. Sink W 4 L 1: 1.35 mV at tt, 2.41 mV at ff_hot.
 3. Better-matched shift sink (W 1.68 L 16): 1.18 mV at tt, 2.35 mV at
    ff_hot.
 4. Reworked layout: 2.06 mV at ff_hot.
+5. Buffer sink behind its own filter (item 22): 0.92 mV at ff_hot.
 
-The hold starts with a PH1 rise and a CHOP edge, which step the isolated Y by
-about 15 mV at ff_hot, and the cell settles from that through the level
-shifter during the first slot.
+Most of the figure was not leakage. The readout's AOUT steps kicked VBN and
+every floating Y with it (item 22). What remains is mostly the hold's start:
+a PH1 rise and a CHOP edge step the isolated Y, and the cell settles from
+that through the level shifter during the first slot.
 
 ### Mismatch (`mismatch`, at most 20 mV sigma)
 
@@ -226,13 +250,13 @@ the offset gain of about 21 is the largest term.
    below 0.1 mV, so the drawn W 0.42 L 4 stays.
 ### Output noise (`noise`, at most 2 mV rms at n = 8)
 
-Best: model estimate 2.74 / 3.11 / 3.48 mV at ss_cold / tt / ff_hot
+Best: model estimate 2.73 / 3.10 / 3.47 mV at ss_cold / tt / ff_hot
 (`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, readout
 band from 10 kHz). Attempts 1 to 3 were run with the readout band from
 200 kHz, which gave 2.72 / 3.09 / 3.45 mV for the same design. The three kT/C
 terms alone, with the model's own C_Y, C_Xg and C_eff, give 1.56 / 1.74 /
 1.92 mV. The rest is mostly the pair's gate coupling onto the floating Y
-(1.85 mV at tt) and the readout in hold (1.48 mV), both from Y's noise while
+(1.85 mV at tt) and the readout in hold (1.46 mV), both from Y's noise while
 it floats.
 
 1. VBN filtered in the bias block (10 MΩ in series, ideal resistor, a
@@ -306,7 +330,7 @@ The bound, worked with the model's own terms. The row needs 2 mV where
 Vsense at ss_cold can fall to 150 mV, so it needs a ratio of Vsense to noise
 of at least 75 at ss_cold, 86 at tt and 95 at ff_hot (the transistors'
 Vsense of the model's runs, 163.1 / 186.0 / 207.4 mV, scaled to 150 mV at
-ss_cold). The design gives 59.5 / 59.8 / 59.6. No trial above raised the
+ss_cold). The design gives 59.7 / 59.9 / 59.8. No trial above raised the
 ratio without missing another row or making a missed row worse, and the
 best trial of all (the W 10 pair with the W 2 load, which misses mismatch
 and PH2 settling) gives 70.4 at tt. Taking the floating-Y terms (gate
@@ -316,7 +340,7 @@ coupling and readout) of that trial, scaled to the design's Vsense (1.29 and
 the sum at tt is still 2.40 mV. This floor rests on the trials and the
 scaling above, not on a closed form. The row
 is recorded out of reach within the specification's cell: it stays printed
-as unmet with its best figure, 2.74 / 3.11 / 3.48 mV. What would meet it is
+as unmet with its best figure, 2.73 / 3.10 / 3.47 mV. What would meet it is
 a change of the cell's structure, for instance an input device whose gate
 capacitance to the tail is small next to C_Y, with the offset trimmed.
 

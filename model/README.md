@@ -90,12 +90,13 @@ hold, while the shield's charge is zero whatever OUT is.
 ## Figures
 
 `signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, readout
-band from 10 kHz (model code of commit 84a4390 otherwise), extracted sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
+band from 10 kHz and the buffer's sink behind its filter (model code of commit
+84a4390 otherwise), extracted sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
 "transistors" is benches/cell.sp in the same run.
 
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| noise_mv (estimate) | 2.741 | 3.113 | 3.481 |
+| noise_mv (estimate) | 2.733 | 3.103 | 3.469 |
 | vsense_err_pct | 2.79 | 3.36 | 5.16 |
 | Vsense, model (mV) | 158.54 | 179.75 | 196.67 |
 | Vsense, transistors (mV) | 163.08 | 186.01 | 207.37 |
@@ -119,9 +120,9 @@ Noise terms at AOUT, in mV rms after 8 transfers:
 | OTA at S1's opening | 0.145 | 0.168 | 0.189 |
 | gate coupling | 1.607 | 1.854 | 2.085 |
 | pair 1/f | 0.450 | 0.517 | 0.590 |
-| readout in hold | 1.295 | 1.479 | 1.670 |
+| readout in hold | 1.278 | 1.460 | 1.646 |
 | kT/C terms alone | 1.559 | 1.737 | 1.915 |
-| sum | 2.741 | 3.113 | 3.481 |
+| sum | 2.733 | 3.103 | 3.469 |
 
 The noise row (at most 2 mV) is not met at any corner. The three kT/C terms
 alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.92 mV at ff_hot,

@@ -299,8 +299,10 @@ specification are given beside them from `signoff sim signoff/ebetrace.toml
 BENCH --corner CORNER`, run the same day at the same commit. The phase-margin
 bench simulates the OTA's schematic with the drawn cell's plate and OUT wiring
 loads from the plate include. The readout bench (colmux and outbuf, both
-schematics) ran the same way at all seven corners and repeated the earlier
-figures to the last digit shown. The clock generator's rows are from the
+schematics) ran the same way at all seven corners after the buffer's sink was
+put behind its own filter (2026-12-23, the design failures, item 22); its
+gains repeat the earlier figures, and its settling error, 0.06-0.86 mV
+before, is now 0.35-0.39 mV. The clock generator's rows are from the
 earlier run of 2026-12-22 (cells of commit 50fa4ad, benches of commit
 47f5213), and its cell and bench have changed only in comments since.
 
@@ -313,8 +315,8 @@ earlier run of 2026-12-22 (cells of commit 50fa4ad, benches of commit
 | | ph2_pulses, ph2_glitch, chop_edges | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | 8, 0, 8 | none |
 | | i_clkgen_ua | ≤ 2 at tt | 0.87 | 0.76 | 1.78 | 0.95 | 1.19 | 0.76 | 1.78 | none |
 | colmux and outbuf, readout | gain_min | ≥ 0.95 | 0.983 | 0.980 | 0.984 | 0.983 | 0.981 | 0.980 | 0.984 | none |
-| | settle_err_mv | ≤ 1 | 0.089 | 0.864 | 0.099 | 0.079 | 0.058 | 0.864 | 0.099 | none |
-| | i_buf_ua | ≤ 4 at tt | 3.69 | 3.30 | 4.04 | 3.46 | 3.90 | 3.30 | 4.04 | none (tt only) |
+| | settle_err_mv | ≤ 1 | 0.370 | 0.354 | 0.380 | 0.350 | 0.382 | 0.351 | 0.390 | none |
+| | i_buf_ua | ≤ 4 at tt | 3.70 | 3.31 | 4.05 | 3.47 | 3.91 | 3.31 | 4.05 | none (tt only) |
 | sensor_cell, cell | vsense_cell_mv | ≥ 150 | 186.0 | 163.1 | 207.4 | 204.6 | 155.5 | 172.1 | 197.0 | none |
 | | vsense_cell_mv × gain_min | ≥ 158 (row 150 at AOUT) | 182.8 | 159.9 | 203.9 | 201.1 | **152.6** | 168.7 | 193.8 | ff_hot_1v62 (budget) |
 | | C_eff from vsense_cell_mv (fF) | 35.2 to 38.72 | 37.19 | 38.22 | 36.68 | 37.20 | **40.15** | 36.14 | 38.68 | ff_hot_1v62 |

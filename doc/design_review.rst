@@ -109,14 +109,14 @@ with the design failures.
      - Offset budget restated, mirror area from the lvt coefficient (see
        R19).
      - ``mismatch`` bench, 30 fixed seeds, read at the hold's first SAMPLE
-       fall: 17.2 mV at tt (first cut 45.2 mV). Met. The architecture's
+       fall: 17.3 mV at tt (2026-12-23; first cut 45.2 mV). Met. The architecture's
        14 mV is open, ``offset_budget_14mv``.
    * - R10
      - A residual of OUT − Y at S2's opening is multiplied by the shield's
        ratio every transfer and fails the shield row.
      - medium
      - PH2 settling and phase margin checked at C_shield = 100 fF.
-     - ``shield.dvout_mv`` (8.9 mV at ff_hot), ``ota_pm.pm_deg`` at
+     - ``shield.dvout_mv`` (8.0 mV at ff_hot), ``ota_pm.pm_deg`` at
        100 fF with the drawn cell's plate and OUT wiring (at least 73.0°),
        ``cell.settle_pct``. Tightened by R21.
    * - R11
@@ -202,7 +202,7 @@ with the design failures.
      - high
      - The mirror is chopped every transfer and the pair is sized for
        σVos at most 0.45 mV.
-     - ``mismatch`` bench: 17.2 mV at tt, met; before the hold's chopper
+     - ``mismatch`` bench: 17.3 mV at tt, met; before the hold's chopper
        edge the mirror's share had not cancelled (23.7 mV there).
        ``ota_pm`` in both chop states (at least 73.0°). ``clkgen.chop_edges``, ``chop_edge_ns`` and
        ``chop_still_max_mv`` hold the toggle's timing and its rest state,
@@ -223,9 +223,11 @@ with the design failures.
      - high
      - Systematic tracking at most 1 mV and PH2 settling at most 0.3 % at
        every corner.
-     - Rows ``ph2_settling`` (0.20-0.42 %) and ``tracking`` (1.06 mV at
-       ff_hot), open with their attempts, and ``shield_margin`` (8.9 mV at
-       ff_hot), met. The specification's 15 mV shield row is met.
+     - Rows ``ph2_settling`` (0.25-0.27 %) and ``tracking`` (−0.60 to
+       0.97 mV), met since the shift sink went to L 4.5 (``signoff sim
+       signoff/ebetrace.toml cell --corner C``, 2026-12-23), and
+       ``shield_margin`` (8.0 mV at ff_hot), met. The specification's 15 mV
+       shield row is met.
    * - R22
      - At ss_cold the follower's input capacitance is flat over only
        0.32-0.375 V of a 0.5 V swing and climbs to 10-60 fF at the ends.
@@ -291,8 +293,9 @@ with the design failures.
        the pair's gate coupling and of the readout in hold added.
      - ``benches/cell_noise.sp`` and ``sizing/budget.py`` (every term), the
        ``shield`` bench, and ``model.noise_mv`` with every term at every
-       corner (``signoff sim signoff/ebetrace.toml model``, model code of
-       commit 84a4390). Open, ``ebetrace:spec:noise``.
+       corner (``signoff sim signoff/ebetrace.toml model``, 2026-12-23).
+       Out of reach within the specification's cell, printed as unmet,
+       ``ebetrace:spec:noise`` (see R17).
    * - R29
      - At ss_cold the plain follower and a 10 fF MIM take C_eff to about
        42 fF and Vsense to about 146 mV.

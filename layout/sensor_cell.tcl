@@ -10,7 +10,7 @@ set output [expr {[info exists ::env(CELL_GDS)] ? $::env(CELL_GDS) : "build/gds/
 # sizes that follow the schematic
 set cm_width 1.3
 set sink_width 0.42
-set sink_length 4
+set sink_length 4.5
 
 # ---- drawing helpers, all in um ----
 

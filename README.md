@@ -40,35 +40,33 @@ extraction on its own (`signoff run signoff/sensor_cell.toml`: plate to shield
 extracted sensor cell and every other block from its schematic, so a figure of
 a bench holding sensor cells is marked extracted. The OTA alone (`ota_pm`),
 the clock generator, the readout path and the controller are schematic. Runs:
-`signoff sim signoff/ebetrace.toml BENCH --corner C`, 2026-12-22, commit
-8e2ce4e; the clock generator and controller figures are from `.ci/run`
-at commit f77388a (those blocks have not changed since). After the buffer's
-sink was put behind its own filter (2026-12-23), the row, row16, readout and
-model figures were run again at every corner the same way. `.ci/run` on a clean
-clone at commit 7866cd6 (2026-12-23) gave the same figures: SIGNOFF OPEN with
-32 of 36 specification items met, every planted fault caught. The limits are the
+`signoff sim signoff/ebetrace.toml BENCH --corner C`, 2026-12-23, after the
+buffer's sink filter and the shift sink at L 4.5 (every bench that holds
+the sensor cell, the readout and the model, at every corner); the clock
+generator and controller figures are from `.ci/run` at commit f77388a
+(those blocks have not changed since). The limits are the
 specification's. Rows below the line are the project's own, from the
 architecture's budgets.
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 189.2 mV | 165.0 mV | 212.3 mV | ≥ 150 mV | met (extracted) |
-| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 1.2 mV | 4.7 mV | 8.9 mV | ≤ 15 mV | met (extracted) |
-| linearity (`row.lin_err_pct`) | 1.04 % | 0.76 % | 1.58 % | ≤ 3 % | met (extracted) |
-| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 17.2 mV | – | – | ≤ 20 mV | met (extracted; first cut 45.2 mV) |
+| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 189.3 mV | 165.0 mV | 212.4 mV | ≥ 150 mV | met (extracted) |
+| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 0.7 mV | 4.9 mV | 8.0 mV | ≤ 15 mV | met (extracted) |
+| linearity (`row.lin_err_pct`) | 1.01 % | 0.75 % | 1.54 % | ≤ 3 % | met (extracted) |
+| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 17.3 mV | – | – | ≤ 20 mV | met (extracted; first cut 45.2 mV) |
 | output noise, estimate (`model.noise_mv`) | 3.10 mV | 2.73 mV | 3.47 mV | ≤ 2 mV | **missed**, out of reach (model; pending) |
-| OTA phase margin, both chop states, drawn loads (`ota_pm.pm_deg`) | 73.3° | 78.3° | 73.0° | ≥ 60° | met (schematic OTA) |
+| OTA phase margin, both chop states, drawn loads (`ota_pm.pm_deg`) | 73.4° | 78.5° | 73.0° | ≥ 60° | met (schematic OTA) |
 | row current (`row.i_row_ua`), bezel apart | 22.5 µA | 21.6 µA | 24.2 µA | ≤ 25 µA | met (extracted) |
-| model agreement, Vsense at n = 8 (`model.vsense_err_pct`) | 3.4 % | 2.8 % | 5.2 % | ≤ 10 % | met (model against extracted) |
+| model agreement, Vsense at n = 8 (`model.vsense_err_pct`) | 3.6 % | 3.0 % | 5.3 % | ≤ 10 % | met (model against extracted) |
 | controller bench and reset test (`ctrl`) | 0 failures, 0 unknown | | | 0 | met |
 | controller flow, slow and fast Liberty, 5 % derate (`flow`) | setup 147.4 ns, hold 0.185 ns, 0 violations | | | slack ≥ 0, 0 violations | met (routed; `signoff sim signoff/ebetrace.toml flow`, commit fc679c5) |
-| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 218.0 mV | 193.3 mV | 235.1 mV | ≥ 150 mV | met (extracted) |
-| stretch: first step (`row.step_ratio_pct`) | 8.2 % | 4.8 % | 12.5 % | ≤ 10 % | missed at ff_hot (stretch, gates nothing) |
+| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 218.4 mV | 193.6 mV | 235.9 mV | ≥ 150 mV | met (extracted) |
+| stretch: first step (`row.step_ratio_pct`) | 8.5 % | 4.9 % | 12.8 % | ≤ 10 % | missed at ff_hot (stretch, gates nothing) |
 | C_eff of the island (`row.ceff_ff`) | 37.0 fF | 38.1 fF | 36.5 fF | 35.2-38.72 fF (ratio 1.10) | met (extracted) |
-| PH2 settling at S2's opening (`cell.settle_pct`) | 0.36 % | 0.20 % | 0.42 % | ≤ 0.3 % | **missed** at tt and ff_hot (pending) |
-| OUT − Y at S2's opening, mean (`cell.sys_mv`) | 0.16 mV | −0.56 mV | 1.06 mV | ±1 mV | **missed** at ff_hot (pending) |
-| shield with 30 % margin | 1.2 mV | 4.7 mV | 8.9 mV | ≤ 10.5 mV | met (extracted) |
-| hold droop (`row.droop_mv`) | 0.57 mV | 1.05 mV | 0.92 mV | ≤ 2 mV | met (extracted) |
+| PH2 settling at S2's opening (`cell.settle_pct`) | 0.26 % | 0.25 % | 0.27 % | ≤ 0.3 % | met (extracted) |
+| OUT − Y at S2's opening, mean (`cell.sys_mv`) | 0.10 mV | −0.60 mV | 0.97 mV | ±1 mV | met (extracted) |
+| shield with 30 % margin | 0.7 mV | 4.9 mV | 8.0 mV | ≤ 10.5 mV | met (extracted) |
+| hold droop (`row.droop_mv`) | 0.51 mV | 1.07 mV | 0.83 mV | ≤ 2 mV | met (extracted) |
 | hold margin, SAMPLE fall to next SEL change (`row.hold_margin_ns`) | 250.2 ns | 250.3 ns | 250.1 ns | ≥ 100 ns | met |
 | readout at SAMPLE's fall (`readout.settle_err_mv`) | 0.37 mV | 0.35 mV | 0.38 mV | ≤ 1 mV | met (schematic) |
 | non-overlap / bezel fall margin / CHOP edge (worst, ff_hot) | | | 6.5 / 6.1 / 6.9 ns | ≥ 5 / 3 / 5 ns | met (schematic) |

@@ -151,16 +151,15 @@ hold margin, readout settling).
 
 ## Results
 
-Every figure below was run at commit ef3b89b, between 23:45 on 2026-12-22
-and 00:01 on 2026-12-23 (UTC), one corner a run, as `signoff sim
+Every figure below was run one corner a run, as `signoff sim
 signoff/ebetrace.toml BENCH --corner C` (the controller bench without a
-corner), after `make rtl` and `sh layout/build.sh plate`. The model's
-figures come from `signoff sim signoff/ebetrace.toml model --corner C`
-(2026-12-23, model code of commit 84a4390 with the readout band from
-10 kHz). The buffer's sink was put behind its own filter on 2026-12-23
-(the design failures, item 22); the figures of the row, row16, readout and
-model benches were run again after it, at every corner, and replace those of
-commit ef3b89b. The flow's
+corner), after `make rtl` and `sh layout/build.sh plate`. The benches that
+hold the sensor cell, the readout bench and the model ran on 2026-12-23
+after the buffer's sink filter (the design failures, item 22) and the shift
+sink at L 4.5, the model with the readout band from 10 kHz (model code of
+commit 84a4390 otherwise). The clock generator's and the controller's
+figures are from commit ef3b89b (2026-12-22), and those blocks have not
+changed since. The flow's
 figures come from `signoff sim signoff/ebetrace.toml flow` (2026-12-22,
 commit fc679c5; slow corner ss_n40C_1v60, fast corner ff_n40C_1v95, the
 kit's nearest Liberty views). Each
@@ -176,21 +175,21 @@ model or, for the controller, of its SystemVerilog model.
 | row | figure | limit | worst (corner) | basis | bench | status |
 |---|---|---|---|---|---|---|
 | Vsense, 0.5 against 1.0 fF, n = 8, at AOUT | `row.vsense_mv` | ≥ 150 mV | 165.0 mV (ss_cold) | extracted | `row` | met |
-| main function at tt | `row.vsense_mv` | ≥ 150 mV | 189.2 mV (tt) | extracted | `row` | met |
-| shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 8.9 mV (ff_hot) | extracted | `shield` | met |
-| linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.58 % (ff_hot) | extracted | `row` | met |
-| cell-to-cell sigma, 1 fF, 30 fixed seeds | `mismatch.vout_mv` | ≤ 20 mV | 17.2 mV (tt) | extracted | `mismatch` | met |
+| main function at tt | `row.vsense_mv` | ≥ 150 mV | 189.3 mV (tt) | extracted | `row` | met |
+| shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 8.0 mV (ff_hot) | extracted | `shield` | met |
+| linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.54 % (ff_hot) | extracted | `row` | met |
+| cell-to-cell sigma, 1 fF, 30 fixed seeds | `mismatch.vout_mv` | ≤ 20 mV | 17.3 mV (tt) | extracted | `mismatch` | met |
 | output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | 3.47 mV (ff_hot; 2.73 / 3.10 mV at ss_cold / tt) | model (estimate from .noise and kT/C) | `model` | **missed**, out of reach (pending) |
 | OTA phase margin, C_shield 100 fF, drawn loads | `ota_pm.pm_deg` | ≥ 60° | 73.0° (ff_hot) | schematic OTA, extracted loads | `ota_pm` | met |
 | row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 22.5 µA (tt) | extracted | `row` | met |
-| model against transistors, Vsense at n = 8 | `model.vsense_err_pct` | ≤ 10 % | 5.2 % (ff_hot) | model against extracted | `model` | met |
+| model against transistors, Vsense at n = 8 | `model.vsense_err_pct` | ≤ 10 % | 5.3 % (ff_hot) | model against extracted | `model` | met |
 | controller bench, failed checks | `ctrl.failures` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
 | controller reset test, unknown outputs | `ctrl.unknown_outputs` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
 | controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | 147.4 ns (slow) | routed, sky130_fd_sc_hd | `flow` | met |
 | controller hold slack, slow and fast, 5 % derate | `flow.hold_slack_ns` | ≥ 0 ns | 0.185 ns (fast) | routed, sky130_fd_sc_hd | `flow` | met |
 | controller routing and DRC violations | `flow.violations` | 0 | 0 | routed, sky130_fd_sc_hd | `flow` | met |
-| stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 193.3 mV (ss_cold) | extracted | `row16` | met |
-| stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 12.5 % (ff_hot) | extracted | `row` | missed at ff_hot (gates nothing) |
+| stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 193.6 mV (ss_cold) | extracted | `row16` | met |
+| stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 12.8 % (ff_hot) | extracted | `row` | missed at ff_hot (gates nothing) |
 
 The mismatch row ran on the extracted cell, which is what the row's
 configuration simulates, and not on the schematic that the specification
@@ -213,7 +212,7 @@ These rows carry the architecture's budgets (architecture, §4 Budgets).
 | CHOP at rest through reset and hold | `clkgen.chop_still_max_mv` | ≤ 100 mV | 0.075 mV (ff_hot) | schematic | `clkgen` | met |
 | transfers counted, n = 8 | `row.n_steps` | 8 | 8 (every corner) | extracted | `row` | met |
 | transfers counted, n = 16 | `row16.n_steps` | 16 | 16 (every corner) | extracted | `row16` | met |
-| hold droop, first to last SAMPLE fall | `row.droop_mv` | ≤ 2 mV | 1.05 mV (ss_cold) | extracted | `row` | met |
+| hold droop, first to last SAMPLE fall | `row.droop_mv` | ≤ 2 mV | 1.07 mV (ss_cold) | extracted | `row` | met |
 | hold margin, SAMPLE fall to next SEL change | `row.hold_margin_ns` | ≥ 100 ns | 250.1 ns (ff_hot) | extracted | `row` | met |
 | buffer gain, cell to AOUT | `readout.gain_min` | ≥ 0.95 | 0.980 (ss_cold) | schematic | `readout` | met |
 | readout at SAMPLE's fall against final | `readout.settle_err_mv` | ≤ 1 mV | 0.38 mV (ff_hot) | schematic | `readout` | met |
@@ -221,12 +220,12 @@ These rows carry the architecture's budgets (architecture, §4 Budgets).
 | C_eff, lower end | `row.ceff_ff` | ≥ 35.2 fF | 36.5 fF (ff_hot) | extracted | `row` | met |
 | C_eff, upper end | `row.ceff_ff` | ≤ 38.72 fF | 38.1 fF (ss_cold) | extracted | `row` | met |
 | Vsense at the cell outputs, 0.5 against 1.0 fF | `cell.vsense_cell_mv` | ≥ 150 mV | 163.1 mV (ss_cold) | extracted | `cell` | met |
-| PH2 settling at S2's opening, 1 fF | `cell.settle_pct` | ≤ 0.3 % of step | 0.42 % (ff_hot) | extracted | `cell` | **missed** at tt and ff_hot |
-| OUT − Y at S2's opening, mean | `cell.sys_mv` | −1 to 1 mV | 1.06 mV (ff_hot) | extracted | `cell` | **missed** at ff_hot |
-| shield with 30 % margin | `shield.dvout_mv` | ≤ 10.5 mV | 8.9 mV (ff_hot) | extracted | `shield` | met |
+| PH2 settling at S2's opening, 1 fF | `cell.settle_pct` | ≤ 0.3 % of step | 0.27 % (ff_hot) | extracted | `cell` | met |
+| OUT − Y at S2's opening, mean | `cell.sys_mv` | −1 to 1 mV | 0.97 mV (ff_hot) | extracted | `cell` | met |
+| shield with 30 % margin | `shield.dvout_mv` | ≤ 10.5 mV | 8.0 mV (ff_hot) | extracted | `shield` | met |
 
 Two cells with the same finger read within 0.2 mV of each other, except
-cell 0, which reads 0.8 / 1.1 / 1.6 mV above cell 4 at ff_hot / tt / ss_cold
+cell 0, which reads 0.7 / 1.0 / 1.5 mV above cell 4 at ff_hot / tt / ss_cold
 (the row runs above). Cell 0 stays on the column mux through the reset and
 the transfers. About 0.5 mV of the difference at tt comes from the load of
 the mux and the buffer's input on it then (a copy of the row run whose mux
@@ -282,12 +281,10 @@ failures (Rows with recorded attempts).
 | item | why |
 |---|---|
 | noise | the model's estimate is 2.73 / 3.10 / 3.47 mV at ss_cold / tt / ff_hot. Its three kT/C terms alone give 1.56 / 1.74 / 1.92 mV. The rest is mostly Y's noise while it floats: the input pair's gate capacitance to the tail, ten times Y's own, makes Y follow the tail node's noise. Every way found of lowering it costs PH2 settling, tracking or the mismatch row, so the row is recorded out of reach within this cell (design failures, Output noise). |
-| PH2 settling | the level shifter's pole on the mirror gate leaves a slow tail. More shifter current raises the shift, and with it the systematic OUT − Y at ff_hot. |
-| tracking | the OTA's loop gain falls to 34 dB at the top of the range, where the mirror's output device nears triode |
 | first step (stretch) | missed at ff_hot, gates nothing |
 
 Three budgets of the architecture that no sign-off row judges also stand in
 `signoff/pending` with their figures: the follower's flat input range at
 ss_cold, the OTA loop gain (33.4-46.5 dB over the signal window against
 54 dB, carried in Vsense, which meets its row) and the offset budget
-(17.2 mV against 14 mV, while the specification's 20 mV row is met).
+(17.3 mV against 14 mV, while the specification's 20 mV row is met).

@@ -174,11 +174,15 @@ run outside the project).
 ## Rows with recorded attempts
 
 Figures on the extracted cell come from `signoff sim signoff/ebetrace.toml
-BENCH --corner C` (2026-12-22, commit 8e2ce4e).
+BENCH --corner C` (2026-12-22, commit 8e2ce4e, and for the figures marked
+2026-12-23 that day, after the buffer's sink filter and the shift sink at
+L 4.5).
 
 ### PH2 settling (`ph2_settling`, at most 0.3 % of the step)
 
-Best: 0.20 / 0.36 / 0.42 % at ss_cold / tt / ff_hot (extracted cell).
+Met since 2026-12-23: 0.25 / 0.26 / 0.27 % at ss_cold / tt / ff_hot
+(extracted cell, shift sink at L 4.5, attempt 5). Before that the best was
+0.20 / 0.36 / 0.42 %.
 
 1. Mirror W 12 L 8 behind the W 16 shifter: 1.1-2.3 % (scratch cell runs).
 2. Mirror W 2 L 4, shifter W 80 at 50 nA: 0.25 / 0.47 / 0.75 % (scratch),
@@ -187,16 +191,27 @@ Best: 0.20 / 0.36 / 0.42 % at ss_cold / tt / ff_hot (extracted cell).
    tt / ff_hot, but the shield figure at ff_hot rose to 16.4 mV, over the
    specification's 15 mV. Reverted.
 4. Reworked layout (OUT kept off D1 and G): 0.20 / 0.36 / 0.42 %.
+5. Less shifter current: the sink's length swept from L 4 to 6 on copies of
+   the extracted cell's run folders (cell bench, every corner, 2026-12-23).
+   At ff_hot the figure was 0.42, 0.34, 0.27, 0.34, 0.40, 0.50 and 0.57 % at
+   L 4, 4.25, 4.5, 4.75, 5, 5.5 and 6; at ss_cold it rose steadily from 0.20
+   to 0.37 %. L 4.5 was drawn and extracted: 0.25 / 0.26 / 0.27 %.
 
-The tail is the level shifter's pole on the mirror gate. Making it faster
-costs shift, and shift costs tracking at ff_hot (item 11). A smaller mirror
+The tail is the level shifter's pole on the mirror gate. Attempt 3 made the
+shifter faster and the figure worse at ff_hot; attempt 5 went the other way.
+The figure is the largest change of OUT − Y from S2's opening to the end of
+the next PH1, and below L 4.5 one sign of that change sets it, above L 4.5
+the other, so it has a minimum near L 4.5 at ff_hot. The margin is small
+(0.27 against 0.3 %). A smaller mirror
 (W 1 L 2 or W 1.5 L 3, a quarter or half of the gate) left the settling at
 ff_hot at 0.81-0.82 % on the schematic and raised the shield figure to
 16.3 and 13.4 mV.
 
 ### Tracking (`tracking`, mean OUT − Y at S2's opening within ±1 mV)
 
-Best: −0.56 / 0.16 / 1.06 mV at ss_cold / tt / ff_hot (extracted cell).
+Met since 2026-12-23: −0.60 / 0.10 / 0.97 mV at ss_cold / tt / ff_hot
+(extracted cell, shift sink at L 4.5, the PH2 settling section's attempt 5).
+Before that the best was −0.56 / 0.16 / 1.06 mV.
 
 1. W 16 shifter, VSTART 0.65 V + 0.41 vdd: 2.5 mV at ff_hot.
 2. Same, VSTART 0.115 V + 0.74 vdd: 1.15 mV at ff_hot.
@@ -205,16 +220,18 @@ Best: −0.56 / 0.16 / 1.06 mV at ss_cold / tt / ff_hot (extracted cell).
 4. VSTART at ff_hot raised from 1.58 to 1.60 V (run folder of the cell and row
    benches at ff_hot with the value changed): 0.90 mV, but settling rose to
    0.49 % and linearity from 1.95 to 2.31 %. Not taken.
+5. Shift sink at L 4.5 (less shifter current, so D1 sits lower at ff_hot):
+   0.97 mV at ff_hot. L 5 and 6 gave 0.88 and 0.76 mV but settling 0.40 and
+   0.57 %.
 
-The loop gain is 33-46 dB over the window, 34 dB at its top, where the
-mirror's output device is near triode. Reaching 1 mV at ff_hot needs the
-staircase higher (which compresses the top of the range) or more gain at the
-top (see the OTA loop gain below).
+The margin is small (0.97 against 1 mV). The loop gain is 33-46 dB over the
+window, 34 dB at its top, where the mirror's output device is near triode, so
+more margin needs more gain at the top (see the OTA loop gain below).
 
 ### Shield margin (`shield_margin`, at most 10.5 mV)
 
-Met on the extracted cell: 1.2 / 4.7 / 8.9 mV at tt / ss_cold / ff_hot.
-On the schematic the best had been 11.2 mV at ff_hot (20.7, 10.1 and 11.2 mV
+Met on the extracted cell: 0.70 / 4.95 / 8.03 mV at tt / ss_cold / ff_hot
+(shift sink at L 4.5; 1.2 / 4.7 / 8.9 mV at L 4). On the schematic the best had been 11.2 mV at ff_hot (20.7, 10.1 and 11.2 mV
 over three attempts). The reworked layout removed most of OUT's coupling to
 the OTA's nodes, which had slowed the follower.
 
@@ -237,7 +254,7 @@ that through the level shifter during the first slot.
 
 ### Mismatch (`mismatch`, at most 20 mV sigma)
 
-Met: 17.2 mV at tt on the extracted cell (item 20). The architecture's 14 mV
+Met: 17.3 mV at tt on the extracted cell (2026-12-23, item 20). The architecture's 14 mV
 budget is still missed (`offset_budget_14mv`). Gate offsets of 10 mV on each
 device in turn (the bench's run folder with mismatch off) gave output moves of
 205 and 213 mV for the two pair devices, 6 mV for one mirror device in hold,

@@ -291,12 +291,12 @@ transistors. `sizing/crossings.toml` adds them to the project's configuration
 | ff_hot_rc_high | ff | 1.98 | 85 | high |
 
 The sensor cell's own benches (cell, shield) and the OTA's phase-margin bench
-ran once at each crossing on 2026-12-23 at commit 6f46290, with the sensor
-cell taken from its extraction (`sh layout/build.sh plate`, whose plate
+ran once at each crossing on 2026-12-23, with the shift sink at L 4.5 and
+the sensor cell taken from its extraction (`sh layout/build.sh plate`, whose plate
 include equals the committed one): `signoff sim sizing/crossings.toml BENCH
 --corner CORNER --out build/crossings/CORNER/BENCH`. The three corners of the
 specification are given beside them from `signoff sim signoff/ebetrace.toml
-BENCH --corner CORNER`, run the same day at the same commit. The phase-margin
+BENCH --corner CORNER`, run the same day on the same design. The phase-margin
 bench simulates the OTA's schematic with the drawn cell's plate and OUT wiring
 loads from the plate include. The readout bench (colmux and outbuf, both
 schematics) ran the same way at all seven corners after the buffer's sink was
@@ -317,15 +317,15 @@ earlier run of 2026-12-22 (cells of commit 50fa4ad, benches of commit
 | colmux and outbuf, readout | gain_min | ≥ 0.95 | 0.983 | 0.980 | 0.984 | 0.983 | 0.981 | 0.980 | 0.984 | none |
 | | settle_err_mv | ≤ 1 | 0.370 | 0.354 | 0.380 | 0.350 | 0.382 | 0.351 | 0.390 | none |
 | | i_buf_ua | ≤ 4 at tt | 3.70 | 3.31 | 4.05 | 3.47 | 3.91 | 3.31 | 4.05 | none (tt only) |
-| sensor_cell, cell | vsense_cell_mv | ≥ 150 | 186.0 | 163.1 | 207.4 | 204.6 | 155.5 | 172.1 | 197.0 | none |
-| | vsense_cell_mv × gain_min | ≥ 158 (row 150 at AOUT) | 182.8 | 159.9 | 203.9 | 201.1 | **152.6** | 168.7 | 193.8 | ff_hot_1v62 (budget) |
-| | C_eff from vsense_cell_mv (fF) | 35.2 to 38.72 | 37.19 | 38.22 | 36.68 | 37.20 | **40.15** | 36.14 | 38.68 | ff_hot_1v62 |
-| | sys_mv | \|·\| ≤ 1 | 0.16 | −0.56 | **1.06** | 0.28 | −0.11 | −0.51 | **1.02** | ff_hot, ff_hot_rc_high |
-| | settle_pct | ≤ 0.3 | **0.36** | 0.20 | **0.42** | **0.32** | **0.97** | 0.22 | **0.44** | every corner but ss_cold and ss_cold_rc_low |
-| | droop_mv | ≤ 2 | **3.03** | **2.28** | **4.75** | **3.40** | 1.63 | **2.83** | **4.49** | every corner but ff_hot_1v62 |
-| | swap_step_mv, hold_step_mv | | 16.2, 10.6 | 10.3, 5.9 | 22.6, 15.6 | 15.1, 11.8 | 16.5, 8.4 | 10.8, 6.2 | 21.1, 14.6 | |
-| sensor_cell, shield | dvout_mv | ≤ 10.5 (row 15) | 1.19 | 4.66 | 8.91 | 2.28 | 0.67 | 4.44 | 8.06 | none |
-| ota, ota_pm | pm_deg | ≥ 60 (target 65) | 73.3 | 78.3 | 73.0 | 72.9 | 74.9 | 79.0 | 72.1 | none |
+| sensor_cell, cell | vsense_cell_mv | ≥ 150 | 186.1 | 163.1 | 207.4 | 204.6 | 155.6 | 172.1 | 197.1 | none |
+| | vsense_cell_mv × gain_min | ≥ 158 (row 150 at AOUT) | 182.8 | 159.9 | 204.0 | 201.2 | **152.7** | 168.8 | 193.9 | ff_hot_1v62 (budget) |
+| | C_eff from vsense_cell_mv (fF) | 35.2 to 38.72 | 37.19 | 38.21 | 36.67 | 37.19 | **40.12** | 36.13 | 38.67 | ff_hot_1v62 |
+| | sys_mv | \|·\| ≤ 1 | 0.10 | −0.60 | 0.97 | 0.23 | −0.19 | −0.55 | 0.92 | none |
+| | settle_pct | ≤ 0.3 | 0.26 | 0.25 | 0.27 | 0.25 | **0.82** | 0.27 | 0.28 | ff_hot_1v62 |
+| | droop_mv | ≤ 2 | **2.91** | **2.24** | **4.45** | **3.38** | 1.38 | **2.78** | **4.22** | every corner but ff_hot_1v62 |
+| | swap_step_mv, hold_step_mv | | 16.3, 10.5 | 10.3, 5.9 | 22.6, 15.5 | 15.1, 11.8 | 16.5, 8.4 | 10.8, 6.2 | 21.2, 14.6 | |
+| sensor_cell, shield | dvout_mv | ≤ 10.5 (row 15) | 0.70 | 4.95 | 8.03 | 1.92 | 1.35 | 4.74 | 7.24 | none |
+| ota, ota_pm | pm_deg | ≥ 60 (target 65) | 73.4 | 78.5 | 73.0 | 73.1 | 74.9 | 79.1 | 72.1 | none |
 | | gain_db | | 34.3 | 33.4 | 33.8 | 40.3 | **21.9** | 33.4 | 33.8 | |
 
 The limits are the rows of `signoff/ebetrace.toml` and, where it has none,
@@ -337,26 +337,29 @@ smallest gain, held to the architecture's 158 mV. The cell bench's droop is
 the 1.0 fF cell's output from 100 ns into the hold to 4 µs later. It
 includes the cell's settling from the hold's first step, which the row's
 droop (first SAMPLE fall to last) leaves out, so it reads higher than the row
-(3.03 against 1.40 mV at tt, row bench of the same day and commit).
+(2.91 against 0.51 mV at tt, row bench of the same day and design).
 
-At the three corners the drawn cell misses PH2 settling at tt and ff_hot
-(0.36 and 0.42%), tracking at ff_hot (1.06 mV) and the cell bench's droop at
-all three (2.28-4.75 mV). The crossings add these:
+At the three corners the drawn cell meets PH2 settling (0.25-0.27 %) and
+tracking (−0.60 to 0.97 mV) and misses the cell bench's droop at all three
+(2.24-4.45 mV), which the row's droop row does not share. The crossings add
+these:
 
 - ff_hot_1v62: the follower's loop gain at Y = VSTART falls to 21.9 dB
-  (33-34 dB at the three corners), PH2 settling is 0.97% of the step and
-  C_eff is 40.15 fF, above the band's top. Vsense at AOUT is estimated at
-  152.6 mV against the 158 mV budget (the row's 150 mV is met). It is the
+  (33-34 dB at the three corners), PH2 settling is 0.82 % of the step and
+  C_eff is 40.12 fF, above the band's top. Vsense at AOUT is estimated at
+  152.7 mV against the 158 mV budget (the row's 150 mV is met). It is the
   lowest Vsense and the highest C_eff of all seven corners, and the only
-  corner whose droop stays under 2 mV (1.63 mV).
-- ff_hot_rc_high: systematic OUT − Y is 1.02 mV and PH2 settling 0.44% of the
-  step. C_eff is 38.68 fF, just inside the band.
-- ss_cold_1v98: PH2 settling is 0.32% of the step.
-- Over all seven corners C_eff runs from 36.14 fF (ss_cold_rc_low) to
-  40.15 fF (ff_hot_1v62), a spread of 1.11 against the 1.10 budget. Over the
+  corner whose cell-bench droop stays under 2 mV (1.38 mV).
+- Over all seven corners C_eff runs from 36.13 fF (ss_cold_rc_low) to
+  40.12 fF (ff_hot_1v62), a spread of 1.11 against the 1.10 budget. Over the
   specification's three corners the spread is 1.04.
 
-The phase margin is at least 72.1° and the shield figure at most 8.91 mV at
+Before the shift sink went from L 4 to L 4.5 (same day), PH2 settling was
+0.36 / 0.20 / 0.42 % at tt / ss_cold / ff_hot, 0.97 % at ff_hot_1v62 and
+0.44 % at ff_hot_rc_high, and OUT − Y was 1.06 mV at ff_hot and 1.02 mV at
+ff_hot_rc_high.
+
+The phase margin is at least 72.1° and the shield figure at most 8.03 mV at
 every corner, so neither bench misses a limit or a target.
 
 The clock generator and the readout bench contain no kit resistor or

@@ -143,7 +143,7 @@ it, and recovers before SAMPLE falls (Figure 1).
 (SHIELD0..SHIELD3, fingers 0.2, 0.5, 1.0 and 1.5 fF) through reset, the eight
 transfers and the hold. Bottom: AOUT with SAMPLE, and the readouts at
 SAMPLE's falls. Run: `signoff sim signoff/ebetrace.toml row --corner tt`,
-2026-12-23, commit eb8b516, extracted cell; drawn by `make plots`.*
+2026-12-23, commit 4f3d402, extracted cell; drawn by `make plots`.*
 
 The timing rules that the clock generator and the readout must hold are rows
 of the results below (non-overlap, bezel fall margin, bezel edge, CHOP edge,

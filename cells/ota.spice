@@ -38,7 +38,7 @@ XTBD1P DB CHOP D1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12
 * from the staircase and adds systematic OUT - Y (shield 10.9 mV at W 40,
 * 8.5 mV at W 80, cell bench at ff_hot)
 XM6 VDDA D1 G G sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=11.6 as=11.6 pd=82.3 ps=82.3
-* shift sink, just under 50 nA from the unit (W 0.42 against 8)
+* shift sink, 43 nA at tt from the unit (W 0.42 L 4.5 against W 8 L 4)
 * L 4.5 puts PH2 settling at its smallest at ff_hot: a sweep of L 4 to 6 on
 * the extracted cell gave 0.42, 0.27, 0.40 and 0.57 % at L 4, 4.5, 5 and 6,
 * and OUT - Y at ff_hot falls as the current does (1.06 mV at L 4, 0.97 at 4.5)

@@ -9,11 +9,11 @@
 XMF VDDA IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * sink, four short devices of about 0.92 uA each
-* Short devices keep the overlap into VBN near 4 fF. Each AOUT step kicks VBN,
-* which also biases every cell's tail and moves the floating Y, so the sink's
-* gates sit behind 1.3 Mohm and about 7 pF (tau near 9 us). The largest step
-* (602 to 1143 mV at ff_hot) had pulled every cell's output 3.5-4.2 mV low at
-* the next SAMPLE; behind the filter 0.4-0.5 mV.
+* Short devices keep the gate-drain overlap near 4 fF. Each AOUT step kicks
+* the gates through it, and VBN also biases every cell's tail and moves the
+* floating Y, so the gates sit behind 1.3 Mohm and about 7 pF (tau near 9 us).
+* The largest step (602 to 1143 mV at ff_hot) had pulled every cell's output
+* 3.5-4.2 mV low at the next SAMPLE; behind the filter about 0.4 mV.
 XMS1 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -44,7 +44,10 @@ the clock generator, the readout path and the controller are schematic. Runs:
 buffer's sink filter and the shift sink at L 4.5 (every bench that holds
 the sensor cell, the readout and the model, at every corner); the clock
 generator and controller figures are from `.ci/run` at commit f77388a
-(those blocks have not changed since). The limits are the
+(those blocks have not changed since). `.ci/run` on a clean clone at commit
+9d016eb (2026-12-23) gave SIGNOFF PASS for the sensor cell and SIGNOFF OPEN
+for the row with 35 of 36 specification items met, the noise row open, and
+every planted fault caught. The limits are the
 specification's. Rows below the line are the project's own, from the
 architecture's budgets.
 

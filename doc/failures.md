@@ -269,8 +269,9 @@ the offset gain of about 21 is the largest term.
 
 Best: model estimate 2.73 / 3.10 / 3.47 mV at ss_cold / tt / ff_hot
 (`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, readout
-band from 10 kHz). Attempts 1 to 3 were run with the readout band from
-200 kHz, which gave 2.72 / 3.09 / 3.45 mV for the same design. The three kT/C
+band from 10 kHz, the buffer's sink filter and the shift sink at L 4.5).
+Attempts 1 to 3 were run with the readout band from 200 kHz, which gave
+2.72 / 3.09 / 3.45 mV for the design of that time. The three kT/C
 terms alone, with the model's own C_Y, C_Xg and C_eff, give 1.56 / 1.74 /
 1.92 mV. The rest is mostly the pair's gate coupling onto the floating Y
 (1.85 mV at tt) and the readout in hold (1.46 mV), both from Y's noise while

@@ -22,7 +22,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import kit  # noqa: E402
 import vsense as vsense_post  # noqa: E402
-from model.blocks import figures, need, noise_shares as noise_sections  # noqa: E402
+from model.blocks import figures, need, plate_params, spice_number  # noqa: E402
+from model.blocks import noise_shares as noise_sections  # noqa: E402
 
 TABLES = Path(__file__).resolve().parent / "tables"
 WORK = kit.ROOT / "build" / "sizing" / "budget"
@@ -46,19 +47,10 @@ PORT_NETS = {
     "CHOP": "chop", "CHOPB": "chopb", "VSTART": "vstart", "PLATE": "plate",
     "OUT": "out",
 }
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-          "meg": 1e6, "g": 1e9}
 
 
 class BudgetError(RuntimeError):
     pass
-
-
-def spice_number(text):
-    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not m:
-        raise BudgetError(f"not a SPICE number: {text}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
 
 
 # project files
@@ -150,19 +142,6 @@ def cell_structure(cells_dir):
     }
 
 
-def plate_params():
-    """cdrawn, cplate_gnd and cout_wire of the drawn cell (benches/plate.inc)."""
-    found = {}
-    for line in PLATE_INC.read_text().splitlines():
-        m = re.fullmatch(r"\.param (\w+)=(\S+)", line.strip())
-        if m:
-            found[m.group(1)] = spice_number(m.group(2))
-    missing = {"cdrawn", "cplate_gnd", "cout_wire"} - found.keys()
-    if missing:
-        raise BudgetError(f"{PLATE_INC.name}: no {sorted(missing)}")
-    return found
-
-
 def bench_loads():
     """C_shield of the cell bench and the noise deck, which must agree, and the
     drawn plate's load to ground."""
@@ -179,7 +158,7 @@ def bench_loads():
             raise BudgetError(f"{path.name}: no {name}")
     if len(set(shields.values())) != 1:
         raise BudgetError(f"C_shield differs between decks: {shields}")
-    return next(iter(shields.values())), plate_params()["cplate_gnd"]
+    return next(iter(shields.values())), plate_params(PLATE_INC)["cplate_gnd"]
 
 
 # runs

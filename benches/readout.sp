@@ -74,7 +74,7 @@ BS1 sel1 0 V=vdd*(v(l1)+v(o1))
 BS2 sel2 0 V=vdd*(v(l2)+v(o2))
 
 * readout path
-XMUX vdda_m 0 in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 mout colmux
+XMUX vdda_m 0 in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 vdda_m mout colmux
 XBUF vdda_b 0 vbn mout aout outbuf
 CADC aout 0 1p
 
@@ -82,7 +82,7 @@ CADC aout 0 1p
 VR r 0 {vstart}
 ER rx 0 r 0 1
 VRD rout rx dc 1m
-XMUXR vdda_r 0 r r r r r r r r 0 0 0 rout colmux
+XMUXR vdda_r 0 r r r r r r r r 0 0 0 vdda_r rout colmux
 
 * second buffer for input capacitance and DC transfer
 VDDC vdda_c 0 {vdd}

@@ -1,7 +1,7 @@
 * Ebetrace row and its loads, for the row and row16 decks
 
 * row
-XROW vdda 0 vddb ibias vstart clk en rst sel0 sel1 sel2
+XROW vdda 0 vddb ibias vstart clk en rst sel0 sel1 sel2 men
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7
 + shield0 shield1 shield2 shield3 shield4 shield5 shield6 shield7
 + bezel aout ebetrace_row cwire=40f

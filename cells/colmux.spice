@@ -1,5 +1,5 @@
 * colmux: 8:1 readout column mux
-.subckt colmux VDDA VSSA IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 SEL0 SEL1 SEL2 OUT
+.subckt colmux VDDA VSSA IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 SEL0 SEL1 SEL2 MEN OUT
 
 * select inverters
 * All logic uses L 0.25 because at L 0.15 the decoder leaked 0.54 uA at
@@ -10,6 +10,9 @@ XMSP1 SEL1B SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.
 XMSN1 SEL1B SEL1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSP2 SEL2B SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSN2 SEL2B SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enable, MEN low connects no cell
+XMSPE MENB MEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSNE MENB MEN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * channel 0 (SEL = 000), repeated for channels 1-7
 * decoder NAND3, DN0 low when selected
@@ -19,9 +22,11 @@ XM0AP2 DN0 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.
 XM0AN0 DN0 SEL0B A01 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0AN1 A01 SEL1B A02 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0AN2 A02 SEL2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* EN0 high when selected
-XM0BP EN0 DN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM0BN EN0 DN0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* EN0 = NOR(DN0, MENB), high when selected and enabled
+XM0BP0 EB0 MENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM0BP1 EN0 DN0 EB0 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM0BN0 EN0 DN0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM0BN1 EN0 MENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * turn-on delay, two L 4 inverters
 * A channel turns on only after EN0 has held through this delay (5-8 ns) but
 * turns off at once. The old TG is then off before the new one is on, and a
@@ -52,8 +57,10 @@ XM1AP2 DN1 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.
 XM1AN0 DN1 SEL0 A11 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1AN1 A11 SEL1B A12 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1AN2 A12 SEL2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM1BP EN1 DN1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM1BN EN1 DN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1BP0 EB1 MENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1BP1 EN1 DN1 EB1 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1BN0 EN1 DN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1BN1 EN1 MENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1CP D1_1 EN1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1CN D1_1 EN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1DP D2_1 D1_1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -74,8 +81,10 @@ XM2AP2 DN2 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.
 XM2AN0 DN2 SEL0B A21 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2AN1 A21 SEL1 A22 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2AN2 A22 SEL2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM2BP EN2 DN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM2BN EN2 DN2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2BP0 EB2 MENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM2BP1 EN2 DN2 EB2 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM2BN0 EN2 DN2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2BN1 EN2 MENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2CP D1_2 EN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2CN D1_2 EN2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2DP D2_2 D1_2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -96,8 +105,10 @@ XM3AP2 DN3 SEL2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.
 XM3AN0 DN3 SEL0 A31 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3AN1 A31 SEL1 A32 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3AN2 A32 SEL2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM3BP EN3 DN3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM3BN EN3 DN3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3BP0 EB3 MENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM3BP1 EN3 DN3 EB3 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM3BN0 EN3 DN3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3BN1 EN3 MENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3CP D1_3 EN3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3CN D1_3 EN3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3DP D2_3 D1_3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,8 +129,10 @@ XM4AP2 DN4 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1
 XM4AN0 DN4 SEL0B A41 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4AN1 A41 SEL1B A42 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4AN2 A42 SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM4BP EN4 DN4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM4BN EN4 DN4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4BP0 EB4 MENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM4BP1 EN4 DN4 EB4 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM4BN0 EN4 DN4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4BN1 EN4 MENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4CP D1_4 EN4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4CN D1_4 EN4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4DP D2_4 D1_4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -140,8 +153,10 @@ XM5AP2 DN5 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1
 XM5AN0 DN5 SEL0 A51 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5AN1 A51 SEL1B A52 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5AN2 A52 SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM5BP EN5 DN5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM5BN EN5 DN5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5BP0 EB5 MENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM5BP1 EN5 DN5 EB5 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM5BN0 EN5 DN5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5BN1 EN5 MENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5CP D1_5 EN5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5CN D1_5 EN5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5DP D2_5 D1_5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -162,8 +177,10 @@ XM6AP2 DN6 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1
 XM6AN0 DN6 SEL0B A61 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6AN1 A61 SEL1 A62 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6AN2 A62 SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM6BP EN6 DN6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM6BN EN6 DN6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6BP0 EB6 MENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM6BP1 EN6 DN6 EB6 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM6BN0 EN6 DN6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM6BN1 EN6 MENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6CP D1_6 EN6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6CN D1_6 EN6 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6DP D2_6 D1_6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -184,8 +201,10 @@ XM7AP2 DN7 SEL2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1
 XM7AN0 DN7 SEL0 A71 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7AN1 A71 SEL1 A72 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7AN2 A72 SEL2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM7BP EN7 DN7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM7BN EN7 DN7 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7BP0 EB7 MENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM7BP1 EN7 DN7 EB7 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM7BN0 EN7 DN7 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM7BN1 EN7 MENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7CP D1_7 EN7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7CN D1_7 EN7 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7DP D2_7 D1_7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -9,6 +9,7 @@ module ebetrace_ctrl (
     output logic       rst,
     output logic [2:0] sel,
     output logic       sample,
+    output logic       men,
     output logic       busy,
     output logic       done,
     output logic       err
@@ -40,6 +41,7 @@ module ebetrace_ctrl (
             en    <= 1'b0;
             rst   <= 1'b0;
             sel   <= 3'd0;
+            men   <= 1'b0;
             track <= 1'b0;
             busy  <= 1'b0;
             done  <= 1'b0;
@@ -76,6 +78,7 @@ module ebetrace_ctrl (
                     if (count == 5'd0) begin
                         en    <= 1'b0;
                         sel   <= 3'd0;
+                        men   <= 1'b1;
                         track <= ~track;
                         count <= 5'd7;
                         state <= S_READ;
@@ -86,6 +89,7 @@ module ebetrace_ctrl (
                 default: begin
                     if (count == 5'd0) begin
                         sel   <= 3'd0;
+                        men   <= 1'b0;
                         busy  <= 1'b0;
                         done  <= 1'b1;
                         state <= S_IDLE;

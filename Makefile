@@ -23,7 +23,7 @@ $(VVP): rtl/ebetrace_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-row: $(VVP)
+row: $(VVP) layout
 	signoff sim $(CONFIG) row --corner tt
 
 # The controller bench, as the sign-off command bench runs it; any failed

@@ -14,9 +14,10 @@ module ebetrace_ctrl (
     output logic       done,
     output logic       err
 );
-    localparam logic [1:0] S_IDLE = 2'd0, S_RESET = 2'd1, S_XFER = 2'd2, S_READ = 2'd3;
+    localparam logic [2:0] S_IDLE = 3'd0, S_RESET = 3'd1, S_XFER = 3'd2, S_ENTRY = 3'd3,
+                           S_READ = 3'd4;
 
-    logic [1:0] state;
+    logic [2:0] state;
     logic [4:0] count;
     logic [4:0] nxfer;
     logic       track;
@@ -64,27 +65,34 @@ module ebetrace_ctrl (
                         end
                     end
                 end
+                // en rises one cycle before rst falls: in that last reset
+                // cycle the clock generator runs a PH2 and opens SR inside it,
+                // so transfer 1 starts on the same PH1 edge as every other
                 S_RESET: begin
                     if (count == 5'd0) begin
                         rst   <= 1'b0;
-                        en    <= 1'b1;
                         count <= nxfer - 5'd1;
                         state <= S_XFER;
                     end else begin
+                        en    <= 1'b1;
                         count <= count - 5'd1;
                     end
                 end
                 S_XFER: begin
                     if (count == 5'd0) begin
                         en    <= 1'b0;
-                        sel   <= 3'd0;
-                        men   <= 1'b1;
-                        track <= ~track;
-                        count <= 5'd7;
-                        state <= S_READ;
+                        state <= S_ENTRY;
                     end else begin
                         count <= count - 5'd1;
                     end
+                end
+                // one idle hold cycle, so the hold's first PH1 has settled by slot 0
+                S_ENTRY: begin
+                    sel   <= 3'd0;
+                    men   <= 1'b1;
+                    track <= ~track;
+                    count <= 5'd7;
+                    state <= S_READ;
                 end
                 default: begin
                     if (count == 5'd0) begin

@@ -9,13 +9,26 @@
 *   bezel_rise_after_ph1_ns  BEZEL rising through 10 % after PH1 rises
 *   bezel_edge_ns            worst 10-90 % edge of BEZEL
 *   i_clkgen_ua, i_bezel_ua  frame averages of I(VDDA) and I(VDDB)
-*   ph2_pulses               PH2 rising edges (8)
-*   ph2_glitch               reset and hold windows in which PH2 rose above 10 %
-*                            or PH1 fell below 90 % of vdd (0)
+*   ph2_pulses               PH2 rising edges (9, the reset PH2 and 8 transfers)
+*   ph2_glitch               windows of PH1 held (first reset cycle, hold and
+*                            second reset) in which PH2 rose above 10 % or PH1
+*                            fell below 90 % of vdd (0)
 *   ph2_hold_max_v, ph1_hold_min_v  the extremes in those windows
-*   chop_edges               CHOP crossings of vdd/2 (8)
+*   sr_after_s2_ns           in the reset PH2, SR's first opening edge (RSTI
+*                            falling or RSTIB rising) after S2's closing edge
+*                            (the later of PH2 rising and PH2B falling)
+*   sr_before_ph2_fall_ns    SR open (the later of RSTI falling and RSTIB
+*                            rising) to PH2's end (the earlier of PH2 falling
+*                            and PH2B rising)
+*   chop_clear_margin_ns     SR open, which releases CHOP's clear, to the PH1
+*                            rise that starts transfer 1
+*   sr_reclose               1 if RSTI rose above 10 % or RSTIB fell below
+*                            90 % of vdd between SR's opening and the second reset
+*   chop_edges               CHOP crossings of vdd/2 before the second reset
+*                            (9: transfers 1..8 and the hold)
 *   chop_edge_ns             smallest delay from a PH2 fall to the next CHOP edge
-*   chop_still_max_mv        largest CHOP level in the resets and the hold
+*   chop_still_max_mv        largest CHOP level in the first and second reset
+*   chop_hold_min_pct        smallest CHOP level in the hold, in % of vdd
 * A failed measurement prints a failing value.
 
 VDDA vdda 0 {vdd}
@@ -26,13 +39,14 @@ Vp90 p90 0 {0.9*vdd}
 Vp10 p10 0 {0.1*vdd}
 
 * CLK, RST and EN through kit inverters on their own supply
-* 2 cycles of reset, 8 transfers, 8 cycles of hold, then reset again. RST and
-* EN change 1.5 ns after CLK rises, as from the controller.
+* 2 cycles of reset with EN high in the second, 8 transfers, 8 cycles of
+* hold, then reset again. RST and EN change 1.5 ns after CLK rises, as from
+* the controller.
 .include $ROOT/benches/line_driver.inc
 VDRV vdrv 0 {vdd}
 VCLK clk_source 0 PULSE(0 {vdd} 10n 1n 1n 249n 500n)
 VRST rst_source 0 PWL(0 {vdd} 1011.5n {vdd} 1012.5n 0 9011.5n 0 9012.5n {vdd})
-VEN en_source 0 PWL(0 0 1011.5n 0 1012.5n {vdd} 5011.5n {vdd} 5012.5n 0)
+VEN en_source 0 PWL(0 0 511.5n 0 512.5n {vdd} 5011.5n {vdd} 5012.5n 0)
 XDCLK vdrv 0 clk_source clk line_driver
 XDRST vdrv 0 rst_source rst line_driver
 XDEN vdrv 0 en_source en line_driver
@@ -85,14 +99,14 @@ save v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(rsti) v(rstib) v(chop) v(chopb) v(be
 tran 0.05n 10010n 0 0.5n
 let vdd = 2*v(half)[0]
 
-* non-overlap, skew and bezel timing over the 8 transfers
+* non-overlap, skew and bezel timing over the reset PH2 and the 8 transfers
 let nov = 1e6
 let skew = 0
 let bmarg = 1e6
 let brise = 1e6
 let bedge = 0
 let bad = 0
-foreach k 1 2 3 4 5 6 7 8
+foreach k 1 2 3 4 5 6 7 8 9
   let t1f = -1
   let t1br = -1
   let t2r = -1
@@ -185,7 +199,7 @@ foreach k 1 2 3 4 5 6 7 8
   end
 end
 if bad > 0
-  echo "failed measurement groups: $&bad (of 16)"
+  echo "failed measurement groups: $&bad (of 18)"
   let nov = -1e-3
   let skew = 1e-3
   let bmarg = -1e-3
@@ -228,14 +242,14 @@ let up = s1 gt s0
 let ph2_pulses = mean(up)*length(up)
 echo "ph2_pulses = $&ph2_pulses"
 
-* glitch windows, first reset and hold to second reset
+* glitch windows, first reset cycle and hold to second reset
 let m2a = 1e6
 let m2b = 1e6
 let m1a = -1e6
 let m1b = -1e6
-meas tran m2a max v(ph2) from=0 to=1200n
+meas tran m2a max v(ph2) from=0 to=740n
 meas tran m2b max v(ph2) from=5110n to=10010n
-meas tran m1a min v(ph1) from=0 to=1200n
+meas tran m1a min v(ph1) from=0 to=740n
 meas tran m1b min v(ph1) from=5110n to=10010n
 let ph2_glitch = 0
 if m2a > 0.1*vdd or m1a < 0.9*vdd
@@ -256,13 +270,75 @@ echo "ph2_glitch = $&ph2_glitch"
 echo "ph2_hold_max_v = $&ph2_hold_max_v"
 echo "ph1_hold_min_v = $&ph1_hold_min_v"
 
-* chopper toggle
+* SR release in the reset PH2
+* The first PH2 pulse is the reset one, its fall starts transfer 1.
+let ts2on = -1
+let ts2bon = -1
+let ts2off = -1
+let ts2boff = -1
+let tsri = -1
+let tsrib = -1
+let tp1 = -1
+meas tran ts2on when v(ph2)=v(half) rise=1
+meas tran ts2bon when v(ph2b)=v(half) fall=1
+meas tran ts2off when v(ph2)=v(half) fall=1
+meas tran ts2boff when v(ph2b)=v(half) rise=1
+meas tran tsri when v(rsti)=v(half) fall=1
+meas tran tsrib when v(rstib)=v(half) rise=1
+if ts2on < 0 or ts2bon < 0 or ts2off < 0 or ts2boff < 0 or tsri < 0 or tsrib < 0
+  echo "SR release: a measurement failed"
+  let sr_after_s2_ns = -1e6
+  let sr_before_ph2_fall_ns = -1e6
+  let chop_clear_margin_ns = -1e6
+  let sr_reclose = 1
+else
+  let s2on = ts2on
+  if ts2bon > s2on
+    let s2on = ts2bon
+  end
+  let s2off = ts2off
+  if ts2boff < s2off
+    let s2off = ts2boff
+  end
+  let srfirst = tsri
+  if tsrib < srfirst
+    let srfirst = tsrib
+  end
+  let srlast = tsri
+  if tsrib > srlast
+    let srlast = tsrib
+  end
+  meas tran tp1 when v(ph1)=v(half) rise=1 td=$&srlast
+  let sr_after_s2_ns = 1e9*(srfirst - s2on)
+  let sr_before_ph2_fall_ns = 1e9*(s2off - srlast)
+  let chop_clear_margin_ns = 1e9*(tp1 - srlast)
+  if tp1 < srlast
+    let chop_clear_margin_ns = -1e6
+  end
+  let t_from = srlast + 5n
+  let rmax = 1e6
+  let rbmin = -1e6
+  meas tran rmax max v(rsti) from=$&t_from to=9005n
+  meas tran rbmin min v(rstib) from=$&t_from to=9005n
+  let sr_reclose = 0
+  if rmax > 0.1*vdd or rbmin < 0.9*vdd
+    let sr_reclose = 1
+  end
+end
+echo "sr_after_s2_ns = $&sr_after_s2_ns"
+echo "sr_before_ph2_fall_ns = $&sr_before_ph2_fall_ns"
+echo "chop_clear_margin_ns = $&chop_clear_margin_ns"
+echo "sr_reclose = $&sr_reclose"
+
+* chopper toggle, edges before the second reset clears it
 let c = v(chop) gt v(half)
 let nc = length(c)
 let cx = abs(c[1,nc-1] - c[0,nc-2])
-let chop_edges = mean(cx)*length(cx)
+let tcx = time[1,nc-1]
+let early = tcx lt 9005n
+let chop_edges = mean(cx*early)*length(cx)
 let chop_edge = 1e6
-foreach k 1 2 3 4 5 6 7 8
+foreach k 1 2 3 4 5 6 7 8 9
   let tc = -1
   let tp = -1
   meas tran tc when v(chop)=v(half) cross=$k
@@ -278,14 +354,18 @@ end
 let chop_edge_ns = chop_edge*1e9
 let ca = 1e6
 let cb = 1e6
-meas tran ca max v(chop) from=0 to=1000n
-meas tran cb max v(chop) from=5600n to=10010n
+let ch = -1e6
+meas tran ca max v(chop) from=0 to=1005n
+meas tran cb max v(chop) from=9100n to=10010n
+meas tran ch min v(chop) from=5100n to=9005n
 let chop_still_max_mv = 1e3*ca
 if cb > ca
   let chop_still_max_mv = 1e3*cb
 end
+let chop_hold_min_pct = 100*ch/vdd
 echo "chop_edges = $&chop_edges"
 echo "chop_edge_ns = $&chop_edge_ns"
 echo "chop_still_max_mv = $&chop_still_max_mv"
+echo "chop_hold_min_pct = $&chop_hold_min_pct"
 .endc
 .end

@@ -17,8 +17,8 @@ Reads the row deck's wrdata waveform and prints these figures as
                    the --count-finger cell's)
   ceff_ff          island capacitance for which ideal transfers give the
                    cell-output Vsense of the 0.5 and 1.0 fF cells
-  droop_mv         largest cell-output change from the first SAMPLE fall to
-                   the last
+  droop_mv         largest cell-output change from S2's last opening (the
+                   end of the last transfer) to the last SAMPLE fall
   out_minus_y_mv   1.0 fF cell output minus its node Y at the end of reset
 
 A waveform that cannot give the figures stops the script with exit status 1,
@@ -199,24 +199,34 @@ def index_of(fingers, c, s):
     return idx[s]
 
 
-def transfer_times(t, en, vhalf, period):
-    """Rising clock edges that end each transfer: en is high for n whole periods."""
+def transfer_times(t, en, rst, vhalf, period):
+    """Rising clock edges that end each transfer, and the one that starts them.
+
+    EN rises in the last reset cycle, one period before RST falls; the
+    transfers run from RST's fall to EN's fall, n whole periods.
+    """
     rise = crossings(t, en, vhalf, rising=True)
     fall = crossings(t, en, vhalf, rising=False)
     if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
         raise WaveError(f"EN must rise once and fall once in the frame (rises {len(rise)}, falls {len(fall)})")
-    n = int(round((fall[0] - rise[0]) / period))
+    rst_fall = crossings(t, rst, vhalf, rising=False)
+    if len(rst_fall) != 1:
+        raise WaveError(f"RST must fall once in the frame, fell {len(rst_fall)} times")
+    start = rst_fall[0]
+    if abs((start - rise[0]) / period - 1.0) > 0.1:
+        raise WaveError(f"EN must rise one period before RST falls, not {(start - rise[0]) * 1e9:.1f} ns")
+    n = int(round((fall[0] - start) / period))
     if n < 1:
-        raise WaveError("EN was high for less than one clock period")
-    return rise[0], [rise[0] + k * period for k in range(1, n + 1)]
+        raise WaveError("EN was high for less than one clock period after RST fell")
+    return start, [start + k * period for k in range(1, n + 1)]
 
 
-def staircase(t, vout, en_rise, ends):
+def staircase(t, vout, start, ends):
     """Cell output at the end of reset and at the end of each transfer.
 
     Each is read BEFORE_NS before the rising edge that ends it.
     """
-    v0 = value_at(t, vout, en_rise - BEFORE_NS * 1e-9)
+    v0 = value_at(t, vout, start - BEFORE_NS * 1e-9)
     vk = [value_at(t, vout, e - BEFORE_NS * 1e-9) for e in ends]
     return v0, np.array(vk)
 
@@ -246,6 +256,18 @@ def count_steps(t, vout, rst_fall, t_end, period):
         return 0
     thr = abs(np.median(falls)) / 2.0
     return int(np.sum(d < -thr))
+
+
+def droop(t, outputs, last_end, last_hold):
+    """Largest change of a cell output from S2's last opening to the last hold (V).
+
+    The start is read BEFORE_NS before the edge that ends the last transfer, as
+    the staircase is, so the hold's first PH1 and its idle cycle are counted.
+    """
+    if last_hold <= last_end:
+        raise WaveError("the last SAMPLE fall comes before the end of the transfers")
+    start = last_end - BEFORE_NS * 1e-9
+    return max(abs(value_at(t, v, last_hold) - value_at(t, v, start)) for v in outputs)
 
 
 def ceff_from_vsense(vs, n, vdd, small, large):
@@ -278,10 +300,10 @@ def figures(w, fingers, pair, vhalf, period=500e-9, count_finger=None):
     out.append(("vsense_mv", min(vs) * 1e3))
     if all(cells_with(fingers, c) for c in (0.2, 0.5, 1.0, 1.5)):
         out.append(("lin_err_pct", linearity_pct(ro, fingers)))
-    en_rise, xfer_ends = transfer_times(t, column(w, "en"), vhalf, period)
+    xfer_start, xfer_ends = transfer_times(t, column(w, "en"), column(w, "rst"), vhalf, period)
     i1 = index_of(fingers, 1.0, 0) if cells_with(fingers, 1.0) else None
     if i1 is not None and len(xfer_ends) >= 8:
-        v0, vk = staircase(t, column(w, f"shield{i1}"), en_rise, xfer_ends)
+        v0, vk = staircase(t, column(w, f"shield{i1}"), xfer_start, xfer_ends)
         out.append(("step_ratio_pct", step_ratio_pct(v0, vk)))
     if i1 is not None and cells_with(fingers, 0.5):
         i05 = index_of(fingers, 0.5, 0)
@@ -298,9 +320,8 @@ def figures(w, fingers, pair, vhalf, period=500e-9, count_finger=None):
     big = fingers.index(counted)
     out.append(("n_steps", count_steps(t, column(w, f"shield{big}"), rst_fall[0],
                                        holds[-1], period)))
-    droop = max(abs(value_at(t, column(w, f"shield{i}"), holds[-1])
-                    - value_at(t, column(w, f"shield{i}"), holds[0])) for i in range(8))
-    out.append(("droop_mv", droop * 1e3))
+    out.append(("droop_mv", droop(t, [column(w, f"shield{i}") for i in range(8)],
+                                  xfer_ends[-1], holds[-1]) * 1e3))
     if i1 is not None and f"y{i1}" in w:
         when = rst_fall[0] - BEFORE_NS * 1e-9
         d = value_at(t, column(w, f"shield{i1}"), when) - value_at(t, column(w, f"y{i1}"), when)

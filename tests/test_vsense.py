@@ -117,17 +117,63 @@ def test_no_supply_fails(monkeypatch):
     assert vsense.main(["--wave", str(CASES / "staircase_n8.txt")]) == 1
 
 
+T = make_cases.T
+XFER_END = (1 + 2 + 8) * T  # frame start, reset, transfers
+FIRST_HOLD = XFER_END + (make_cases.IDLE + 0.5) * T
+LAST_HOLD = FIRST_HOLD + 7 * T
+
+
+def drifted(drifts):
+    """The n = 8 frame with cell i ramping by drifts[i] (V) from t0 to t1."""
+    cols = make_cases.frame(make_cases.STANDARD, 8)
+    t = cols["time"]
+    for i, (dv, t0, t1) in drifts.items():
+        cols[f"shield{i}"] = cols[f"shield{i}"] + dv * np.clip((t - t0) / (t1 - t0), 0, 1)
+    return cols
+
+
 def test_droop_is_the_largest_hold_drift():
     """A cell drifting 1.5 mV from the first hold instant to the last."""
-    fingers = [0.2, 0.5, 1.0, 1.5, 0.2, 0.5, 1.0, 1.5]
-    cols = make_cases.frame(fingers, 8)
-    t = cols["time"]
-    first_end = (1 + 2 + 8 + 0.5) * make_cases.T  # frame start + reset + transfers + half a slot
-    last_end = first_end + 7 * make_cases.T
-    drift = -1.5e-3 * np.clip((t - first_end) / (last_end - first_end), 0, 1)
-    cols["shield5"] = cols["shield5"] + drift
-    figs = dict(vsense.figures(cols, fingers, (0.5, 1.0), 0.9))
+    cols = drifted({5: (-1.5e-3, FIRST_HOLD, LAST_HOLD)})
+    figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
     assert figs["droop_mv"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_droop_counts_the_hold_entry():
+    """A 1.2 mV step in the idle cycle, before the first SAMPLE fall, is droop."""
+    cols = drifted({3: (1.2e-3, XFER_END + 0.2 * T, XFER_END + 0.6 * T)})
+    figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
+    assert figs["droop_mv"] == pytest.approx(1.2, abs=0.02)
+
+
+@pytest.mark.parametrize("first,second", [(0, 6), (6, 0)])
+def test_droop_picks_the_worse_cell_in_either_order(first, second):
+    cols = drifted({first: (0.8e-3, XFER_END, LAST_HOLD), second: (-1.7e-3, XFER_END, LAST_HOLD)})
+    figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
+    assert figs["droop_mv"] == pytest.approx(1.7, abs=0.02)
+
+
+def test_droop_after_the_last_hold_is_not_counted():
+    cols = drifted({4: (-3.0e-3, LAST_HOLD + 10e-9, LAST_HOLD + 200e-9)})
+    figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
+    assert figs["droop_mv"] < 0.05
+
+
+def test_transfers_start_at_the_rst_fall():
+    """EN is high one period longer than the n transfers; the staircase starts at RST's fall."""
+    cols = make_cases.frame(make_cases.STANDARD, 8)
+    start, ends = vsense.transfer_times(cols["time"], cols["en"], cols["rst"], 0.9, T)
+    assert start == pytest.approx(3 * T, abs=1e-12)
+    assert len(ends) == 8 and ends[-1] == pytest.approx(XFER_END, abs=1e-12)
+
+
+def test_en_rising_with_rst_fall_fails():
+    """The frame before the reset PH2: EN rose on RST's fall."""
+    cols = make_cases.frame(make_cases.STANDARD, 8)
+    t = cols["time"]
+    cols["en"] = np.where(t < 3 * T - make_cases.DT, 0.0, cols["en"])
+    with pytest.raises(vsense.WaveError, match="one period before RST falls"):
+        vsense.transfer_times(t, cols["en"], cols["rst"], 0.9, T)
 
 
 def test_readout_is_aout_at_the_sample_fall():
@@ -136,7 +182,7 @@ def test_readout_is_aout_at_the_sample_fall():
     exp = EXPECTED["ramp_at_hold"]
     w = vsense.read_wave(CASES / "ramp_at_hold.txt")
     t, aout = w["time"], w["aout"]
-    holds = (3 + 8 + np.arange(8) + 0.5) * make_cases.T
+    holds = (3 + 8 + make_cases.IDLE + np.arange(8) + 0.5) * make_cases.T
     for k, h in enumerate(holds):
         last_5ns = (t >= h - 5e-9) & (t <= h)
         assert abs(np.mean(aout[last_5ns]) * 1e3 - exp["readout_mv"][k]) > 2.0
@@ -198,7 +244,7 @@ def test_non_finite_value_fails(tmp_path):
 def test_sample_pulse_without_rise_fails(tmp_path):
     def high_from_start(cols):
         t = cols["time"]
-        first_hold = (3 + 8 + 0.5) * make_cases.T
+        first_hold = (3 + 8 + make_cases.IDLE + 0.5) * make_cases.T
         cols["sample"] = np.where(t < first_hold - make_cases.DT, 1.8, cols["sample"])
     r = run_script(rewrite(tmp_path, "norise", high_from_start))
     assert r.returncode == 1 and "SAMPLE pulse 0 has no rising edge" in r.stderr

@@ -4,7 +4,8 @@ this script; run it again to rebuild them: python3 tests/cases/make_cases.py).
 
 Each waveform has the columns that the row deck writes (time, aout, sample,
 en, rst, sel0..sel2, shield0..7, y2) for one frame with a 500 ns clock period:
-2 reset cycles, n transfers and 8 readout slots, SEL changing on the slots'
+2 reset cycles (EN high in the second), n transfers, one idle hold cycle and
+8 readout slots, SEL changing on the slots'
 rising edges and SAMPLE falling on their falling edges unless a case moves
 them. Logic edges are ramps that cross vdd/2 at exactly the edge time. Each cell output falls by a known
 step per transfer, dV = -vdd*C_f/(C_f + C_Y), settling with a 10 ns time
@@ -26,6 +27,7 @@ VSTART_BELOW = 0.45
 DT = 5e-9  # grid of the synthetic waveforms; crossings are interpolated
 NOTE = "written by tests/cases/make_cases.py, do not edit"
 FIRST_STEP_EXTRA = 0.05  # the first step is 5 % larger, so step_ratio_pct = 5
+IDLE = 1  # hold cycles between the last transfer and slot 0
 
 
 def step_v(cf_ff, vdd):
@@ -56,16 +58,17 @@ def frame(fingers, n, vdd=1.8, sample_on=0.0, sample_off=T / 2, sel_delay=0.0,
     t0 = T  # the frame starts at the second rising edge
     t_rst_end = t0 + 2 * T
     t_en_end = t_rst_end + n * T
-    t_end = t_en_end + 8 * T
+    t_read = t_en_end + IDLE * T
+    t_end = t_read + 8 * T
     t = np.arange(0.0, t_end + 50e-9, DT)
     rst = logic(t, [(t0, t_rst_end)], vdd)
-    en = logic(t, [(t_rst_end, t_en_end)], vdd)
-    starts = t_en_end + T * np.arange(8)
+    en = logic(t, [(t_rst_end - T, t_en_end)], vdd)
+    starts = t_read + T * np.arange(8)
     sample = logic(t, [(s + sample_on, s + sample_off) for s in starts], vdd)
     sels = []
     for b in range(3):
         shift = sel_delay + sel_skew[b]
-        pulses = [(t_en_end + k * T + shift, t_en_end + (k + 1) * T + shift)
+        pulses = [(t_read + k * T + shift, t_read + (k + 1) * T + shift)
                   for k in range(8) if (k >> b) & 1]
         sels.append(logic(t, pulses, vdd))
     vstart = vdd - VSTART_BELOW
@@ -137,14 +140,14 @@ def write(path, cols, cut_at=None):
 def hold_margin_ns(n, sample_off=T / 2, sel_delay=0.0, sel_skew=(0.0, 0.0, 0.0), stop=None, **_):
     """From the frame's timing alone: each slot's hold to the first SEL bit that
     changes after it (all three at the frame's end), or to the waveform's end."""
-    t_en_end = (3 + n) * T
+    t_read = (3 + n + IDLE) * T
     margins = []
     for k in range(8):
         flipped = [b for b in range(3) if ((k ^ ((k + 1) % 8)) >> b) & 1]
-        change = t_en_end + (k + 1) * T + sel_delay + min(sel_skew[b] for b in flipped)
+        change = t_read + (k + 1) * T + sel_delay + min(sel_skew[b] for b in flipped)
         if stop is not None:
             change = min(change, np.floor(stop / DT + 1e-9) * DT)
-        margins.append(change - (t_en_end + k * T + sample_off))
+        margins.append(change - (t_read + k * T + sample_off))
     return min(margins) * 1e9
 
 
@@ -173,7 +176,7 @@ CASES = {
     "late_hold": (STANDARD, 8, (0.5, 1.0),
                   {"sample_off": 420e-9, "sel_delay": 1e-9, "sel_skew": (1e-9, 0.0, 2e-9)}),
     # the run stops 150 ns after the last hold, before SEL goes back to 0
-    "stops_in_last_slot": (STANDARD, 8, (0.5, 1.0), {"stop": (3 + 8 + 7.5) * T + 150e-9}),
+    "stops_in_last_slot": (STANDARD, 8, (0.5, 1.0), {"stop": (3 + 8 + IDLE + 7.5) * T + 150e-9}),
     # SAMPLE high in the slot's second half, falling on the rising edge:
     # 1 ns before SEL changes, and 2 ns after it
     "sample_at_slot_end": (STANDARD, 8, (0.5, 1.0),

@@ -24,11 +24,12 @@
 *                            rise that starts transfer 1
 *   sr_reclose               1 if RSTI rose above 10 % or RSTIB fell below
 *                            90 % of vdd between SR's opening and the second reset
-*   chop_edges               CHOP crossings of vdd/2 before the second reset
-*                            (9: transfers 1..8 and the hold)
+*   chop_edges               CHOP crossings of vdd/2 (8, at the starts of
+*                            transfers 1..8)
 *   chop_edge_ns             smallest delay from a PH2 fall to the next CHOP edge
-*   chop_still_max_mv        largest CHOP level in the first and second reset
-*   chop_hold_min_pct        smallest CHOP level in the hold, in % of vdd
+*   chop_still_max_mv        largest CHOP level in the resets and the hold
+*   chop_hold_clear_ns       CHOP's clear (xcg.clb rising) before the PH1 rise
+*                            that starts the hold
 * A failed measurement prints a failing value.
 
 VDDA vdda 0 {vdd}
@@ -95,7 +96,7 @@ CF7 f7 0 1.5f
 
 .control
 set num_threads=1
-save v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(rsti) v(rstib) v(chop) v(chopb) v(bezel) v(half) v(p90) v(p10) i(vdda) i(vddb)
+save v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(rsti) v(rstib) v(chop) v(chopb) v(bezel) v(xcg.clb) v(half) v(p90) v(p10) i(vdda) i(vddb)
 tran 0.05n 10010n 0 0.5n
 let vdd = 2*v(half)[0]
 
@@ -330,15 +331,13 @@ echo "sr_before_ph2_fall_ns = $&sr_before_ph2_fall_ns"
 echo "chop_clear_margin_ns = $&chop_clear_margin_ns"
 echo "sr_reclose = $&sr_reclose"
 
-* chopper toggle, edges before the second reset clears it
+* chopper toggle
 let c = v(chop) gt v(half)
 let nc = length(c)
 let cx = abs(c[1,nc-1] - c[0,nc-2])
-let tcx = time[1,nc-1]
-let early = tcx lt 9005n
-let chop_edges = mean(cx*early)*length(cx)
+let chop_edges = mean(cx)*length(cx)
 let chop_edge = 1e6
-foreach k 1 2 3 4 5 6 7 8 9
+foreach k 1 2 3 4 5 6 7 8
   let tc = -1
   let tp = -1
   meas tran tc when v(chop)=v(half) cross=$k
@@ -354,18 +353,23 @@ end
 let chop_edge_ns = chop_edge*1e9
 let ca = 1e6
 let cb = 1e6
-let ch = -1e6
 meas tran ca max v(chop) from=0 to=1005n
-meas tran cb max v(chop) from=9100n to=10010n
-meas tran ch min v(chop) from=5100n to=9005n
+meas tran cb max v(chop) from=4700n to=10010n
 let chop_still_max_mv = 1e3*ca
 if cb > ca
   let chop_still_max_mv = 1e3*cb
 end
-let chop_hold_min_pct = 100*ch/vdd
+let tcl = -1
+let tph = -1
+meas tran tcl when v(xcg.clb)=v(half) rise=1 from=5005n
+meas tran tph when v(ph1)=v(half) rise=1 from=5005n
+let chop_hold_clear_ns = 1e9*(tph - tcl)
+if tcl < 0 or tph < 0
+  let chop_hold_clear_ns = -1e6
+end
 echo "chop_edges = $&chop_edges"
 echo "chop_edge_ns = $&chop_edge_ns"
 echo "chop_still_max_mv = $&chop_still_max_mv"
-echo "chop_hold_min_pct = $&chop_hold_min_pct"
+echo "chop_hold_clear_ns = $&chop_hold_clear_ns"
 .endc
 .end

@@ -1,8 +1,7 @@
 Ebetrace mismatch bench
 * vout_mv: the 1.0 fF cell output at the first SAMPLE fall of the hold, where
-* the readout takes it, one run per mismatch sample. The chopper's eighth edge
-* starts the hold; before it the mirror is one state away from where the
-* frame began and its mismatch has not cancelled.
+* the readout takes it, one run per mismatch sample. The hold starts on the
+* chopper's ninth edge, after four transfers in each mirror state.
 .option num_threads=1
 .param nsel1=0 nsel0=1
 .include $ROOT/benches/vstart.inc
@@ -15,7 +14,7 @@ CF1 f1 plate1 1f
 CS1 plate1 out1 {80f - cdrawn}
 .control
 save out1 sample vdda
-tran 0.5n 6u 0 1n
+tran 0.5n 6.5u 0 1n
 let half = vdda[0] / 2
 let vout = 1e6
 let tsample = 0

@@ -19,6 +19,8 @@ Reads the row deck's wrdata waveform and prints these figures as
                    cell-output Vsense of the 0.5 and 1.0 fF cells
   droop_mv         largest cell-output change from S2's last opening (the
                    end of the last transfer) to the last SAMPLE fall
+  hold_drift_mv    largest cell-output change from the first SAMPLE fall to
+                   the last
   out_minus_y_mv   1.0 fF cell output minus its node Y at the end of reset
 
 A waveform that cannot give the figures stops the script with exit status 1,
@@ -320,8 +322,10 @@ def figures(w, fingers, pair, vhalf, period=500e-9, count_finger=None):
     big = fingers.index(counted)
     out.append(("n_steps", count_steps(t, column(w, f"shield{big}"), rst_fall[0],
                                        holds[-1], period)))
-    out.append(("droop_mv", droop(t, [column(w, f"shield{i}") for i in range(8)],
-                                  xfer_ends[-1], holds[-1]) * 1e3))
+    outputs = [column(w, f"shield{i}") for i in range(8)]
+    out.append(("droop_mv", droop(t, outputs, xfer_ends[-1], holds[-1]) * 1e3))
+    out.append(("hold_drift_mv", max(abs(value_at(t, v, holds[-1]) - value_at(t, v, holds[0]))
+                                     for v in outputs) * 1e3))
     if i1 is not None and f"y{i1}" in w:
         when = rst_fall[0] - BEFORE_NS * 1e-9
         d = value_at(t, column(w, f"shield{i1}"), when) - value_at(t, column(w, f"y{i1}"), when)

@@ -140,10 +140,20 @@ def test_droop_is_the_largest_hold_drift():
 
 
 def test_droop_counts_the_hold_entry():
-    """A 1.2 mV step in the idle cycle, before the first SAMPLE fall, is droop."""
+    """A 1.2 mV step in the idle cycle, before the first SAMPLE fall, is droop
+    but no drift between the SAMPLE falls."""
     cols = drifted({3: (1.2e-3, XFER_END + 0.2 * T, XFER_END + 0.6 * T)})
     figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
     assert figs["droop_mv"] == pytest.approx(1.2, abs=0.02)
+    assert figs["hold_drift_mv"] < 0.02
+
+
+def test_hold_drift_is_between_the_first_and_last_sample_fall():
+    cols = drifted({3: (5.0e-3, XFER_END + 0.2 * T, XFER_END + 0.6 * T),
+                    6: (-0.9e-3, FIRST_HOLD, LAST_HOLD)})
+    figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
+    assert figs["hold_drift_mv"] == pytest.approx(0.9, abs=0.02)
+    assert figs["droop_mv"] == pytest.approx(5.0, abs=0.02)
 
 
 @pytest.mark.parametrize("first,second", [(0, 6), (6, 0)])

@@ -23,8 +23,9 @@ Widths above 4 µm are drawn as m fingers of at most 4 µm in the sweep.
 
 ## Clock generator (cells/clkgen.spice)
 
-The phase logic is PH1 = x·PH2B, PH2 = y·PH1B with y = NOR(CLK, not G),
-x = not y, G = EN·not RST. The cross-coupling comes from the driven PH1B and
+The phase logic is PH1 = x·PH2B, PH2 = y·PH1B with y = NOR(CLK, not EN),
+x = not y. The clocks run whenever EN is high, which includes the last reset
+cycle (architecture §2, Readout protocol). The cross-coupling comes from the driven PH1B and
 PH2B lines, so the gap is the turn-on delay of the other phase's chain,
 measured from the switch-controlling line itself.
 
@@ -46,6 +47,28 @@ measured from the switch-controlling line itself.
 - Everything else is minimum (0.42/0.84): the current is the lines'
   C·V·f, four lines of 72-92 fF toggling in 8 of 18 cycles.
 
+## Reset PH2, SR release and the chopper clear
+
+The controller raises EN one cycle before RST falls, so the last reset cycle
+runs a PH1 and a PH2 with SR closed. SR is released inside that PH2 by
+ra = NAND(PH2, RST) through a one-sided delay (pfet 0.42/8 into a pfet_01v8
+MOS capacitor W 4 L 4, squared by two minimum inverters) that sets a NOR
+latch, cleared while EN is low. The latch holds SR open when PH2 falls a few
+ns before RST on the same CLK edge. `python3 sizing/reset_delay.py` sweeps the
+delay stage over the pull-up's L and the capacitor's size at every corner
+(`tables/reset_delay.csv`). The window is bounded by S2's closing (the charge
+of the bezel's fall must reach VSTART through SR first) and by the 20 ns
+before PH2 falls, within the 238 ns that PH2 is high. The chosen stage
+(L 8, 4 × 4) gives 71.5 / 105.5 / 52.0 ns at tt / ss_cold / ff_hot, the
+ss_cold/ff_hot ratio being about 2.1 for every size in the table.
+
+The chopper's clear is cl = NOR(not EN, RSTI's pre-driver), so it is
+released with SR and returns when EN falls. The PH1 rise that starts
+transfer 1 gives the first CHOP edge and the hold keeps transfer n's state,
+low for every even n. There are n edges a frame. The clear's return has to
+beat the hold's PH1 rise, which follows EN's fall by the PH2 turn-off and the
+non-overlap (5.5 ns of margin at ff_hot).
+
 ## Bezel driver (cells/bezel_drv.spice)
 
 - Output 4/10 into 10 pF: `inv.csv` 4/8 at 10 pF, ss_cold: fall 10.1 ns,
@@ -60,26 +83,32 @@ measured from the switch-controlling line itself.
 ## Bench figures
 
 Bench `benches/clkgen.sp` (clkgen + bezel_drv, loads of architecture §4,
-one n = 8 frame plus 2 reset cycles). Run on 2026-12-22 with ngspice-45 from
-a scratch deck: `kit.header(corner)`, `.include` of cells/clkgen.spice and
-cells/bezel_drv.spice, then the bench text (`ngspice -b`).
+one n = 8 frame with the reset PH2, the hold and a second reset). Run on
+2026-12-23 with `signoff sim signoff/ebetrace.toml clkgen --corner C`.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| nonoverlap_ns | ≥ 5 | 7.82 | 12.68 | 6.31 |
-| ph_skew_ns | small | 0.21 | 0.14 | 0.18 |
-| bezel_fall_margin_ns | ≥ 3 (ff_hot) | 8.93 | 14.98 | 5.97 |
-| bezel_rise_after_ph1_ns | > 0 | 1.73 | 2.57 | 1.38 |
-| bezel_edge_ns | ≤ 30 | 11.32 | 16.22 | 9.46 |
-| i_clkgen_ua (frame average) | ≤ 2 at tt | 0.715 | 0.621 | 1.416 |
-| i_bezel_ua (frame average) | printed | 16.10 | 14.48 | 17.91 |
-| ph2_pulses | 8 | 8 | 8 | 8 |
+| nonoverlap_ns | ≥ 5 | 7.99 | 12.68 | 6.48 |
+| ph_skew_ns | small | 0.04 | 0.09 | 0.04 |
+| bezel_fall_margin_ns | ≥ 3 (ff_hot) | 9.03 | 15.02 | 6.12 |
+| bezel_rise_after_ph1_ns | > 0 | 1.71 | 2.64 | 1.33 |
+| bezel_edge_ns | ≤ 30 | 11.32 | 16.22 | 9.41 |
+| i_clkgen_ua (frame average) | ≤ 2 at tt | 1.00 | 0.86 | 2.05 |
+| i_bezel_ua (frame average) | printed | 18.11 | 16.29 | 20.14 |
+| ph2_pulses | 9 | 9 | 9 | 9 |
 | ph2_glitch | 0 | 0 | 0 | 0 |
+| sr_after_s2_ns | ≥ 20 | 71.98 | 105.31 | 52.71 |
+| sr_before_ph2_fall_ns | ≥ 20 | 169.86 | 131.66 | 190.67 |
+| chop_clear_margin_ns | ≥ 20 | 177.94 | 144.49 | 197.23 |
+| chop_hold_clear_ns | ≥ 2 | 7.20 | 12.21 | 5.52 |
+| sr_reclose | 0 | 0 | 0 | 0 |
+| chop_edges | 8 | 8 | 8 | 8 |
+| chop_edge_ns | ≥ 5 | 8.53 | 13.57 | 6.90 |
+| chop_still_max_mv | ≤ 100 | 0.03 | 0.02 | 0.13 |
 
-Notes from the same runs: the clkgen's current in hold is 2.6 nA at tt and
-0.49 µA at ff_hot (leakage at 85 C); during transfers it is 1.50 µA at tt.
-Scratch variants with EN and RST changing 0.3, 1.0 and 2.0 ns after the
-rising CLK edge (ff_hot and ss_cold) gave 8 pulses and no glitch each.
+The bench's frame average runs over 18 cycles that now hold 9 clocked
+ones, and the delay stage switches once a frame, so the current rose from
+0.72 to 1.00 µA at tt.
 
 ## Sizes that did not work
 

@@ -17,9 +17,10 @@
 *   sr_after_s2_ns           in the reset PH2, SR's first opening edge (RSTI
 *                            falling or RSTIB rising) after S2's closing edge
 *                            (the later of PH2 rising and PH2B falling)
-*   sr_before_ph2_fall_ns    SR open (the later of RSTI falling and RSTIB
-*                            rising) to PH2's end (the earlier of PH2 falling
-*                            and PH2B rising)
+*   sr_before_ph2_fall_ns    SR fully open (the later of RSTI falling through
+*                            10 % and RSTIB rising through 90 % of vdd) to
+*                            PH2's end (the earlier of PH2 falling and PH2B
+*                            rising)
 *   chop_clear_margin_ns     SR open, which releases CHOP's clear, to the PH1
 *                            rise that starts transfer 1
 *   sr_reclose               1 if RSTI rose above 10 % or RSTIB fell below
@@ -27,7 +28,8 @@
 *   chop_edges               CHOP crossings of vdd/2 (8, at the starts of
 *                            transfers 1..8)
 *   chop_edge_ns             smallest delay from a PH2 fall to the next CHOP edge
-*   chop_still_max_mv        largest CHOP level in the resets and the hold
+*   chop_still_max_mv        largest CHOPB level in the resets and the hold,
+*                            where CHOP rests high
 *   chop_hold_clear_ns       CHOP's clear (xcg.clb rising) before the PH1 rise
 *                            that starts the hold
 * A failed measurement prints a failing value.
@@ -279,6 +281,8 @@ let ts2off = -1
 let ts2boff = -1
 let tsri = -1
 let tsrib = -1
+let tsri10 = -1
+let tsrib90 = -1
 let tp1 = -1
 meas tran ts2on when v(ph2)=v(half) rise=1
 meas tran ts2bon when v(ph2b)=v(half) fall=1
@@ -286,7 +290,9 @@ meas tran ts2off when v(ph2)=v(half) fall=1
 meas tran ts2boff when v(ph2b)=v(half) rise=1
 meas tran tsri when v(rsti)=v(half) fall=1
 meas tran tsrib when v(rstib)=v(half) rise=1
-if ts2on < 0 or ts2bon < 0 or ts2off < 0 or ts2boff < 0 or tsri < 0 or tsrib < 0
+meas tran tsri10 when v(rsti)=v(p10) fall=1
+meas tran tsrib90 when v(rstib)=v(p90) rise=1
+if ts2on < 0 or ts2bon < 0 or ts2off < 0 or ts2boff < 0 or tsri < 0 or tsrib < 0 or tsri10 < 0 or tsrib90 < 0
   echo "SR release: a measurement failed"
   let sr_after_s2_ns = -1e6
   let sr_before_ph2_fall_ns = -1e6
@@ -310,13 +316,17 @@ else
     let srlast = tsrib
   end
   meas tran tp1 when v(ph1)=v(half) rise=1 td=$&srlast
+  let srfull = tsri10
+  if tsrib90 > srfull
+    let srfull = tsrib90
+  end
   let sr_after_s2_ns = 1e9*(srfirst - s2on)
-  let sr_before_ph2_fall_ns = 1e9*(s2off - srlast)
+  let sr_before_ph2_fall_ns = 1e9*(s2off - srfull)
   let chop_clear_margin_ns = 1e9*(tp1 - srlast)
   if tp1 < srlast
     let chop_clear_margin_ns = -1e6
   end
-  let t_from = srlast + 5n
+  let t_from = srfull + 5n
   let rmax = 1e6
   let rbmin = -1e6
   meas tran rmax max v(rsti) from=$&t_from to=9005n
@@ -353,8 +363,8 @@ end
 let chop_edge_ns = chop_edge*1e9
 let ca = 1e6
 let cb = 1e6
-meas tran ca max v(chop) from=0 to=1005n
-meas tran cb max v(chop) from=4700n to=10010n
+meas tran ca max v(chopb) from=0 to=1005n
+meas tran cb max v(chopb) from=4700n to=10010n
 let chop_still_max_mv = 1e3*ca
 if cb > ca
   let chop_still_max_mv = 1e3*cb

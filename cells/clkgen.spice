@@ -69,17 +69,20 @@ XO2BN PH2B t2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * SR release in the last reset PH2
 * ra = NAND(PH2, RST) falls only in the reset PH2. Its slow-rise inverter
-* then releases SR about 70 ns after PH2 rises (52 ns at ff_hot, 106 ns at
-* ss_cold in tables/reset_delay.csv), so S2 is closed first and the bezel's
-* charge goes to VSTART, and SR is open over 100 ns before S2 opens.
+* then releases SR about 30 ns after PH2 rises (21 ns at ff_hot, 43 ns at
+* ss_cold in tables/reset_delay.csv), five of SR's time constants after S2
+* has closed, so the charge of the bezel's fall has gone to VSTART. A later
+* release leaves Y higher at the end of reset (+12 mV at ff_hot for a 52 ns
+* delay), nearer the follower's top, and transfer 1's PH2 settling reached
+* 0.44-0.60 % against 0.26 % with this one.
 XRAP1 ra PH2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRAP2 ra RST VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRAN1 ra PH2 ras VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRAN2 ras RST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 8 pull-up into a W 4 L 4 MOS capacitor, fast reset through the short nfet
-XRDP rd ra VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 6 pull-up into a W 2 L 4 MOS capacitor, fast reset through the short nfet
+XRDP rd ra VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRDN rd ra VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDC VDDA rd VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDC VDDA rd VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * squaring, rs high once the delay has run out
 XRQP rq rd VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRQN rq rd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -120,8 +123,8 @@ XORBN RSTIB sr VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * PH2's fall. The clear acts through the master (a NAND) and the slave (a NOR).
 * It is released with SR in the reset PH2, so the PH1 rise that starts
 * transfer 1 makes the first edge, and it returns when EN falls, a few ns
-* before the PH1 rise that starts the hold. The hold keeps the last
-* transfer's state (low for an even n), n edges a frame.
+* before the PH1 rise that starts the hold. CHOP rests high, and the hold
+* keeps the last transfer's state (high for an even n), n edges a frame.
 * chopper clear, cl = NOR(gb, sr) is high while the chopper runs
 XCLP1 clp gb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCLP2 cl sr clp VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -158,10 +161,14 @@ XQBIP qb q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XQBIN qb q VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * drivers into 8 cells and 40 fF of wire
-XCHSP chs q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCHSN chs q VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCBSP cbs qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCBSN cbs qb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CHOP = qb, so it rests high. The extracted cell's two mirror states differ
+* by about 0.09 mV of OUT - Y, and this order puts that difference against
+* transfer 1's slow settling tail rather than on top of it (PH2 settling
+* 0.26 % instead of 0.44 % at ff_hot).
+XCHSP chs qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCHSN chs qb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCBSP cbs q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCBSN cbs q VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCHOP1P CHOP chs VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCHOP1N CHOP chs VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCHOPBP CHOPB cbs VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -45,7 +45,7 @@ STATES = {
     "full": (0, 1, 1, 0),
     "nmos_only": (0, 1, 1, 1),
 }
-SOFT_LEVELS = [0.40 + 0.05 * k for k in range(17)]  # RSTIB in V, PMOS alone
+SOFT_LEVELS = [0.20 + 0.05 * k for k in range(21)]  # RSTIB in V, PMOS alone
 
 
 def cell_with_sr_port(text):

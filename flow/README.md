@@ -59,21 +59,17 @@ has half a period less the output budget, and it sets the setup slack.
 
 ## Results
 
-Run of `signoff sim signoff/ebetrace.toml flow`, 2026-12-22, OpenROAD 26Q2,
-Yosys 0.69.
+Run of `make flow`, 2026-12-23, on the controller with the reset PH2 and the
+idle hold cycle (three-bit state), OpenROAD 26Q2, Yosys 0.69.
 
 | Quantity | Value |
 |---|---|
-| Setup slack | 147.38 ns (slow corner, `held` to `sample`) |
-| Hold slack | 0.185 ns (fast corner, `err` to itself) |
+| Setup slack | 147.35 ns (slow corner, `held` to `sample`) |
+| Hold slack | 0.188 ns (fast corner, `err` to itself) |
 | Violations | 0 (routing DRC 0, antenna 0, slew, capacitance and fanout 0) |
-| Cells | 154, of which 22 registers, 30 tap cells, 3 clock buffers, 15 repair buffers (219 fill cells aside) |
-| Cell area | 1319 um2, 54 % of the 2432 um2 core |
-| Flow time | 54 s of stages, 81 s for the whole bench, 4 cores |
-
-The same slacks were read again in a separate openroad session on
-6_final.odb with the final SDC and SPEF. Without the derate, the setup slack
-is 147.50 ns and the hold slack 0.198 ns.
+| Cells | 156, of which 24 registers, 30 tap cells, 3 clock buffers, 16 repair buffers (224 fill cells aside) |
+| Cell area | 1384 um2, 57 % of the 2432 um2 core |
+| Flow time | 77 s for the whole run, 4 cores |
 
 ## Gate-level simulation
 
@@ -89,10 +85,10 @@ register tied high in a copy of the netlist, the testbench reported
 `unknown_outputs = 1` and 7 failed checks. The flow is run first when the
 netlist is missing or older than its sources.
 
-| Command, 2026-12-22 | Result |
+| Command, 2026-12-23 | Result |
 |---|---|
-| `make gate-sim` | 74 passed, 0 failed, `unknown_outputs = 0` |
-| `make gate-sim GATE_DELAY='#1'` | 67 passed, 7 failed, `unknown_outputs = 0` |
+| `make gate-sim` | 92 passed, 0 failed, `unknown_outputs = 0` |
+| `make gate-sim GATE_DELAY='#1'` | 85 passed, 7 failed, `unknown_outputs = 0` |
 
 Zero delay is the default because the testbench checks that `sample` rises
 at the rising clock edge and falls at the falling one in the same instant,

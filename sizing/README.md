@@ -369,3 +369,45 @@ holds at tt alone. It also prints the sensor cell's figures as met or missed
 on the schematic, although the netlist in each run folder is the extraction.
 The lock was not compared for this configuration and `signoff run` was not
 used on it.
+
+## SR release and the soft reset
+
+SR opens inside the last reset PH2 (architecture §2, Readout protocol). Its
+release delay is sized in the delay notes from `python3 sizing/reset_delay.py`
+(`tables/reset_delay.csv`): 29 / 43 / 21 ns after PH2 rises at tt / ss_cold /
+ff_hot in the clock generator bench, about five of SR's time constants in the
+reset PH2 (table below), so the charge of the bezel's fall has reached VSTART
+when the island starts to float.
+
+`python3 sizing/soft_reset.py` (about 4 minutes) gives the charge that SR's
+opening freezes, from a .noise of the charge through SR in the state just
+before it opens: eight extracted cells on the bias unit, a 0 V source between
+one cell's SR and VSTART, its current integrated into 1 pF (so 1 µV is 1 aC),
+10 kHz to 10 GHz, C_shield 80 fF, a 1.0 fF finger and 50 fF of route on each
+OUT. Each state also gives the time constant of Y toward VSTART through SR
+(the −3 dB point from VSTART to Y) and the DC gain from VSTART to Y, which is
+1 wherever SR still holds Y at VSTART (`tables/soft_reset.csv`).
+
+| state | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| reset PH1, SR on (the reset before revision 3) | 77.8 µV, 4.4 ns | 70.0 µV, 7.2 ns | 85.8 µV, 3.2 ns |
+| reset PH2, SR on (the opening today) | 89.9 µV, 5.3 ns | 79.5 µV, 8.7 ns | 99.9 µV, 3.9 ns |
+| NMOS alone on | Y at 1.364 V, DC gain 0.045 | Y at 1.115 V, DC gain 0.013 | DC gain 0.80, τ 48 µs |
+| PMOS alone, τ near 57 ns | 36.7 µV at RSTIB 0.60 V | 33.0 µV at 0.35 V | 46.6 µV at 0.85 V |
+| PMOS alone, τ near 300 ns | 20.4 µV at 0.70 V | 17.5 µV at 0.45 V | 26.0 µV at 0.95 V |
+
+The NMOS alone cannot be the soft state. VSTART (0.115 V + 0.74·vdd) lies
+above vdd less the NMOS's threshold with its body effect, so with RSTI high
+and the PMOS open Y is not held at VSTART at all (DC gain 0.01-0.05 at tt and
+ss_cold). The soft state has to be the PMOS weakly on, with RSTIB at an
+intermediate level for a time of a few of its time constants. About 170 ns of
+the reset PH2 remain after the release and before the 20 ns margin, so three
+time constants allow τ ≈ 57 ns and halve the frozen charge (×0.41 / ×0.42 /
+×0.47). The review's 21.8 µV needs τ near 300 ns, which does not fit in one
+PH2. The RSTIB level that gives a set τ moves from 0.35 V at ss_cold to
+0.85 V at ff_hot, about 50 mV per factor of two in τ, and it follows VSTART
+less the PMOS's threshold. A level made from VDDA alone cannot follow it, and
+the clock generator has no VSTART pin, so the soft phase is not built yet.
+It needs a replica of SR's PMOS with its source on VSTART (a diode carrying
+about 50 nA in the soft phase, which sets RSTIB), placed where VSTART is
+available.

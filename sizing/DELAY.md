@@ -51,21 +51,29 @@ measured from the switch-controlling line itself.
 
 The controller raises EN one cycle before RST falls, so the last reset cycle
 runs a PH1 and a PH2 with SR closed. SR is released inside that PH2 by
-ra = NAND(PH2, RST) through a one-sided delay (pfet 0.42/8 into a pfet_01v8
-MOS capacitor W 4 L 4, squared by two minimum inverters) that sets a NOR
+ra = NAND(PH2, RST) through a one-sided delay (pfet 0.42/6 into a pfet_01v8
+MOS capacitor W 2 L 4, squared by two minimum inverters) that sets a NOR
 latch, cleared while EN is low. The latch holds SR open when PH2 falls a few
 ns before RST on the same CLK edge. `python3 sizing/reset_delay.py` sweeps the
 delay stage over the pull-up's L and the capacitor's size at every corner
 (`tables/reset_delay.csv`). The window is bounded by S2's closing (the charge
 of the bezel's fall must reach VSTART through SR first) and by the 20 ns
-before PH2 falls, within the 238 ns that PH2 is high. The chosen stage
-(L 8, 4 × 4) gives 71.5 / 105.5 / 52.0 ns at tt / ss_cold / ff_hot, the
-ss_cold/ff_hot ratio being about 2.1 for every size in the table.
+before PH2 falls, within the 238 ns that PH2 is high. The ss_cold/ff_hot
+ratio is about 2.1 for every size in the table. The chosen stage (L 6,
+2 × 4) gives 28.8 / 43.4 / 20.8 ns at tt / ss_cold / ff_hot, five of SR's
+time constants in the reset PH2 (sizing notes, soft reset). Later releases
+were tried on the cell bench: with L 8 and 4 × 4 (52 ns at ff_hot) Y ends the
+reset 12 mV above VSTART and transfer 1's PH2 settling was 0.59 % at ff_hot,
+with L 6 and 4 × 4 (38 ns) 0.32 %, against 0.26 % with this stage.
 
 The chopper's clear is cl = NOR(not EN, RSTI's pre-driver), so it is
 released with SR and returns when EN falls. The PH1 rise that starts
-transfer 1 gives the first CHOP edge and the hold keeps transfer n's state,
-low for every even n. There are n edges a frame. The clear's return has to
+transfer 1 gives the first CHOP edge and the hold keeps transfer n's state.
+CHOP rests high (it is taken from the toggle's QB), so the hold of every even
+n is in the reset state. There are n edges a frame. Resting low made
+transfer 1's PH2 settling 0.44 % at ff_hot, because the two mirror states'
+OUT − Y differ by about 0.09 mV and that order adds it to transfer 1's slow
+settling tail. The clear's return has to
 beat the hold's PH1 rise, which follows EN's fall by the PH2 turn-off and the
 non-overlap (5.5 ns of margin at ff_hot).
 
@@ -93,22 +101,22 @@ one n = 8 frame with the reset PH2, the hold and a second reset). Run on
 | bezel_fall_margin_ns | ≥ 3 (ff_hot) | 9.03 | 15.02 | 6.12 |
 | bezel_rise_after_ph1_ns | > 0 | 1.71 | 2.64 | 1.33 |
 | bezel_edge_ns | ≤ 30 | 11.32 | 16.22 | 9.41 |
-| i_clkgen_ua (frame average) | ≤ 2 at tt | 1.00 | 0.86 | 2.05 |
+| i_clkgen_ua (frame average) | ≤ 2 at tt | 0.99 | 0.86 | 2.00 |
 | i_bezel_ua (frame average) | printed | 18.11 | 16.29 | 20.14 |
 | ph2_pulses | 9 | 9 | 9 | 9 |
 | ph2_glitch | 0 | 0 | 0 | 0 |
-| sr_after_s2_ns | ≥ 20 | 71.98 | 105.31 | 52.71 |
-| sr_before_ph2_fall_ns | ≥ 20 | 169.86 | 131.66 | 190.67 |
-| chop_clear_margin_ns | ≥ 20 | 177.94 | 144.49 | 197.23 |
+| sr_after_s2_ns | ≥ 20 | 29.11 | 43.61 | 21.25 |
+| sr_before_ph2_fall_ns | ≥ 20 | 212.44 | 192.98 | 221.90 |
+| chop_clear_margin_ns | ≥ 20 | 220.80 | 206.20 | 228.69 |
 | chop_hold_clear_ns | ≥ 2 | 7.20 | 12.21 | 5.52 |
 | sr_reclose | 0 | 0 | 0 | 0 |
 | chop_edges | 8 | 8 | 8 | 8 |
-| chop_edge_ns | ≥ 5 | 8.53 | 13.57 | 6.90 |
-| chop_still_max_mv | ≤ 100 | 0.03 | 0.02 | 0.13 |
+| chop_edge_ns | ≥ 5 | 8.59 | 13.68 | 6.92 |
+| chop_still_max_mv (CHOPB) | ≤ 100 | 0.03 | 0.03 | 0.13 |
 
 The bench's frame average runs over 18 cycles that now hold 9 clocked
 ones, and the delay stage switches once a frame, so the current rose from
-0.72 to 1.00 µA at tt.
+0.72 to 0.99 µA at tt.
 
 ## Sizes that did not work
 

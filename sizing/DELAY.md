@@ -64,7 +64,13 @@ ratio is about 2.1 for every size in the table. The chosen stage (L 6,
 time constants in the reset PH2 (sizing notes, soft reset). Later releases
 were tried on the cell bench: with L 8 and 4 × 4 (52 ns at ff_hot) Y ends the
 reset 12 mV above VSTART and transfer 1's PH2 settling was 0.59 % at ff_hot,
-with L 6 and 4 × 4 (38 ns) 0.32 %, against 0.26 % with this stage.
+with L 6 and 4 × 4 (38 ns) 0.32 %, against 0.26 % with this stage. The
+release freezes the island while the OTA still recovers from S2's closing,
+so Y's level at the end of reset depends on the delay: −12.7 / +4.5 / +11.9 /
++13.4 mV from VSTART at ff_hot for releases 21 / 38 / 52 / 99 ns after PH2
+rises, and +3.5 / +8.0 / +0.4 mV at ss_cold for 43 / 60 / 106 ns. With this
+stage the row's C_eff at ss_cold reads 38.73 fF (38.14 fF with the 106 ns
+release) and the shield figure at ss_cold 8.4 mV (4.0 mV).
 
 The chopper's clear is cl = NOR(not EN, RSTI's pre-driver), so it is
 released with SR and returns when EN falls. The PH1 rise that starts

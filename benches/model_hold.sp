@@ -1,7 +1,8 @@
 Ebetrace model block run: readout noise in hold
 * One cell in hold (PH1 closed, S2 and SR open, CHOP low) with Y tied through
 * 1 Gohm to VSTART (hi) or VSTART - 0.3 V (lo), read through the column mux
-* (SEL = 0) and the output buffer into the 1 pF ADC capacitor.
+* (SEL = 0) and the output buffer into the 1 pF ADC capacitor. VBN carries
+* the row's eight tails.
 * Figures: y_L, out_L, aout_L (operating point, L = hi or lo) and
 * onoise_hold_L_aout_uv (10 kHz to 3 GHz, uV rms), each followed by the
 * device shares after a line "noise case hold_L_aout". 1e6 on failure.
@@ -34,6 +35,7 @@ VBEZ bezel 0 dc {vdd} ac 1
 XM vdda 0 out vstart vstart vstart vstart vstart vstart vstart sel sel sel vdda mout colmux
 XO vdda 0 vbn mout aout outbuf
 CADC aout 0 1p
+.include $ROOT/benches/model_vbn_load.inc
 
 .control
 set num_threads=1

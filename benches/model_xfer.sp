@@ -8,7 +8,9 @@ Ebetrace model block run: the first transfers of one cell
 * e_c_k (Y and OUT - Y 3 ns before S2 opens), s2_c_k (Y's move across S2's
 * opening), ph1_c_k (Y's move over the next 200 ns: PH1 rise, CHOP edge,
 * bezel rise), bez_k (bezel swing). y_c_0 is Y just before SR opens and sr_c
-* Y's move from there to the first PH2. Every measured vector is set to 1e6
+* Y's move from there to the first PH2. hold_c_i is Y at SAMPLE's fall of
+* readout slot i (i = 0..7), found from SAMPLE's own edges so that a change
+* of the frame's timing moves no figure. Every measured vector is set to 1e6
 * before its measure, so a failed one prints 1e6 and never the value of the
 * transfer before.
 .option num_threads=1
@@ -27,8 +29,9 @@ CSZ platez outz {80f - cdrawn}
 
 .control
 set num_threads=1
-save outf xc.y outz xz.y bezel
-tran 0.5n 3.75u 0 1n
+save outf xc.y outz xz.y bezel sample vdda
+* past the n = 4 readout with a spare cycle
+tran 0.5n 8.6u 0 1n
 let e_f = outf - xc.y
 let e_z = outz - xz.y
 
@@ -94,6 +97,23 @@ while k <= 4
   let v = ya - yo
   echo "ph1_z_$&k = $&v"
   let k = k + 1
+end
+
+let half = vdda[0] / 2
+let i = 0
+while i < 8
+  let fall = i + 1
+  let ts = 1e6
+  meas tran ts when sample=$&half fall=$&fall
+  let yh = 1e6
+  meas tran yh find xc.y at=$&ts
+  let v = yh
+  echo "hold_f_$&i = $&v"
+  let yh = 1e6
+  meas tran yh find xz.y at=$&ts
+  let v = yh
+  echo "hold_z_$&i = $&v"
+  let i = i + 1
 end
 .endc
 .end

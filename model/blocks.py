@@ -122,8 +122,12 @@ class Runner:
             if not cell.exists():
                 raise BlockRunError(f"missing cell {cell}")
             blocks.append(f".include {cell}")
+        probe = self.workdir / f"{PROBE_CELL}.spice"
+        if not probe.exists():
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            probe.write_text(probe_cell(self.netlist))
         return "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}",
-                          *blocks, *lines[1:]]) + "\n"
+                          f".include {probe}", *blocks, *lines[1:]]) + "\n"
 
     def inline(self, text):
         """The deck with its project includes in place and $ROOT resolved, as the
@@ -214,6 +218,43 @@ def cell_devices(netlist):
     return switches, pair
 
 
+# each switch's terminal on the node whose charge its opening freezes
+PROBED_SIDE = {"sr": ("y", "vstart"), "s2": ("y", "plate"), "s1": ("plate", "out")}
+PROBE_PORTS = ("Y", "SR_Y", "S2_Y", "S1_PLATE")
+PROBE_CELL = "sensor_cell_probe"
+
+
+def probe_cell(netlist):
+    """The sensor cell with each switch's path brought out to ports, so that a
+    bench can put a 0 V source in series with it: SR and S2 reach Y through
+    SR_Y and S2_Y, and S1 reaches the plate through S1_PLATE."""
+    lines, inside, found = [], False, {k: 0 for k in PROBED_SIDE}
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        low = [w.lower() for w in words]
+        if low[:2] == [".subckt", "sensor_cell"]:
+            inside = True
+            lines.append(" ".join([".subckt", PROBE_CELL, *words[2:], *PROBE_PORTS]))
+            continue
+        if not inside:
+            continue
+        if low and low[0] == ".ends":
+            lines.append(f".ends {PROBE_CELL}")
+            break
+        if (low and low[0].startswith("x") and len(low) >= 6
+                and low[5].startswith("sky130_fd_pr__") and "fet" in low[5]):
+            ends = {low[1], low[3]}
+            for switch, (side, other) in PROBED_SIDE.items():
+                if ends == {side, other}:
+                    at = 1 if low[1] == side else 3
+                    words[at] = f"{switch}_{side}"
+                    found[switch] += 1
+        lines.append(" ".join(words))
+    if not inside or any(count < 1 for count in found.values()):
+        raise BlockRunError(f"{netlist}: no sensor_cell with SR, S2 and S1 to probe ({found})")
+    return "\n".join(lines) + "\n"
+
+
 def source_kind(name, switches, pair):
     parts = name.lower().split(".")
     if len(parts) > 1 and len(parts[0]) == 1:
@@ -223,6 +264,8 @@ def source_kind(name, switches, pair):
             return "switch"
         if parts[1] in pair:
             return "pair"
+        return "cell"
+    if parts[0].startswith("xl"):
         return "cell"
     if parts[0] in ("xb", "xm", "xo"):
         return "readout" if parts[0] != "xb" else "cell"
@@ -234,8 +277,9 @@ def rms(values):
 
 
 def noise_cases(text, names, switches, pair, where):
-    """Per case: the circuit's noise without the switches (their kT/C is a term
-    of its own) and the bench's tie and finger, and the pair's alone."""
+    """Per case: the circuit's noise without the switches and without the
+    bench's ties, finger and probes, the same with the switches (for a charge
+    through a switch before it opens), and the pair's alone."""
     figs = figures(text)
     shares = noise_shares(text)
     out = {}
@@ -249,9 +293,12 @@ def noise_cases(text, names, switches, pair, where):
         kinds = {}
         for source, value in parts.items():
             kinds.setdefault(source_kind(source, switches, pair), []).append(value)
+        circuit = kinds.get("cell", []) + kinds.get("pair", []) + kinds.get("readout", [])
         out[case] = {
             "total": total,
-            "circuit": rms(kinds.get("cell", []) + kinds.get("pair", []) + kinds.get("readout", [])),
+            "circuit": rms(circuit),
+            # what a switch's opening freezes: the circuit and the switches' own noise
+            "event": rms(circuit + kinds.get("switch", [])),
             "pair": rms(kinds.get("pair", [])),
             "switch": rms(kinds.get("switch", [])),
             "bench": rms(kinds.get("bench", [])),
@@ -260,11 +307,14 @@ def noise_cases(text, names, switches, pair, where):
 
 
 NOISE_DECK_CASES = [f"{stem}_{chop}" for chop in ("c1", "c0") for stem in (
-    "ph2_hi_out_minus_y", "ph2_lo_out_minus_y", "ph2_hi_y", "ph2_lo_y",
-    "hold_hi_out_minus_y", "hold_lo_out_minus_y", "hold_hi_y", "hold_lo_y",
-    "lowf_out_minus_y")]
-BLOCK_DECKS = ("model_xfer.sp", "cell_noise.sp", "model_hold.sp", "model_plate.sp")
+    "ph2_hi_qs2", "ph2_lo_qs2", "hold_hi_qs1", "hold_lo_qs1", "lowf_out_minus_y")]
+RESET_CASES = [f"reset_{sequence}_qsr" for sequence in ("ph1", "ph2", "ph2_soft")]
+BLOCK_DECKS = ("model_xfer.sp", "cell_noise.sp", "model_reset.sp", "model_hold.sp",
+               "model_plate.sp")
 TRANSFERS = 4
+SLOTS = 8
+# the integrators of the charge probes are 1 pF
+PROBE_FARAD = 1e-12
 
 
 def collect(outputs, netlist, corner, temp, vdd):
@@ -274,6 +324,7 @@ def collect(outputs, netlist, corner, temp, vdd):
     names = ["y_f_0", "y_z_0", "sr_f", "sr_z"] + [f"bez_{k}" for k in range(1, TRANSFERS + 1)]
     names += [f"{q}_{c}_{k}" for k in range(1, TRANSFERS + 1) for c in "fz"
               for q in ("y", "e", "s2", "ph1")]
+    names += [f"hold_{c}_{i}" for i in range(SLOTS) for c in "fz"]
     xfer = need(xfer, names, "model_xfer.sp")
     noise_text = outputs["cell_noise.sp"]
     deck = need(figures(noise_text), ["y_hi_v_c1", "out_hi_v_c1", "y_lo_v_c1", "out_lo_v_c1"],
@@ -290,6 +341,8 @@ def collect(outputs, netlist, corner, temp, vdd):
         "plate": plate,
         "follower_op": deck,
         "noise": noise_cases(noise_text, NOISE_DECK_CASES, switches, pair, "cell_noise.sp"),
+        "reset": noise_cases(outputs["model_reset.sp"], RESET_CASES, switches, pair,
+                             "model_reset.sp"),
         "hold_op": hold,
         "readout": noise_cases(hold_text, ["hold_hi_aout", "hold_lo_aout"], switches, pair,
                                "model_hold.sp"),

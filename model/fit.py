@@ -1,8 +1,8 @@
 """Model parameters from the block figures of one corner (model/blocks.py)."""
 from statistics import mean
 
-from .blocks import BlockRunError
-from .charge import Cell, NoiseInputs
+from .blocks import PROBE_FARAD, SLOTS, BlockRunError
+from .charge import RESET_SEQUENCES, Cell, NoiseInputs
 
 # steps 2..4 of the block run; the first starts with SR's opening
 FIT_STEPS = (2, 3, 4)
@@ -70,6 +70,28 @@ def injection(block, c_xg, c_eff):
     return mean(steps), level
 
 
+def hold_entry(block):
+    """Y's move from the fourth S2 opening to SAMPLE's fall of each slot, for
+    both cells of the block run, as a level at the finger cell's Y and a slope."""
+    x = field(block, "xfer")
+    y_f, y_z = x[f"y_f_{FIT_STEPS[-1]}"], x[f"y_z_{FIT_STEPS[-1]}"]
+    entries, slopes = [], []
+    for i in range(SLOTS):
+        entry_f = x[f"hold_f_{i}"] - y_f
+        entry_z = x[f"hold_z_{i}"] - y_z
+        entries.append(entry_f)
+        slopes.append(slope(entry_z, entry_f, y_z, y_f, "hold entry"))
+    return tuple(entries), tuple(slopes), y_f
+
+
+def aout_gain(block):
+    hold = field(block, "hold_op")
+    gain = slope(hold["aout_lo"], hold["aout_hi"], hold["y_lo"], hold["y_hi"], "AOUT in hold")
+    if not 0.5 < gain <= 1.05:
+        raise BlockRunError(f"AOUT against Y in hold {gain:.4g}")
+    return gain
+
+
 def cell(block):
     """The cell of the model, its C_Y solved from the block run's steps."""
     c_xg, gain, buffer_gain = island(block)
@@ -98,10 +120,12 @@ def cell(block):
     if c_y <= 0:
         raise BlockRunError(f"C_Y {c_y:.3g} F is not positive")
     levels = [x[f"y_f_{k}"] for k in range(1, 5)]
+    entries, entry_slopes, y_hold_ref = hold_entry(block)
     return Cell(vdd=vdd, c_y=c_y, c_xg=c_xg, c_shield=c_shield, gain=gain,
                 error=mean(x[f"e_f_{k}"] for k in range(1, 5)), y_ref=mean(levels),
                 injection=shift, injection_slope=slope, y_injection=level,
-                buffer_gain=buffer_gain)
+                buffer_gain=buffer_gain, hold_entry=entries, hold_slope=entry_slopes,
+                y_hold_ref=y_hold_ref, aout_gain=aout_gain(block))
 
 
 def start_level(block, cell):
@@ -125,17 +149,28 @@ def both(state, probe):
     return [f"{state}_{level}_{probe}_{chop}" for level in ("hi", "lo") for chop in ("c1", "c0")]
 
 
-def noise(block):
+def reset_charge(block, sequence):
+    """The charge that SR's opening freezes. A soft reset's weak NMOS alone
+    conducts far too little to settle Y within a phase, so the PMOS's opening
+    in the full PH2 state freezes the charge and the soft state's own figure
+    is not used."""
+    if sequence not in RESET_SEQUENCES:
+        raise BlockRunError(f"reset sequence {sequence!r}, not one of {RESET_SEQUENCES}")
+    case = "reset_ph1_qsr" if sequence == "ph1" else "reset_ph2_qsr"
+    return worst(field(block, "reset"), [case], "event") * PROBE_FARAD
+
+
+def noise(block, sequence="ph1"):
     cases = field(block, "noise")
     readout = field(block, "readout")
     return NoiseInputs(
         temp_c=field(block, "temp"),
         c_f=field(block, "c_f"),
-        ota_s2=worst(cases, both("ph2", "out_minus_y"), "circuit"),
-        ota_s1=worst(cases, both("hold", "out_minus_y"), "circuit"),
-        y_ph2=worst(cases, both("ph2", "y"), "circuit"),
-        y_hold=worst(cases, both("hold", "y"), "circuit"),
+        charge_reset=reset_charge(block, sequence),
+        charge_s2=worst(cases, both("ph2", "qs2"), "event") * PROBE_FARAD,
+        charge_s1=worst(cases, both("hold", "qs1"), "event") * PROBE_FARAD,
         # the chopped mirror's low-frequency noise cancels over the even n; the pair's stays
         pair_low=worst(cases, ["lowf_out_minus_y_c1", "lowf_out_minus_y_c0"], "pair"),
         readout=max(v["circuit"] for v in readout.values()),
+        reset_sequence=sequence,
     )

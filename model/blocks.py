@@ -82,12 +82,9 @@ def noise_shares(text):
             sections[case][m.group(2)] = float(m.group(3))
     totals = {}
     for case, items in sections.items():
-        names = sorted(items)
         # a source's own parts (.id, .1overf, _thermal ...) follow its total
-        tops = [n for n in names
-                if not any(n != p and (n.startswith(p + ".") or n.startswith(p + "_"))
-                           for p in names)]
-        totals[case] = {n: items[n] for n in tops}
+        totals[case] = {n: v for n, v in items.items()
+                        if not any(n[:i] in items for i, c in enumerate(n) if c in "._")}
     return totals
 
 

@@ -9,7 +9,7 @@ import datetime
 import sys
 from pathlib import Path
 
-from . import blocks, charge, fit
+from . import bench, blocks, charge, fit
 
 COUNTS = range(1, 17)
 FF = 1e-15
@@ -22,13 +22,14 @@ def rows(block):
     out = []
     for n in COUNTS:
         terms = charge.noise_terms(cell, noise, n)
-        ktc = [t for t in terms if t[0] in ("reset", "s1_ktc", "s2_ktc")]
         out.append({
             "n": n,
-            "vsense_0p5_1p0_mv": charge.vsense(cell, 0.5 * FF, 1.0 * FF, y0, n, True) * 1e3,
-            "vsense_0p2_0p5_mv": charge.vsense(cell, 0.2 * FF, 0.5 * FF, y0, n, True) * 1e3,
+            "vsense_0p5_1p0_mv": charge.vsense_aout(cell, 0.5 * FF, 1.0 * FF, y0, n,
+                                                    bench.slots((0.5, 1.0))) * 1e3,
+            "vsense_0p2_0p5_mv": charge.vsense_aout(cell, 0.2 * FF, 0.5 * FF, y0, n,
+                                                    bench.slots((0.2, 0.5))) * 1e3,
             "noise_mv": charge.total(terms) * 1e3,
-            "noise_ktc_mv": charge.total(ktc) * 1e3,
+            "noise_ktc_mv": charge.ktc_floor(cell, block["c_f"], block["temp"], n) * 1e3,
         })
     return out
 

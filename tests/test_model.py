@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import blocks, charge, fit  # noqa: E402
+from model import bench, blocks, charge, fit  # noqa: E402
 
 FF = 1e-15
 KT_300 = charge.BOLTZMANN * 300.0
@@ -63,8 +63,8 @@ def test_vsense_sign_and_order():
 # noise
 
 def quiet(**kw):
-    base = dict(temp_c=300.0 - 273.15, c_f=1 * FF, ota_s2=0.0, ota_s1=0.0, y_ph2=0.0,
-                y_hold=0.0, pair_low=0.0, readout=0.0)
+    base = dict(temp_c=300.0 - 273.15, c_f=1 * FF, charge_reset=0.0, charge_s2=0.0,
+                charge_s1=0.0, pair_low=0.0, readout=0.0)
     base.update(kw)
     return charge.NoiseInputs(**base)
 
@@ -74,39 +74,89 @@ def test_noise_sum_of_known_terms():
     assert charge.total([("a", 1e-3, 8)]) == pytest.approx(math.sqrt(8) * 1e-3)
 
 
-def test_ktc_terms_at_their_weights():
-    cell = ideal()
-    terms = {name: (value, count) for name, value, count in charge.noise_terms(cell, quiet(), 8)}
-    c_tot = 38 * FF
-    assert terms["reset"] == (pytest.approx(math.sqrt(KT_300 / (25 * FF))), 1)
-    assert terms["s1_ktc"][0] == pytest.approx(math.sqrt(KT_300 * 93 * FF) / c_tot)
-    c_ser = 93 * 25 / 118 * FF
-    assert terms["s2_ktc"][0] == pytest.approx(math.sqrt(KT_300 * c_ser) / (25 * FF))
-    assert terms["s1_ktc"][1] == terms["s2_ktc"][1] == 8
-    for name in ("ota_s2", "ota_s1", "gate_coupling", "pair_flicker", "readout"):
-        assert terms[name][0] == 0
+def named(cell, noise, n=8):
+    return {name: (value, count) for name, value, count in charge.noise_terms(cell, noise, n)}
 
 
-def test_ota_error_weights_and_readout():
-    cell = ideal()
-    noise = quiet(ota_s2=100e-6, ota_s1=200e-6, y_ph2=300e-6, y_hold=400e-6,
+def test_switch_events_at_their_weights():
+    # 25 fF of C_Y, 38 fF of island with the finger
+    noise = quiet(charge_reset=100e-18, charge_s2=20e-18, charge_s1=38e-18,
                   pair_low=10e-6, readout=1e-3)
-    terms = {name: value for name, value, _ in charge.noise_terms(cell, noise, 8)}
-    assert terms["ota_s2"] == pytest.approx(80 / 38 * 100e-6)
-    assert terms["ota_s1"] == pytest.approx(13 / 38 * 200e-6)
-    assert terms["gate_coupling"] == pytest.approx(13 / 38 * 500e-6)
-    assert terms["pair_flicker"] == pytest.approx((1 + 8 * 93 / 38) * 10e-6)
-    assert terms["readout"] == pytest.approx(1e-3)
+    terms = named(ideal(), noise)
+    assert terms["reset_instant"] == (pytest.approx(4e-3), 1)
+    assert terms["s2_event"] == (pytest.approx(0.8e-3), 8)
+    assert terms["s1_event"] == (pytest.approx(1e-3), 8)
+    assert terms["pair_flicker"] == (pytest.approx((1 + 8 * 93 / 38) * 10e-6), 1)
+    assert terms["readout"] == (pytest.approx(1e-3), 1)
+    assert set(terms) == {"reset_instant", "s2_event", "s1_event", "pair_flicker", "readout"}
+
+
+def test_reset_in_ph2_shares_the_plate_and_adds_an_s2_opening():
+    noise = quiet(charge_reset=76e-18, charge_s2=20e-18, reset_sequence="ph2")
+    terms = named(ideal(), noise)
+    assert terms["reset_instant"] == (pytest.approx(2e-3), 1)
+    assert terms["s2_event"] == (pytest.approx(0.8e-3), 9)
+    soft = named(ideal(), quiet(charge_reset=76e-18, reset_sequence="ph2_soft"))
+    assert soft["reset_instant"][0] == pytest.approx(2e-3)
+
+
+def test_unknown_reset_sequence_fails():
+    with pytest.raises(ValueError):
+        charge.noise_terms(ideal(), quiet(reset_sequence="ph3"), 8)
+
+
+def test_gains_to_aout():
+    cell = charge.Cell(vdd=1.8, c_y=25 * FF, c_xg=12 * FF, c_shield=80 * FF, gain=0.99,
+                       buffer_gain=0.98)
+    # 25 aC on 25 fF is 1 mV on Y; the readout is already at AOUT
+    terms = named(cell, quiet(charge_reset=25e-18, readout=1e-3))
+    assert terms["reset_instant"][0] == pytest.approx(0.99 * 0.98 * 1e-3)
+    assert terms["readout"][0] == pytest.approx(1e-3)
+
+
+def test_ktc_floor_known_answer():
+    kt = KT_300
+    c_ser = 93 * 25 / 118 * FF
+    want = math.sqrt(kt / (25 * FF) + 8 * kt * 93 * FF / (38 * FF) ** 2
+                     + 8 * kt * c_ser / (25 * FF) ** 2)
+    assert charge.ktc_floor(ideal(), 1 * FF, 300 - 273.15, 8) == pytest.approx(want)
 
 
 def test_a_factor_of_two_is_caught():
     cell = ideal()
-    one = charge.total(charge.noise_terms(cell, quiet(), 8))
-    doubled = charge.Cell(vdd=1.8, c_y=50 * FF, c_xg=24 * FF, c_shield=160 * FF)
-    assert charge.total(charge.noise_terms(doubled, quiet(c_f=2 * FF), 8)) == \
-        pytest.approx(one / math.sqrt(2), rel=1e-9)
+    noise = quiet(charge_reset=50e-18, charge_s2=20e-18, charge_s1=30e-18)
+    one = charge.total(charge.noise_terms(cell, noise, 8))
+    doubled = quiet(charge_reset=100e-18, charge_s2=40e-18, charge_s1=60e-18)
+    assert charge.total(charge.noise_terms(cell, doubled, 8)) == pytest.approx(2 * one)
     assert charge.vsense(ideal(vdd=3.6), 0.5 * FF, 1 * FF, 1.4, 8) == \
         pytest.approx(2 * charge.vsense(cell, 0.5 * FF, 1 * FF, 1.4, 8))
+
+
+# AOUT path
+
+def held(entry=(0.01,) * 8, slope=(0.0,) * 8, aout_gain=0.97):
+    return charge.Cell(vdd=1.8, c_y=25 * FF, c_xg=12 * FF, c_shield=80 * FF,
+                       hold_entry=entry, hold_slope=slope, y_hold_ref=1.2, aout_gain=aout_gain)
+
+
+def test_aout_vsense_known_answer():
+    plain = charge.plain_vsense(1.8, 37 * FF, 0.5 * FF, 1 * FF, 8)
+    # a constant entry cancels; the slope scales the difference by (1 + s)
+    assert charge.vsense_aout(held(), 0.5 * FF, 1 * FF, 1.4, 8, (1, 2)) == \
+        pytest.approx(0.97 * plain, rel=1e-12)
+    sloped = held(slope=(0.02,) * 8)
+    assert charge.vsense_aout(sloped, 0.5 * FF, 1 * FF, 1.4, 8, (1, 2)) == \
+        pytest.approx(0.97 * 1.02 * plain, rel=1e-12)
+
+
+def test_aout_vsense_takes_each_finger_slot():
+    entry = (0.0, 0.004, 0.001, 0, 0, 0, 0, 0)
+    cell = held(entry=entry, aout_gain=1.0)
+    plain = charge.plain_vsense(1.8, 37 * FF, 0.5 * FF, 1 * FF, 8)
+    assert charge.vsense_aout(cell, 0.5 * FF, 1 * FF, 1.4, 8, (1, 2)) == \
+        pytest.approx(plain + 0.003, rel=1e-12)
+    assert charge.vsense_aout(cell, 0.5 * FF, 1 * FF, 1.4, 8, (2, 1)) == \
+        pytest.approx(plain - 0.003, rel=1e-12)
 
 
 # block figures
@@ -124,7 +174,12 @@ def synthetic_block(c_y=25 * FF, c_xg=12 * FF, injection=3e-3):
             xfer[f"e_{name}_{k}"] = 0.0
             xfer[f"s2_{name}_{k}"] = 0.0
             xfer[f"ph1_{name}_{k}"] = injection
-    case = {"total": 1e-4, "circuit": 1e-4, "pair": 1e-5, "switch": 0.0, "bench": 0.0}
+    # Y in hold: 10 mV above Y before the last S2 opening, 20 mV/V against Y
+    for i in range(8):
+        for name, levels in (("f", finger), ("z", alone)):
+            xfer[f"hold_{name}_{i}"] = levels[4] + 0.01 + i * 1e-4 + 0.02 * (levels[4] - finger[4])
+    case = {"total": 1e-4, "circuit": 1e-4, "event": 2e-5, "pair": 1e-5, "switch": 0.0,
+            "bench": 0.0}
     return {
         "corner": "tt", "temp": 27.0, "vdd": 1.8, "c_f": 1 * FF, "c_shield": 80 * FF,
         "plate_inc": {"cdrawn": 55 * FF, "cplate_gnd": 10 * FF, "cout_wire": 84 * FF},
@@ -136,6 +191,7 @@ def synthetic_block(c_y=25 * FF, c_xg=12 * FF, injection=3e-3):
                     "y_lo": 1.15, "out_lo": 1.15, "aout_lo": 0.65},
         "noise": {name: dict(case) for name in blocks.NOISE_DECK_CASES},
         "readout": {"hold_hi_aout": dict(case), "hold_lo_aout": dict(case)},
+        "reset": {name: dict(case) for name in blocks.RESET_CASES},
     }
 
 
@@ -146,6 +202,36 @@ def test_fit_recovers_a_known_cell():
     assert cell.c_xg == pytest.approx(12 * FF, rel=1e-9)
     assert cell.injection == pytest.approx(3e-3, rel=1e-6)
     assert cell.gain == pytest.approx(1.0)
+    assert cell.aout_gain == pytest.approx(1.0)
+    assert cell.hold_entry[3] == pytest.approx(0.0103, rel=1e-9)
+    assert cell.hold_slope[5] == pytest.approx(0.02, rel=1e-6)
+
+
+def test_fit_noise_takes_the_event_charge():
+    noise = fit.noise(synthetic_block(), "ph2")
+    assert noise.charge_s2 == pytest.approx(2e-17)
+    assert noise.charge_reset == pytest.approx(2e-17)
+    assert noise.reset_sequence == "ph2"
+    with pytest.raises(blocks.BlockRunError):
+        fit.noise(synthetic_block(), "ph3")
+
+
+def test_missing_noise_case_fails():
+    block = synthetic_block()
+    del block["noise"]["ph2_lo_qs2_c0"]
+    with pytest.raises(blocks.BlockRunError, match="no noise case"):
+        fit.noise(block)
+    block = synthetic_block()
+    del block["reset"]["reset_ph1_qsr"]
+    with pytest.raises(blocks.BlockRunError):
+        fit.noise(block)
+
+
+def test_hold_entry_without_a_level_difference_fails():
+    block = synthetic_block()
+    block["xfer"]["y_z_4"] = block["xfer"]["y_f_4"]
+    with pytest.raises(blocks.BlockRunError):
+        fit.hold_entry(block)
 
 
 def test_fit_sees_a_swapped_sign():
@@ -199,3 +285,120 @@ def test_missing_cosim_model_fails(tmp_path):
     deck = f'.model ctrl d_cosim simulation="ivlng" sim_args=["{tmp_path / "none.vvp"}"]\n'
     with pytest.raises(blocks.BlockRunError):
         blocks.Runner.local_cosim(deck, tmp_path)
+
+
+# probe cell and block runs
+
+CELL_TEXT = """.subckt sensor_cell VDDA VSSA VBN PH1 PH1B PH2 PH2B RSTI RSTIB CHOP CHOPB VSTART PLATE OUT
+X2 VSTART RSTIB y VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+X18 y RSTI VSTART VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X3 y PH2 PLATE VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X12 PLATE PH2B y VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+X21 PLATE PH1 OUT VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X28 OUT PH1B PLATE VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+X5 xota_d1 y xota_tail xota_tail sky130_fd_pr__nfet_01v8 w=7 l=4
+X13 OUT OUT xota_tail xota_tail sky130_fd_pr__nfet_01v8 w=7 l=4
+Cw1 PLATE y 0.67f
+.ends sensor_cell
+"""
+
+
+def test_probe_cell_brings_each_switch_path_out(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(CELL_TEXT)
+    lines = blocks.probe_cell(path).splitlines()
+    assert lines[0].split()[1] == "sensor_cell_probe"
+    assert lines[0].split()[-4:] == ["Y", "SR_Y", "S2_Y", "S1_PLATE"]
+    devices = {line.split()[0]: line.split()[1:4] for line in lines if line.startswith("X")}
+    assert devices["X2"] == ["VSTART", "RSTIB", "sr_y"]
+    assert devices["X18"] == ["sr_y", "RSTI", "VSTART"]
+    assert devices["X3"] == ["s2_y", "PH2", "PLATE"]
+    assert devices["X12"] == ["PLATE", "PH2B", "s2_y"]
+    assert devices["X21"] == ["s1_plate", "PH1", "OUT"]
+    assert devices["X28"] == ["OUT", "PH1B", "s1_plate"]
+    assert devices["X5"] == ["xota_d1", "y", "xota_tail"]
+    # the wiring stays on the nodes it was extracted on
+    assert "Cw1 PLATE y 0.67f" in lines
+    assert lines[-1] == ".ends sensor_cell_probe"
+
+
+def test_probe_cell_without_a_switch_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join(l for l in CELL_TEXT.splitlines() if not l.startswith("X2")
+                              and not l.startswith("X18")) + "\n")
+    with pytest.raises(blocks.BlockRunError, match="SR, S2 and S1"):
+        blocks.probe_cell(path)
+
+
+def test_event_holds_the_switches_and_circuit_does_not():
+    text = "\n".join([
+        "onoise_ph2_hi_qs2_c1_uv = 50", "noise case ph2_hi_qs2_c1",
+        "onoise_total.m.xc.x3.msky130_fd_pr__nfet_01v8 = 3e-05",
+        "onoise_total.m.xc.x5.msky130_fd_pr__nfet_01v8 = 4e-05",
+        "onoise_total_rtie = 0.0"])
+    case = blocks.noise_cases(text, ["ph2_hi_qs2_c1"], {"x3"}, {"x5"}, "deck")["ph2_hi_qs2_c1"]
+    assert case["event"] == pytest.approx(50e-6)
+    assert case["circuit"] == pytest.approx(40e-6)
+    assert case["switch"] == pytest.approx(30e-6)
+
+
+def fake_outputs(drop=None, garble=None):
+    block = synthetic_block()
+    xfer = "\n".join(f"{k} = {v}" for k, v in block["xfer"].items()
+                     if k != drop) + "\n"
+    if garble:
+        xfer += f"{garble} = 1e6\n"
+    noise = "y_hi_v_c1 = 1.45\nout_hi_v_c1 = 1.44\ny_lo_v_c1 = 1.15\nout_lo_v_c1 = 1.14\n"
+    return {"model_xfer.sp": xfer, "cell_noise.sp": noise, "model_reset.sp": "",
+            "model_hold.sp": "", "model_plate.sp": ""}
+
+
+@pytest.mark.parametrize("drop, garble", [("hold_f_3", None), (None, "hold_z_6"),
+                                          ("y_f_2", None), (None, "bez_1")])
+def test_missing_or_garbled_block_figure_fails(tmp_path, drop, garble):
+    path = tmp_path / "cell.spice"
+    path.write_text(CELL_TEXT)
+    with pytest.raises(blocks.BlockRunError, match="model_xfer.sp: no valid figure"):
+        blocks.collect(fake_outputs(drop, garble), path, "tt", 27.0, 1.8)
+
+
+# the transistor row's Vsense at AOUT
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+class FakeRunner:
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+
+def row_from_case(tmp_path, case, count):
+    folder = tmp_path / bench.ROW_DECKS[count].removesuffix(".sp")
+    folder.mkdir()
+    (folder / "row_wave.txt").write_text((CASES / f"{case}.txt").read_text())
+    return FakeRunner(tmp_path)
+
+
+def test_row_vsense_reads_aout_at_sample_fall(tmp_path):
+    expected = json.loads((CASES / "expected.json").read_text())["staircase_n8"]
+    runner = row_from_case(tmp_path, "staircase_n8", 8)
+    assert bench.row_vsense(runner, 8, 1.8) == pytest.approx(expected["vsense_mv"] * 1e-3,
+                                                              rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["truncated", "empty", "valley_first"])
+def test_row_vsense_refuses_a_bad_waveform(tmp_path, case):
+    runner = row_from_case(tmp_path, case, 8)
+    with pytest.raises(blocks.BlockRunError):
+        bench.row_vsense(runner, 8, 1.8)
+
+
+def test_row_vsense_missing_waveform_fails(tmp_path):
+    with pytest.raises(blocks.BlockRunError, match="missing"):
+        bench.row_vsense(FakeRunner(tmp_path), 8, 1.8)
+
+
+def test_agreement_is_symmetric_and_catches_a_factor_of_two():
+    assert bench.agreement(0.19, 0.2) == pytest.approx(5.0)
+    assert bench.agreement(0.21, 0.2) == pytest.approx(5.0)
+    assert bench.agreement(0.1, 0.2) == pytest.approx(50.0)

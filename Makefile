@@ -9,11 +9,12 @@
 #   make plots    the datasheet's staircase plot (row bench at tt; needs matplotlib)
 #   make model-sweep   the model's Vsense and noise for n = 1..16 at tt (doc/vsense_vs_n.*)
 #   make model-ktc     the plate's reset kT/C against a seeded-noise transient
+#   make model-reset   the reset-instant term against a seeded-noise transient (needs make layout)
 PYTHON ?= python3
 CONFIG := signoff/ebetrace.toml
 VVP := build/rtl/ebetrace_ctrl.vvp
 
-.PHONY: all rtl row test test-rtl test-py check signoff layout sizing flow gate-sim plots model-sweep model-ktc clean
+.PHONY: all rtl row test test-rtl test-py check signoff layout sizing flow gate-sim plots model-sweep model-ktc model-reset clean
 
 all: row
 
@@ -95,6 +96,9 @@ model-sweep: $(VVP) layout
 
 model-ktc:
 	$(PYTHON) -m model.ktc_check --corner tt --runs 8 --openings 100
+
+model-reset:
+	$(PYTHON) -m model.reset_check --corner tt --runs 4 --openings 60
 
 clean:
 	rm -rf build

@@ -1,8 +1,8 @@
 Ebetrace model block run: the first transfers of one cell
 * A 1.0 fF cell (XC) and the same cell without a finger (XZ, whose steps are
 * the injection and error charge alone) behind the real bias, clock generator
-* and bezel driver, the controller at n = 4, run through the readout.
-* Every instant is taken from the waveform's own edges: transfer 4 ends at the
+* and bezel driver, the controller at n = 8, run through the readout.
+* Every instant is taken from the waveform's own edges: transfer 8 ends at the
 * frame's last PH2 fall (S2 opens) and transfer k one clock period (500 ns)
 * per transfer earlier, SR opens at RSTI's fall, and the readout slots end at
 * SAMPLE's falls.
@@ -15,7 +15,7 @@ Ebetrace model block run: the first transfers of one cell
 * 1e6 before its measure, so a failed one prints 1e6 and never the value of
 * the transfer before.
 .option num_threads=1
-.param nsel1=0 nsel0=0
+.param nsel1=0 nsel0=1
 .include $ROOT/benches/vstart.inc
 .include $ROOT/benches/frame_ctrl.inc
 .include $ROOT/benches/frontend.inc
@@ -31,14 +31,14 @@ CSZ platez outz {80f - cdrawn}
 .control
 set num_threads=1
 save outf xc.y outz xz.y bezel sample vdda ph2 rsti
-* past the n = 4 readout with a spare cycle
-tran 0.5n 8.6u 0 1n
+* past the n = 8 readout with a spare cycle
+tran 0.5n 10.6u 0 1n
 let e_f = outf - xc.y
 let e_z = outz - xz.y
 
 let half = vdda[0] / 2
 
-* the last PH2 fall ends transfer 4, and the clock's period separates the transfers
+* the last PH2 fall ends transfer 8, and the clock's period separates the transfers
 let t_last = 1e6
 meas tran t_last when ph2=$&half fall=LAST
 let tr = 1e6
@@ -53,7 +53,7 @@ let y0z = 1e6
 meas tran y0z find xz.y at=$&t_reset
 let v = y0z
 echo "y_z_0 = $&v"
-let t_sr = t_last - 3*500n - 260n
+let t_sr = t_last - 7*500n - 260n
 let ysr = 1e6
 meas tran ysr find xc.y at=$&t_sr
 let v = ysr - y0f
@@ -64,8 +64,8 @@ let v = ysr - y0z
 echo "sr_z = $&v"
 
 let k = 1
-while k <= 4
-  let te = t_last - (4 - k)*500n
+while k <= 8
+  let te = t_last - (8 - k)*500n
   let t_open = te - 3n
   let t_opened = te + 4n
   let t_after = te + 200n

@@ -87,6 +87,7 @@ def report(block, result, rows):
         f"c_y_ff = {cell.c_y * 1e15:.3f}",
         f"c_xg_ff = {cell.c_xg * 1e15:.3f}",
         f"follower_gain = {cell.gain:.5f}",
+        f"follower_gain_op = {fit.operating_gain(block):.5f}",
         f"buffer_gain = {cell.buffer_gain:.5f}",
         f"aout_gain = {cell.aout_gain:.5f}",
         f"tracking_mv = {cell.error * 1e3:.4f}",

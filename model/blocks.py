@@ -308,7 +308,7 @@ NOISE_DECK_CASES = [f"{stem}_{chop}" for chop in ("c1", "c0") for stem in (
 RESET_CASES = [f"reset_{sequence}_qsr" for sequence in ("ph1", "ph2", "ph2_soft")]
 BLOCK_DECKS = ("model_xfer.sp", "cell_noise.sp", "model_reset.sp", "model_hold.sp",
                "model_plate.sp")
-TRANSFERS = 4
+TRANSFERS = 8
 SLOTS = 8
 # the integrators of the charge probes are 1 pF
 PROBE_FARAD = 1e-12

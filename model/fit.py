@@ -1,13 +1,13 @@
 """Model parameters from the block figures of one corner (model/blocks.py)."""
 from statistics import mean
 
-from .blocks import PROBE_FARAD, SLOTS, BlockRunError
+from .blocks import PROBE_FARAD, SLOTS, TRANSFERS, BlockRunError
 from .charge import RESET_SEQUENCES, Cell, NoiseInputs
 
-# steps 2..4 of the block run; the first starts with SR's opening
-FIT_STEPS = (2, 3, 4)
-# the fourth transfer's own move runs into hold, which has no CHOP edge
-MOVES = (1, 2, 3)
+# steps 2..8 of the block run; the first starts with SR's opening
+FIT_STEPS = tuple(range(2, TRANSFERS + 1))
+# the last transfer's own move runs into hold
+MOVES = tuple(range(1, TRANSFERS))
 
 
 def field(block, *keys):
@@ -25,13 +25,28 @@ def slope(low, high, low_in, high_in, what):
     return (high - low) / (high_in - low_in)
 
 
+def follower_gain(block):
+    """dOUT/dY of the follower in the transfers, from OUT - Y at S2's openings
+    of both cells: their difference against their Y difference leaves out the
+    drift that both share from one transfer to the next."""
+    x = field(block, "xfer")
+    points = [(x[f"y_f_{k}"] - x[f"y_z_{k}"], x[f"e_f_{k}"] - x[f"e_z_{k}"]) for k in FIT_STEPS]
+    return 1.0 + line(points)
+
+
+def operating_gain(block):
+    """dOUT/dY from the operating points in PH2, for comparison only: with a
+    bias far off it misses the transfers' own gain."""
+    op = field(block, "follower_op")
+    return slope(op["out_lo_v_c1"], op["out_hi_v_c1"], op["y_lo_v_c1"], op["y_hi_v_c1"],
+                 "follower")
+
+
 def island(block):
     """C_Xg, follower gain and buffer gain."""
     plate = field(block, "plate")
     c_xg = (plate["cx_hi"] + plate["cx_lo"]) / 2 - field(block, "plate_inc", "cdrawn")
-    op = field(block, "follower_op")
-    gain = slope(op["out_lo_v_c1"], op["out_hi_v_c1"], op["y_lo_v_c1"], op["y_hi_v_c1"],
-                 "follower")
+    gain = follower_gain(block)
     hold = field(block, "hold_op")
     buffer_gain = slope(hold["aout_lo"], hold["aout_hi"], hold["out_lo"], hold["out_hi"],
                         "readout")
@@ -71,7 +86,7 @@ def injection(block, c_xg, c_eff):
 
 
 def hold_entry(block):
-    """Y's move from the fourth S2 opening to SAMPLE's fall of each slot, for
+    """Y's move from the last S2 opening to SAMPLE's fall of each slot, for
     both cells of the block run, as a level at the finger cell's Y and a slope."""
     x = field(block, "xfer")
     y_f, y_z = x[f"y_f_{FIT_STEPS[-1]}"], x[f"y_z_{FIT_STEPS[-1]}"]
@@ -98,7 +113,7 @@ def cell(block):
     c_f = field(block, "c_f")
     c_shield = field(block, "c_shield")
     x = field(block, "xfer")
-    vdd = mean(x[f"bez_{k}"] for k in range(1, 5))
+    vdd = mean(x[f"bez_{k}"] for k in range(1, TRANSFERS + 1))
     follower = (1.0 - gain) * c_shield
     slope = line(own_moves(block))
 
@@ -119,10 +134,10 @@ def cell(block):
     c_y = c_eff - c_xg - follower
     if c_y <= 0:
         raise BlockRunError(f"C_Y {c_y:.3g} F is not positive")
-    levels = [x[f"y_f_{k}"] for k in range(1, 5)]
+    levels = [x[f"y_f_{k}"] for k in range(1, TRANSFERS + 1)]
     entries, entry_slopes, y_hold_ref = hold_entry(block)
     return Cell(vdd=vdd, c_y=c_y, c_xg=c_xg, c_shield=c_shield, gain=gain,
-                error=mean(x[f"e_f_{k}"] for k in range(1, 5)), y_ref=mean(levels),
+                error=mean(x[f"e_f_{k}"] for k in range(1, TRANSFERS + 1)), y_ref=mean(levels),
                 injection=shift, injection_slope=slope, y_injection=level,
                 buffer_gain=buffer_gain, hold_entry=entries, hold_slope=entry_slopes,
                 y_hold_ref=y_hold_ref, aout_gain=aout_gain(block))

@@ -164,10 +164,10 @@ def test_aout_vsense_takes_each_finger_slot():
 def synthetic_block(c_y=25 * FF, c_xg=12 * FF, injection=3e-3):
     """Block figures of an ideal cell with a known C_Y and a constant injection."""
     cell = charge.Cell(vdd=1.8, c_y=c_y, c_xg=c_xg, c_shield=80 * FF, injection=injection)
-    finger = charge.staircase(cell, 1 * FF, 1.45, 4)
-    alone = charge.staircase(cell, 0.0, 1.45, 4)
+    finger = charge.staircase(cell, 1 * FF, 1.45, 8)
+    alone = charge.staircase(cell, 0.0, 1.45, 8)
     xfer = {"y_f_0": 1.45, "y_z_0": 1.45, "sr_f": 0.0, "sr_z": 0.0}
-    for k in range(1, 5):
+    for k in range(1, 9):
         xfer[f"bez_{k}"] = 1.8
         for name, levels in (("f", finger), ("z", alone)):
             xfer[f"y_{name}_{k}"] = levels[k]
@@ -177,7 +177,7 @@ def synthetic_block(c_y=25 * FF, c_xg=12 * FF, injection=3e-3):
     # Y in hold: 10 mV above Y before the last S2 opening, 20 mV/V against Y
     for i in range(8):
         for name, levels in (("f", finger), ("z", alone)):
-            xfer[f"hold_{name}_{i}"] = levels[4] + 0.01 + i * 1e-4 + 0.02 * (levels[4] - finger[4])
+            xfer[f"hold_{name}_{i}"] = levels[8] + 0.01 + i * 1e-4 + 0.02 * (levels[8] - finger[8])
     case = {"total": 1e-4, "circuit": 1e-4, "event": 2e-5, "pair": 1e-5, "switch": 0.0,
             "bench": 0.0}
     return {
@@ -207,6 +207,22 @@ def test_fit_recovers_a_known_cell():
     assert cell.hold_slope[5] == pytest.approx(0.02, rel=1e-6)
 
 
+def test_follower_gain_from_the_transfers_ignores_a_shared_drift():
+    block = synthetic_block()
+    x = block["xfer"]
+    for k in range(1, 9):
+        drift = 0.4e-3 * k
+        for c in "fz":
+            x[f"e_{c}_{k}"] = -0.009 * (x[f"y_{c}_{k}"] - 1.3) + drift
+    assert fit.follower_gain(block) == pytest.approx(0.991, rel=1e-9)
+    # the wrong sign of the slope is a gain above 1, which the fit refuses
+    for k in range(1, 9):
+        for c in "fz":
+            x[f"e_{c}_{k}"] = 0.2 * (x[f"y_{c}_{k}"] - 1.3)
+    with pytest.raises(blocks.BlockRunError, match="follower gain"):
+        fit.cell(block)
+
+
 def test_fit_noise_takes_the_event_charge():
     noise = fit.noise(synthetic_block(), "ph2")
     assert noise.charge_s2 == pytest.approx(2e-17)
@@ -229,14 +245,14 @@ def test_missing_noise_case_fails():
 
 def test_hold_entry_without_a_level_difference_fails():
     block = synthetic_block()
-    block["xfer"]["y_z_4"] = block["xfer"]["y_f_4"]
+    block["xfer"]["y_z_8"] = block["xfer"]["y_f_8"]
     with pytest.raises(blocks.BlockRunError):
         fit.hold_entry(block)
 
 
 def test_fit_sees_a_swapped_sign():
     block = synthetic_block()
-    for k in range(1, 5):
+    for k in range(1, 9):
         block["xfer"][f"y_f_{k}"] = 2 * 1.45 - block["xfer"][f"y_f_{k}"]
     with pytest.raises(blocks.BlockRunError):
         fit.cell(block)
@@ -402,3 +418,24 @@ def test_agreement_is_symmetric_and_catches_a_factor_of_two():
     assert bench.agreement(0.19, 0.2) == pytest.approx(5.0)
     assert bench.agreement(0.21, 0.2) == pytest.approx(5.0)
     assert bench.agreement(0.1, 0.2) == pytest.approx(50.0)
+
+
+# the reset-instant transient check
+
+def test_transfer_power_known_answer(tmp_path):
+    from model import reset_check
+    path = tmp_path / "transfer.txt"
+    freqs = [10 ** (3 + k / 20) for k in range(61)]
+    path.write_text("\n".join(f"{f:.6e} {2.0 if f < 1e5 else 1.0:.6e}" for f in freqs) + "\n")
+    # |H| = 1 from 1e5 to 1e6 and 2 below: only the first decade above 1e5 counts here
+    assert reset_check.transfer_power(path, 1e5, 1e6) == pytest.approx(9e5, rel=1e-6)
+    below = reset_check.transfer_power(path, 1e3, 1e5 * 0.99)
+    assert below == pytest.approx(4 * (10 ** (3 + 39 / 20) - 1e3), rel=1e-6)
+
+
+def test_transfer_power_refuses_a_garbled_file(tmp_path):
+    from model import reset_check
+    path = tmp_path / "transfer.txt"
+    path.write_text("frequency h\nnot numbers\n")
+    with pytest.raises(RuntimeError):
+        reset_check.transfer_power(path, 1e5, 1e6)

@@ -1,12 +1,15 @@
 # Charge-transfer model
 
 The model follows one sensor cell through its transfers with the charge
-equation of the island {X, Y}, and sums every noise term at AOUT. Its
-parameters come from block runs that the model bench makes at the same corner,
-on the extracted sensor cell and the schematic bias, clock generator, bezel
-driver, column mux and output buffer. Figures from the model are estimates:
-ngspice has no periodic noise analysis, so the clocked circuit's noise is
-built from .noise runs and kT/C terms.
+equation of the island {X, Y}, carries it through the hold entry and the
+buffer to AOUT at SAMPLE's fall, and sums every noise term at AOUT. Its
+parameters come from block runs that the model bench makes at the same
+corner, on the extracted sensor cell and the schematic bias, clock generator,
+bezel driver, column mux and output buffer. The bench also runs the whole row
+at n = 4, 8 and 16, as the row bench does, and compares the model's Vsense
+with AOUT of those runs. Figures from the model are estimates. Because ngspice
+has no periodic noise analysis, the clocked circuit's noise is built from
+.noise runs of the charge that each switch's opening freezes.
 
 ## Transfer equation
 
@@ -18,140 +21,141 @@ charge from S1's opening to S2's opening gives
 followed by the switches' own step on Y, δ(Y) = δ₀ + s·(Y − Y_δ). The error
 is linear in Y, e(Y) = e₀ + (A − 1)(Y − Y₀), so the follower's finite gain A
 enters both C_eff and the error charge. With ideal switches (δ = 0) and
-A = 1, e = 0 the step is the plain ΔY = −Vdd·C_f/(C_f + C_eff). Vsense is the
-smaller finger's OUT minus the larger's after n transfers, and the buffer's
-gain g takes it to AOUT.
+A = 1, e = 0 the step is the plain ΔY = −Vdd·C_f/(C_f + C_eff).
+
+The staircase ends at Y_n, Y just before the last S2 opening. The hold entry
+(S2's opening, the hold's PH1 rise and CHOP edge, and the settling up to the
+slot) moves Y to
+
+    Y_hold,i = Y_n + h_i + h'_i·(Y_n − Y_h)
+
+at SAMPLE's fall of readout slot i, and AOUT follows with the slope G of AOUT
+against Y in hold (follower and buffer together). Vsense at AOUT is
+G·(Y_hold of the smaller finger's slot − Y_hold of the larger's). The cells
+are read in the row's order (0.2, 0.5, 1.0, 1.5 fF, twice), so 0.5 against
+1.0 fF compares slots 1 and 2.
 
 ## Parameters
 
 | parameter | block run (benches/) | how it is taken |
 |---|---|---|
-| Vdd (bezel swing) | model_xfer.sp | bezel high in PH1 minus bezel low before S2 opens, mean of 4 transfers |
-| C_Y, C_eff | model_xfer.sp | steps 2 to 4 of the 1.0 fF cell, less δ(Y) and the error charge, solved for C_f + C_eff |
-| δ₀ (S2, SR and chopper injection) | model_xfer.sp | steps 2 to 4 of the same cell without a finger, less its error charge |
-| s (δ against Y) | model_xfer.sp | slope of Y's own moves after S2's opening (S2's charge, PH1 rise, CHOP edge) against Y, transfers 1 to 3 of the 1.0 fF cell |
-| e₀, Y₀ | model_xfer.sp | OUT − Y 3 ns before S2 opens, mean of 4 transfers of the 1.0 fF cell |
-| A | cell_noise.sp | operating points in PH2 with Y at VSTART and VSTART − 0.3 V |
-| g | model_hold.sp | operating points in hold, AOUT against OUT |
+| Vdd (bezel swing) | model_xfer.sp | bezel high in PH1 minus bezel low before S2 opens, mean of 8 transfers |
+| C_Y, C_eff | model_xfer.sp | steps 2 to 8 of the 1.0 fF cell, less δ(Y) and the error charge, solved for C_f + C_eff |
+| δ₀ (S2, SR and chopper injection) | model_xfer.sp | steps 2 to 8 of the same cell without a finger, less its error charge |
+| s (δ against Y) | model_xfer.sp | slope of Y's own moves after S2's opening against Y, transfers 1 to 7 of the 1.0 fF cell |
+| e₀, Y₀ | model_xfer.sp | OUT − Y 3 ns before S2 opens, mean of 8 transfers of the 1.0 fF cell |
+| h_i, h'_i, Y_h | model_xfer.sp | Y at SAMPLE's fall of slot i less Y before the last S2 opening, for both cells; h'_i from the two cells' levels |
+| A | model_xfer.sp | slope of the two cells' difference in OUT − Y at S2's openings against their difference in Y, transfers 2 to 8 |
+| g, G | model_hold.sp | operating points in hold, AOUT against OUT (g) and against Y (G) |
 | C_Xg | model_plate.sp | plate capacitance at 100 kHz with S1, S2 open, less cdrawn of plate.inc |
 | C_sh | bench | 80 fF |
-| noise inputs | cell_noise.sp, model_hold.sp | see below |
+| noise inputs | model_reset.sp, cell_noise.sp, model_hold.sp | see below |
 
 The cell without a finger is needed because one finger's steps cannot tell
-C_eff from a constant injection. The transfer-1 step differs from the others
+C_eff from a constant injection. Both cells also drift alike in OUT − Y from
+one transfer to the next, so the follower's gain is taken from their
+difference. The gain from operating points in PH2 (cell_noise.sp, printed as
+follower_gain_op) agrees with it on the design but not with a bias far off,
+where the two points span more of the follower's range than the transfers
+do. The transfer-1 step differs from the others
 (SR opens at its start), so the model starts from Y after reset moved by that
-difference, common to every finger.
+difference, common to every finger. model_xfer.sp takes every instant from
+the waveform's own edges (the last PH2 fall, RSTI's fall and SAMPLE's falls),
+so a frame that gains a cycle leaves the fit unchanged.
 
 ## Noise terms
 
-Each term but the readout is referred to Y, then multiplied by A·g to AOUT.
-C_X = C_sh + C_Xg
-+ C_f is the plate's capacitance when S1 opens and C_ser is C_X in series with
-C_Y. Charges on Y alone divide by C_Y, charges on the island by C_f + C_eff.
+A switch that opens freezes the charge that passed through it in the state
+just before. Each sampling event is therefore one .noise run of that charge:
+a 0 V source in series with the switch's path, its current integrated into
+1 pF by a current-controlled source (a 1 TΩ resistor holds the DC level,
+with its corner near 0.2 Hz). The probe copy of the cell (sensor_cell_probe,
+written by model/blocks.py from the simulated netlist) brings each switch's
+path out to a port for the source. The charge holds the switch's own kT/C
+and the OTA's noise of the same instant, correlated as they are, so e and y
+at S2's opening are one term and no separate kT/C, OTA error or gate
+coupling term remains.
 
-| term | per event | events |
-|---|---|---|
-| reset (SR) | √(kT/C_Y) | 1 |
-| S1 kT/C | √(kT·C_X)/(C_f + C_eff) | n |
-| S2 kT/C | √(kT·C_ser)/C_Y | n |
-| OTA error at S2's opening | C_sh·e_PH2/(C_f + C_eff) | n |
-| OTA error at S1's opening | C_P·e_hold/(C_f + C_eff) | n |
-| pair's gate coupling onto Y | C_P·√(y_PH2² + y_hold²)/(C_f + C_eff) | n |
-| unchopped pair 1/f | e_low,pair·(1 + n·(C_sh + C_P)/(C_f + C_eff)) | 1 |
-| readout in hold | AOUT noise in hold | 1 |
+At the switches' noise frequencies the tail no longer follows Y, so the
+charge through SR and S2 flows into Y and most of the pair's gate
+capacitance C_g (about ten times C_Y). Once the tail settles, that charge
+stays on Y alone and moves it by q/C_Y. A charge frozen on the plate by S1's
+opening joins the island at the next PH2 and moves Y by q/(C_f + C_eff).
 
-e_PH2 and e_hold are the rms of OUT − Y, and y_PH2 and y_hold the rms of Y,
-from cell_noise.sp (200 kHz to 3 GHz, Y floating through 1 GΩ), the worst of
-both Y levels and both chop states. The switches' shares are left out (their
-kT/C is a term of its own), as are the tie and finger resistors. e_low,pair is
-the pair's share of OUT − Y from 10 Hz to 200 kHz; the mirror's share is
-chopped and cancels over the even n. The readout term is the .noise of AOUT
-in hold through the column mux and buffer into 1 pF (model_hold.sp), from
-10 kHz: Y floats from SR's opening to the last readout, about 13 µs at n = 8,
-so only slower noise is held in Y's charge and cancels. The terms are summed
-as uncorrelated.
+| term | per event on Y | events | state of the .noise run |
+|---|---|---|---|
+| reset instant (SR), reset in PH1 | q_SR/C_Y | 1 | S1 closed, S2 open, SR closed, CHOP low |
+| reset instant (SR), reset in PH2 | q_SR/(C_f + C_eff) | 1 | S2 closed, S1 open, SR closed, CHOP low |
+| S2 event | q_S2/C_Y | n, or n + 1 with reset in PH2 | PH2, Y at VSTART and VSTART − 0.3 V, both chop states |
+| S1 event | q_S1/(C_f + C_eff) | n | hold, both Y levels, both chop states |
+| unchopped pair 1/f | e_low,pair·(1 + n·(C_sh + C_P)/(C_f + C_eff)) | 1 | PH2, 10 Hz to 200 kHz |
+| readout in hold | AOUT noise in hold | 1 | hold, through the mux and buffer into 1 pF |
+
+Each term but the readout is multiplied by A·g to AOUT, the worst Y level
+and chop state is taken, and the terms are summed as uncorrelated. The
+charge runs cover 200 kHz to 3 GHz, so the band below 200 kHz is counted
+once, in the pair's 1/f term (the chopped mirror's share cancels over the
+even n). The readout term starts at 10 kHz. Y floats from SR's opening to the
+last readout, about 13 µs at n = 8, so only slower noise is held in Y's
+charge and cancels. The bench's 1 GΩ ties, the finger's 1 MΩ and the
+integrators are left out. Every noise deck loads VBN as the row does, with
+seven more sensor cells on the same gates and the output buffer with its
+sink filter (model_vbn_load.inc).
+
+With reset in PH2, S2 joins the plate to Y when SR opens, so SR's charge
+spreads over the island. That PH2's own S2 opening is one more S2 event.
+
+The soft variant opens SR's PMOS first, so only the NMOS remains, at a
+V_GS of about 0.35 V near VSTART. Its conductance is about 9 pS at tt, so
+with Y and C_g it has a time constant of tens of ms. It cannot settle Y
+within a phase, so the PMOS's opening freezes the charge of the full PH2
+state. The model takes that figure for ph2_soft, and the soft state's own
+.noise (below 1.5 µV on 1 pF from 200 kHz) is printed for reference only.
+
+The frame's sequence is the setting `RESET_SEQUENCE` in model/bench.py
+(`ph1`, the frame as it runs today, `ph2` or `ph2_soft`), or
+`--reset-sequence` by hand. The bench prints the estimate of all three.
 
 Why Y is noisy while it floats. The pair's device on Y has about 270 fF of
 gate capacitance to the tail node (W 14 L 4 in weak inversion), ten times
 C_Y. Current noise of that device, of the tail and of the bias unit (through
-VBN) moves the tail node, and Y follows it through that capacitance: at low
-frequency by (C_g/C_Y)·i_n/g_m. The same loop sets how fast the island
-settles once S2 closes, with a bandwidth of about g_m·C_Y/(C_g·C_OUT), so the
-noise integrated over it goes as kT·C_g/(C_Y·C_OUT). A load on OUT or a
-smaller pair lowers it only by giving up PH2 settling or matching (see the
-design failures, Output noise).
-
-The OTA's weights follow from the charge equation and differ from those of
-the architecture (§4 Budgets, C_sh + C_Xg at S2's opening and C_Xg at S1's).
-At S2's opening X equals Y, so only the shield carries OUT − Y onto the
-island. At S1's opening X takes OUT's value, which C_Xg and the finger then
-hold, while the shield's charge is zero whatever OUT is.
+VBN) moves the tail node, and Y follows it through that capacitance. While SR
+holds Y, the same noise drives a charge through SR, and SR's opening freezes
+it on Y. That charge is the largest term.
 
 ## Figures
 
-`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, readout
-band from 10 kHz and the buffer's sink behind its filter (model code of commit
-84a4390 otherwise), extracted sensor cell. Vsense is at the cell outputs, 0.5 against 1.0 fF at n = 8;
-"transistors" is benches/cell.sp in the same run.
-
-| figure | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| noise_mv (estimate) | 2.733 | 3.103 | 3.469 |
-| vsense_err_pct | 2.79 | 3.36 | 5.16 |
-| Vsense, model (mV) | 158.54 | 179.75 | 196.67 |
-| Vsense, transistors (mV) | 163.08 | 186.01 | 207.37 |
-| C_eff (fF) | 39.18 | 38.24 | 37.84 |
-| C_Y (fF) | 26.45 | 25.63 | 25.30 |
-| C_Xg (fF) | 11.99 | 11.90 | 11.81 |
-| A | 0.9908 | 0.9912 | 0.9909 |
-| g | 0.9826 | 0.9835 | 0.9839 |
-| e₀ (mV) | −1.13 | −0.41 | 0.47 |
-| δ₀ (mV per transfer) | 4.02 | 6.45 | 8.99 |
-| s (mV/V) | 23.1 | 21.5 | 17.9 |
-
-Noise terms at AOUT, in mV rms after 8 transfers:
-
-| term | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| reset | 0.354 | 0.392 | 0.431 |
-| S1 kT/C | 1.236 | 1.379 | 1.521 |
-| S2 kT/C | 0.883 | 0.981 | 1.081 |
-| OTA at S2's opening | 0.773 | 0.867 | 0.965 |
-| OTA at S1's opening | 0.145 | 0.168 | 0.189 |
-| gate coupling | 1.607 | 1.854 | 2.085 |
-| pair 1/f | 0.450 | 0.517 | 0.590 |
-| readout in hold | 1.278 | 1.460 | 1.646 |
-| kT/C terms alone | 1.559 | 1.737 | 1.915 |
-| sum | 2.733 | 3.103 | 3.469 |
-
-The noise row (at most 2 mV) is not met at any corner. The three kT/C terms
-alone, with the model's own C_Y, C_Xg and C_eff, sum to 1.92 mV at ff_hot,
-close to the bound of about 2 mV that the architecture (§6) gives once
-Vsense is met at ss_cold, and leave 0.58 mV rms for every other term. The rest
-comes mostly from the pair's gate coupling onto the floating Y and the
-readout in hold, both from Y's noise while it floats. With the band from
-200 kHz, as before 2026-12-23, the sums were 2.719 / 3.086 / 3.448 mV.
-
-The model stays 3 to 5 % below the transistors. It takes C_eff and the
-injection from transfers 2 to 4 near VSTART, and the 1.0 fF cell's Y goes
-about 0.35 V lower by n = 8, where the follower's input capacitance and the
-switches' charge differ from their values near VSTART.
+FIGURES
 
 ## Planted fault
 
-tests/faults/bias_diode_narrow.patch draws the bias diode at W 4 instead of
-W 8, which doubles the current of every copy of VBN. The follower's gain falls
-to 0.982 at tt and the model misses the transistors by 11.0 / 11.6 / 13.1 %
-at ss_cold / tt / ff_hot (the bench run on a patched copy, model code of
-commit 84a4390), so the model_agreement row fails.
+FAULT
 
 ## Running it
 
 The sign-off command runs the bench as `python3 -m model.bench` in the run's
 folder, which keeps every block run's deck and log and block_runs.json, the
-figures the model took. By hand, `python3 -m model.bench --header H --netlist N
---dir D` takes a kit header and the sensor cell's netlist. tests/test_model.py
-holds the model's tests.
+figures the model took. By hand,
+
+    python3 -m model.bench --header H --netlist N --dir D [--reset-sequence ph1|ph2|ph2_soft]
+
+takes a kit header (H), the sensor cell's netlist (N, for example a copy of
+the extracted netlist with another pair W) and a work folder (D), and prints
+the same figures. The corner, temperature and supply come from
+SIGNOFF_CORNER, SIGNOFF_TEMP and SIGNOFF_VDD (tt, 27 and 1.8 by default),
+and must match the header. The bench runs the block decks and the three row
+decks, two ngspice jobs at a time. tests/test_model.py holds the model's
+tests.
+
+| figure | what |
+|---|---|
+| noise_mv | the estimate at AOUT after 8 transfers, for RESET_SEQUENCE |
+| vsense_err_pct | \|model/row − 1\| of Vsense at AOUT at SAMPLE's fall, 0.5 against 1.0 fF, n = 8 |
+| vsense_err_n4_pct, vsense_err_n16_pct | the same at n = 4, and at n = 16 with 0.2 against 0.5 fF |
+| vsense_model_nN_mv, vsense_row_nN_mv | both sides of each comparison |
+| noise_reset_SEQ_mv | the estimate for each reset sequence |
+| term_NAME_mv | each term at AOUT, all its events together |
+| ktc_floor_mv | the plain kT/C of SR, S1 and S2 alone (√(kT/C_Y), √(kT·C_X)/(C_f + C_eff) and √(kT·C_ser)/C_Y), for reference |
 
 ## Sweep
 
@@ -159,11 +163,13 @@ holds the model's tests.
 and doc/vsense_vs_n.png: Vsense at AOUT (0.5 against 1.0 fF, 0.2 against
 0.5 fF) and the noise estimate for n = 1 to 16. The model has no range limit
 of the follower, so the 1.0 fF cell beyond n = 8 (outside the specified
-linear range) is an extrapolation. At tt the noise estimate is 1.75 mV at
-n = 1 and 1.99 mV at n = 2, the kT/C terms alone reach 2 mV at n = 11, and
-Vsense of 0.2 against 0.5 fF at n = 16 is 216.7 mV at AOUT.
+linear range) is an extrapolation.
 
-## Check of the reset kT/C
+## Check of the reset instant
+
+RESETCHECK
+
+## Check of the plate's kT/C
 
 `make model-ktc` (model/ktc_check.py) resets the plate (C_sh 80 fF, C_Xg
 11.9 fF, C_f 1 fF to fixed nodes) to an ideal OUT through the kit's S1 gate,
@@ -181,11 +187,9 @@ its mean (the gate's injection), is compared with √(kT/C_X).
 The eight runs at tt gave 167.8, 177.7, 187.0, 187.6, 159.0, 166.3, 168.9 and
 172.9 µV (seeds 1 to 8). The ss_cold and ff_hot rows come from
 `python3 -m model.ktc_check --corner C --c-xg X` with the model bench's C_Xg
-and the default 4 runs.
-
-The spread of the runs is within the 7.1 % that 100 samples give. The
-transient leaves 15 to 18 % less than the model's term. The likely reasons
-are that the source keeps the closed gate's density while the gate's
-resistance rises as it opens, and that the closed gate's own .noise is 10 to
-15 % below kT/C_X. The model's S1 term is therefore not low against this
-check, which counts as met.
+and the default 4 runs. The spread of the runs is within the 7.1 % that 100
+samples give. The transient leaves 15 to 18 % less than the plain kT/C_X,
+because the source keeps the closed gate's density while the gate's
+resistance rises as it opens, and the closed gate's own .noise is 10 to 15 %
+below kT/C_X. The S1 event of the model is the .noise of the charge through
+the closed gate with the OTA's noise, so it is not low against this check.

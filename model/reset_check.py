@@ -9,13 +9,14 @@ is switched off while SR is open, so Y holds what the opening froze. The
 spread of Y after each opening is compared with the source's charge through
 SR divided by C_Y, which is how the model takes the reset-instant term.
 
-    python3 -m model.reset_check [--corner tt] [--runs 4] [--openings 60] [--c-y 25.65]
+    python3 -m model.reset_check [--corner tt] [--runs 4] [--openings 60] [--c-y 27.48]
 """
 import argparse
 import math
 import re
 import statistics
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,7 +132,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--runs", type=int, default=4)
     parser.add_argument("--openings", type=int, default=60)
-    parser.add_argument("--c-y", type=float, default=25.65, help="fF, the model bench's C_Y")
+    parser.add_argument("--c-y", type=float, default=27.48, help="fF, the model bench's C_Y")
     parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "sensor_cell.spice"))
     args = parser.parse_args()
 
@@ -164,8 +165,8 @@ def main():
     pulse = f"PULSE({{vdd}} 0 {CLOSED:.6g} 1n 1n {OPEN - 2e-9:.6g} {period:.6g})"
     circuit = CIRCUIT.format(root=ROOT, netlist=netlist, probe=probe, reset=pulse)
     stop = args.openings * period + 10e-9
-    per_run = []
-    for run in range(1, args.runs + 1):
+
+    def spread(run):
         deck = TRAN_DECK.format(header=kit.header(args.corner, seed=run), circuit=circuit,
                                 tail=TAIL, step=f"{STEP:.4g}", sigma=f"{sigma:.6g}",
                                 closed=f"{CLOSED:.6g}", open_time=f"{OPEN:.6g}",
@@ -176,7 +177,11 @@ def main():
         if len(samples) != args.openings or any(abs(v) >= blocks.FAILED for v in samples):
             raise RuntimeError(f"run {run}: {len(samples)} of {args.openings} samples")
         # the mean is SR's injection, common to every opening
-        per_run.append(statistics.stdev(samples))
+        return statistics.stdev(samples)
+
+    # two ngspice jobs at once, one thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        per_run = list(pool.map(spread, range(1, args.runs + 1)))
 
     pooled = math.sqrt(statistics.mean(s * s for s in per_run))
     print(f"corner {args.corner}, C_Y {args.c_y:.2f} fF, {args.runs} runs x {args.openings} "
@@ -184,9 +189,10 @@ def main():
     print(f".noise of the charge through SR: {total * 1e6:.2f} uV on 1 pF, the tail's share "
           f"{tail_share * 1e6:.2f} uV, so {expected * 1e6:.1f} uV on Y")
     print("per run (uV): " + ", ".join(f"{s * 1e6:.1f}" for s in per_run))
+    runs = (f"spread of the runs {statistics.stdev(per_run) / expected * 100:.1f} %; "
+            if len(per_run) > 1 else "")
     print(f"pooled: {pooled * 1e6:.1f} uV, {pooled / expected:.3f} of the tail's share on C_Y; "
-          f"spread of the runs {statistics.stdev(per_run) / expected * 100:.1f} %; "
-          f"expected spread of one run {100 / math.sqrt(2 * (args.openings - 1)):.1f} %")
+          f"{runs}expected spread of one run {100 / math.sqrt(2 * (args.openings - 1)):.1f} %")
     return 0
 
 

@@ -125,11 +125,83 @@ it on Y. That charge is the largest term.
 
 ## Figures
 
-FIGURES
+`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, model code
+of commit c8194b7, extracted sensor cell, reset sequence ph1 (the frame as it
+runs today). "Row" is the row deck that the bench runs in the same run, read
+at SAMPLE's fall.
+
+| figure | ss_cold | tt | ff_hot | limit |
+|---|---|---|---|---|
+| noise_mv (estimate) | 3.596 | 4.093 | 4.536 | ≤ 2 |
+| vsense_err_pct (n = 8, 0.5/1.0 fF) | 2.30 | 4.84 | 8.66 | ≤ 10 |
+| vsense_err_n4_pct (n = 4, 0.5/1.0 fF) | 2.53 | 4.76 | 7.39 | ≤ 10 |
+| vsense_err_n16_pct (n = 16, 0.2/0.5 fF) | 7.17 | 5.48 | 3.50 | ≤ 10 |
+| Vsense n = 8, model / row (mV) | 161.23 / 165.03 | 180.12 / 189.28 | 194.01 / 212.41 | |
+| Vsense n = 4, model / row (mV) | 78.59 / 80.63 | 88.03 / 92.43 | 95.60 / 103.23 | |
+| Vsense n = 16, model / row (mV) | 207.46 / 193.58 | 230.43 / 218.45 | 244.10 / 235.85 | |
+| C_eff (fF) | 40.36 | 39.95 | 40.06 | |
+| C_Y (fF) | 27.88 | 27.48 | 27.56 | |
+| C_Xg (fF) | 11.99 | 11.90 | 11.81 | |
+| A (transfers / operating points) | 0.9937 / 0.9907 | 0.9929 / 0.9912 | 0.9913 / 0.9909 | |
+| g (OUT to AOUT) / G (Y to AOUT, hold) | 0.9827 / 0.9735 | 0.9835 / 0.9747 | 0.9839 / 0.9748 | |
+| e₀ (mV) | −0.56 | 0.13 | 1.00 | |
+| δ₀ (mV per transfer) | 3.86 | 6.29 | 8.71 | |
+| h₂ (mV) / h'₂ (mV/V) | 1.30 / 24.6 | 8.84 / 23.0 | 17.73 / 18.2 | |
+
+Noise terms at AOUT, in mV rms, all events of a term together:
+
+| term | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| reset instant (ph1) | 2.538 | 2.868 | 3.149 |
+| S2 events (8) | 1.770 | 2.018 | 2.249 |
+| S1 events (8) | 1.354 | 1.569 | 1.748 |
+| pair 1/f | 0.439 | 0.497 | 0.560 |
+| readout in hold | 1.156 | 1.321 | 1.495 |
+| sum, reset in ph1 | 3.596 | 4.093 | 4.536 |
+| sum, reset in ph2 | 3.258 | 3.734 | 4.162 |
+| sum, reset in ph2_soft | 3.258 | 3.734 | 4.162 |
+| plain kT/C of SR, S1 and S2 alone | 1.518 | 1.668 | 1.815 |
+
+The charges behind them at tt, in µV on the 1 pF integrator, are 80.7
+through SR with reset in PH1, 92.9 with reset in PH2, 20.1 through S2 and
+23.3 through S1 (worst level and chop state). The tail's current source (two
+halves of 42 µV) and the pair's device on Y (31 µV) are the largest shares of
+SR's charge, ahead of the bias unit (16 µV) and SR's own channel (21 µV).
+
+The noise row (at most 2 mV) is not met at any corner, and no reset sequence
+meets it. SR's opening alone leaves 2.5 to 3.1 mV, more than the row allows,
+because the OTA's tail noise reaches Y through C_g while SR holds Y, and the
+opening freezes it on C_Y. Reset in PH2 spreads that charge over the island
+and lowers the sum by about 0.35 mV, and the S2 opening it adds costs less
+than that. Loading VBN as the row does lowers the charge through SR from
+92.9 µV (one cell on VBN, the reset check's deck) to 80.7 µV at tt, and the
+readout term from 1.46 to 1.32 mV.
+
+The model's Vsense is 2 to 9 % below the row at n = 4 and 8 and 3 to 7 %
+above it at n = 16. The largest gap is at ff_hot. There the model's
+cell-output Vsense at n = 8 is 193.7 mV, against 207.4 mV that the cell bench
+gave at the cell outputs (the row's results table), while the row reads
+212.4 mV at AOUT, more than those cell outputs times G (202.2 mV). About
+half of the gap is therefore in the staircase, and half in the hold and the
+readout of one cell after another through the mux, which the block runs see
+only without the mux.
 
 ## Planted fault
 
-FAULT
+tests/faults/bias_diode_narrow.patch draws the bias diode at W 4 instead of
+W 8, which doubles the current of every copy of VBN. The block runs see the
+same slip, and the model follows it. At tt
+(`signoff sim signoff/ebetrace.toml model --corner tt` on a patched copy,
+2026-12-23, model code of commit c8194b7) the model's Vsense at n = 8 falls
+from 180.12 to 175.88 mV and the row's from 189.28 to 178.49 mV, so the
+agreement is 1.46 % (4.52 % at n = 4, 9.98 % at n = 16). The follower's gain
+from operating points falls from 0.9912 to 0.9829, while its gain over the
+transfers stays at 0.9931. An earlier model, which took the operating
+points' gain, fell to 153 mV (−14 %) and twice the row's change. The slip
+is caught by the row it breaks. The buffer's sink doubles and
+`readout.i_buf_ua` reads 8.45 µA at tt against at most 4 µA
+(`spec:buffer_current`, `signoff sim signoff/ebetrace.toml readout --corner
+tt` on the patched copy, 1.6 minutes).
 
 ## Running it
 
@@ -163,7 +235,10 @@ tests.
 and doc/vsense_vs_n.png: Vsense at AOUT (0.5 against 1.0 fF, 0.2 against
 0.5 fF) and the noise estimate for n = 1 to 16. The model has no range limit
 of the follower, so the 1.0 fF cell beyond n = 8 (outside the specified
-linear range) is an extrapolation.
+linear range) is an extrapolation. At tt the noise estimate is 3.29 mV at
+n = 1, most of it the reset instant, and 4.90 mV at n = 16, and the plain kT/C
+terms alone reach 2 mV at n = 12. Vsense of 0.2 against 0.5 fF at n = 16 is
+230.4 mV at AOUT, against 218.4 mV in the row.
 
 ## Check of the reset instant
 

@@ -99,6 +99,11 @@ class Runner:
         for path in (self.header, self.netlist):
             if not path.exists():
                 raise BlockRunError(f"missing {path}")
+        # written afresh for every runner, so a folder reused for another netlist
+        # never keeps an old probe copy
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.probe = self.workdir / f"{PROBE_CELL}.spice"
+        self.probe.write_text(probe_cell(self.netlist))
 
     @classmethod
     def from_environment(cls):
@@ -119,12 +124,8 @@ class Runner:
             if not cell.exists():
                 raise BlockRunError(f"missing cell {cell}")
             blocks.append(f".include {cell}")
-        probe = self.workdir / f"{PROBE_CELL}.spice"
-        if not probe.exists():
-            self.workdir.mkdir(parents=True, exist_ok=True)
-            probe.write_text(probe_cell(self.netlist))
         return "\n".join([lines[0], f".include {self.header}", f".include {self.netlist}",
-                          f".include {probe}", *blocks, *lines[1:]]) + "\n"
+                          f".include {self.probe}", *blocks, *lines[1:]]) + "\n"
 
     def inline(self, text):
         """The deck with its project includes in place and $ROOT resolved, as the

@@ -439,3 +439,17 @@ def test_transfer_power_refuses_a_garbled_file(tmp_path):
     path.write_text("frequency h\nnot numbers\n")
     with pytest.raises(RuntimeError):
         reset_check.transfer_power(path, 1e5, 1e6)
+
+
+def test_runner_writes_the_probe_cell_afresh(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(CELL_TEXT)
+    work = tmp_path / "work"
+    work.mkdir()
+    (work / "sensor_cell_probe.spice").write_text("* an old probe copy\n")
+    runner = blocks.Runner(header, netlist, work)
+    assert "sensor_cell_probe" in runner.probe.read_text().splitlines()[0]
+    deck = runner.deck("model_plate.sp")
+    assert f".include {runner.probe}" in deck.splitlines()

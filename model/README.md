@@ -205,9 +205,10 @@ tt` on the patched copy, 1.6 minutes).
 
 ## Running it
 
-The sign-off command runs the bench as `python3 -m model.bench` in the run's
-folder, which keeps every block run's deck and log and block_runs.json, the
-figures the model took. By hand,
+The sign-off command runs the bench as `python3 -m model.bench` from the
+project's root, with the run's folder keeping every block run's deck and log
+and block_runs.json, the figures the model took. By hand, from the project's
+root,
 
     python3 -m model.bench --header H --netlist N --dir D [--reset-sequence ph1|ph2|ph2_soft]
 
@@ -242,7 +243,29 @@ terms alone reach 2 mV at n = 12. Vsense of 0.2 against 0.5 fF at n = 16 is
 
 ## Check of the reset instant
 
-RESETCHECK
+`make model-reset` (model/reset_check.py, after `make layout`) holds the
+extracted sensor cell in reset with PH1 high, the real bias on VBN, and puts
+a seeded Gaussian current (trrandom, 1 ns steps) on the OTA's tail. Its
+density is set so that its share of the charge through SR from 200 kHz to
+3 GHz (from an AC run of the same circuit) equals the tail devices' share in
+the .noise of that charge. SR is closed for 5 µs and open for 1 µs, and the
+source is off while SR is open, so Y holds what the opening froze. The rms of
+Y 0.8 µs after each opening, less its mean (SR's injection), is compared with
+the tail's share divided by C_Y, as the model takes the term.
+
+| corner, runs × openings | tail's share of the charge (µV on 1 pF) | on C_Y (µV) | pooled (µV) | pooled / expected | spread of the runs |
+|---|---|---|---|---|---|
+| tt, 4 × 60 | 58.45 of 92.93 | 2126.9 | 2310.1 | 1.086 | 12.6 % |
+
+The four runs gave 2396.0, 2620.4, 2169.6 and 2008.0 µV (seeds 1 to 4,
+`make model-reset`, 2026-12-23, C_Y 27.48 fF from the model bench at tt).
+One run of 60 samples spreads by about 9.2 %. The transient leaves about 9 %
+more than the term, a little more than one run's spread. The source starts
+5 µs before each opening, so some noise below the model's 200 kHz band
+reaches the sample and raises the transient's figure. The reset-instant term
+is confirmed to within about 10 %. This deck has one cell on VBN, so its .noise (92.9 µV) is the
+single-cell figure that the review quoted (93.5 µV), against 80.7 µV with
+VBN loaded as in the row.
 
 ## Check of the plate's kT/C
 

@@ -453,3 +453,11 @@ def test_runner_writes_the_probe_cell_afresh(tmp_path):
     assert "sensor_cell_probe" in runner.probe.read_text().splitlines()[0]
     deck = runner.deck("model_plate.sp")
     assert f".include {runner.probe}" in deck.splitlines()
+
+
+@pytest.mark.parametrize("larger", ["ph2_hi_qs2_c1", "ph2_lo_qs2_c0"])
+def test_worst_case_charge_in_either_order(larger):
+    block = synthetic_block()
+    block["noise"][larger]["event"] = 3e-5
+    assert fit.noise(block).charge_s2 == pytest.approx(3e-17)
+    assert fit.noise(block).charge_s1 == pytest.approx(2e-17)

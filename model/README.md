@@ -57,9 +57,9 @@ one transfer to the next, so the follower's gain is taken from their
 difference. The gain from operating points in PH2 (cell_noise.sp, printed as
 follower_gain_op) agrees with it on the design but not with a bias far off,
 where the two points span more of the follower's range than the transfers
-do. The transfer-1 step differs from the others
-(SR opens at its start), so the model starts from Y after reset moved by that
-difference, common to every finger. model_xfer.sp takes every instant from
+do. The transfer-1 step differs from the others (SR opens at its start), so
+the model starts from Y after reset moved by that difference, common to
+every finger. model_xfer.sp takes every instant from
 the waveform's own edges (the last PH2 fall, RSTI's fall and SAMPLE's falls),
 so a frame that gains a cycle leaves the fit unchanged.
 
@@ -263,9 +263,9 @@ One run of 60 samples spreads by about 9.2 %. The transient leaves about 9 %
 more than the term, a little more than one run's spread. The source starts
 5 µs before each opening, so some noise below the model's 200 kHz band
 reaches the sample and raises the transient's figure. The reset-instant term
-is confirmed to within about 10 %. This deck has one cell on VBN, so its .noise (92.9 µV) is the
-single-cell figure that the review quoted (93.5 µV), against 80.7 µV with
-VBN loaded as in the row.
+is confirmed to within about 10 %. This deck has one cell on VBN, so its
+.noise (92.9 µV) is close to the single-cell figure of the design review
+(finding R30, 93.5 µV), against 80.7 µV with VBN loaded as in the row.
 
 ## Check of the plate's kT/C
 
@@ -286,8 +286,8 @@ The eight runs at tt gave 167.8, 177.7, 187.0, 187.6, 159.0, 166.3, 168.9 and
 172.9 µV (seeds 1 to 8). The ss_cold and ff_hot rows come from
 `python3 -m model.ktc_check --corner C --c-xg X` with the model bench's C_Xg
 and the default 4 runs. The spread of the runs is within the 7.1 % that 100
-samples give. The transient leaves 15 to 18 % less than the plain kT/C_X,
-because the source keeps the closed gate's density while the gate's
-resistance rises as it opens, and the closed gate's own .noise is 10 to 15 %
-below kT/C_X. The S1 event of the model is the .noise of the charge through
+samples give. The transient leaves 15 to 18 % less than the plain kT/C_X.
+The likely reasons are that the source keeps the closed gate's density while
+the gate's resistance rises as it opens, and that the closed gate's own
+.noise is 10 to 15 % below kT/C_X. The S1 event of the model is the .noise of the charge through
 the closed gate with the OTA's noise, so it is not low against this check.

@@ -256,9 +256,12 @@ the tail's share divided by C_Y, as the model takes the term.
 | corner, runs × openings | tail's share of the charge (µV on 1 pF) | on C_Y (µV) | pooled (µV) | pooled / expected | spread of the runs |
 |---|---|---|---|---|---|
 | tt, 4 × 60 | 58.45 of 92.93 | 2126.9 | 2310.1 | 1.086 | 12.6 % |
+| ss_cold, 4 × 60 | 51.45 of 84.13 | 1845.6 | 1932.9 | 1.047 | 11.1 % |
 
 The four runs gave 2396.0, 2620.4, 2169.6 and 2008.0 µV (seeds 1 to 4,
 `make model-reset`, 2026-12-23, C_Y 27.48 fF from the model bench at tt).
+The other corners come from `python3 -m model.reset_check --corner C --c-y
+X` with the model bench's C_Y.
 One run of 60 samples spreads by about 9.2 %. The transient leaves about 9 %
 more than the term, a little more than one run's spread. The source starts
 5 µs before each opening, so some noise below the model's 200 kHz band

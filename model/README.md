@@ -257,13 +257,14 @@ the tail's share divided by C_Y, as the model takes the term.
 |---|---|---|---|---|---|
 | tt, 4 × 60 | 58.45 of 92.93 | 2126.9 | 2310.1 | 1.086 | 12.6 % |
 | ss_cold, 4 × 60 | 51.45 of 84.13 | 1845.6 | 1932.9 | 1.047 | 11.1 % |
+| ff_hot, 4 × 60 | 64.91 of 101.89 | 2354.9 | 2603.3 | 1.105 | 12.6 % |
 
 The four runs gave 2396.0, 2620.4, 2169.6 and 2008.0 µV (seeds 1 to 4,
 `make model-reset`, 2026-12-23, C_Y 27.48 fF from the model bench at tt).
 The other corners come from `python3 -m model.reset_check --corner C --c-y
 X` with the model bench's C_Y.
-One run of 60 samples spreads by about 9.2 %. The transient leaves about 9 %
-more than the term, a little more than one run's spread. The source starts
+One run of 60 samples spreads by about 9.2 %. The transient leaves 5 to 11 %
+more than the term, about one run's spread. The source starts
 5 µs before each opening, so some noise below the model's 200 kHz band
 reaches the sample and raises the transient's figure. The reset-instant term
 is confirmed to within about 10 %. This deck has one cell on VBN, so its

@@ -22,7 +22,7 @@ COUNTS = {4: (0.5, 1.0), 8: (0.5, 1.0), 16: (0.2, 0.5)}
 ROW_DECKS = {n: f"model_row{n}.sp" for n in COUNTS}
 # the reset sequence of the frame: "ph1" holds PH1 through reset, "ph2" ends
 # reset with a PH2 in which SR opens, "ph2_soft" as ph2 with SR's PMOS open first
-RESET_SEQUENCE = "ph1"
+RESET_SEQUENCE = "ph2"
 
 
 def vsense_module():

@@ -187,9 +187,31 @@ class Runner:
 ISLAND_NETS = {"plate", "out", "y", "vstart"}
 
 
+def netlist_text(netlist, depth=0):
+    """The netlist with its .include lines in place. The sign-off command hands
+    over a file that may only include the configured netlist (a per-cell
+    netlist key), so the cell's devices are read through the include."""
+    path = Path(netlist)
+    if not path.exists():
+        raise BlockRunError(f"missing netlist {path}")
+    if depth > 4:
+        raise BlockRunError(f"{path}: includes nested too deep")
+    out = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = Path(words[1].strip('"\''))
+            if not target.is_absolute():
+                target = path.parent / target
+            out.append(netlist_text(target, depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
 def cell_devices(netlist):
     """Switches and input pair of the simulated sensor cell, by instance name."""
-    text = Path(netlist).read_text()
+    text = netlist_text(netlist)
     switches, pair, inside = set(), set(), False
     for line in text.splitlines():
         words = line.lower().split()
@@ -227,7 +249,7 @@ def probe_cell(netlist):
     bench can put a 0 V source in series with it: SR and S2 reach Y through
     SR_Y and S2_Y, and S1 reaches the plate through S1_PLATE."""
     lines, inside, found = [], False, {k: 0 for k in PROBED_SIDE}
-    for line in Path(netlist).read_text().splitlines():
+    for line in netlist_text(netlist).splitlines():
         words = line.split()
         low = [w.lower() for w in words]
         if low[:2] == [".subckt", "sensor_cell"]:

@@ -338,6 +338,25 @@ def test_probe_cell_brings_each_switch_path_out(tmp_path):
     assert lines[-1] == ".ends sensor_cell_probe"
 
 
+def test_cell_devices_read_through_an_include(tmp_path):
+    """The sign-off command's cell file may only include the configured netlist."""
+    (tmp_path / "variant").mkdir()
+    (tmp_path / "variant/cell.spice").write_text(CELL_TEXT)
+    top = tmp_path / "cells.spice"
+    top.write_text(f'* the cells of a bench\n.include "{tmp_path / "variant/cell.spice"}"\n')
+    switches, pair = blocks.cell_devices(top)
+    assert switches == {"x2", "x18", "x3", "x12", "x21", "x28"}
+    assert pair == {"x5", "x13"}
+    assert "X5 xota_d1 y xota_tail" in blocks.probe_cell(top)
+
+
+def test_cell_devices_missing_include_fails(tmp_path):
+    top = tmp_path / "cells.spice"
+    top.write_text(f".include {tmp_path / 'absent.spice'}\n")
+    with pytest.raises(blocks.BlockRunError, match="missing netlist"):
+        blocks.cell_devices(top)
+
+
 def test_probe_cell_without_a_switch_fails(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text("\n".join(l for l in CELL_TEXT.splitlines() if not l.startswith("X2")

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Noise against matching over the input pair's width, at L 4.
+
+Each width gets a copy of the extracted sensor cell with the four pair
+fingers (and their two dummies) resized, and a copy of the row's
+configuration that simulates that copy. The figures are the sign-off rows of
+one run each: noise (model, tt and ff_hot), mismatch (30 seeds, tt), vsense
+(row, ss_cold) and ph2_settling (cell, ff_hot). They go to
+sizing/tables/pair_trade.csv, and doc/noise_vs_matching.png is drawn from it.
+
+    python3 sizing/pair_trade.py                 # every width, then the plot
+    python3 sizing/pair_trade.py --only model    # rerun one bench, keep the rest of the table
+    python3 sizing/pair_trade.py --plot-only     # the plot from the table
+"""
+import argparse
+import csv
+import datetime
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build/extracted/sensor_cell.spice"
+CONFIG = ROOT / "signoff/ebetrace.toml"
+WORK = ROOT / "build/trade"
+TABLE = ROOT / "sizing/tables/pair_trade.csv"
+PLOT = ROOT / "doc/noise_vs_matching.png"
+DRAWN_FINGER_W = 7.0
+PAIR_L = "l=4"
+
+# (bench, corner, sign-off row)
+RUNS = [
+    ("model", "tt", "noise"),
+    ("model", "ff_hot", "noise"),
+    ("mismatch", "tt", "mismatch"),
+    ("row", "ss_cold", "vsense"),
+    ("cell", "ff_hot", "ph2_settling"),
+]
+NOISE_LIMIT_MV = 2.0
+MISMATCH_LIMIT_MV = 20.0
+
+
+class TradeError(RuntimeError):
+    pass
+
+
+def pair_line(words):
+    """A pair finger or dummy of the drawn cell: nfet_01v8, W 7, L 4, body on the tail."""
+    return (len(words) > 5 and words[0].upper().startswith("X")
+            and words[5] == "sky130_fd_pr__nfet_01v8" and PAIR_L in words
+            and f"w={DRAWN_FINGER_W:g}" in words and words[4].lower() == "xota_tail")
+
+
+def resize(text, width):
+    """The extracted netlist with each pair finger at width/2 (two fingers a side).
+
+    Areas scale with the width; each perimeter loses the change of one edge
+    along W, as the drawn finger's do (pd = W + 0.29 for an inner column)."""
+    finger = width / 2
+    scale = finger / DRAWN_FINGER_W
+    changed, out = 0, []
+    for line in text.splitlines():
+        words = line.split()
+        if pair_line(words):
+            def new(match):
+                key, value = match.group(1), float(match.group(2))
+                if key in ("ad", "as", "w"):
+                    value *= scale
+                elif value > 0:
+                    value += finger - DRAWN_FINGER_W
+                return f"{key}={value:.6g}"
+            line = re.sub(r"\b(ad|as|pd|ps|w)=([-\d.e+]+)", new, line)
+            changed += 1
+        out.append(line)
+    if changed != 6:
+        raise TradeError(f"{EXTRACTED}: found {changed} pair devices, expected 4 fingers and 2 dummies")
+    return "\n".join(out) + "\n"
+
+
+def variant(width):
+    folder = WORK / f"w{width:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    if not EXTRACTED.exists():
+        raise TradeError(f"missing {EXTRACTED}: run make layout first")
+    netlist = folder / "sensor_cell.spice"
+    netlist.write_text(resize(EXTRACTED.read_text(), width))
+    config = folder / "ebetrace.toml"
+    config.write_text(CONFIG.read_text() + "\n# pair at W %g, a copy of the extracted cell\n"
+                      "[[cell]]\nname = \"sensor_cell\"\nlayout = \"\"\n"
+                      "netlist = \"%s\"\n" % (width, netlist.relative_to(ROOT)))
+    return config
+
+
+def row_value(values_csv, row):
+    if not values_csv.exists():
+        raise TradeError(f"missing {values_csv}")
+    with values_csv.open() as f:
+        found = [r for r in csv.DictReader(f) if r["row"] == row]
+    if len(found) != 1:
+        raise TradeError(f"{values_csv}: {len(found)} values of row {row}")
+    return float(found[0]["value"])
+
+
+def run_one(width, config, bench, corner, row):
+    out = WORK / f"w{width:g}" / f"{bench}_{corner}"
+    log = out.with_suffix(".log")
+    cmd = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
+           "--out", str(out)]
+    r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(r.stdout + r.stderr)
+    # a missed row still leaves its value; a run that failed leaves none
+    return row_value(out / "spec/values.csv", row)
+
+
+def measure(widths, jobs, benches, table):
+    jobs_list = [(w, variant(w), *run) for w in widths for run in RUNS if run[0] in benches]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        values = list(pool.map(lambda a: run_one(*a), jobs_list))
+    for (w, _, bench, corner, row), value in zip(jobs_list, values):
+        table.setdefault(w, {})[f"{row}_{corner}"] = value
+    return table
+
+
+def write_table(table, note):
+    TABLE.parent.mkdir(parents=True, exist_ok=True)
+    names = [f"{row}_{corner}" for _, corner, row in RUNS]
+    with TABLE.open("w", newline="") as f:
+        f.write(f"# generated by sizing/pair_trade.py, {note}\n")
+        writer = csv.writer(f)
+        writer.writerow(["pair_w_um"] + names)
+        for w in sorted(table, reverse=True):
+            writer.writerow([f"{w:g}"] + [f"{table[w][n]:.4g}" if n in table[w] else ""
+                                          for n in names])
+
+
+def read_table():
+    if not TABLE.exists():
+        raise TradeError(f"missing {TABLE}")
+    lines = [l for l in TABLE.read_text().splitlines() if not l.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise TradeError(f"{TABLE} has no rows")
+    return {float(r.pop("pair_w_um")): {k: float(v) for k, v in r.items() if v} for r in rows}
+
+
+def plot(table, note):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    widths = sorted(table)
+    wanted = [f"{row}_{corner}" for _, corner, row in RUNS]
+    missing = [n for n in wanted if any(n not in table[w] for w in widths)]
+    if missing:
+        raise TradeError(f"{TABLE}: no {missing[0]} for every width, so no plot")
+    sigma = [table[w]["mismatch_tt"] for w in widths]
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=110)
+    for corner, marker in (("tt", "o"), ("ff_hot", "s")):
+        noise = [table[w][f"noise_{corner}"] for w in widths]
+        ax.plot(sigma, noise, marker=marker, label=f"noise, {corner}")
+    for w, s, n in zip(widths, sigma, (table[w]["noise_ff_hot"] for w in widths)):
+        ax.annotate(f"W {w:g}", (s, n), textcoords="offset points", xytext=(4, 6), fontsize=8)
+    ax.axhline(NOISE_LIMIT_MV, color="k", ls="--", lw=0.8)
+    ax.axvline(MISMATCH_LIMIT_MV, color="k", ls=":", lw=0.8)
+    ax.fill_between([0, MISMATCH_LIMIT_MV], 0, NOISE_LIMIT_MV, color="g", alpha=0.08,
+                    label="both rows met")
+    ax.set_xlim(0, max(sigma + [MISMATCH_LIMIT_MV]) * 1.15)
+    ax.set_ylim(0, max(table[w]["noise_ff_hot"] for w in widths) * 1.15)
+    ax.set_xlabel("cell-to-cell sigma at n = 8, 1 fF (mV, 30 seeds, tt)")
+    ax.set_ylabel("output noise at AOUT, model (mV rms)")
+    ax.set_title("Input pair W at L 4: noise against matching", fontsize=10)
+    ax.legend(fontsize=8, loc="upper right")
+    fig.text(0.01, 0.01, note, fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(PLOT)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--widths", default="14,10,7,5", help="pair W per side, um")
+    parser.add_argument("--jobs", type=int, default=2, help="sign-off runs at once")
+    parser.add_argument("--only", default="", help="benches to rerun, comma-separated")
+    parser.add_argument("--plot-only", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        if args.plot_only:
+            table = read_table()
+            note = TABLE.read_text().splitlines()[0].lstrip("# ")
+        else:
+            widths = [float(w) for w in args.widths.split(",")]
+            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                    capture_output=True, text=True).stdout.strip()
+            note = (f"python3 sizing/pair_trade.py --widths {args.widths}, "
+                    f"{datetime.date.today()}, commit {commit or 'unknown'}")
+            benches = {b for b, _, _ in RUNS}
+            table = {}
+            if args.only:
+                benches = set(args.only.split(","))
+                if TABLE.exists():
+                    table = read_table()
+                    note = (TABLE.read_text().splitlines()[0].lstrip("# ")
+                            + f"; {args.only} rerun {datetime.date.today()}, commit {commit or 'unknown'}")
+            table = measure(widths, args.jobs, benches, table)
+            write_table(table, note)
+        plot(table, note)
+    except (TradeError, OSError, ValueError, KeyError) as err:
+        print(f"pair_trade.py: {err}", file=sys.stderr)
+        return 1
+    for w in sorted(table, reverse=True):
+        print(f"W {w:g}: " + ", ".join(f"{k} = {v:.4g}" for k, v in table[w].items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,6 +20,15 @@ Reads the row deck's wrdata waveform and prints these figures as
   droop_mv         largest cell-output change from the first SAMPLE fall to
                    the last
   out_minus_y_mv   1.0 fF cell output minus its node Y at the end of reset
+  readout_order_mv largest |AOUT at SAMPLE's fall - settled reading| over the
+                   slots (with --transfer)
+
+The settled reading of cell i is the readout path's DC transfer (--transfer,
+the real mux and buffer swept at the same corner) of the cell output as it
+stood just before its slot, plus the change that a cell with the same
+finger, off the mux, shows from then to SAMPLE's fall. The twin carries
+whatever moves every cell alike (the hold settling, VBN), so the figure
+holds only what the readout does to the cell it reads.
 
 A waveform that cannot give the figures stops the script with exit status 1,
 and no figure is printed.
@@ -157,6 +166,98 @@ def hold_margin(w, falls, vhalf):
     return float(np.min(ends - falls))
 
 
+def read_transfer(path):
+    """The readout path's DC transfer, a wrdata table of the swept input and
+    AOUT (and VSTART): returns (vin, aout, vstart) with vin increasing."""
+    if not os.path.exists(path):
+        raise WaveError(f"transfer file {path} is missing")
+    with open(path) as f:
+        lines = [l for l in f.read().splitlines() if l.strip() and not l.startswith("#")]
+    if not lines:
+        raise WaveError(f"transfer file {path} is empty")
+    names = [n.lower() for n in lines[0].split()]
+    for need in ("v(rin)", "v(rout)", "v(vstart)"):
+        if need not in names:
+            raise WaveError(f"transfer file {path} has no column {need}")
+    rows = []
+    for k, line in enumerate(lines[1:], start=2):
+        parts = line.split()
+        try:
+            row = [float(p) for p in parts]
+        except ValueError:
+            raise WaveError(f"transfer file {path} line {k}: not a number row: {line[:60]!r}")
+        if len(row) != len(names) or not np.all(np.isfinite(row)):
+            raise WaveError(f"transfer file {path} line {k}: garbled row: {line[:60]!r}")
+        rows.append(row)
+    if len(rows) < 10:
+        raise WaveError(f"transfer file {path} has {len(rows)} points, a sweep needs at least 10")
+    data = np.array(rows)
+    vin, aout = data[:, names.index("v(rin)")], data[:, names.index("v(rout)")]
+    if np.any(np.diff(vin) <= 0):
+        raise WaveError(f"transfer file {path}: the swept input is not increasing")
+    return vin, aout, float(data[0, names.index("v(vstart)")])
+
+
+def transfer_at(transfer, v):
+    vin, aout, _ = transfer
+    if not vin[0] <= v <= vin[-1]:
+        raise WaveError(f"cell output {v:.4f} V lies outside the transfer sweep "
+                        f"{vin[0]:.3f}-{vin[-1]:.3f} V")
+    return float(np.interp(v, vin, aout))
+
+
+def slot_starts(w, falls, vhalf):
+    """The instant each slot connects its cell: the last SEL change or MEN
+    rise before the slot's SAMPLE fall, and after the one before."""
+    t = column(w, "time")
+    edges = np.sort(np.concatenate([sel_changes(w, vhalf),
+                                    crossings(t, column(w, "men"), vhalf, rising=True)]))
+    starts = []
+    for i, f in enumerate(falls):
+        before = edges[(edges < f) & (edges > (falls[i - 1] if i else -np.inf))]
+        if len(before) == 0:
+            raise WaveError(f"readout slot {i} has no SEL change or MEN rise before its SAMPLE fall")
+        starts.append(before[-1])
+    return np.array(starts)
+
+
+def twin(fingers, i):
+    """Another cell with cell i's finger, the one four slots away if it has it."""
+    n = len(fingers)
+    order = [(i + n // 2) % n] + [j for j in range(n) if j != i]
+    for j in order:
+        if j != i and abs(fingers[j] - fingers[i]) < 1e-9:
+            return j
+    raise WaveError(f"cell {i} ({fingers[i]} fF) has no other cell with its finger")
+
+
+def readout_errors(w, fingers, falls, transfer, vhalf):
+    """AOUT at each SAMPLE fall minus the settled reading of its cell (V)."""
+    t = column(w, "time")
+    aout = column(w, "aout")
+    starts = slot_starts(w, falls, vhalf)
+    errs = []
+    for i, (s, f) in enumerate(zip(starts, falls)):
+        before = s - BEFORE_NS * 1e-9
+        j = twin(fingers, i)
+        mate = column(w, f"shield{j}")
+        out = value_at(t, column(w, f"shield{i}"), before)
+        settled = transfer_at(transfer, out + value_at(t, mate, f) - value_at(t, mate, before))
+        errs.append(value_at(t, aout, f) - settled)
+    return np.array(errs)
+
+
+def buffer_gain_min(transfer, below=0.56, above=0.03, step=0.05):
+    """Smallest slope of the DC transfer over [VSTART - below, VSTART + above],
+    taken over steps of `step` volts."""
+    vstart = transfer[2]
+    grid = np.arange(vstart - below, vstart + above + 1e-9, step)
+    if grid[-1] < vstart + above - 1e-9:
+        grid = np.append(grid, vstart + above)
+    a = np.array([transfer_at(transfer, v) for v in grid])
+    return float(np.min(np.diff(a) / np.diff(grid)))
+
+
 def cells_with(fingers, c):
     """Indices of the cells whose C_finger is c (fF), in slot order."""
     return [i for i, f in enumerate(fingers) if abs(f - c) < 1e-9]
@@ -267,7 +368,7 @@ def ceff_from_vsense(vs, n, vdd, small, large):
     return 0.5 * (lo + hi)
 
 
-def figures(w, fingers, pair, vhalf, period=500e-9, count_finger=None):
+def figures(w, fingers, pair, vhalf, period=500e-9, count_finger=None, transfer=None):
     """All figures of one row run, as an ordered list of (name, value)."""
     t = column(w, "time")
     holds = sample_falls(t, column(w, "sample"), vhalf)
@@ -305,6 +406,10 @@ def figures(w, fingers, pair, vhalf, period=500e-9, count_finger=None):
         when = rst_fall[0] - BEFORE_NS * 1e-9
         d = value_at(t, column(w, f"shield{i1}"), when) - value_at(t, column(w, f"y{i1}"), when)
         out.append(("out_minus_y_mv", d * 1e3))
+    if transfer is not None:
+        errs = readout_errors(w, fingers, holds, transfer, vhalf)
+        out.append(("readout_order_mv", float(np.max(np.abs(errs))) * 1e3))
+        out.append(("buffer_gain_min", buffer_gain_min(transfer)))
     return out
 
 
@@ -316,8 +421,11 @@ def main(argv=None):
     ap.add_argument("--count-finger", type=float, default=None,
                     help="C_finger (fF) of the cell whose steps n_steps counts (default: the largest)")
     ap.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    ap.add_argument("--transfer", default=None,
+                    help="DC transfer of the mux and buffer, for readout_order_mv and buffer_gain_min")
     a = ap.parse_args(argv)
-    path = a.wave if os.path.isabs(a.wave) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), a.wave)
+    here = os.environ.get("SIGNOFF_DIR", ".")
+    path = a.wave if os.path.isabs(a.wave) else os.path.join(here, a.wave)
     try:
         vdd = a.vdd if a.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     except KeyError:
@@ -326,7 +434,12 @@ def main(argv=None):
     fingers = [float(x) for x in a.fingers.split(",")]
     pair = tuple(float(x) for x in a.pair.split(","))
     try:
-        figs = figures(read_wave(path), fingers, pair, vdd / 2, count_finger=a.count_finger)
+        transfer = None
+        if a.transfer is not None:
+            tpath = a.transfer if os.path.isabs(a.transfer) else os.path.join(here, a.transfer)
+            transfer = read_transfer(tpath)
+        figs = figures(read_wave(path), fingers, pair, vdd / 2, count_finger=a.count_finger,
+                       transfer=transfer)
     except WaveError as e:
         print(f"vsense.py: {e}", file=sys.stderr)
         return 1

@@ -227,3 +227,146 @@ def test_count_finger_picks_the_counted_cell():
     assert parse(r.stdout)["n_steps"] == exp["n"]
     r = run_script(CASES / "staircase_n16.txt", *base, "--count-finger", "0.7")
     assert r.returncode != 0
+
+
+ADVERSE = [0.2, 1.5, 0.5, 1.0, 0.2, 1.5, 0.5, 1.0]
+
+
+def readout_frame(fingers):
+    """A synthetic frame with MEN over the slots, and the transfer the frame's
+    follower has (AOUT = GAIN * OUT - SHIFT) as a swept table."""
+    cols = make_cases.frame(fingers, 8)
+    t = cols["time"]
+    t_en_end = (3 + 8) * make_cases.T
+    cols["men"] = make_cases.logic(t, [(t_en_end, t_en_end + 8 * make_cases.T)], 1.8)
+    vin = np.arange(0.4, 1.9, 0.005)
+    transfer = (vin, vin * make_cases.GAIN - make_cases.SHIFT, 1.8 - make_cases.VSTART_BELOW)
+    return cols, transfer
+
+
+def hold_instant(k):
+    return (3 + 8 + k + 0.5) * make_cases.T
+
+
+def bump_aout(cols, k, volts):
+    """AOUT off by `volts` over slot k's second quarter, across its hold instant."""
+    t = cols["time"]
+    h = hold_instant(k)
+    cols["aout"] = cols["aout"] + np.where((t > h - 100e-9) & (t < h + 100e-9), volts, 0.0)
+
+
+@pytest.mark.parametrize("fingers", [make_cases.STANDARD, ADVERSE])
+def test_readout_order_known_answer(fingers):
+    cols, transfer = readout_frame(fingers)
+    figs = dict(vsense.figures(cols, fingers, (0.5, 1.0), 0.9, transfer=transfer))
+    assert figs["readout_order_mv"] < 0.01
+    bump_aout(cols, 3, -0.8e-3)
+    figs = dict(vsense.figures(cols, fingers, (0.5, 1.0), 0.9, transfer=transfer))
+    assert figs["readout_order_mv"] == pytest.approx(0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("fingers", [make_cases.STANDARD, ADVERSE])
+@pytest.mark.parametrize("first,second", [(2, 6), (6, 2)])
+def test_readout_order_takes_the_worst_slot(fingers, first, second):
+    cols, transfer = readout_frame(fingers)
+    bump_aout(cols, first, 0.4e-3)
+    bump_aout(cols, second, -1.3e-3)
+    errs = vsense.readout_errors(cols, fingers, vsense.sample_falls(cols["time"], cols["sample"], 0.9),
+                                 transfer, 0.9) * 1e3
+    assert errs[first] == pytest.approx(0.4, abs=0.01)
+    assert errs[second] == pytest.approx(-1.3, abs=0.01)
+    figs = dict(vsense.figures(cols, fingers, (0.5, 1.0), 0.9, transfer=transfer))
+    assert figs["readout_order_mv"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_drift_of_every_cell_is_not_a_readout_error():
+    """All cells drift 5 mV over slot 0 (the hold settling): the twin carries it.
+    Cell 1 alone sitting 1 mV low through its own slot is the readout's and counts."""
+    fingers = list(make_cases.STANDARD)
+    cols, transfer = readout_frame(fingers)
+    t = cols["time"]
+    start = (3 + 8) * make_cases.T
+    ramp = 5e-3 * np.clip((t - start) / make_cases.T, 0, 1)
+    for i in range(8):
+        cols[f"shield{i}"] = cols[f"shield{i}"] + ramp
+    cols["aout"] = cols["aout"] + make_cases.GAIN * np.where(t < start + make_cases.T, ramp, 5e-3)
+    figs = dict(vsense.figures(cols, fingers, (0.5, 1.0), 0.9, transfer=transfer))
+    assert figs["readout_order_mv"] < 0.05
+    slot1 = (t > start + make_cases.T) & (t < start + 2 * make_cases.T)
+    cols["shield1"] = cols["shield1"] - 1e-3 * slot1
+    cols["aout"] = cols["aout"] - make_cases.GAIN * 1e-3 * slot1
+    figs = dict(vsense.figures(cols, fingers, (0.5, 1.0), 0.9, transfer=transfer))
+    assert figs["readout_order_mv"] == pytest.approx(make_cases.GAIN * 1.0, abs=0.02)
+
+
+def test_buffer_gain_known_answer():
+    vin = np.arange(0.4, 1.9, 0.005)
+    vstart = 1.35
+    aout = 0.97 * vin - 0.45 - 0.2 * np.clip(vin - (vstart - 0.3), 0, None) ** 2
+    gain = vsense.buffer_gain_min((vin, aout, vstart))
+    # slope 0.97 - 0.4 (v - VSTART + 0.3), least over the last step, VSTART - 10 mV to + 30 mV
+    assert gain == pytest.approx(0.97 - 0.4 * 0.31, abs=1e-3)
+    assert vsense.buffer_gain_min((vin, 2 * aout, vstart)) > 1.5
+
+
+def write_transfer(path, rows, header="v-sweep v(rin) v(rout) v(vstart)"):
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def transfer_rows():
+    return [f"{v:.4f} {v:.4f} {0.97 * v - 0.45:.6f} 1.35" for v in np.arange(0.4, 1.9, 0.005)]
+
+
+def run_with_transfer(tmp_path, transfer):
+    cols, _ = readout_frame(list(make_cases.STANDARD))
+    wave = tmp_path / "wave.txt"
+    make_cases.write(wave, cols)
+    return run_script(wave, "--transfer", str(transfer))
+
+
+def test_readout_order_through_the_script(tmp_path):
+    r = run_with_transfer(tmp_path, write_transfer(tmp_path / "dc.txt", transfer_rows()))
+    assert r.returncode == 0, r.stderr
+    got = parse(r.stdout)
+    assert got["readout_order_mv"] < 0.01
+    assert got["buffer_gain_min"] == pytest.approx(0.97, abs=1e-4)
+
+
+def test_missing_transfer_fails(tmp_path):
+    r = run_with_transfer(tmp_path, tmp_path / "absent.txt")
+    assert r.returncode == 1 and r.stdout.strip() == ""
+    assert "transfer file" in r.stderr and "is missing" in r.stderr
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda rows: rows[:5], "at least 10"),
+    (lambda rows: rows[:40] + ["0.6 0.6 oops 1.35"] + rows[40:], "not a number"),
+    (lambda rows: list(reversed(rows)), "not increasing"),
+    (lambda rows: [r.rsplit(" ", 1)[0] for r in rows], "garbled"),
+])
+def test_garbled_transfer_fails(tmp_path, change, message):
+    r = run_with_transfer(tmp_path, write_transfer(tmp_path / "dc.txt", change(transfer_rows())))
+    assert r.returncode == 1 and r.stdout.strip() == ""
+    assert message in r.stderr
+
+
+def test_transfer_without_vstart_fails(tmp_path):
+    rows = [r.rsplit(" ", 1)[0] for r in transfer_rows()]
+    r = run_with_transfer(tmp_path, write_transfer(tmp_path / "dc.txt", rows, "v-sweep v(rin) v(rout)"))
+    assert r.returncode == 1 and "no column v(vstart)" in r.stderr
+
+
+def test_wave_without_men_fails_with_transfer(tmp_path):
+    cols, _ = readout_frame(list(make_cases.STANDARD))
+    cols.pop("men")
+    wave = tmp_path / "wave.txt"
+    make_cases.write(wave, cols)
+    r = run_script(wave, "--transfer", str(write_transfer(tmp_path / "dc.txt", transfer_rows())))
+    assert r.returncode == 1 and "no vector men" in r.stderr
+
+
+def test_cell_without_twin_fails():
+    with pytest.raises(vsense.WaveError):
+        vsense.twin([0.2, 0.5, 1.0, 1.5, 0.2, 0.5, 1.0, 0.7], 7)
+    assert vsense.twin(ADVERSE, 1) == 5 and vsense.twin(ADVERSE, 6) == 2

@@ -31,7 +31,7 @@ CSH plate out {80f - cdrawn}
 RF bezel finger 1meg
 CF finger plate 1f
 VBEZ bezel 0 dc {vdd} ac 1
-XM vdda 0 out vstart vstart vstart vstart vstart vstart vstart sel sel sel vdda mout colmux
+XM vdda 0 out vstart vstart vstart vstart vstart vstart vstart sel sel sel vdda mout aout colmux
 XO vdda 0 vbn mout aout outbuf
 CADC aout 0 1p
 

@@ -22,7 +22,7 @@ XC7 VDDA VSSA VBN PH1 PH1B PH2 PH2B RSTI RSTIB CHOP CHOPB VSTART PLATE7 SHIELD7 
 
 * readout
 XMUX VDDA VSSA SHIELD0 SHIELD1 SHIELD2 SHIELD3 SHIELD4 SHIELD5 SHIELD6 SHIELD7
-+ SEL0 SEL1 SEL2 MEN MUXOUT colmux
++ SEL0 SEL1 SEL2 MEN MUXOUT AOUT colmux
 XBUF VDDA VSSA VBN MUXOUT AOUT outbuf
 
 * clock wiring until drawn, cwire = 0 once the row is extracted

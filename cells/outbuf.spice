@@ -8,7 +8,12 @@
 * and matching.
 XMF VDDA IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* sink, four short devices of about 0.92 uA each
+* sink, three short devices of about 0.92 uA each
+* The mux's preset takes AOUT to VSSA before every slot, so the follower
+* always settles upward and the sink sets its gm (1 pF over 80 uS, about
+* 12 ns). Three devices leave room in the 4 uA budget for the recharge of the
+* 1 pF, about 0.6 uA over the frame at tt. Four devices also read worse,
+* 1.12 mV against 0.74 mV off the settled value at ff_hot.
 * Short devices keep the gate-drain overlap near 4 fF. Each AOUT step kicks
 * the gates through it, and VBN also biases every cell's tail and moves the
 * floating Y, so the gates sit behind 1.3 Mohm and about 7 pF (tau near 9 us).
@@ -17,7 +22,6 @@ XMF VDDA IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.5
 XMS1 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS4 OUT VBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink gate filter
 XRF VBN VBF VSSA sky130_fd_pr__res_xhigh_po_0p35 l=175

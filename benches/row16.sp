@@ -4,6 +4,8 @@ Ebetrace row bench, n = 16
 .include $ROOT/cells/ebetrace_row.spice
 .include $ROOT/benches/vstart.inc
 .include $ROOT/benches/frame_ctrl.inc
+* fingers in the default order, 0.2, 0.5, 1.0, 1.5 fF twice
+.param cf0=0.2f cf1=0.5f cf2=1.0f cf3=1.5f cf4=0.2f cf5=0.5f cf6=1.0f cf7=1.5f
 .include $ROOT/benches/row_frame.inc
 .control
 save aout sample en rst clk sel0 sel1 sel2 shield0 shield1 shield2 shield3 shield4 shield5 shield6 shield7

@@ -23,8 +23,8 @@ Reads the row deck's wrdata waveform and prints these figures as
   readout_order_mv largest |AOUT at SAMPLE's fall - settled reading| over the
                    slots (with --transfer)
 
-The settled reading of cell i is the readout path's DC transfer (--transfer,
-the real mux and buffer swept at the same corner) of the cell output as it
+The settled reading of cell i is the readout path's DC transfer (--transfer:
+the replica mux and buffer's staircase in the same run) of the cell output as it
 stood just before its slot, plus the change that a cell with the same
 finger, off the mux, shows from then to SAMPLE's fall. The twin carries
 whatever moves every cell alike (the hold settling, VBN), so the figure
@@ -166,36 +166,33 @@ def hold_margin(w, falls, vhalf):
     return float(np.min(ends - falls))
 
 
-def read_transfer(path):
-    """The readout path's DC transfer, a wrdata table of the swept input and
-    AOUT (and VSTART): returns (vin, aout, vstart) with vin increasing."""
-    if not os.path.exists(path):
-        raise WaveError(f"transfer file {path} is missing")
-    with open(path) as f:
-        lines = [l for l in f.read().splitlines() if l.strip() and not l.startswith("#")]
-    if not lines:
-        raise WaveError(f"transfer file {path} is empty")
-    names = [n.lower() for n in lines[0].split()]
-    for need in ("v(rin)", "v(rout)", "v(vstart)"):
-        if need not in names:
-            raise WaveError(f"transfer file {path} has no column {need}")
-    rows = []
-    for k, line in enumerate(lines[1:], start=2):
-        parts = line.split()
-        try:
-            row = [float(p) for p in parts]
-        except ValueError:
-            raise WaveError(f"transfer file {path} line {k}: not a number row: {line[:60]!r}")
-        if len(row) != len(names) or not np.all(np.isfinite(row)):
-            raise WaveError(f"transfer file {path} line {k}: garbled row: {line[:60]!r}")
-        rows.append(row)
-    if len(rows) < 10:
-        raise WaveError(f"transfer file {path} has {len(rows)} points, a sweep needs at least 10")
-    data = np.array(rows)
-    vin, aout = data[:, names.index("v(rin)")], data[:, names.index("v(rout)")]
-    if np.any(np.diff(vin) <= 0):
-        raise WaveError(f"transfer file {path}: the swept input is not increasing")
-    return vin, aout, float(data[0, names.index("v(vstart)")])
+def transfer_from_wave(w, flat_ns=100.0, min_step=5e-3):
+    """The readout path's DC transfer from the replica's staircase: its input rin
+    and output rout at the end of every step flat for flat_ns or longer, and
+    VSTART (column vst). Returns (vin, aout, vstart) with vin increasing."""
+    t, vin, aout = column(w, "time"), column(w, "rin"), column(w, "rout")
+    vstart = float(column(w, "vst")[0])
+    flat = np.abs(np.diff(vin)) < 1e-6
+    points = []
+    k = 0
+    while k < len(flat):
+        if not flat[k]:
+            k += 1
+            continue
+        start = k
+        while k < len(flat) and flat[k]:
+            k += 1
+        if t[k] - t[start] >= flat_ns * 1e-9:
+            points.append(k)
+    keep = []
+    for k in points:
+        if keep and vin[k] < vin[keep[-1]] - min_step:
+            raise WaveError("the replica's staircase does not climb")
+        if not keep or vin[k] > vin[keep[-1]] + min_step:
+            keep.append(k)
+    if len(keep) < 10:
+        raise WaveError(f"the replica's staircase gives {len(keep)} settled steps, the transfer needs at least 10")
+    return vin[keep], aout[keep], vstart
 
 
 def transfer_at(transfer, v):
@@ -421,8 +418,8 @@ def main(argv=None):
     ap.add_argument("--count-finger", type=float, default=None,
                     help="C_finger (fF) of the cell whose steps n_steps counts (default: the largest)")
     ap.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
-    ap.add_argument("--transfer", default=None,
-                    help="DC transfer of the mux and buffer, for readout_order_mv and buffer_gain_min")
+    ap.add_argument("--transfer", action="store_true",
+                    help="readout_order_mv and buffer_gain_min from the replica's columns rin, rout, vst")
     a = ap.parse_args(argv)
     here = os.environ.get("SIGNOFF_DIR", ".")
     path = a.wave if os.path.isabs(a.wave) else os.path.join(here, a.wave)
@@ -434,11 +431,9 @@ def main(argv=None):
     fingers = [float(x) for x in a.fingers.split(",")]
     pair = tuple(float(x) for x in a.pair.split(","))
     try:
-        transfer = None
-        if a.transfer is not None:
-            tpath = a.transfer if os.path.isabs(a.transfer) else os.path.join(here, a.transfer)
-            transfer = read_transfer(tpath)
-        figs = figures(read_wave(path), fingers, pair, vdd / 2, count_finger=a.count_finger,
+        wave = read_wave(path)
+        transfer = transfer_from_wave(wave) if a.transfer else None
+        figs = figures(wave, fingers, pair, vdd / 2, count_finger=a.count_finger,
                        transfer=transfer)
     except WaveError as e:
         print(f"vsense.py: {e}", file=sys.stderr)

@@ -232,16 +232,23 @@ def test_count_finger_picks_the_counted_cell():
 ADVERSE = [0.2, 1.5, 0.5, 1.0, 0.2, 1.5, 0.5, 1.0]
 
 
+def staircase(t, start=0.4, step=0.02, width=170e-9, top=1.75):
+    """The replica's input: 20 mV steps of 170 ns, each rising over 2 ns."""
+    k = np.floor(t / width)
+    return np.minimum(top, start + step * (k + np.minimum(1, (t - width * k) / 2e-9)))
+
+
 def readout_frame(fingers):
-    """A synthetic frame with MEN over the slots, and the transfer the frame's
-    follower has (AOUT = GAIN * OUT - SHIFT) as a swept table."""
+    """A synthetic frame with MEN over the slots and the replica's staircase
+    through the frame's follower (AOUT = GAIN * OUT - SHIFT)."""
     cols = make_cases.frame(fingers, 8)
     t = cols["time"]
     t_en_end = (3 + 8) * make_cases.T
     cols["men"] = make_cases.logic(t, [(t_en_end, t_en_end + 8 * make_cases.T)], 1.8)
-    vin = np.arange(0.4, 1.9, 0.005)
-    transfer = (vin, vin * make_cases.GAIN - make_cases.SHIFT, 1.8 - make_cases.VSTART_BELOW)
-    return cols, transfer
+    cols["rin"] = staircase(t)
+    cols["rout"] = cols["rin"] * make_cases.GAIN - make_cases.SHIFT
+    cols["vst"] = np.full_like(t, 1.8 - make_cases.VSTART_BELOW)
+    return cols, vsense.transfer_from_wave(cols)
 
 
 def hold_instant(k):
@@ -309,61 +316,50 @@ def test_buffer_gain_known_answer():
     assert vsense.buffer_gain_min((vin, 2 * aout, vstart)) > 1.5
 
 
-def write_transfer(path, rows, header="v-sweep v(rin) v(rout) v(vstart)"):
-    path.write_text(header + "\n" + "\n".join(rows) + "\n")
-    return path
-
-
-def transfer_rows():
-    return [f"{v:.4f} {v:.4f} {0.97 * v - 0.45:.6f} 1.35" for v in np.arange(0.4, 1.9, 0.005)]
-
-
-def run_with_transfer(tmp_path, transfer):
+def run_frame(tmp_path, change=None):
     cols, _ = readout_frame(list(make_cases.STANDARD))
+    if change is not None:
+        change(cols)
     wave = tmp_path / "wave.txt"
     make_cases.write(wave, cols)
-    return run_script(wave, "--transfer", str(transfer))
+    return run_script(wave, "--transfer")
+
+
+def test_transfer_points_are_the_step_ends():
+    cols, transfer = readout_frame(list(make_cases.STANDARD))
+    vin, aout, vstart = transfer
+    assert vin[0] == pytest.approx(0.42, abs=1e-9) and np.allclose(np.diff(vin), 0.02)
+    assert np.allclose(aout, vin * make_cases.GAIN - make_cases.SHIFT)
+    assert vstart == pytest.approx(1.35)
 
 
 def test_readout_order_through_the_script(tmp_path):
-    r = run_with_transfer(tmp_path, write_transfer(tmp_path / "dc.txt", transfer_rows()))
+    r = run_frame(tmp_path)
     assert r.returncode == 0, r.stderr
     got = parse(r.stdout)
     assert got["readout_order_mv"] < 0.01
     assert got["buffer_gain_min"] == pytest.approx(0.97, abs=1e-4)
 
 
-def test_missing_transfer_fails(tmp_path):
-    r = run_with_transfer(tmp_path, tmp_path / "absent.txt")
+@pytest.mark.parametrize("drop", ["rin", "rout", "vst", "men"])
+def test_missing_replica_column_fails(tmp_path, drop):
+    r = run_frame(tmp_path, lambda c: c.pop(drop))
     assert r.returncode == 1 and r.stdout.strip() == ""
-    assert "transfer file" in r.stderr and "is missing" in r.stderr
+    assert f"no vector {drop}" in r.stderr
 
 
-@pytest.mark.parametrize("change,message", [
-    (lambda rows: rows[:5], "at least 10"),
-    (lambda rows: rows[:40] + ["0.6 0.6 oops 1.35"] + rows[40:], "not a number"),
-    (lambda rows: list(reversed(rows)), "not increasing"),
-    (lambda rows: [r.rsplit(" ", 1)[0] for r in rows], "garbled"),
-])
-def test_garbled_transfer_fails(tmp_path, change, message):
-    r = run_with_transfer(tmp_path, write_transfer(tmp_path / "dc.txt", change(transfer_rows())))
-    assert r.returncode == 1 and r.stdout.strip() == ""
-    assert message in r.stderr
+def test_staircase_that_never_settles_fails(tmp_path):
+    def ramp(cols):
+        cols["rin"] = 0.4 + 1e5 * cols["time"]
+    r = run_frame(tmp_path, ramp)
+    assert r.returncode == 1 and "settled steps" in r.stderr
 
 
-def test_transfer_without_vstart_fails(tmp_path):
-    rows = [r.rsplit(" ", 1)[0] for r in transfer_rows()]
-    r = run_with_transfer(tmp_path, write_transfer(tmp_path / "dc.txt", rows, "v-sweep v(rin) v(rout)"))
-    assert r.returncode == 1 and "no column v(vstart)" in r.stderr
-
-
-def test_wave_without_men_fails_with_transfer(tmp_path):
-    cols, _ = readout_frame(list(make_cases.STANDARD))
-    cols.pop("men")
-    wave = tmp_path / "wave.txt"
-    make_cases.write(wave, cols)
-    r = run_script(wave, "--transfer", str(write_transfer(tmp_path / "dc.txt", transfer_rows())))
-    assert r.returncode == 1 and "no vector men" in r.stderr
+def test_staircase_that_falls_fails(tmp_path):
+    def fall(cols):
+        cols["rin"] = 2.2 - cols["rin"]
+    r = run_frame(tmp_path, fall)
+    assert r.returncode == 1 and "does not climb" in r.stderr
 
 
 def test_cell_without_twin_fails():

@@ -1,4 +1,4 @@
-* Ebetrace row and its loads, for the row and row16 decks
+* Ebetrace row and its loads, for the row, row_adverse and row16 decks
 
 * row
 XROW vdda 0 vddb ibias vstart clk en rst sel0 sel1 sel2 men

@@ -22,6 +22,9 @@ Reads the row deck's wrdata waveform and prints these figures as
   out_minus_y_mv   1.0 fF cell output minus its node Y at the end of reset
   readout_order_mv largest |AOUT at SAMPLE's fall - settled reading| over the
                    slots (with --transfer)
+  buffer_gain_min  smallest slope of the readout path's DC transfer over
+                   VSTART - 0.56 V to VSTART + 30 mV, in 50 mV steps (with
+                   --transfer)
 
 The settled reading of cell i is the readout path's DC transfer (--transfer:
 the replica mux and buffer's staircase in the same run) of the cell output as it

@@ -8,6 +8,7 @@ Ebetrace model block run: the row at n = 16
 .include $ROOT/cells/ebetrace_row.spice
 .include $ROOT/benches/vstart.inc
 .include $ROOT/benches/frame_ctrl.inc
+.param cf0=0.2f cf1=0.5f cf2=1.0f cf3=1.5f cf4=0.2f cf5=0.5f cf6=1.0f cf7=1.5f
 .include $ROOT/benches/row_frame.inc
 .control
 set num_threads=1

@@ -53,7 +53,7 @@ CADC aout 0 1p
 .control
 save aout men sel0 sel1 sel2 i(vddm) i(vddo) v(xmux.pre) v(xmux.pre2) v(vddm)
 + v(xmux.ng0) v(xmux.pg0) v(xmux.ng1) v(xmux.pg1) v(xmux.ng2) v(xmux.pg2) v(xmux.ng3) v(xmux.pg3) v(xmux.ng4) v(xmux.pg4) v(xmux.ng5) v(xmux.pg5) v(xmux.ng6) v(xmux.pg6) v(xmux.ng7) v(xmux.pg7)
-tran 0.5n 10.6u 0 1n
+tran 0.5n 11u 0 1n
 let tok = 0
 if time[length(time) - 1] > 10.59u
   let tok = 1
@@ -75,8 +75,8 @@ set s_tf2 = $&tf2
 * preset's recharge of the 1 pF included
 let io = 1
 let im = 1
-meas tran io avg i(vddo) from=0.5u to=9.5u
-meas tran im avg i(vddm) from=0.5u to=9.5u
+meas tran io avg i(vddo) from=0.5u to=10u
+meas tran im avg i(vddm) from=0.5u to=10u
 let ibuf = -1e6 * io
 let imux = -1e6 * im
 if ibuf <= 0

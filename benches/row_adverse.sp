@@ -11,10 +11,10 @@ Ebetrace row bench, n = 8, adverse finger order
 save aout sample en rst clk sel0 sel1 sel2 men shield0 shield1 shield2 shield3 shield4 shield5 shield6 shield7
 + v(xrow.xc2.y) i(vdda) i(vddb) vstart rin rout
 * 1 us past the frame, so extra transfers still show in the eight slots
-tran 0.5n 10.6u 0 1n
+tran 0.5n 11u 0 1n
 * frame averages, the row's with the 1 uA bias
-meas tran ivdda avg i(vdda) from=0.5u to=9.5u
-meas tran ivddb avg i(vddb) from=0.5u to=9.5u
+meas tran ivdda avg i(vdda) from=0.5u to=10u
+meas tran ivddb avg i(vddb) from=0.5u to=10u
 let i_row = -ivdda * 1e6 + 1
 let i_bez = -ivddb * 1e6
 echo "i_row_ua = $&i_row"

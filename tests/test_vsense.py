@@ -299,8 +299,8 @@ def readout_frame(fingers):
     through the frame's follower (AOUT = GAIN * OUT - SHIFT)."""
     cols = make_cases.frame(fingers, 8)
     t = cols["time"]
-    t_en_end = (3 + 8) * make_cases.T
-    cols["men"] = make_cases.logic(t, [(t_en_end, t_en_end + 8 * make_cases.T)], 1.8)
+    t_read = (3 + 8 + make_cases.IDLE) * make_cases.T
+    cols["men"] = make_cases.logic(t, [(t_read, t_read + 8 * make_cases.T)], 1.8)
     cols["rin"] = staircase(t)
     cols["rout"] = cols["rin"] * make_cases.GAIN - make_cases.SHIFT
     cols["vst"] = np.full_like(t, 1.8 - make_cases.VSTART_BELOW)
@@ -308,7 +308,7 @@ def readout_frame(fingers):
 
 
 def hold_instant(k):
-    return (3 + 8 + k + 0.5) * make_cases.T
+    return (3 + 8 + make_cases.IDLE + k + 0.5) * make_cases.T
 
 
 def bump_aout(cols, k, volts):

@@ -17,10 +17,10 @@ Reads the row deck's wrdata waveform and prints these figures as
                    the --count-finger cell's)
   ceff_ff          island capacitance for which ideal transfers give the
                    cell-output Vsense of the 0.5 and 1.0 fF cells
-  droop_mv         largest cell-output change from S2's last opening (the
-                   end of the last transfer) to the last SAMPLE fall
-  hold_drift_mv    largest cell-output change from the first SAMPLE fall to
+  droop_mv         largest cell-output change from the first SAMPLE fall to
                    the last
+  hold_entry_droop_mv  largest cell-output change from S2's last opening (the
+                   end of the last transfer) to the last SAMPLE fall
   out_minus_y_mv   1.0 fF cell output minus its node Y at the end of reset
   readout_order_mv largest |AOUT at SAMPLE's fall - settled reading| over the
                    slots (with --transfer)
@@ -361,7 +361,7 @@ def count_steps(t, vout, rst_fall, t_end, period):
     return int(np.sum(d < -thr))
 
 
-def droop(t, outputs, last_end, last_hold):
+def hold_entry_droop(t, outputs, last_end, last_hold):
     """Largest change of a cell output from S2's last opening to the last hold (V).
 
     The start is read BEFORE_NS before the edge that ends the last transfer, as
@@ -424,9 +424,10 @@ def figures(w, fingers, pair, vhalf, period=500e-9, count_finger=None, transfer=
     out.append(("n_steps", count_steps(t, column(w, f"shield{big}"), rst_fall[0],
                                        holds[-1], period)))
     outputs = [column(w, f"shield{i}") for i in range(8)]
-    out.append(("droop_mv", droop(t, outputs, xfer_ends[-1], holds[-1]) * 1e3))
-    out.append(("hold_drift_mv", max(abs(value_at(t, v, holds[-1]) - value_at(t, v, holds[0]))
-                                     for v in outputs) * 1e3))
+    out.append(("droop_mv", max(abs(value_at(t, v, holds[-1]) - value_at(t, v, holds[0]))
+                                for v in outputs) * 1e3))
+    out.append(("hold_entry_droop_mv",
+                hold_entry_droop(t, outputs, xfer_ends[-1], holds[-1]) * 1e3))
     if i1 is not None and f"y{i1}" in w:
         when = rst_fall[0] - BEFORE_NS * 1e-9
         d = value_at(t, column(w, f"shield{i1}"), when) - value_at(t, column(w, f"y{i1}"), when)

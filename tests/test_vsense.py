@@ -132,41 +132,41 @@ def drifted(drifts):
     return cols
 
 
-def test_droop_is_the_largest_hold_drift():
+def test_hold_entry_droop_is_the_largest_change():
     """A cell drifting 1.5 mV from the first hold instant to the last."""
     cols = drifted({5: (-1.5e-3, FIRST_HOLD, LAST_HOLD)})
     figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
-    assert figs["droop_mv"] == pytest.approx(1.5, abs=0.02)
+    assert figs["hold_entry_droop_mv"] == pytest.approx(1.5, abs=0.02)
 
 
-def test_droop_counts_the_hold_entry():
-    """A 1.2 mV step in the idle cycle, before the first SAMPLE fall, is droop
-    but no drift between the SAMPLE falls."""
+def test_hold_entry_droop_counts_the_hold_entry():
+    """A 1.2 mV step in the idle cycle, before the first SAMPLE fall, is a
+    hold-entry droop but no droop between the SAMPLE falls."""
     cols = drifted({3: (1.2e-3, XFER_END + 0.2 * T, XFER_END + 0.6 * T)})
     figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
-    assert figs["droop_mv"] == pytest.approx(1.2, abs=0.02)
-    assert figs["hold_drift_mv"] < 0.02
+    assert figs["hold_entry_droop_mv"] == pytest.approx(1.2, abs=0.02)
+    assert figs["droop_mv"] < 0.02
 
 
-def test_hold_drift_is_between_the_first_and_last_sample_fall():
+def test_droop_is_between_the_first_and_last_sample_fall():
     cols = drifted({3: (5.0e-3, XFER_END + 0.2 * T, XFER_END + 0.6 * T),
                     6: (-0.9e-3, FIRST_HOLD, LAST_HOLD)})
     figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
-    assert figs["hold_drift_mv"] == pytest.approx(0.9, abs=0.02)
-    assert figs["droop_mv"] == pytest.approx(5.0, abs=0.02)
+    assert figs["droop_mv"] == pytest.approx(0.9, abs=0.02)
+    assert figs["hold_entry_droop_mv"] == pytest.approx(5.0, abs=0.02)
 
 
 @pytest.mark.parametrize("first,second", [(0, 6), (6, 0)])
-def test_droop_picks_the_worse_cell_in_either_order(first, second):
+def test_hold_entry_droop_picks_the_worse_cell_in_either_order(first, second):
     cols = drifted({first: (0.8e-3, XFER_END, LAST_HOLD), second: (-1.7e-3, XFER_END, LAST_HOLD)})
     figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
-    assert figs["droop_mv"] == pytest.approx(1.7, abs=0.02)
+    assert figs["hold_entry_droop_mv"] == pytest.approx(1.7, abs=0.02)
 
 
-def test_droop_after_the_last_hold_is_not_counted():
+def test_hold_entry_droop_after_the_last_hold_is_not_counted():
     cols = drifted({4: (-3.0e-3, LAST_HOLD + 10e-9, LAST_HOLD + 200e-9)})
     figs = dict(vsense.figures(cols, make_cases.STANDARD, (0.5, 1.0), 0.9))
-    assert figs["droop_mv"] < 0.05
+    assert figs["hold_entry_droop_mv"] < 0.05
 
 
 def test_transfers_start_at_the_rst_fall():

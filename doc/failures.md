@@ -171,6 +171,70 @@ run outside the project).
     of 3.27 mV; with the mux's input fed from an ideal copy of cell 0's
     output through reset and transfers, 2.75 mV.
 
+## Revision 3: reset in a PH2, readout preset, model
+
+Figures from `signoff sim signoff/ebetrace.toml BENCH --corner C`,
+2026-12-23, on the extracted cell, in work trees of the frame, the readout
+and the model before they were merged, unless an item names the merged row.
+
+24. The row benches refused the first runs of the new frame ("EN must rise
+    one period before RST falls"). Cause: `make test-rtl` compiles its own
+    copy, and the row's d_cosim model in build/rtl was the old controller.
+    Fix: `make rtl` before the row benches (make's row and signoff targets
+    depend on it).
+25. SR released 52-106 ns into the reset PH2: Y ended reset 12 mV above
+    VSTART at tt and ff_hot, and transfer 1's PH2 settling rose to 0.48 /
+    0.59 %. Cause: a later release lets Y settle fully to its level with
+    SR's own charge on it, nearer the follower's top. Fix: release 21-43 ns
+    after PH2 rises (about five of SR's time constants after S2 closes).
+26. CHOP resting low in reset: transfer 1's settling 0.44 % at ff_hot,
+    because the two mirror states' OUT − Y differ by about 0.09 mV and
+    transfer 1 started in the other one. Fix: CHOP rests high (taken from
+    QB).
+27. SR's drivers at L 4 for slower edges: Y ended reset 27 mV high and the
+    settling reached 0.71 %. Reverted.
+28. CHOP toggled into the hold (n + 1 edges): the step at the hold's entry
+    did not change (20.4 mV at ff_hot either way). Reverted to n edges, the
+    hold keeping transfer n's state.
+29. The early SR release took C_eff at ss_cold to 38.731 fF against the
+    band's 38.72 fF on the merged row, since Y ends reset about 3.5 mV
+    higher there. A smaller MOS capacitor (W 1.2, on a copy of the
+    extracted netlist) gave 37.84 fF but tracking at ff_hot 1.011 mV. Fix:
+    the VSTART rule's low-supply end 6 mV lower (0.0819 V + 0.7567 vdd, the
+    high-supply end unchanged): 38.62 fF, tracking −0.63 / 0.09 / 0.99 mV.
+30. Readout preset with MUXOUT and AOUT to VSSA only: kicks of −316 to
+    −526 mV on the selected OUT, readout errors of 1.0-1.8 mV, and at
+    ss_cold VBN dipped 2.6 mV and moved the unselected cells by 9 mV. Fix:
+    a second window sets MUXOUT to 0.46 vdd before the cell connects.
+31. A pull-up of MUXOUT gated at VSTART: 0.66 V at ss_cold but 1.49 V at
+    ff_hot (the lvt threshold and the follower's gate charge), kicks of
+    +217 mV and errors near −2 mV. Fix: a divider to a fraction of vdd,
+    which tracks the bottom of the cells' range (0.49-0.51 vdd for 1.5 fF
+    at n = 8).
+32. The divider's switches at L 0.15 leaked and held the selected cell 5 mV
+    high at ff_hot. Fix: L 1 switches and an L 0.5 MUXOUT pulldown.
+33. Buffer sink of two devices: AOUT fell too slowly after an upward kick
+    (1.51 mV at ff_hot); four devices read worse (1.12 mV). Fix: three.
+34. A `dc` sweep after `tran` in the row deck restarted the co-simulated
+    controller and voided the run. Fix: a replica mux and buffer whose
+    input climbs in 20 mV steps during the transient gives the DC transfer.
+35. An interlock with no float time between the divider and the cell: AOUT
+    was 130 mV short when the cell connected, and the follower's gate
+    charge kicked the cell +57 mV (1.9 mV error). L 8 divider stages gave
+    2-3 mV errors and 3.6 mV droop at ss_cold. Both reverted.
+36. MEN's fall raced the preset against channel 7's turn-off (0.009 ns at
+    tt). Fix: MENB delayed by two L 1 inverters (0.68-1.38 ns).
+37. Model: the follower's gain from operating points fell from 0.991 to
+    0.983 under the planted bias fault while the transfers' gain stayed at
+    0.993, so the model doubled the slip. Fix: the gain is taken from the
+    transfers of the two block-run cells.
+38. Model: a fit over transfers 2 to 4 of an n = 4 run extrapolated badly
+    (14 % off at n = 8 under the fault). Fix: an n = 8 block run, transfers
+    2 to 8.
+39. Model: the noise shares' parser was quadratic in the device count and
+    stalled with eight cells on VBN. Made linear (same output on three
+    logs).
+
 ## Rows with recorded attempts
 
 Figures on the extracted cell come from `signoff sim signoff/ebetrace.toml
@@ -237,8 +301,9 @@ the OTA's nodes, which had slowed the follower.
 
 ### Hold droop (`droop`, at most 2 mV)
 
-Met since 2026-12-23: 1.05 / 0.57 / 0.92 mV at ss_cold / tt / ff_hot (item
-22). Before that the best was 0.56 / 1.40 / 2.06 mV.
+Met: 0.38 / 0.53 / 0.58 mV at ss_cold / tt / ff_hot on the merged row with
+its idle cycle before slot 0 and the readout preset (2026-12-23); 1.05 / 0.57
+/ 0.92 mV after item 22, and 0.56 / 1.40 / 2.06 mV before it.
 
 1. Sink from W 8 L 4 copies: 2.03 mV at tt, 2.41 mV at ff_hot.
 2. Sink W 4 L 1: 1.35 mV at tt, 2.41 mV at ff_hot.
@@ -248,9 +313,26 @@ Met since 2026-12-23: 1.05 / 0.57 / 0.92 mV at ss_cold / tt / ff_hot (item
 5. Buffer sink behind its own filter (item 22): 0.92 mV at ff_hot.
 
 Most of the figure was not leakage. The readout's AOUT steps kicked VBN and
-every floating Y with it (item 22). What remains is mostly the hold's start:
-a PH1 rise and a CHOP edge step the isolated Y, and the cell settles from
-that through the level shifter during the first slot.
+every floating Y with it (item 22). What then remained was mostly the
+hold's start, settling through slot 0, which the idle cycle before slot 0
+now takes out of the slots (the hold-entry droop below counts it).
+
+### Hold-entry droop (`hold_entry_droop`, at most 2 mV)
+
+Missed: 7.0 / 12.3 / 20.3 mV at ss_cold / tt / ff_hot (row bench, merged
+row, 2026-12-23). The figure runs from S2's last opening, so the hold's
+first PH1 and its idle cycle count. It is a step, not a drift: from the
+first SAMPLE fall to the last the cells move 0.4-0.6 mV (the droop row).
+In PH1, which the hold keeps, Y sits above its level at S2's opening by an
+amount that depends on the cell's level (+12.2 / +9.7 / +4.1 / −2.3 mV for
+0.2 / 0.5 / 1.0 / 1.5 fF at tt), and it returns in every transfer's next
+PH2. The readouts hold it, so Vsense and linearity count it, and the model
+carries it as its hold entry.
+
+1. CHOP toggled into the hold (n + 1 edges): 20.4 mV at ff_hot, unchanged.
+
+A hold in the PH2 state (S2 closed, PH1 off, the bezel low) would keep Y
+where S2's last opening leaves it, and is the next attempt.
 
 ### Mismatch (`mismatch`, at most 20 mV sigma)
 
@@ -267,15 +349,19 @@ the offset gain of about 21 is the largest term.
    below 0.1 mV, so the drawn W 0.42 L 4 stays.
 ### Output noise (`noise`, at most 2 mV rms at n = 8)
 
-Best: model estimate 2.73 / 3.10 / 3.47 mV at ss_cold / tt / ff_hot
-(`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, readout
-band from 10 kHz, the buffer's sink filter and the shift sink at L 4.5).
-Attempts 1 to 3 were run with the readout band from 200 kHz, which gave
-2.72 / 3.09 / 3.45 mV for the design of that time. The three kT/C
-terms alone, with the model's own C_Y, C_Xg and C_eff, give 1.56 / 1.74 /
-1.92 mV. The rest is mostly the pair's gate coupling onto the floating Y
-(1.85 mV at tt) and the readout in hold (1.46 mV), both from Y's noise while
-it floats.
+Best: model estimate 3.25 / 3.73 / 4.15 mV at ss_cold / tt / ff_hot
+(`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, merged
+row with the reset that ends in a PH2 and the readout preset). This is the
+corrected model: the reset-instant term (the OTA's noise that SR's opening
+freezes on Y), every sampling event taken from the charge through the
+switch that opens, and VBN loaded as in the row. The terms at tt are the
+reset instant 2.22 mV, the nine S2 openings 2.15 mV, the eight S1 openings
+1.57 mV, the readout in hold 1.28 mV and the pair's 1/f 0.50 mV. The plain
+kT/C of SR, S1 and S2 alone gives 1.67 mV at tt.
+
+Attempts 1 to 5 were run on the earlier model, which lacked the
+reset-instant term and gave 2.73 / 3.10 / 3.47 mV for the design of that
+time. Their figures are that model's.
 
 1. VBN filtered in the bias block (10 MΩ in series, ideal resistor, a
    scratch copy run with `python3 sizing/budget.py --corner tt`): the paper
@@ -331,36 +417,59 @@ it floats.
    from 1.58 to 1.50 mV, since the pair's own share is then the larger. Not
    taken.
 
-Analysis. The pair's device on Y has about 270 fF of gate capacitance to the
-tail node, ten times C_Y (26 fF). Current noise of that device, of the tail
-and of the bias unit moves the tail node, and the floating Y follows it, at
-low frequency by (C_g/C_Y)·i_n/g_m. The island settles after S2 closes
-through the same loop, whose bandwidth is about g_m·C_Y/(C_g·C_OUT), so the
-noise power integrated over it goes as kT·C_g/(C_Y·C_OUT) times the OTA's
-noise factor. Each way of lowering it costs another row: a load on OUT, or
-a slower VBN, costs the PH2 settling and the tracking (attempts 4 and 5); a
-smaller pair costs the mismatch row, which the specification asks for
-without trim (attempt 3); a larger C_Y costs Vsense as much as it gains
-(attempt 2); the OTA current is bound by the current row (22.5 of 25 µA).
-The specification fixes the cell (AOVF, an NMOS-input five-transistor OTA).
+6. A soft reset, SR weakly on before it opens (`python3
+   sizing/soft_reset.py`, 2026-12-23, the charge through SR in each state on
+   1 pF). SR's NMOS alone cannot be the soft state: near VSTART it conducts
+   about 9 pS, so Y does not follow VSTART and the PMOS's opening freezes the
+   whole charge (the model's `ph2_soft` case). With SR's PMOS gate at an
+   intermediate level (0.60 V at tt, a time constant near 60 ns, the longest
+   that the reset PH2 leaves room for) the charge falls from 89.9 to
+   36.7 µV at tt. Scaled into the model's terms this leaves about 3.1 mV at
+   tt. Not built: the soft level follows VSTART (0.35-0.85 V by corner), so
+   it needs a replica and a driven intermediate level on RSTIB for eight
+   cells, and it cannot reach the row.
 
-The bound, worked with the model's own terms. The row needs 2 mV where
-Vsense at ss_cold can fall to 150 mV, so it needs a ratio of Vsense to noise
-of at least 75 at ss_cold, 86 at tt and 95 at ff_hot (the transistors'
-Vsense of the model's runs, 163.1 / 186.0 / 207.4 mV, scaled to 150 mV at
-ss_cold). The design gives 59.7 / 59.9 / 59.8. No trial above raised the
-ratio without missing another row or making a missed row worse, and the
-best trial of all (the W 10 pair with the W 2 load, which misses mismatch
-and PH2 settling) gives 70.4 at tt. Taking the floating-Y terms (gate
-coupling and readout) of that trial, scaled to the design's Vsense (1.29 and
-1.04 mV at tt), every other term at the design's, and every term scaled by
-150/163.1 as if C_eff were raised until Vsense at ss_cold is exactly 150 mV,
-the sum at tt is still 2.40 mV. This floor rests on the trials and the
-scaling above, not on a closed form. The row
-is recorded out of reach within the specification's cell: it stays printed
-as unmet with its best figure, 2.73 / 3.10 / 3.47 mV. What would meet it is
-a change of the cell's structure, for instance an input device whose gate
-capacitance to the tail is small next to C_Y, with the offset trimmed.
+7. The trade of the pair's width at L 4 (`python3 sizing/pair_trade.py`,
+   2026-12-23, copies of the extracted netlist with the pair resized, merged
+   frame and model before the readout preset; `sizing/tables/pair_trade.csv`,
+   `doc/noise_vs_matching.png`):
+
+   | pair W (µm) | noise tt / ff_hot (mV) | mismatch (mV) | Vsense ss_cold (mV) | PH2 settling ff_hot (%) |
+   |---|---|---|---|---|
+   | 14 | 3.74 / 4.17 | 17.75 | 162.9 | 0.26 |
+   | 10 | 3.56 / 3.93 | 21.62 | 170.3 | 0.40 |
+   | 7 | 3.39 / 3.72 | 26.70 | 176.0 | 0.62 |
+   | 5 | 3.26 / 3.55 | 32.76 | 179.9 | 0.85 |
+
+   No point meets both the noise and the mismatch rows; W 14 is the only one
+   that meets mismatch and PH2 settling, and it stays. The reset-instant
+   and readout terms fall with the pair (2.22 to 1.62 mV and 1.32 to
+   1.00 mV at tt), the S2 and S1 openings hardly move (2.15 to 2.01 mV and
+   1.57 to 1.54 mV).
+
+8. A quieter tail: 100 kΩ under each tail device, the bias unit and the
+   buffer's sinks (and 2.33 MΩ under the shift sink), ideal resistors in a
+   scratch tree, 2026-12-23. Noise 3.32 mV at tt (reset instant 1.82,
+   S2 2.02, readout 1.09 mV), Vsense 167.2 mV at ss_cold, but PH2 settling
+   0.43 % at ff_hot. Not taken.
+
+Analysis, in terms of K = C_g/C_Y. While SR or S2 is closed, the pair's
+gate capacitance C_g is on Y's side of the switch, and the tail no longer
+follows Y at the switch's noise frequencies. An S2 opening then samples the
+charge of C_X (shield, plate and finger, about 93 fF) in series with
+C_Y·(1 + K), and the charge lands on C_Y alone, so each opening leaves
+sqrt(kT·C_X·C_Y(1+K)/(C_X + C_Y(1+K)))/C_Y on Y. For K much larger than
+C_X/C_Y (3.4 here) that is sqrt(kT·C_X)/C_Y, 0.72 mV at tt for C_Y =
+27.4 fF, twice the plain kT/C of S2. With K about 10 at W 14 the nine
+openings give 2.15 mV at tt on their own, above the row, and the pair
+cannot shrink below W 14 without missing the mismatch row. The
+reset-instant and readout terms grow with K as well. C_Y itself is held by
+the C_eff band (Vsense at ss_cold) less the plate's 11.9 fF to fixed nodes.
+So within the present plate no point meets the row. A guarded plate, whose
+capacitance to substrate falls to about 1 fF, would let C_Y grow by about
+10 fF at the same C_eff; the S2 openings would then fall to about 1.6 mV at
+tt, and the row has to be judged again on that cell. The row is not
+recorded as out of reach until that attempt is made.
 
 ### Follower range (`follower_flat_range`)
 

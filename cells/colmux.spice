@@ -322,7 +322,7 @@ XM7TP OUT PG7 IN7 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 
 
 * preset, PRE high while no channel is enabled (MEN low) or one is in its first stage
 * Every slot starts from the same state whatever cell was read before: PRE
-* takes MUXOUT and AOUT to VSSA, then PRE2 sets MUXOUT to 0.46 vdd while the
+* takes MUXOUT and AOUT to VSSA, then PRE2 sets MUXOUT to 0.44 vdd while the
 * buffer brings AOUT up behind it. The cell then only pulls MUXOUT up, and
 * AOUT settles upward on the follower, never down on the sink.
 XPAP0 PA PN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -389,12 +389,15 @@ XQDN PRE2B PRE2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XPM OUT PRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPO AOUT PRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* divider to 0.46 vdd, just below the lowest cell output at n = 8 at every corner
+* divider to about 0.44 vdd, below the lowest cell output at n = 8 at every corner
 * A ratio of the supply tracks the cells' range (0.49-0.51 vdd at 1.5 fF)
 * better than a threshold below VSTART, which moves 0.3 V between corners.
-* About 19 and 17 kohm with the switches, 46 uA while PRE2 is high.
+* About 19 and 15 kohm with the switches, under 55 uA while PRE2 is high.
+* The lower end reads better than 0.46 vdd (l 13.8): worst slot off its
+* settled value 0.87 / 0.65 / 0.81 mV against 1.00 / 0.79 / 0.86 mV at tt /
+* ss_cold / ff_hot in the adverse finger order.
 XVP VP1 PRE2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRT VP1 OUT VSSA sky130_fd_pr__res_high_po_0p35 l=14.7
-XRB OUT VP2 VSSA sky130_fd_pr__res_high_po_0p35 l=13.8
+XRB OUT VP2 VSSA sky130_fd_pr__res_high_po_0p35 l=11.4
 XVN VP2 PRE2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends colmux

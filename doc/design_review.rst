@@ -1,21 +1,21 @@
 Design review findings
 ======================
 
-The row was reviewed twice. The first round read the plan before any
+The row was reviewed three times. The first round read the plan before any
 circuit existed (R1-R16). The second read the first cut's measured figures
-and revision 2 of the plan (R17-R29). Both are recorded in "Ebetrace design
-review of the plan", and each fix is written into "Ebetrace architecture"
-or the specification. The table below restates every finding with its
+and revision 2 of the plan (R17-R29). The third read the drawn cell, the
+model, the flow and the documents, and revision 3 of the plan (R30-R54).
+All are recorded in "Ebetrace design review of the plan", and each fix is
+written into "Ebetrace architecture" or the specification. The table below restates every finding with its
 severity, judged from its failing case: high where a specified row fails or
 the row misbehaves, medium where a margin or a check is missing, low where
 only the structure of the project is concerned.
 
-Figures come from ``signoff sim signoff/ebetrace.toml BENCH --corner C``,
-2026-12-22, commit 8e2ce4e, on the drawn revised cell (chopped mirror,
-level-shifted diode, MIM beside a MOS capacitor), which the row's
-configuration simulates from its extraction, unless a row names the first
-cut or the schematic. Paper budget
-figures come from ``python3 sizing/budget.py``, 2026-12-22. "Open" names the
+The table names the rows and benches that cover each finding; their
+figures are in the README's results table, from one CI run. Figures quoted
+here are those of one-off runs, each named with its run: the first cut,
+trials on copies, and ``python3 sizing/budget.py`` (2026-12-22) for the
+paper budget. "Open" names the
 key in ``signoff/pending``. The attempts made on each open row are recorded
 with the design failures.
 
@@ -41,20 +41,18 @@ with the design failures.
        grows to about three times the others.
      - high
      - Mirror in pfet_01v8_lvt, with a level-shifted diode since revision 2.
-       VSTART = 0.115 V + 0.74·vdd.
-     - ``sizing/follower_range.py``, ``row.step_ratio_pct``,
-       ``row.out_minus_y_mv``. First step 4.4-11.4 % (a stretch row, 11.4 % at
-       ff_hot). The flat range
-       is carried by R22.
+       VSTART = 0.0819 V + 0.7567·vdd.
+     - ``sizing/follower_range.py``, ``row.step_ratio_pct`` (the stretch
+       row ``first_step``) and ``row.out_minus_y_mv``. The flat range is
+       carried by R22.
    * - R3
      - The OTA's finite gain leaks Y toward its balance point every
        transfer, about 5 % of Vsense at 46 dB.
      - medium
      - 54 dB is out of a 5-transistor OTA's reach at this current, so the
        loss is carried in the Vsense budget.
-     - ``ota_pm.gain_db`` (33-34 dB at Y = VSTART, 45-46 dB at
-       VSTART − 0.5 V) and ``row.vsense_mv``, which meets 150 mV at every
-       corner (164.7 mV at ss_cold). Open, ``ota_gain_54db``.
+     - ``ota_pm.gain_db`` and ``row.vsense_mv``, which meets its row at
+       every corner. Open, ``ota_gain_54db``.
    * - R4
      - At ss_cold a small MIM capacitor spreads about +18 %, not the
        ±11.5 % assumed, so the island capacitance is larger there.
@@ -72,8 +70,7 @@ with the design failures.
        the plate with 15 fF until it is drawn, and the MIM was made smaller.
      - The drawn cell's extraction gives 10.2 fF from the plate to other
        nets with an OUT-tied met3 fill under the plate, and the row's
-       benches simulate the extracted cell: ``row.vsense_mv`` 164.7 mV at
-       ss_cold. Met.
+       benches simulate the extracted cell (``row.vsense_mv``). Met.
    * - R6
      - A bench C_shield placed beside a drawn plate-to-shield capacitance
        would double it, with noise, settling and leak doubling too.
@@ -155,12 +152,10 @@ with the design failures.
        tens of millivolts over the readout.
      - medium
      - SR in standard Vt, L = 0.5 µm.
-     - ``row.droop_mv`` (row ``droop``): 1.05 / 0.57 / 0.92 mV at ss_cold
-       / tt / ff_hot (``signoff sim signoff/ebetrace.toml row --corner C``,
-       2026-12-23), not leakage but the Y step that starts the hold. The
-       2.06 mV at ff_hot before was mostly the readout's AOUT steps
-       kicking VBN through the buffer's sink, now filtered (design failures,
-       item 22). Met.
+     - ``row.droop_mv`` (row ``droop``, the hold alone) and
+       ``row.hold_entry_droop_mv`` (from S2's last opening, see R37). The
+       figure was never leakage: first the readout's AOUT steps kicking VBN
+       (design failures, item 22), then the Y step that starts the hold.
    * - R16
      - Near VSTART, S1 conducts through its PMOS, and the bezel must not
        fall before that device has opened.
@@ -270,9 +265,8 @@ with the design failures.
      - high
      - Only the mirror is chopped. The pair keeps its roles and is sized for
        offset.
-     - ``cell.swap_step_mv`` (3.1 / 6.3 / 9.9 mV at ss_cold / tt / ff_hot,
-       on the schematic, the same in every transfer, so it cancels in
-       Vsense) and ``row.vsense_mv`` at ss_cold (164.7 mV).
+     - ``cell.swap_step_mv`` (the same in every transfer, so it cancels in
+       Vsense) and ``row.vsense_mv`` at ss_cold.
    * - R27
      - The reset and S2 kT/C land on Y's own capacitance, not on C_eff,
        so the plan's noise terms were low.
@@ -302,10 +296,208 @@ with the design failures.
      - high
      - Follower range fixed first, MIM at most 6 fF, MOS capacitor at least
        13 fF, junction and follower spreads counted.
-     - ``row.vsense_mv`` at ss_cold (164.7 mV), ``row.ceff_ff`` (38.1 fF at
-       ss_cold) and ``sizing/follower_range.py``. MIM 1.2 µm (about 3.6 fF
-       at tt), MOS capacitor W 1.3 L 1 (about 11 fF), leaving room for the
-       drawn plate's 10 fF and Y's wiring.
+     - ``row.vsense_mv`` and ``row.ceff_ff`` at ss_cold (rows ``vsense``,
+       ``ceff_min``, ``ceff_max``) and ``sizing/follower_range.py``. MIM
+       1.2 µm (about 3.6 fF at tt), MOS capacitor W 1.3 L 1 (about 11 fF),
+       leaving room for the drawn plate's 10 fF and Y's wiring.
+
+   * - R30
+     - The model had no term for the OTA's noise that SR's opening freezes
+       on Y. The charge through SR in reset is about 93 µV on 1 pF at tt,
+       several mV at AOUT, against a reset term of 0.39 mV.
+     - high
+     - A reset-instant term from a ``.noise`` run of the charge through SR
+       in the state just before it opens (``benches/model_reset.sp``,
+       sequences PH1, PH2 and a soft PH2). A soft reset was sized
+       (``sizing/soft_reset.py``) and not built, see the design failures,
+       Output noise.
+     - ``model.noise_mv`` (term ``reset_instant``) and ``make model-reset``,
+       a seeded transient of the term whose spread is 1.05 / 1.09 / 1.10
+       times the ``.noise`` figure at ss_cold / tt / ff_hot.
+       Open, ``ebetrace:spec:noise``.
+   * - R31
+     - S2's and SR's kT/C were taken on Y alone and the OTA's error and Y's
+       noise at S2's opening were summed as separate terms, although they
+       are one charge.
+     - high
+     - Every sampling event is the ``.noise`` of the charge through the
+       switch that opens: SR and S2 divided by C_Y (SR by the island when
+       it opens in a PH2), S1 by C_f + C_eff.
+     - ``model.noise_mv`` (terms ``s2_event``, ``s1_event``) and the
+       model's tests (``tests/test_model.py``).
+   * - R32
+     - The model's noise decks loaded VBN with one cell, where the row has
+       eight tails and the buffer's sink filter.
+     - medium
+     - ``benches/model_vbn_load.inc`` puts seven more cells and the output
+       buffer on VBN in every noise deck.
+     - ``model.noise_mv``. The charge through SR fell from 92.9 to 80.7 µV
+       at tt (reset held in PH1).
+   * - R33
+     - The model's agreement compared Y before the last S2 opening times a
+       gain with the cell bench, not AOUT at SAMPLE's fall.
+     - high
+     - The model carries the hold entry and the gain from Y to AOUT, and
+       the model bench runs its own row decks at n = 4, 8 and 16 and reads
+       AOUT at SAMPLE's fall.
+     - ``model.vsense_err_pct`` and the project rows
+       ``model_agreement_n4`` and ``model_agreement_n16``.
+   * - R34
+     - The planted bias fault failed the model's agreement only because the
+       model doubled the bias change.
+     - medium
+     - The follower's gain is taken from the transfers, so the model follows
+       the slip (n = 8 agreement 1.5 % under the fault at tt). The fault is
+       caught by the row it breaks, the buffer's current.
+     - ``[[fault]]`` ``tests/faults/bias_diode_narrow.patch``, failing
+       ``spec:buffer_current``.
+   * - R35
+     - The readout depended on the cell read before: the mux's charge kicked
+       the selected OUT by 65-69 mV at ff_hot, Y followed, and AOUT fell on
+       the sink, so a 1.5 fF cell read after a 0.2 fF one read 17.8 mV low.
+       The readout bench used ideal stand-ins for the cells and SEL.
+     - high
+     - Every slot starts from the same state. The mux's own turn-on delay
+       times a preset window (MUXOUT and AOUT to VSSA, also while MEN is
+       low), then a divider window (MUXOUT at about 0.44 vdd while AOUT comes up
+       behind it), and only then connects the cell, so AOUT always settles
+       upward on the follower. The readout bench runs the eight extracted
+       cells with the controller.
+     - Project rows ``readout_order`` (default finger order) and
+       ``readout_settling`` (the adverse order 0.2, 1.5, 0.5, 1.0 fF twice),
+       each against the cell's settled reading, and ``vsense_adverse``,
+       ``linearity_adverse``, ``droop_adverse``, ``break_before_make``,
+       ``break_before_make_men``, ``men_off`` and ``buffer_current``.
+   * - R36
+     - No wire load on the cells' routes to the mux, on MUXOUT, SEL or VBN.
+       With 50 fF a route, linearity and the readout degrade at ff_hot.
+     - high
+     - Route loads from a floorplan of the drawn row. Not built yet.
+     - Open, ``route_loads``.
+   * - R37
+     - The hold's first PH1 was still settling at slot 0, and the droop
+       figure started at the first SAMPLE fall, which hid it. Cell 0 sat on
+       the mux through the frame.
+     - high
+     - One idle cycle before slot 0, the mux enable MEN from the
+       controller, high over the eight slots only, and a droop figure from
+       S2's last opening. That figure shows a step at the hold's entry of
+       up to 20 mV at ff_hot, level dependent, which the hold keeps: Y in
+       the PH1 state sits higher than at S2's opening, as in every
+       transfer's PH1. Vsense, linearity and the model carry it.
+     - ``row.hold_entry_droop_mv`` (open, ``ebetrace:spec:hold_entry_droop``),
+       ``row.droop_mv`` from the first SAMPLE fall, the controller's bench
+       (MEN and the 2 + n + 1 + 8 frame).
+   * - R38
+     - The first step was 12.8 % at ff_hot, because transfer 1's PH1 lacked
+       S2's opening, the CHOP edge and the bezel's rise.
+     - medium
+     - Reset ends with a PH2 (EN rises one cycle before RST falls), SR opens
+       inside it and S2 opens at its end, so transfer 1 starts as every
+       other.
+     - ``row.step_ratio_pct`` (stretch row ``first_step``), met at every
+       corner.
+   * - R39
+     - At n = 16, cells past the linear range pull the others through a
+       shared path.
+     - medium
+     - Not built yet.
+     - Open, ``row16_over_range``.
+   * - R40
+     - VSTART ± 30 mV misses ``ceff_max`` at ss_cold and tracking at
+       ff_hot; the pin has no window.
+     - medium
+     - The rule's low-supply end moved 6 mV down (0.0819 V + 0.7567·vdd).
+       A window and source impedance are not built yet.
+     - Open, ``vstart_window``.
+   * - R41
+     - Tracking and the shield were judged on the 1.0 fF cell, while the
+       1.5 fF cell is worse at ff_hot.
+     - medium
+     - Not built yet.
+     - Open, ``worst_finger``.
+   * - R42
+     - The wiring is extracted at nominal for every corner, while the kit's
+       high setting takes C_eff out of its band at ss_cold.
+     - high
+     - Not built yet.
+     - Open, ``corner_extraction``.
+   * - R43
+     - Cells cannot be placed side by side, and bare plates at a legal
+       pitch couple enough to break linearity.
+     - high
+     - Not built yet (a driven guard, tracks through the cell and the
+       drawn array).
+     - Open, ``drawn_array``.
+   * - R44
+     - The drawn cell's own configuration admits C_eff far outside the
+       band.
+     - medium
+     - Not built yet.
+     - Open, ``cell_ceff_band``.
+   * - R45
+     - The chopped mirror is two adjacent fingers without a common centroid
+       or dummies.
+     - medium
+     - Not built yet.
+     - Open, ``mirror_abba``.
+   * - R46
+     - ``make`` failed on a fresh clone, and ``make model-sweep`` needed
+       matplotlib, which nothing installed.
+     - low
+     - The row target builds the layout first, and CI installs matplotlib.
+     - ``.ci/run`` and ``make`` on a clean clone.
+   * - R47
+     - The routed controller was simulated only at zero delay.
+     - medium
+     - Not built yet.
+     - Open, ``gate_level_delays``.
+   * - R48
+     - Documents disagreed with CI and with each other.
+     - low
+     - Figures come from one CI run, named once in each document; the
+       review table names rows rather than repeating their figures.
+     - Reading.
+   * - R49
+     - After a frame the row idles at its full current.
+     - medium
+     - Not built yet (power-down).
+     - Open, ``power_down``.
+   * - R50
+     - A last reset PH2 with SR closed to its end would open S2 and SR in an
+       undefined order, and the CHOP count and clear were unstated.
+     - high
+     - SR is released inside the reset PH2 by a delayed, latched stage in
+       the clock generator, after S2 has closed and well before PH2 ends.
+       CHOP's clear is released with SR and returns when EN falls, so a
+       frame has n CHOP edges, the first at transfer 1's PH1, and the hold
+       keeps transfer n's state.
+     - Project rows ``sr_after_s2``, ``sr_before_ph2_fall``,
+       ``chop_clear_margin``, ``chop_hold_clear``, ``sr_reclose``,
+       ``chop_edges`` and ``chop_still`` (``benches/clkgen.sp``).
+   * - R51
+     - A met5 guard beside a met3 OUT sheet takes C_drawn above 60 fF.
+     - high
+     - Not built yet.
+     - Open, ``drawn_array``.
+   * - R52
+     - After power-down the buffer's sink filter needs tens of µs.
+     - medium
+     - Not built yet (power-down).
+     - Open, ``power_down``.
+   * - R53
+     - An idle-current figure without the bias pin's current would pass
+       while the row still draws 1 µA from the host.
+     - medium
+     - Not built yet (power-down).
+     - Open, ``power_down``.
+   * - R54
+     - A met row could have been let miss with recorded attempts.
+     - low
+     - Rows once met stay met. The reset that ends in a PH2 took C_eff
+       out of its band at ss_cold by 0.01 fF, and the VSTART rule was
+       moved rather than the row.
+     - ``signoff run signoff/ebetrace.toml``.
 
 Not covered by any test yet: the first-step reference after SR opens (the
 row bench takes step 1 from the end of reset, as the specification defines

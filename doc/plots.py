@@ -40,7 +40,8 @@ def staircase(wave_path, png, note):
         aout = post.column(wave, "aout")
         falls = post.sample_falls(t, sample, vdd / 2)
         readouts = post.readouts(t, aout, falls)
-        en_rise, ends = post.transfer_times(t, post.column(wave, "en"), vdd / 2, 500e-9)
+        en_rise, ends = post.transfer_times(t, post.column(wave, "en"), post.column(wave, "rst"),
+                                            vdd / 2, 500e-9)
         shields = [post.column(wave, f"shield{i}") for i in CELLS]
     except post.WaveError as e:
         raise PlotError(str(e))

@@ -205,7 +205,10 @@ and the model before they were merged, unless an item names the merged row.
 30. Readout preset with MUXOUT and AOUT to VSSA only: kicks of −316 to
     −526 mV on the selected OUT, readout errors of 1.0-1.8 mV, and at
     ss_cold VBN dipped 2.6 mV and moved the unselected cells by 9 mV. Fix:
-    a second window sets MUXOUT to 0.46 vdd before the cell connects.
+    a second window sets MUXOUT to a fraction of vdd before the cell
+    connects (0.46 vdd first, about 0.44 vdd as built, which left the
+    adverse order's worst slot 0.87 mV off its settled value at tt in place
+    of 1.00 mV).
 31. A pull-up of MUXOUT gated at VSTART: 0.66 V at ss_cold but 1.49 V at
     ff_hot (the lvt threshold and the follower's gate charge), kicks of
     +217 mV and errors near −2 mV. Fix: a divider to a fraction of vdd,

@@ -26,7 +26,7 @@ removed. The whole cell lies within the 50 × 50 µm plate.
 
 Three sizes that follow the schematic are variables at the top of the
 script: the MOS capacitor's width (`cm_width`, 1.3 µm) and the shift sink's
-width and length (`sink_width` 0.42 µm, `sink_length` 4 µm). The drawing
+width and length (`sink_width` 0.42 µm, `sink_length` 4.5 µm). The drawing
 follows a change of any of them, and the sink has room for W 1.68 µm, L 16 µm
 above the level shifter. With the sink at W 1.68, L 16 the script gives a
 layout that is clean in both DRC decks (LVS then fails until the schematic
@@ -158,7 +158,7 @@ results table.
 
 - The ports are not placed for abutment in the row, and the cell has no LEF.
   Antenna rules and density are not checked.
-- The shift sink is drawn at W 0.42, L 4; the room for W 1.68, L 16 is not
+- The shift sink is drawn at W 0.42, L 4.5; the room for W 1.68, L 16 is not
   used yet.
 
 ## Plate and shield

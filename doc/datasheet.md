@@ -14,7 +14,10 @@ The integrator OTA is a five-transistor NMOS-input follower. Its PMOS mirror
 is chopped, so the mirror's offset changes sign from one transfer to the next
 and cancels over the even transfer counts. A level shift between the mirror's
 diode node and its gate keeps the input pair saturated at the top of the
-range at ss_cold.
+range at ss_cold. The reset ends with a PH2 in which the reset switch opens,
+so the first transfer starts exactly as every later one. Before each readout
+slot the column mux presets its output and AOUT, so a reading does not depend
+on the cell read before it.
 
 ## Block diagram
 
@@ -24,7 +27,7 @@ range at ss_cold.
  NSEL ──┤  ▼        │                               │              │               │
  ┌──────┴─────────┐ │  CLK,EN,RST→[clkgen]─PH1/PH2,RSTI,CHOP (+ inverses)           │
  │ ebetrace_ctrl  │─┼─ EN,RST     │    └─PH1→[bezel_drv]─BEZEL──┐  │               │
- │ (SV)           │─┼─ SEL[2:0]   ▼                   finger: 1MΩ+C_f               │
+ │ (SV)           │─┼─ SEL[2:0],MEN ▼                 finger: 1MΩ+C_f               │
  └──────┬─────────┘ │  8 x [sensor_cell]: PLATE_i ◄──────────┘  │                   │
    SAMPLE,BUSY,DONE │        OUT_i (= SHIELD_i) ──► [colmux] ──► [outbuf] ──► AOUT ─┼─ 1 pF (ADC)
                     │  VSTART ─► every cell's reset switch                          │
@@ -37,7 +40,7 @@ range at ss_cold.
 | `bias` | diode for the bench current; VBN to the eight OTA tails, the level-shift sinks and the buffer sink | schematic |
 | `clkgen` | non-overlapping PH1/PH2 from CLK, reset drivers, CHOP toggle, drivers for eight cells | schematic |
 | `bezel_drv` | inverter chain from PH1 to the bezel, on its own supply VDDB | schematic |
-| `colmux` | 3:8 decoder and eight transmission gates, break before make | schematic |
+| `colmux` | 3:8 decoder and eight transmission gates, break before make, enable MEN, a preset of MUXOUT and AOUT before each slot | schematic |
 | `outbuf` | nfet_01v8_lvt source follower in an isolated p-well, NMOS sink | schematic |
 | `ebetrace_ctrl` | frame controller | SystemVerilog, co-simulated in Icarus |
 
@@ -53,9 +56,10 @@ Row (`ebetrace_row`):
 | IBIAS | input | analog | bias current, 1 µA into the pin |
 | VSTART | input | analog | start voltage of every cell's Y at reset |
 | CLK | input | VDDA logic | 2 MHz frame clock, PH1 while high, PH2 while low |
-| EN | input | VDDA logic | transfers while high; low holds PH1 on |
-| RST | input | VDDA logic | resets every cell to VSTART and clears CHOP |
+| EN | input | VDDA logic | clocks run while high (the last reset cycle and the transfers); low holds PH1 on |
+| RST | input | VDDA logic | resets every cell to VSTART; with EN high, the reset switch opens inside that cycle's PH2 |
 | SEL0..SEL2 | input | VDDA logic | cell read out on AOUT |
+| MEN | input | VDDA logic | mux enable: low connects no cell and holds MUXOUT and AOUT at VSSA |
 | PLATE0..PLATE7 | inout | analog | sensor plates (met5), one per cell |
 | SHIELD0..SHIELD7 | output | analog | cell outputs, each driving its own plate's shield |
 | BEZEL | output | VDDB | bezel drive, PH1 buffered |
@@ -69,7 +73,7 @@ Controller (`ebetrace_ctrl`):
 | rst_n | input | asynchronous | reset, active low |
 | start | input | clk | starts a frame when idle, ignored while busy |
 | nsel[1:0] | input | clk | transfers per frame: 00 = 4, 01 = 8, 10 = 16, 11 refused |
-| en, rst, sel[2:0] | output | clk, rising edge | the row's EN, RST and SEL0..SEL2 |
+| en, rst, sel[2:0], men | output | clk, rising edge | the row's EN, RST, SEL0..SEL2 and MEN |
 | sample | output | clk, both edges | ADC track (high) and hold (falling edge) |
 | busy | output | clk | high from the frame's start to the end of slot 7 |
 | done | output | clk | high after a frame until the next start |
@@ -82,7 +86,7 @@ Controller (`ebetrace_ctrl`):
 | supply VDDA = VDDB | 1.62-1.98 V |
 | temperature | −20 to 85 °C |
 | corners | tt (1.80 V, 27 °C); ss_cold (ss, 1.62 V, −20 °C, resistors and capacitors high); ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low) |
-| VSTART | 0.115 V + 0.74·VDDA (1.314 V at ss_cold, 1.447 V at tt, 1.580 V at ff_hot) |
+| VSTART | 0.0819 V + 0.7567·VDDA (1.308 V at ss_cold, 1.444 V at tt, 1.580 V at ff_hot) |
 | IBIAS | 1 µA from an ideal source |
 | CLK | 2 MHz, rail to rail, 50 % duty, 1 ns edges |
 | C_shield (plate to shield, total) | 60-100 fF, 80 fF unless a row names another |
@@ -94,7 +98,8 @@ Controller (`ebetrace_ctrl`):
 VSTART follows the supply because the OTA's balance point climbs with it. The
 rule starts the staircase near that point and keeps the whole signal window,
 VSTART − 0.5 V to VSTART + 30 mV, below the top of the follower's range. A
-fixed offset below the supply suits no single corner.
+fixed offset below the supply suits no single corner. The figures below hold
+at the rule's value; no window around it has been run.
 
 The drawn plate already holds 54.96 fF to its shield, so a system reaches a
 given C_shield by adding C_shield − 54.96 fF (5.04-45.04 fF over the
@@ -110,32 +115,52 @@ A frame starts at the rising CLK edge at which the controller sees START high
 while idle. NSEL is taken at that edge. Every controller output changes on a
 rising CLK edge, inside PH1, except that SAMPLE falls on a falling edge.
 
-| interval | CLK cycles | EN | RST | SEL | SAMPLE | row |
-|---|---|---|---|---|---|---|
-| idle | | low | low | 0 | low | PH1 on, clocks still |
-| reset | 2 | low | high | 0 | low | Y set to VSTART, PH1 on, bezel high, CHOP cleared |
-| transfers | n | high | low | 0 | low | one transfer a cycle |
-| readout | 8 | low | low | 0..7 | high for the first 250 ns of each slot | hold: PH1 on, S2 open, clocks still; AOUT follows cell SEL |
-| end | | low | low | 0 | low | DONE high, BUSY low |
+| interval | CLK cycles | EN | RST | SEL | MEN | SAMPLE | row |
+|---|---|---|---|---|---|---|---|
+| idle | | low | low | 0 | low | low | PH1 on, clocks still, no cell on the mux |
+| reset | 1 | low | high | 0 | low | low | Y set to VSTART, PH1 on, bezel high, CHOP held high |
+| last reset cycle | 1 | high | high | 0 | low | low | PH1 then PH2: the bezel falls, S2 joins the plate to Y while SR holds both at VSTART, then SR opens inside PH2 |
+| transfers | n | high | low | 0 | low | low | one transfer a cycle |
+| hold entry | 1 | low | low | 0 | low | low | hold: PH1 on, S2 open, clocks still |
+| readout | 8 | low | low | 0..7 | high | high for the first 250 ns of each slot | AOUT follows cell SEL |
+| end | | low | low | 0 | low | low | DONE high, BUSY low |
 
-A frame takes 2 + n + 8 cycles: 7 µs at n = 4, 9 µs at n = 8 and 13 µs at
-n = 16.
+A frame takes 2 + n + 1 + 8 cycles: 7.5 µs at n = 4, 9.5 µs at n = 8 and
+13.5 µs at n = 16.
 
 Each transfer is one CLK cycle. While CLK is high (PH1), S1 holds the plate
 at OUT and the bezel rises after S1 has closed. When CLK falls, S1 opens, the
 bezel falls after it, and after the non-overlap S2 joins the plate to Y
 (PH2). The bezel's fall, coupled through the finger, is shared over the
 island {plate, Y}, and OUT follows Y down by one step. When CLK rises again,
-S2 opens before S1 closes. CHOP toggles at each PH1 rise that ends a
-transfer, after PH2 has fallen, so an n = 8 frame has eight CHOP edges. The
-last is at the first PH1 rise of the hold, which therefore starts with CHOP in
-its reset state.
+S2 opens before S1 closes.
+
+The last reset cycle runs the same PH1 and PH2 with SR closed, so the
+bezel's fall goes to VSTART. The clock generator opens SR 21-43 ns after
+that PH2 begins (a delayed, latched stage), more than 190 ns before PH2 ends,
+and S2 then opens at PH2's end as in every transfer. CHOP rests high through
+reset and toggles at the PH1 rise that starts each transfer, after PH2 has
+fallen, so an n-transfer frame has n CHOP edges and the hold keeps transfer
+n's state (high for even n). The clear is released with SR and returns when
+EN falls, ahead of the hold's first PH1.
 
 Each readout slot runs from one SEL change to the next. SAMPLE rises with SEL
 and falls on the falling CLK edge 250 ns later, which is the ADC's hold
 instant. A cell's value is AOUT at that edge. SEL then stays for another
-250 ns. Each cell's output is disturbed by the mux's charge when SEL selects
-it, and recovers before SAMPLE falls (Figure 1).
+250 ns. When SEL changes, the mux turns the old cell off at once and connects
+the new one after its turn-on delay (16-28 ns over the corners). Over the
+first part of that delay MUXOUT and AOUT are held at VSSA, then MUXOUT is set
+to about 0.44 VDDA while AOUT comes up behind it on the follower, and only
+then does the cell connect. Every slot thus starts from the same state, and
+AOUT always settles upward. The selected cell's output is kicked by the
+preset by an amount that depends on its own level only and recovers before
+SAMPLE falls (Figure 1). While MEN is low no cell is connected and MUXOUT
+and AOUT rest at VSSA.
+
+Y floats from SR's opening to the next frame. In the hold's PH1 state Y sits
+a few mV to 20 mV above its level at S2's last opening, depending on the
+cell's level (the hold-entry droop, a project row that is missed). The
+readouts hold this step, so Vsense and linearity count it.
 
 ![n = 8 staircase and readout](row_staircase.png)
 

@@ -113,7 +113,8 @@ state. The model takes that figure for ph2_soft, and the soft state's own
 .noise (below 1.5 µV on 1 pF from 200 kHz) is printed for reference only.
 
 The frame's sequence is the setting `RESET_SEQUENCE` in model/bench.py
-(`ph1`, the frame as it runs today, `ph2` or `ph2_soft`), or
+(`ph2`, the frame as it runs, in which reset ends with a PH2; `ph1`, the
+earlier frame that held PH1 through reset; or `ph2_soft`), or
 `--reset-sequence` by hand. The bench prints the estimate of all three.
 
 Why Y is noisy while it floats. The pair's device on Y has about 270 fF of

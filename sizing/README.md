@@ -56,8 +56,12 @@ saturated well above it, so the first cut's limit at the pair (1.14-1.20 V at
 ss_cold) is gone. The window still reaches above the flat range at every
 corner, because VSTART is chosen for tracking rather than for the range.
 
-**VSTART rule: VSTART = 0.115 V + 0.74·vdd** (1.314 V at ss_cold, 1.447 V at
-tt, 1.580 V at ff_hot). The OTA's systematic OUT − Y is about (VD1 − OUT)/A,
+**VSTART rule: VSTART = 0.0819 V + 0.7567·vdd** (1.308 V at ss_cold, 1.444 V
+at tt, 1.580 V at ff_hot). The sweeps in these notes were run with the
+earlier rule, 0.115 V + 0.74·vdd (1.314 / 1.447 / 1.580 V), which the present
+one follows at 1.98 V and lies 6 mV under at 1.62 V; the low end was lowered
+when the reset came to end in a PH2, which leaves Y a few mV higher at
+ss_cold (design failures, item 29). The OTA's systematic OUT − Y is about (VD1 − OUT)/A,
 and its balance point VD1 climbs from about 1.1 V at ss_cold to 1.8 V at
 ff_hot. The steeper rule starts the staircase nearer to it at every corner.
 With the earlier rule (0.65 V + 0.41·vdd) the shield figure at ff_hot was
@@ -396,7 +400,8 @@ OUT. Each state also gives the time constant of Y toward VSTART through SR
 | PMOS alone, τ near 57 ns | 36.7 µV at RSTIB 0.60 V | 33.0 µV at 0.35 V | 46.6 µV at 0.85 V |
 | PMOS alone, τ near 300 ns | 20.4 µV at 0.70 V | 17.5 µV at 0.45 V | 26.0 µV at 0.95 V |
 
-The NMOS alone cannot be the soft state. VSTART (0.115 V + 0.74·vdd) lies
+The NMOS alone cannot be the soft state. VSTART (the earlier rule, at which
+this table was swept) lies
 above vdd less the NMOS's threshold with its body effect, so with RSTI high
 and the PMOS open Y is not held at VSTART at all (DC gain 0.01-0.05 at tt and
 ss_cold). The soft state has to be the PMOS weakly on, with RSTIB at an

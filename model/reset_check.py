@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "sizing"))
 import kit  # noqa: E402
 
 from . import blocks  # noqa: E402
+from .ktc_check import number  # noqa: E402
 
 CLOSED = 5e-6
 OPEN = 1e-6
@@ -101,13 +102,6 @@ end
 .endc
 .end
 """
-
-
-def number(out, name):
-    m = re.search(rf"^{name} = (\S+)", out, re.M)
-    if not m:
-        raise RuntimeError(f"no {name} in the run")
-    return float(m.group(1))
 
 
 def transfer_power(path, low, high):

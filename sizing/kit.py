@@ -80,3 +80,11 @@ def run(deck, workdir=None, timeout=900):
     if r.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {sp}: {bad[:3] or r.returncode}")
     return out
+
+
+def device(name, d, g, s, b, model, w, l):
+    """One kit device line, single finger, with its junction areas and perimeters."""
+    a = 0.29 * w
+    p = 2 * (w + 0.29)
+    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w:.4g} l={l:.4g} "
+            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")

@@ -27,13 +27,6 @@ PULL_L = [6, 8, 12, 16]
 CAPS = [(2, 4), (4, 4), (4, 6), (4, 8)]  # MOS capacitor W, L in um
 
 
-def dev(name, d, g, s, b, kind, w, l):
-    a = 0.29 * w
-    p = 2 * (w + 0.29)
-    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind} w={w:.4g} l={l:.4g} "
-            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
-
-
 def deck(corner):
     lines = [kit.header(corner), "* SR release delay", "Vdd vdd 0 {vdd}",
              "Vin in 0 PULSE({vdd} 0 5n 1n 1n 400n 800n)"]
@@ -41,11 +34,11 @@ def deck(corner):
     k = 0
     for l in PULL_L:
         for wc, lc in CAPS:
-            lines += [dev(f"XP{k}", f"s{k}", "in", "vdd", "vdd", "pfet_01v8", 0.42, l),
-                      dev(f"XN{k}", f"s{k}", "in", "0", "0", "nfet_01v8", 0.42, 0.15),
-                      dev(f"XC{k}", "vdd", f"s{k}", "vdd", "vdd", "pfet_01v8", wc, lc),
-                      dev(f"XQP{k}", f"q{k}", f"s{k}", "vdd", "vdd", "pfet_01v8", 0.42, 0.15),
-                      dev(f"XQN{k}", f"q{k}", f"s{k}", "0", "0", "nfet_01v8", 0.42, 0.15),
+            lines += [kit.device(f"XP{k}", f"s{k}", "in", "vdd", "vdd", "pfet_01v8", 0.42, l),
+                      kit.device(f"XN{k}", f"s{k}", "in", "0", "0", "nfet_01v8", 0.42, 0.15),
+                      kit.device(f"XC{k}", "vdd", f"s{k}", "vdd", "vdd", "pfet_01v8", wc, lc),
+                      kit.device(f"XQP{k}", f"q{k}", f"s{k}", "vdd", "vdd", "pfet_01v8", 0.42, 0.15),
+                      kit.device(f"XQN{k}", f"q{k}", f"s{k}", "0", "0", "nfet_01v8", 0.42, 0.15),
                       f"CQ{k} q{k} 0 5f"]
             meas.append(f".meas tran d{k} trig v(in) val={{vdd/2}} fall=1 targ v(q{k}) val={{vdd/2}} fall=1")
             k += 1

@@ -54,11 +54,7 @@ def vstart(vdd):
 
 
 def dev(name, d, g, s, b, model, w, l):
-    """One kit device, single finger, with its junction areas and perimeters."""
-    a = 0.29 * w
-    p = 2 * (w + 0.29)
-    return (f"X{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w} l={l} "
-            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}\n")
+    return kit.device(f"X{name}", d, g, s, b, model, w, l) + "\n"
 
 
 def deck(corner):

@@ -9,12 +9,13 @@
 #   make plots    the datasheet's staircase plot (row bench at tt; needs matplotlib)
 #   make model-sweep   the model's Vsense and noise for n = 1..16 at tt (doc/vsense_vs_n.*)
 #   make model-ktc     the plate's reset kT/C against a seeded-noise transient
+#   make pair-trade    noise against matching over the input pair's width (sizing/tables/pair_trade.csv, doc/noise_vs_matching.png)
 #   make model-reset   the reset-instant term against a seeded-noise transient (needs make layout)
 PYTHON ?= python3
 CONFIG := signoff/ebetrace.toml
 VVP := build/rtl/ebetrace_ctrl.vvp
 
-.PHONY: all rtl row test test-rtl test-py check signoff layout sizing flow gate-sim plots model-sweep model-ktc model-reset clean
+.PHONY: all rtl row test test-rtl test-py check signoff layout sizing flow gate-sim plots model-sweep model-ktc model-reset pair-trade clean
 
 all: row
 
@@ -99,6 +100,9 @@ model-ktc:
 
 model-reset:
 	$(PYTHON) -m model.reset_check --corner tt --runs 4 --openings 60
+
+pair-trade: $(VVP) layout
+	$(PYTHON) sizing/pair_trade.py
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, frame ti
  NSEL ──┤  ▼        │                               │              │               │
  ┌──────┴─────────┐ │  CLK,EN,RST→[clkgen]─PH1/PH2,RSTI,CHOP (+ inverses)           │
  │ ebetrace_ctrl  │─┼─ EN,RST     │    └─PH1→[bezel_drv]─BEZEL──┐  │               │
- │ (SV, d_cosim)  │─┼─ SEL[2:0]   ▼                   finger: 1MΩ+C_f (bench)       │
+ │ (SV, d_cosim)  │─┼─ SEL[2:0],MEN ▼                 finger: 1MΩ+C_f (bench)       │
  └──────┬─────────┘ │  8 x [sensor_cell]: PLATE_i ◄──────────┘  │                   │
    SAMPLE,BUSY,DONE │        OUT_i (= SHIELD_i) ──► [colmux] ──► [outbuf] ──► AOUT ─┼─ 1 pF (ADC)
                     │  VSTART ─► every cell's reset switch                          │
@@ -24,66 +24,79 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, frame ti
 ```
 
 Each cell's OTA is a five-transistor NMOS-input follower whose PMOS mirror is
-chopped: CHOP toggles at the PH1 rise that starts each transfer after the
-first and at the one that starts the hold (eight edges at n = 8), so the
-mirror's offset changes sign from one transfer to the next and cancels by the
-time the cells are read. A level shift between the mirror's diode node and its gate
-keeps the input pair saturated at the top of the range at ss_cold. C_S is a
-small MIM capacitor beside a MOS capacitor, so the island capacitance moves by
-4 % between corners. VSTART = 0.115 V + 0.74·vdd.
+chopped: CHOP toggles at the PH1 rise that starts each transfer (n edges a
+frame, the hold keeping transfer n's state), so the mirror's offset changes
+sign from one transfer to the next and cancels by the time the cells are
+read. A level shift between the mirror's diode node and its gate keeps the
+input pair saturated at the top of the range at ss_cold. C_S is a small MIM
+capacitor beside a MOS capacitor, so the island capacitance moves by 4 %
+between corners. The reset ends with a PH2 in which the reset switch opens,
+so the first transfer starts as every later one, and one idle cycle
+separates the last transfer from the readout. Before each readout slot the
+column mux holds MUXOUT and AOUT at VSSA, then sets MUXOUT to about
+0.44·VDDA, and only then connects the cell, so every slot starts from the
+same state. VSTART = 0.0819 V + 0.7567·VDDA.
 
 ## Results
 
-The sensor cell is drawn (`layout/sensor_cell.tcl`) and passes DRC, LVS and
-extraction on its own (`signoff run signoff/sensor_cell.toml`: plate to shield
-54.96 fF, plate to other nets 10.15 fF). The row's configuration simulates the
-extracted sensor cell and every other block from its schematic, so a figure of
-a bench holding sensor cells is marked extracted. The OTA alone (`ota_pm`),
-the clock generator, the readout path and the controller are schematic. Runs:
-`signoff sim signoff/ebetrace.toml BENCH --corner C`, 2026-12-23, after the
-buffer's sink filter and the shift sink at L 4.5 (every bench that holds
-the sensor cell, the readout and the model, at every corner); the clock
-generator and controller figures are from `.ci/run` at commit f77388a
-(those blocks have not changed since). `.ci/run` on a clean clone at commit
-9d016eb (2026-12-23) gave SIGNOFF PASS for the sensor cell and SIGNOFF OPEN
-for the row with 35 of 36 specification items met, the noise row open, and
-every planted fault caught. The limits are the
-specification's. Rows below the line are the project's own, from the
-architecture's budgets.
+Every figure in this section comes from one run of `.ci/run` on a clean
+clone at commit 7deb630 (2026-12-23, `signoff run` of both configurations at
+every corner): SIGNOFF PASS for the drawn sensor cell (`signoff run
+signoff/sensor_cell.toml`: plate to shield 54.96 fF, plate to other nets
+10.15 fF), and SIGNOFF OPEN for the row, whose open items are the noise row
+and the project's hold-entry droop, with every planted fault caught. Later
+commits change documents only. The bezel driver's current, which the
+specification excludes from the row current, is 15.4 / 17.2 / 19.1 µA at
+ss_cold / tt / ff_hot (`signoff sim signoff/ebetrace.toml row --corner C`,
+same design).
 
-| figure | tt | ss_cold | ff_hot | limit | status |
+The limits are the specification's; rows below the line are the project's
+own, from the architecture's budgets. The sensor cell is simulated from its
+extraction and every other block from its schematic, so a figure of a bench
+that holds sensor cells is marked extracted.
+
+| figure | ss_cold | tt | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 189.3 mV | 165.0 mV | 212.4 mV | ≥ 150 mV | met (extracted) |
-| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 0.7 mV | 4.9 mV | 8.0 mV | ≤ 15 mV | met (extracted) |
-| linearity (`row.lin_err_pct`) | 1.01 % | 0.75 % | 1.54 % | ≤ 3 % | met (extracted) |
-| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | 17.3 mV | – | – | ≤ 20 mV | met (extracted; first cut 45.2 mV) |
-| output noise, estimate (`model.noise_mv`) | 3.10 mV | 2.73 mV | 3.47 mV | ≤ 2 mV | **missed**, out of reach (model; pending) |
-| OTA phase margin, both chop states, drawn loads (`ota_pm.pm_deg`) | 73.4° | 78.5° | 73.0° | ≥ 60° | met (schematic OTA) |
-| row current (`row.i_row_ua`), bezel apart | 22.5 µA | 21.6 µA | 24.2 µA | ≤ 25 µA | met (extracted) |
-| model agreement, Vsense at n = 8 (`model.vsense_err_pct`) | 3.6 % | 3.0 % | 5.3 % | ≤ 10 % | met (model against extracted) |
-| controller bench and reset test (`ctrl`) | 0 failures, 0 unknown | | | 0 | met |
-| controller flow, slow and fast Liberty, 5 % derate (`flow`) | setup 147.4 ns, hold 0.185 ns, 0 violations | | | slack ≥ 0, 0 violations | met (routed; `signoff sim signoff/ebetrace.toml flow`, commit fc679c5) |
-| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 218.4 mV | 193.6 mV | 235.9 mV | ≥ 150 mV | met (extracted) |
-| stretch: first step (`row.step_ratio_pct`) | 8.5 % | 4.9 % | 12.8 % | ≤ 10 % | missed at ff_hot (stretch, gates nothing) |
-| C_eff of the island (`row.ceff_ff`) | 37.0 fF | 38.1 fF | 36.5 fF | 35.2-38.72 fF (ratio 1.10) | met (extracted) |
-| PH2 settling at S2's opening (`cell.settle_pct`) | 0.26 % | 0.25 % | 0.27 % | ≤ 0.3 % | met (extracted) |
-| OUT − Y at S2's opening, mean (`cell.sys_mv`) | 0.10 mV | −0.60 mV | 0.97 mV | ±1 mV | met (extracted) |
-| shield with 30 % margin | 0.7 mV | 4.9 mV | 8.0 mV | ≤ 10.5 mV | met (extracted) |
-| hold droop (`row.droop_mv`) | 0.51 mV | 1.07 mV | 0.83 mV | ≤ 2 mV | met (extracted) |
-| hold margin, SAMPLE fall to next SEL change (`row.hold_margin_ns`) | 250.2 ns | 250.3 ns | 250.1 ns | ≥ 100 ns | met |
-| readout at SAMPLE's fall (`readout.settle_err_mv`) | 0.37 mV | 0.35 mV | 0.38 mV | ≤ 1 mV | met (schematic) |
-| non-overlap / bezel fall margin / CHOP edge (worst, ff_hot) | | | 6.5 / 6.1 / 6.9 ns | ≥ 5 / 3 / 5 ns | met (schematic) |
+| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 163.0 mV | 188.1 mV | 211.2 mV | ≥ 150 mV | met (extracted) |
+| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 8.1 mV | 3.2 mV | 4.3 mV | ≤ 15 mV | met (extracted) |
+| linearity (`row.lin_err_pct`) | 0.71 % | 0.98 % | 1.52 % | ≤ 3 % | met (extracted) |
+| cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | – | 17.7 mV | – | ≤ 20 mV | met (extracted) |
+| output noise, estimate (`model.noise_mv`) | 3.25 mV | 3.73 mV | 4.15 mV | ≤ 2 mV | **missed** (model; pending) |
+| OTA phase margin, both chop states, drawn loads (`ota_pm.pm_deg`) | 79.0° | 73.4° | 73.0° | ≥ 60° | met (schematic OTA) |
+| row current (`row.i_row_ua`), bezel apart | 20.4 µA | 21.2 µA | 22.9 µA | ≤ 25 µA at tt | met (extracted) |
+| model agreement, Vsense at AOUT at SAMPLE's fall, n = 8 (`model.vsense_err_pct`) | 1.1 % | 4.1 % | 7.9 % | ≤ 10 % | met (model against its own extracted row run) |
+| controller bench and reset test (`ctrl`) | | 0 failures, 0 unknown | | 0 | met |
+| controller flow, slow and fast Liberty, 5 % derate (`flow`) | | setup 147.3 ns, hold 0.188 ns, 0 violations | | slack ≥ 0, 0 violations | met (routed) |
+| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 192.6 mV | 217.8 mV | 234.9 mV | ≥ 150 mV | met (extracted) |
+| stretch: first step (`row.step_ratio_pct`) | 4.8 % | 3.8 % | 2.6 % | ≤ 10 % | met (extracted) |
+| C_eff of the island (`row.ceff_ff`) | 38.62 fF | 37.27 fF | 36.52 fF | 35.2-38.72 fF (ratio 1.10) | met (extracted) |
+| PH2 settling at S2's opening (`cell.settle_pct`) | 0.25 % | 0.26 % | 0.26 % | ≤ 0.3 % | met (extracted) |
+| OUT − Y at S2's opening, mean (`cell.sys_mv`) | −0.63 mV | 0.09 mV | 0.99 mV | ±1 mV | met (extracted) |
+| shield with 30 % margin | 8.1 mV | 3.2 mV | 4.3 mV | ≤ 10.5 mV | met (extracted) |
+| hold droop, first to last SAMPLE fall (`row.droop_mv`) | 0.32 mV | 0.50 mV | 0.55 mV | ≤ 2 mV | met (extracted) |
+| hold-entry droop, from S2's last opening (`row.hold_entry_droop_mv`) | 7.0 mV | 12.3 mV | 20.3 mV | ≤ 2 mV | **missed** (pending) |
+| readout against the settled reading, default order (`row.readout_order_mv`) | 0.56 mV | 0.76 mV | 0.82 mV | ≤ 1 mV | met (extracted) |
+| the same, adverse order (`row_adverse.readout_order_mv`) | 0.65 mV | 0.87 mV | 0.81 mV | ≤ 1 mV | met (extracted) |
+| Vsense n = 4, 0.5 vs 1.0 fF (`row4.vsense_mv`) | 78.6 mV | 91.3 mV | 102.7 mV | ≥ 75 mV | met (extracted) |
+| model agreement at n = 4 / n = 16 | 0.1 / 7.6 % | 3.4 / 6.0 % | 6.6 / 4.5 % | ≤ 10 % | met (model) |
+| SR open after S2 closes / before PH2 falls, reset PH2 (`clkgen`) | 43.6 / 193.0 ns | 29.1 / 212.4 ns | 21.3 / 221.9 ns | ≥ 20 / 20 ns | met (schematic) |
+| non-overlap / bezel fall margin / CHOP edge (`clkgen`) | 12.7 / 15.0 / 13.7 ns | 8.0 / 9.0 / 8.6 ns | 6.5 / 6.1 / 6.9 ns | ≥ 5 / 3 / 5 ns | met (schematic) |
+| hold margin, SAMPLE fall to next SEL change (`row.hold_margin_ns`) | 250.3 ns | 250.2 ns | 250.1 ns | ≥ 100 ns | met |
 
-Bezel driver current (`row.i_bezel_ua`, excluded from the row current): 16.1 µA at tt.
-The model's figures come from `signoff sim signoff/ebetrace.toml model
---corner C` (2026-12-23, model code of commit 84a4390 with the readout band
-from 10 kHz). Everything not met is listed with
-its figure and reason in `signoff/pending`, which CI prints. The attempts made on each missed
-row are in `doc/failures.md`.
+Everything not met is listed with its figure and reason in
+`signoff/pending`, which CI prints: the noise row, the hold-entry droop,
+four budgets of the architecture that no row judges, the soft reset (sized,
+not built), and the parts of the plan for the drawn row and its modes that
+are not built yet (route loads, the VSTART window, corner-matched
+extraction, the drawn array, gate-level simulation with delays,
+power-down). The attempts made on each missed row are in `doc/failures.md`,
+and `doc/noise_vs_matching.png` shows the noise against the mismatch over
+the input pair's width.
 
 ## Commands
 
-Run the row (the controller model for d_cosim, then the row bench at tt, figures printed):
+Run the row (the controller model for d_cosim, the drawn cell, then the row bench at tt, figures
+printed):
 
     make
 
@@ -92,15 +105,18 @@ pending list; this is what CI runs):
 
     make check
 
+Both need the Python packages that `.ci/run` installs (`python3 -m pip install pytest numpy
+gdstk matplotlib`).
+
 ## Tools this project needs
 
 - `signoff`, the machine's sign-off command. It judges the specification's rows; its last line
   is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means everything that
   failed is listed in `signoff/pending`; the row ends OPEN today.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (the controller is co-simulated in the row
-  benches), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, gdstk and pytest.
+  benches), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, gdstk, pytest and matplotlib.
 - Magic, Netgen and KLayout for the sensor cell's layout; Yosys (read_slang) and
-  OpenROAD-flow-scripts (`$FLOW_HOME`) for the controller's flow; matplotlib for `make plots`.
+  OpenROAD-flow-scripts (`$FLOW_HOME`) for the controller's flow.
 
 ## Layout of the project
 
@@ -108,11 +124,11 @@ pending list; this is what CI runs):
 |---|---|
 | `cells/` | one block a file, hand-written SPICE with the reason for each size: `ota`, `sensor_cell`, `bias`, `clkgen`, `bezel_drv`, `colmux`, `outbuf`, the row top `ebetrace_row` |
 | `rtl/` | `ebetrace_ctrl.sv`, the frame controller, and its Icarus bench |
-| `benches/` | plain ngspice decks `row`, `row16`, `shield`, `mismatch`, `ota_pm`, `clkgen`, `readout`, `cell`, `cell_noise`, the model's block decks `model_xfer`, `model_plate`, `model_hold`, the Vsense post script `vsense.py`, and `plate.inc` (generated from the drawn cell's extraction by `layout/plate_inc.py`) |
+| `benches/` | plain ngspice decks `row` (default finger order), `row_adverse` (fingers 0.2, 1.5, 0.5, 1.0 fF twice), `row4`, `row16`, `shield`, `mismatch`, `ota_pm`, `clkgen`, `readout` (on the real cells and controller), `cell`, `cell_noise`, the model's block decks `model_xfer`, `model_plate`, `model_hold`, `model_reset` and `model_row4/8/16`, the Vsense and readout post script `vsense.py`, and `plate.inc` (generated from the drawn cell's extraction by `layout/plate_inc.py`) |
 | `layout/` | the sensor cell in Magic (`sensor_cell.tcl` with the kit's device generators), the plate and shield by `plate_shield.py` (gdstk), `build.sh`, the cell-alone bench |
-| `model/` | the charge-transfer and noise model, its block runs and the `model` command bench, the n = 1..16 sweep and the seeded kT/C check |
+| `model/` | the charge-transfer and noise model, its block runs and the `model` command bench, the n = 1..16 sweep, and the seeded checks of the plate's kT/C and of the reset instant |
 | `flow/` | the controller through Yosys and the OpenROAD flow on sky130_fd_sc_hd, the `flow` command bench |
-| `sizing/` | gm/ID, delay, follower-range and switch on-resistance sweeps, the paper budget (`budget.py`), the crossing configuration, their tables, and the sizing notes |
+| `sizing/` | gm/ID, delay, follower-range and switch on-resistance sweeps, the reset release delay and the soft-reset charge, the pair-width trade (`pair_trade.py`), the paper budget (`budget.py`), the crossing configuration, their tables, and the sizing notes |
 | `signoff/` | the row's configuration (`ebetrace.toml`), the drawn cell's (`sensor_cell.toml`), the locked limits' copy and `pending` |
 | `tests/` | pytest; `tests/cases/` synthetic staircases (written by `tests/cases/make_cases.py`); `tests/faults/` planted test bugs |
-| `doc/` | `datasheet.md`, `design_review.rst` (each design-review finding and what covers it), `failures.md`, the plots (`row_staircase.png`, `vsense_vs_n.png` with its CSV, `sensor_cell_layout.png`) and `plots.py` |
+| `doc/` | `datasheet.md`, `design_review.rst` (each design-review finding and what covers it), `failures.md`, the plots (`row_staircase.png`, `vsense_vs_n.png` with its CSV, `noise_vs_matching.png`, `sensor_cell_layout.png`) and `plots.py` |

@@ -176,45 +176,37 @@ hold margin, readout settling).
 
 ## Results
 
-Every figure below was run one corner a run, as `signoff sim
-signoff/ebetrace.toml BENCH --corner C` (the controller bench without a
-corner), after `make rtl` and `sh layout/build.sh plate`. The benches that
-hold the sensor cell, the readout bench and the model ran on 2026-12-23
-after the buffer's sink filter (the design failures, item 22) and the shift
-sink at L 4.5, the model with the readout band from 10 kHz (model code of
-commit 84a4390 otherwise). The clock generator's and the controller's
-figures are from commit ef3b89b (2026-12-22), and those blocks have not
-changed since. The flow's
-figures come from `signoff sim signoff/ebetrace.toml flow` (2026-12-22,
-commit fc679c5; slow corner ss_n40C_1v60, fast corner ff_n40C_1v95, the
-kit's nearest Liberty views). Each
-figure agrees with the README's results table where both give it. The row's
-configuration simulates the sensor cell from its extracted layout and every
-other block from its schematic, so a figure of a bench that holds sensor
-cells is marked **extracted**. The worst figure is the one nearest its limit over the corners
-at which the row is judged. **Model** marks a figure of the error-and-noise
-model or, for the controller, of its SystemVerilog model.
+Every figure below comes from one run of `.ci/run` on a clean clone at
+commit 7deb630 (2026-12-23), which runs `signoff run` on the row's
+configuration at every corner and on the drawn cell's; later commits change
+documents only. The row's configuration simulates the sensor cell from its
+extracted layout and every other block from its schematic, so a figure of a
+bench that holds sensor cells is marked **extracted**. The worst figure is
+the one nearest its limit over the corners at which the row is judged.
+**Model** marks a figure of the error-and-noise model or, for the
+controller, of its SystemVerilog model. The flow's slow and fast corners are
+the kit's nearest Liberty views (ss_n40C_1v60, ff_n40C_1v95).
 
 ### Specification rows
 
 | row | figure | limit | worst (corner) | basis | bench | status |
 |---|---|---|---|---|---|---|
-| Vsense, 0.5 against 1.0 fF, n = 8, at AOUT | `row.vsense_mv` | ≥ 150 mV | 165.0 mV (ss_cold) | extracted | `row` | met |
-| main function at tt | `row.vsense_mv` | ≥ 150 mV | 189.3 mV (tt) | extracted | `row` | met |
-| shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 8.0 mV (ff_hot) | extracted | `shield` | met |
-| linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.54 % (ff_hot) | extracted | `row` | met |
-| cell-to-cell sigma, 1 fF, 30 fixed seeds | `mismatch.vout_mv` | ≤ 20 mV | 17.3 mV (tt) | extracted | `mismatch` | met |
-| output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | 3.47 mV (ff_hot; 2.73 / 3.10 mV at ss_cold / tt) | model (estimate from .noise and kT/C) | `model` | **missed**, out of reach (pending) |
+| Vsense, 0.5 against 1.0 fF, n = 8, at AOUT | `row.vsense_mv` | ≥ 150 mV | 163.0 mV (ss_cold) | extracted | `row` | met |
+| main function at tt | `row.vsense_mv` | ≥ 150 mV | 188.1 mV (tt) | extracted | `row` | met |
+| shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 8.1 mV (ss_cold) | extracted | `shield` | met |
+| linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.52 % (ff_hot) | extracted | `row` | met |
+| cell-to-cell sigma, 1 fF, 30 fixed seeds | `mismatch.vout_mv` | ≤ 20 mV | 17.7 mV (tt) | extracted | `mismatch` | met |
+| output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | 4.15 mV (ff_hot; 3.25 / 3.73 mV at ss_cold / tt) | model (estimate from .noise and kT/C) | `model` | **missed** (pending) |
 | OTA phase margin, C_shield 100 fF, drawn loads | `ota_pm.pm_deg` | ≥ 60° | 73.0° (ff_hot) | schematic OTA, extracted loads | `ota_pm` | met |
-| row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 22.5 µA (tt) | extracted | `row` | met |
-| model against transistors, Vsense at n = 8 | `model.vsense_err_pct` | ≤ 10 % | 5.3 % (ff_hot) | model against extracted | `model` | met |
+| row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 21.2 µA (tt) | extracted | `row` | met |
+| model against transistors, Vsense at AOUT, n = 8 | `model.vsense_err_pct` | ≤ 10 % | 7.9 % (ff_hot) | model against its own extracted row run | `model` | met |
 | controller bench, failed checks | `ctrl.failures` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
 | controller reset test, unknown outputs | `ctrl.unknown_outputs` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
-| controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | 147.4 ns (slow) | routed, sky130_fd_sc_hd | `flow` | met |
-| controller hold slack, slow and fast, 5 % derate | `flow.hold_slack_ns` | ≥ 0 ns | 0.185 ns (fast) | routed, sky130_fd_sc_hd | `flow` | met |
+| controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | 147.3 ns | routed, sky130_fd_sc_hd | `flow` | met |
+| controller hold slack, slow and fast, 5 % derate | `flow.hold_slack_ns` | ≥ 0 ns | 0.188 ns | routed, sky130_fd_sc_hd | `flow` | met |
 | controller routing and DRC violations | `flow.violations` | 0 | 0 | routed, sky130_fd_sc_hd | `flow` | met |
-| stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 193.6 mV (ss_cold) | extracted | `row16` | met |
-| stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 12.8 % (ff_hot) | extracted | `row` | missed at ff_hot (gates nothing) |
+| stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 192.6 mV (ss_cold) | extracted | `row16` | met |
+| stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 4.8 % (ss_cold) | extracted | `row` | met |
 
 The mismatch row ran on the extracted cell, which is what the row's
 configuration simulates, and not on the schematic that the specification
@@ -229,43 +221,60 @@ These rows carry the architecture's budgets (architecture, §4 Budgets).
 | non-overlap of PH1 and PH2 | `clkgen.nonoverlap_ns` | ≥ 5 ns | 6.48 ns (ff_hot) | schematic | `clkgen` | met |
 | bezel fall after S1 opens | `clkgen.bezel_fall_margin_ns` | ≥ 3 ns | 6.12 ns (ff_hot) | schematic | `clkgen` | met |
 | bezel edge, 10-90 %, into 10 pF | `clkgen.bezel_edge_ns` | ≤ 30 ns | 16.2 ns (ss_cold) | schematic | `clkgen` | met |
-| PH2 pulses for 8 cycles of EN | `clkgen.ph2_pulses` | 8 | 8 (every corner) | schematic | `clkgen` | met |
-| PH2 or PH1 glitches in reset and hold | `clkgen.ph2_glitch` | 0 | 0 (every corner) | schematic | `clkgen` | met |
-| clock generator current | `clkgen.i_clkgen_ua` | ≤ 2 µA at tt | 0.87 µA (tt) | schematic | `clkgen` | met |
-| CHOP edge after the PH2 fall | `clkgen.chop_edge_ns` | ≥ 5 ns | 6.89 ns (ff_hot) | schematic | `clkgen` | met |
+| PH2 pulses, the reset PH2 and 8 transfers | `clkgen.ph2_pulses` | 9 | 9 (every corner) | schematic | `clkgen` | met |
+| PH2 or PH1 glitches while EN is low | `clkgen.ph2_glitch` | 0 | 0 (every corner) | schematic | `clkgen` | met |
+| clock generator current | `clkgen.i_clkgen_ua` | ≤ 2 µA at tt | 0.99 µA (tt) | schematic | `clkgen` | met |
+| CHOP edge after the PH2 fall | `clkgen.chop_edge_ns` | ≥ 5 ns | 6.92 ns (ff_hot) | schematic | `clkgen` | met |
 | CHOP edges in an n = 8 frame | `clkgen.chop_edges` | 8 | 8 (every corner) | schematic | `clkgen` | met |
-| CHOP at rest through reset and hold | `clkgen.chop_still_max_mv` | ≤ 100 mV | 0.075 mV (ff_hot) | schematic | `clkgen` | met |
-| transfers counted, n = 8 | `row.n_steps` | 8 | 8 (every corner) | extracted | `row` | met |
-| transfers counted, n = 16 | `row16.n_steps` | 16 | 16 (every corner) | extracted | `row16` | met |
-| hold droop, first to last SAMPLE fall | `row.droop_mv` | ≤ 2 mV | 1.07 mV (ss_cold) | extracted | `row` | met |
+| CHOP at rest through reset and hold | `clkgen.chop_still_max_mv` | ≤ 100 mV | 0.13 mV (ff_hot) | schematic | `clkgen` | met |
+| CHOP's clear released before transfer 1's PH1 | `clkgen.chop_clear_margin_ns` | ≥ 20 ns | 206.2 ns (ss_cold) | schematic | `clkgen` | met |
+| CHOP's clear back before the hold's PH1 | `clkgen.chop_hold_clear_ns` | ≥ 2 ns | 5.52 ns (ff_hot) | schematic | `clkgen` | met |
+| SR opens after S2 closes, reset PH2 | `clkgen.sr_after_s2_ns` | ≥ 20 ns | 21.3 ns (ff_hot) | schematic | `clkgen` | met |
+| SR open before the reset PH2 ends | `clkgen.sr_before_ph2_fall_ns` | ≥ 20 ns | 193.0 ns (ss_cold) | schematic | `clkgen` | met |
+| SR stays open to the next reset | `clkgen.sr_reclose` | 0 | 0 (every corner) | schematic | `clkgen` | met |
+| transfers counted, n = 4 / 8 / 16 | `row4`, `row`, `row16` `.n_steps` | 4 / 8 / 16 | 4 / 8 / 16 (every corner) | extracted | `row4`, `row`, `row16` | met |
+| Vsense at n = 4, 0.5 against 1.0 fF | `row4.vsense_mv` | ≥ 75 mV | 78.6 mV (ss_cold) | extracted | `row4` | met |
+| linearity at n = 4 | `row4.lin_err_pct` | ≤ 3 % of span | 1.03 % (ff_hot) | extracted | `row4` | met |
+| model against transistors at n = 4 | `model.vsense_err_n4_pct` | ≤ 10 % | 6.6 % (ff_hot) | model | `model` | met |
+| model against transistors at n = 16 | `model.vsense_err_n16_pct` | ≤ 10 % | 7.6 % (ss_cold) | model | `model` | met |
+| hold droop, first to last SAMPLE fall | `row.droop_mv` | ≤ 2 mV | 0.55 mV (ff_hot) | extracted | `row` | met |
+| hold-entry droop, S2's last opening to the last SAMPLE fall | `row.hold_entry_droop_mv` | ≤ 2 mV | 20.3 mV (ff_hot) | extracted | `row` | **missed** (pending) |
 | hold margin, SAMPLE fall to next SEL change | `row.hold_margin_ns` | ≥ 100 ns | 250.1 ns (ff_hot) | extracted | `row` | met |
-| buffer gain, cell to AOUT | `readout.gain_min` | ≥ 0.95 | 0.980 (ss_cold) | schematic | `readout` | met |
-| readout at SAMPLE's fall against final | `readout.settle_err_mv` | ≤ 1 mV | 0.38 mV (ff_hot) | schematic | `readout` | met |
-| buffer current | `readout.i_buf_ua` | ≤ 4 µA at tt | 3.70 µA (tt) | schematic | `readout` | met |
-| C_eff, lower end | `row.ceff_ff` | ≥ 35.2 fF | 36.5 fF (ff_hot) | extracted | `row` | met |
-| C_eff, upper end | `row.ceff_ff` | ≤ 38.72 fF | 38.1 fF (ss_cold) | extracted | `row` | met |
-| Vsense at the cell outputs, 0.5 against 1.0 fF | `cell.vsense_cell_mv` | ≥ 150 mV | 163.1 mV (ss_cold) | extracted | `cell` | met |
-| PH2 settling at S2's opening, 1 fF | `cell.settle_pct` | ≤ 0.3 % of step | 0.27 % (ff_hot) | extracted | `cell` | met |
-| OUT − Y at S2's opening, mean | `cell.sys_mv` | −1 to 1 mV | 0.97 mV (ff_hot) | extracted | `cell` | met |
-| shield with 30 % margin | `shield.dvout_mv` | ≤ 10.5 mV | 8.0 mV (ff_hot) | extracted | `shield` | met |
+| readout against the settled reading, default order | `row.readout_order_mv` | ≤ 1 mV | 0.82 mV (ff_hot) | extracted | `row` | met |
+| readout against the settled reading, adverse order | `row_adverse.readout_order_mv` | ≤ 1 mV | 0.87 mV (tt) | extracted | `row_adverse` | met |
+| Vsense, adverse order | `row_adverse.vsense_mv` | ≥ 150 mV | 163.0 mV (ss_cold) | extracted | `row_adverse` | met |
+| linearity, adverse order | `row_adverse.lin_err_pct` | ≤ 3 % of span | 1.55 % (ff_hot) | extracted | `row_adverse` | met |
+| hold droop, adverse order | `row_adverse.droop_mv` | ≤ 2 mV | 0.63 mV (tt) | extracted | `row_adverse` | met |
+| buffer gain, smallest slope over the signal range | `row.buffer_gain_min` | ≥ 0.95 | 0.981 (ss_cold) | schematic readout | `row` | met |
+| break before make at SEL and MEN changes | `readout.bbm_ns`, `readout.bbm_men_ns` | ≥ 0.2 ns | 0.49 / 0.68 ns (ff_hot) | schematic | `readout` | met |
+| TG gates off while MEN is low | `readout.men_off_drive_mv` | ≤ 50 mV | 13.3 mV (ff_hot) | schematic | `readout` | met |
+| buffer current, frame average | `readout.i_buf_ua` | ≤ 4 µA at tt | 1.78 µA (tt) | schematic | `readout` | met |
+| C_eff, lower end | `row.ceff_ff` | ≥ 35.2 fF | 36.52 fF (ff_hot) | extracted | `row` | met |
+| C_eff, upper end | `row.ceff_ff` | ≤ 38.72 fF | 38.62 fF (ss_cold) | extracted | `row` | met |
+| Vsense at the cell outputs, 0.5 against 1.0 fF | `cell.vsense_cell_mv` | ≥ 150 mV | 161.0 mV (ss_cold) | extracted | `cell` | met |
+| PH2 settling at S2's opening, 1 fF | `cell.settle_pct` | ≤ 0.3 % of step | 0.26 % (tt) | extracted | `cell` | met |
+| OUT − Y at S2's opening, mean | `cell.sys_mv` | −1 to 1 mV | 0.99 mV (ff_hot) | extracted | `cell` | met |
+| shield with 30 % margin | `shield.dvout_mv` | ≤ 10.5 mV | 8.1 mV (ss_cold) | extracted | `shield` | met |
 
-Two cells with the same finger read within 0.2 mV of each other, except
-cell 0, which reads 0.7 / 1.0 / 1.5 mV above cell 4 at ff_hot / tt / ss_cold
-(the row runs above). Cell 0 stays on the column mux through the reset and
-the transfers. About 0.5 mV of the difference at tt comes from the load of
-the mux and the buffer's input on it then (a copy of the row run whose mux
-input was fed from a copy of cell 0's output); the rest was not run apart.
+The settled reading of a cell is the mux and buffer's DC transfer, from a
+replica readout path in the same run, of the cell's output just before its
+slot, plus the drift that its same-finger twin shows off the mux up to
+SAMPLE's fall. The readout rows therefore hold what the readout does to the
+cell it reads, including the preset's kick on its output and Y.
 
 ### Current
 
 The row current is the average of I(VDDA) plus the bias current over one
 n = 8 frame. The bezel driver has its own supply pin, VDDB, and its current is
 reported apart and excluded from the row current. The limit applies at tt.
+The bezel currents come from `signoff sim signoff/ebetrace.toml row --corner
+C` on the same design; the bezel now swings nine times a frame, once in the
+reset PH2.
 
-| current (µA, n = 8 frame average) | tt | ss_cold | ff_hot |
+| current (µA, n = 8 frame average) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| row: VDDA and IBIAS (`row.i_row_ua`) | 22.5 | 21.6 | 24.2 |
-| bezel driver: VDDB (`row.i_bezel_ua`) | 16.1 | 14.5 | 17.9 |
+| row: VDDA and IBIAS (`row.i_row_ua`) | 20.4 | 21.2 | 22.9 |
+| bezel driver: VDDB (`row.i_bezel_ua`) | 15.4 | 17.2 | 19.1 |
 
 ### Vsense against n
 
@@ -281,7 +290,7 @@ an extrapolation.*
 ### Extracted sensor cell
 
 The sensor cell passes DRC, LVS and extraction on its own (`signoff run
-signoff/sensor_cell.toml`, 2026-12-22). Its capacitances come from `signoff
+signoff/sensor_cell.toml`, in the CI run above). Its capacitances come from `signoff
 extract signoff/sensor_cell.toml sensor_cell` (capacitance only, no corner),
 summed by net pair.
 
@@ -305,11 +314,14 @@ failures (Rows with recorded attempts).
 
 | item | why |
 |---|---|
-| noise | the model's estimate is 2.73 / 3.10 / 3.47 mV at ss_cold / tt / ff_hot. Its three kT/C terms alone give 1.56 / 1.74 / 1.92 mV. The rest is mostly Y's noise while it floats: the input pair's gate capacitance to the tail, ten times Y's own, makes Y follow the tail node's noise. Every way found of lowering it costs PH2 settling, tracking or the mismatch row, so the row is recorded out of reach within this cell (design failures, Output noise). |
-| first step (stretch) | missed at ff_hot, gates nothing |
+| noise | the corrected model's estimate is 3.25 / 3.73 / 4.15 mV at ss_cold / tt / ff_hot. Its largest terms are the OTA's noise that SR's opening freezes on Y and the nine S2 openings. While SR or S2 is closed, the input pair's gate capacitance (about ten times Y's own) sits on Y's side of the switch, so each S2 opening leaves about sqrt(kT·C_X)/C_Y on Y. A soft reset, a smaller pair and a quieter tail lower the estimate to no less than about 3.1 mV at tt, or miss another row (design failures, Output noise). |
+| hold-entry droop | 7.0 / 12.3 / 20.3 mV from S2's last opening: Y in the hold's PH1 state sits above its level at S2's opening by an amount that depends on the cell's level. The hold itself drifts under 0.6 mV. The readouts carry the step, so Vsense and linearity count it. |
 
-Three budgets of the architecture that no sign-off row judges also stand in
-`signoff/pending` with their figures: the follower's flat input range at
-ss_cold, the OTA loop gain (33.4-46.5 dB over the signal window against
-54 dB, carried in Vsense, which meets its row) and the offset budget
-(17.3 mV against 14 mV, while the specification's 20 mV row is met).
+The architecture's budgets that no sign-off row judges also stand in
+`signoff/pending` with their figures (the follower's flat input range at
+ss_cold, the OTA loop gain, the 14 mV offset budget and the column mux's
+current), with the soft reset, which is sized but not built, and with the
+parts of the plan not built yet: route loads from a floorplan, a VSTART
+window, the worst finger in the tracking and shield rows, corner-matched
+extraction, the drawn eight-cell array with its guard and abutting tracks,
+the ABBA mirror, gate-level simulation with delays and power-down.

@@ -126,66 +126,63 @@ it on Y. That charge is the largest term.
 
 ## Figures
 
-`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, model code
-of commit c8194b7, extracted sensor cell, reset sequence ph1 (the frame as it
-runs today). "Row" is the row deck that the bench runs in the same run, read
-at SAMPLE's fall.
+From the model bench in one run of `.ci/run` on a clean clone at commit
+7deb630 (2026-12-23, `signoff run signoff/ebetrace.toml`, every corner):
+extracted sensor cell, reset sequence ph2, the readout preset in the mux.
+"Row" is the row deck that the bench runs in the same run, read at SAMPLE's
+fall.
 
 | figure | ss_cold | tt | ff_hot | limit |
 |---|---|---|---|---|
-| noise_mv (estimate) | 3.596 | 4.093 | 4.536 | ≤ 2 |
-| vsense_err_pct (n = 8, 0.5/1.0 fF) | 2.30 | 4.84 | 8.66 | ≤ 10 |
-| vsense_err_n4_pct (n = 4, 0.5/1.0 fF) | 2.53 | 4.76 | 7.39 | ≤ 10 |
-| vsense_err_n16_pct (n = 16, 0.2/0.5 fF) | 7.17 | 5.48 | 3.50 | ≤ 10 |
-| Vsense n = 8, model / row (mV) | 161.23 / 165.03 | 180.12 / 189.28 | 194.01 / 212.41 | |
-| Vsense n = 4, model / row (mV) | 78.59 / 80.63 | 88.03 / 92.43 | 95.60 / 103.23 | |
-| Vsense n = 16, model / row (mV) | 207.46 / 193.58 | 230.43 / 218.45 | 244.10 / 235.85 | |
-| C_eff (fF) | 40.36 | 39.95 | 40.06 | |
-| C_Y (fF) | 27.88 | 27.48 | 27.56 | |
+| noise_mv (estimate) | 3.252 | 3.728 | 4.154 | ≤ 2 |
+| vsense_err_pct (n = 8, 0.5/1.0 fF) | 1.07 | 4.11 | 7.86 | ≤ 10 |
+| vsense_err_n4_pct (n = 4, 0.5/1.0 fF) | 0.06 | 3.45 | 6.64 | ≤ 10 |
+| vsense_err_n16_pct (n = 16, 0.2/0.5 fF) | 7.64 | 6.00 | 4.50 | ≤ 10 |
+| Vsense n = 8, model / row (mV) | 161.29 / 163.03 | 180.34 / 188.06 | 194.64 / 211.25 | |
+| Vsense n = 4, model / row (mV) | 78.68 / 78.63 | 88.16 / 91.31 | 95.84 / 102.66 | |
+| Vsense n = 16, model / row (mV) | 207.35 / 192.63 | 230.83 / 217.77 | 245.46 / 234.89 | |
+| C_eff (fF) | 40.31 | 39.89 | 40.00 | |
+| C_Y (fF) | 27.81 | 27.42 | 27.51 | |
 | C_Xg (fF) | 11.99 | 11.90 | 11.81 | |
-| A (transfers / operating points) | 0.9937 / 0.9907 | 0.9929 / 0.9912 | 0.9913 / 0.9909 | |
-| g (OUT to AOUT) / G (Y to AOUT, hold) | 0.9827 / 0.9735 | 0.9835 / 0.9747 | 0.9839 / 0.9748 | |
-| e₀ (mV) | −0.56 | 0.13 | 1.00 | |
-| δ₀ (mV per transfer) | 3.86 | 6.29 | 8.71 | |
-| h₂ (mV) / h'₂ (mV/V) | 1.30 / 24.6 | 8.84 / 23.0 | 17.73 / 18.2 | |
+| A (transfers / operating points) | 0.9936 / 0.9911 | 0.9929 / 0.9912 | 0.9914 / 0.9909 | |
+| g (OUT to AOUT) / G (Y to AOUT, hold) | 0.9827 / 0.9738 | 0.9835 / 0.9748 | 0.9838 / 0.9747 | |
+| e₀ (mV) | −0.60 | 0.12 | 1.02 | |
+| δ₀ (mV per transfer) | 3.88 | 6.31 | 8.79 | |
+| h₂ (mV) / h'₂ (mV/V) | 1.29 / 24.5 | 8.70 / 23.1 | 17.39 / 18.8 | |
 
 Noise terms at AOUT, in mV rms, all events of a term together:
 
 | term | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| reset instant (ph1) | 2.538 | 2.868 | 3.149 |
-| S2 events (8) | 1.770 | 2.018 | 2.249 |
-| S1 events (8) | 1.354 | 1.569 | 1.748 |
-| pair 1/f | 0.439 | 0.497 | 0.560 |
-| readout in hold | 1.156 | 1.321 | 1.495 |
-| sum, reset in ph1 | 3.596 | 4.093 | 4.536 |
-| sum, reset in ph2 | 3.258 | 3.734 | 4.162 |
-| sum, reset in ph2_soft | 3.258 | 3.734 | 4.162 |
-| plain kT/C of SR, S1 and S2 alone | 1.518 | 1.668 | 1.815 |
+| reset instant (ph2) | 1.937 | 2.220 | 2.459 |
+| S2 events (9) | 1.882 | 2.146 | 2.390 |
+| S1 events (8) | 1.355 | 1.571 | 1.750 |
+| pair 1/f | 0.443 | 0.499 | 0.560 |
+| readout in hold | 1.120 | 1.283 | 1.455 |
+| sum, reset in ph2 (the frame) | 3.252 | 3.728 | 4.154 |
+| sum, reset in ph1 | 3.596 | 4.091 | 4.531 |
+| sum, reset in ph2_soft | 3.252 | 3.728 | 4.154 |
+| plain kT/C of SR, S1 and S2 alone | 1.520 | 1.671 | 1.818 |
 
-The charges behind them at tt, in µV on the 1 pF integrator, are 80.7
-through SR with reset in PH1, 92.9 with reset in PH2, 20.1 through S2 and
-23.3 through S1 (worst level and chop state). The tail's current source (two
-halves of 42 µV) and the pair's device on Y (31 µV) are the largest shares of
-SR's charge, ahead of the bias unit (16 µV) and SR's own channel (21 µV).
+The charges behind them at tt, on the 1 pF integrator, were 80.7 µV through
+SR with reset in PH1, 92.9 µV with reset in PH2, 20.1 µV through S2 and
+23.3 µV through S1 (worst level and chop state; the model bench at tt before
+the readout preset, 2026-12-23). The tail's current source (two halves of
+42 µV) and the pair's device on Y (31 µV) are the largest shares of SR's
+charge, ahead of the bias unit (16 µV) and SR's own channel (21 µV).
 
 The noise row (at most 2 mV) is not met at any corner, and no reset sequence
-meets it. SR's opening alone leaves 2.5 to 3.1 mV, more than the row allows,
-because the OTA's tail noise reaches Y through C_g while SR holds Y, and the
-opening freezes it on C_Y. Reset in PH2 spreads that charge over the island
-and lowers the sum by about 0.35 mV, and the S2 opening it adds costs less
-than that. Loading VBN as the row does lowers the charge through SR from
-92.9 µV (one cell on VBN, the reset check's deck) to 80.7 µV at tt, and the
-readout term from 1.46 to 1.32 mV.
+meets it. The reset instant and the S2 events are each above 1.9 mV. While
+SR or S2 is closed, the pair's gate capacitance sits on Y's side of the
+switch, so an S2 opening leaves close to sqrt(kT·C_X)/C_Y on Y, twice its
+plain kT/C (design failures, Output noise, for the bound and the attempts).
+Reset in PH2 spreads SR's charge over the island and lowers the sum by about
+0.35 mV, and the S2 opening it adds costs less than that.
 
-The model's Vsense is 2 to 9 % below the row at n = 4 and 8 and 3 to 7 %
-above it at n = 16. The largest gap is at ff_hot. There the model's
-cell-output Vsense at n = 8 is 193.7 mV, against 207.4 mV that the cell bench
-gave at the cell outputs (the row's results table), while the row reads
-212.4 mV at AOUT, more than those cell outputs times G (202.2 mV). About
-half of the gap is therefore in the staircase, and half in the hold and the
-readout of one cell after another through the mux, which the block runs see
-only without the mux.
+The model's Vsense is 1 to 8 % below the row at n = 4 and 8 and 5 to 8 %
+above it at n = 16. The largest gap is at ff_hot, where about half of it is
+in the staircase and half in the hold and the readout of one cell after
+another through the mux, which the block runs see only without the mux.
 
 ## Planted fault
 

@@ -82,8 +82,10 @@ gate-sim: $(FLOW_NETLIST) rtl/tb_ebetrace_ctrl.sv
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/gate/tb_ebetrace_ctrl.log
 	grep -Eq '^unknown_outputs = 0$$' build/gate/tb_ebetrace_ctrl.log
 
+# The row bench holds rows that may miss (pending), so the simulation's exit
+# status is not used here; the plot fails on a missing or short waveform.
 plots: $(VVP) layout
-	signoff sim $(CONFIG) row --corner tt --out build/plots/row
+	-signoff sim $(CONFIG) row --corner tt --out build/plots/row
 	$(PYTHON) doc/plots.py staircase build/plots/row/spec/row/tt/row_wave.txt doc/row_staircase.png \
 		--note "signoff sim $(CONFIG) row --corner tt, $$(date -u +%F), commit $$(git rev-parse --short HEAD)"
 

@@ -348,9 +348,9 @@ with the design failures.
      - medium
      - The follower's gain is taken from the transfers, so the model follows
        the slip (n = 8 agreement 1.5 % under the fault at tt). The fault is
-       caught by the row it breaks, the buffer's current.
+       caught by the row it breaks, the row current.
      - ``[[fault]]`` ``tests/faults/bias_diode_narrow.patch``, failing
-       ``spec:buffer_current``.
+       ``spec:current``.
    * - R35
      - The readout depended on the cell read before: the mux's charge kicked
        the selected OUT by 65-69 mV at ff_hot, Y followed, and AOUT fell on

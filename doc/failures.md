@@ -333,9 +333,21 @@ PH2. The readouts hold it, so Vsense and linearity count it, and the model
 carries it as its hold entry.
 
 1. CHOP toggled into the hold (n + 1 edges): 20.4 mV at ff_hot, unchanged.
+2. A hold in the PH2 state: the clock generator holds PH2 while EN and RST
+   are both low, so the last transfer's S2 never opens and the bezel stays
+   low (a scratch copy of the clock generator, `signoff sim
+   signoff/ebetrace.toml row --corner C`, tt and ff_hot, 2026-12-23). The
+   hold-entry droop fell to 3.5 / 4.9 mV at tt / ff_hot, but the readout
+   rows failed: the readout's kick on OUT now reaches the island through
+   C_shield, so a cell read 2.44 / 3.21 mV off its settled value, the hold
+   droop rose to 1.84 / 2.91 mV and Vsense fell from 188.1 to 182.6 mV at
+   tt. Not taken.
 
-A hold in the PH2 state (S2 closed, PH1 off, the bezel low) would keep Y
-where S2's last opening leaves it, and is the next attempt.
+The step is the hold keeping the PH1 state, in which the OTA's operating
+point differs from PH2's and Y, floating on the pair's gate, follows it by
+K. A hold that keeps the PH2 state removes most of it and gives the readout
+a path into the island, so a third attempt needs both, for instance the PH2
+hold with the readout's preset taken closer to each cell's level.
 
 ### Mismatch (`mismatch`, at most 20 mV sigma)
 

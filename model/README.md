@@ -196,10 +196,12 @@ agreement is 1.46 % (4.52 % at n = 4, 9.98 % at n = 16). The follower's gain
 from operating points falls from 0.9912 to 0.9829, while its gain over the
 transfers stays at 0.9931. An earlier model, which took the operating
 points' gain, fell to 153 mV (−14 %) and twice the row's change. The slip
-is caught by the row it breaks. The buffer's sink doubles and
-`readout.i_buf_ua` reads 8.45 µA at tt against at most 4 µA
-(`spec:buffer_current`, `signoff sim signoff/ebetrace.toml readout --corner
-tt` on the patched copy, 1.6 minutes).
+is caught by the row it breaks, the row current (`spec:current`): every OTA
+tail doubles, which takes the row's frame average far above 25 µA at tt.
+The buffer's current doubles too (3.23 µA at tt as a frame average, in the
+faults run of `.ci/run` at commit 7deb630), but that stays under its 4 µA
+budget since the buffer idles while MEN is low, so that row no longer
+catches the slip.
 
 ## Running it
 

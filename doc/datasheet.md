@@ -166,9 +166,11 @@ readouts hold this step, so Vsense and linearity count it.
 
 *Figure 1. n = 8 frame of the row at tt. Top: the outputs of cells 0-3
 (SHIELD0..SHIELD3, fingers 0.2, 0.5, 1.0 and 1.5 fF) through reset, the eight
-transfers and the hold. Bottom: AOUT with SAMPLE, and the readouts at
-SAMPLE's falls. Run: `signoff sim signoff/ebetrace.toml row --corner tt`,
-2026-12-23, commit 4f3d402, extracted cell; drawn by `make plots`.*
+transfers, the idle cycle and the hold, with the preset's kick on each cell
+as its slot starts. Bottom: AOUT with SAMPLE, and the readouts at SAMPLE's
+falls; AOUT rests at VSSA outside the slots. Run: `signoff sim
+signoff/ebetrace.toml row --corner tt`, 2026-12-23, commit a16f76d, extracted
+cell; drawn by `make plots`.*
 
 The timing rules that the clock generator and the readout must hold are rows
 of the results below (non-overlap, bezel fall margin, bezel edge, CHOP edge,

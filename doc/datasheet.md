@@ -284,7 +284,7 @@ reset PH2.
 
 *Figure 2: Vsense at AOUT (0.5 against 1.0 fF and 0.2 against 0.5 fF) and
 the rms output noise estimate against n = 1..16, from the model at tt
-(`make model-sweep`, 2026-12-23, from the block runs of `signoff sim
+(`make model-sweep`, 2026-12-23, commit a16f76d design, from the block runs of `signoff sim
 signoff/ebetrace.toml model --corner tt`; data in `vsense_vs_n.csv`). The
 model has no range limit of the follower, so the 1.0 fF cell beyond n = 8 is
 an extrapolation.*

@@ -40,7 +40,7 @@ same state. VSTART = 0.0819 V + 0.7567·VDDA.
 ## Results
 
 Every figure in this section comes from one run of `.ci/run` on a clean
-clone at commit 7deb630 (2026-12-23, `signoff run` of both configurations at
+clone at commit a3e6ac9 (2026-12-23, `signoff run` of both configurations at
 every corner): SIGNOFF PASS for the drawn sensor cell (`signoff run
 signoff/sensor_cell.toml`: plate to shield 54.96 fF, plate to other nets
 10.15 fF), and SIGNOFF OPEN for the row, whose open items are the noise row

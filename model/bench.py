@@ -9,6 +9,7 @@ vsense_err_pct (|model/transistors - 1| of Vsense at AOUT at SAMPLE's fall,
 same agreement at n = 4 and at n = 16 (0.2 against 0.5 fF).
 """
 import argparse
+import functools
 import importlib.util
 import os
 import sys
@@ -25,6 +26,7 @@ ROW_DECKS = {n: f"model_row{n}.sp" for n in COUNTS}
 RESET_SEQUENCE = "ph2"
 
 
+@functools.lru_cache(maxsize=None)
 def vsense_module():
     path = blocks.BENCHES / "vsense.py"
     if not path.exists():
@@ -78,9 +80,9 @@ def report(block, result, rows):
     for other in charge.RESET_SEQUENCES:
         figure = charge.total(charge.noise_terms(cell, fit.noise(block, other), N))
         lines.append(f"noise_reset_{other}_mv = {figure * 1e3:.4f}")
-    soft = block["reset"]["reset_ph2_soft_qsr"]["event"] * blocks.PROBE_FARAD
+    soft_uv = block["reset"]["reset_ph2_soft_qsr"]["event"] * 1e6
     lines += [
-        f"soft_state_charge_uv_on_1p = {soft / blocks.PROBE_FARAD * 1e6:.3f}",
+        f"soft_state_charge_uv_on_1p = {soft_uv:.3f}",
         f"ktc_floor_mv = {result['ktc_floor'] * 1e3:.4f}",
         f"vsense_cell_model_mv = {result['vsense_cell'] * 1e3:.3f}",
         f"c_eff_ff = {cell.c_eff() * 1e15:.3f}",

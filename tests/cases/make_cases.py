@@ -30,9 +30,9 @@ FIRST_STEP_EXTRA = 0.05  # the first step is 5 % larger, so step_ratio_pct = 5
 IDLE = 1  # hold cycles between the last transfer and slot 0
 
 
-def step_v(cf_ff, vdd):
+def step_v(cf_ff, vdd, cy=CY):
     cf = cf_ff * 1e-15
-    return -vdd * cf / (cf + CY)
+    return -vdd * cf / (cf + cy)
 
 
 def edge(t, when, vdd):
@@ -49,12 +49,13 @@ def logic(t, pulses, vdd):
 
 
 def frame(fingers, n, vdd=1.8, sample_on=0.0, sample_off=T / 2, sel_delay=0.0,
-          sel_skew=(0.0, 0.0, 0.0), ramp=None, stop=None):
+          sel_skew=(0.0, 0.0, 0.0), ramp=None, stop=None, cy=CY):
     """One frame. SAMPLE is high from sample_on to sample_off after each slot's
     rising edge; SEL bit b changes sel_delay + sel_skew[b] after it, and goes
     back to 0 at the frame's end. With ramp (V/s, one a slot), AOUT is the
     settled readout plus ramp[i] * (t - hold instant) over slot i. The
-    waveform stops at `stop` when given."""
+    waveform stops at `stop` when given. Cell i's island capacitance is cy
+    (F), or cy[i] for a list."""
     t0 = T  # the frame starts at the second rising edge
     t_rst_end = t0 + 2 * T
     t_en_end = t_rst_end + n * T
@@ -73,9 +74,9 @@ def frame(fingers, n, vdd=1.8, sample_on=0.0, sample_off=T / 2, sel_delay=0.0,
         sels.append(logic(t, pulses, vdd))
     vstart = vdd - VSTART_BELOW
     shields = []
-    for cf in fingers:
+    for cf, c in zip(fingers, islands(cy, len(fingers))):
         v = np.full_like(t, vstart)
-        dv = step_v(cf, vdd)
+        dv = step_v(cf, vdd, c)
         for k in range(n):
             s = dv * (1 + FIRST_STEP_EXTRA) if k == 0 else dv
             ts = t_rst_end + k * T + T / 2  # PH2 of transfer k+1 starts at the falling edge
@@ -104,10 +105,15 @@ def frame(fingers, n, vdd=1.8, sample_on=0.0, sample_off=T / 2, sel_delay=0.0,
     return cols
 
 
-def expected(fingers, n, pair, vdd=1.8):
+def islands(cy, cells):
+    return list(cy) if np.ndim(cy) else [cy] * cells
+
+
+def expected(fingers, n, pair, vdd=1.8, cy=CY):
     """Figures from the step equation alone (readouts after full settling)."""
     vstart = vdd - VSTART_BELOW
-    ro = [(vstart + step_v(c, vdd) * (n + FIRST_STEP_EXTRA)) * GAIN - SHIFT for c in fingers]
+    ro = [(vstart + step_v(c, vdd, y) * (n + FIRST_STEP_EXTRA)) * GAIN - SHIFT
+          for c, y in zip(fingers, islands(cy, len(fingers)))]
     small, large = pair
     vs = [ro[a] - ro[b] for a, b in zip(
         [i for i, c in enumerate(fingers) if c == small],

@@ -4,12 +4,14 @@ Design review findings
 The row was reviewed three times. The first round read the plan before any
 circuit existed (R1-R16). The second read the first cut's measured figures
 and revision 2 of the plan (R17-R29). The third read the drawn cell, the
-model, the flow and the documents, and revision 3 of the plan (R30-R54).
-All are recorded in "Ebetrace design review of the plan", and each fix is
-written into "Ebetrace architecture" or the specification. The table below restates every finding with its
-severity, judged from its failing case: high where a specified row fails or
-the row misbehaves, medium where a margin or a check is missing, low where
-only the structure of the project is concerned.
+model, the flow and the documents, and revision 3 of the plan (R30-R54). All
+are recorded in "Ebetrace design review of the plan", and each fix is
+written into "Ebetrace architecture" or the specification. R55 was found
+later, by a power-up run, and is recorded with the design failures. The
+table below restates every finding with its severity, judged from its
+failing case: high where a specified row fails or the row misbehaves, medium
+where a margin or a check is missing, low where only the structure of the
+project is concerned.
 
 The table names the rows and benches that cover each finding; their
 figures are in the README's results table, from one CI run. Figures quoted
@@ -498,6 +500,13 @@ with the design failures.
        out of its band at ss_cold by 0.01 fF, and the VSTART rule was
        moved rather than the row.
      - ``signoff run signoff/ebetrace.toml``.
+   * - R55
+     - After power-up Y floats near 0.07 V and the OTA is off; the reset
+       leaves its tail charging, and the first frame read 117 mV at
+       ss_cold.
+     - high
+     - RST high in reset and while idle.
+     - ``powerup_vsense``; the controller bench's idle check.
 
 Not covered by any test yet: the first-step reference after SR opens (the
 row bench takes step 1 from the end of reset, as the specification defines

@@ -40,7 +40,7 @@ module ebetrace_ctrl (
             count <= 5'd0;
             nxfer <= 5'd0;
             en    <= 1'b0;
-            rst   <= 1'b0;
+            rst   <= 1'b1;
             sel   <= 3'd0;
             men   <= 1'b0;
             track <= 1'b0;
@@ -49,6 +49,8 @@ module ebetrace_ctrl (
             err   <= 1'b0;
         end else begin
             case (state)
+                // rst stays high while idle, so every cell sits at VSTART and
+                // its OTA is biased before a frame starts, also after power-up
                 S_IDLE: begin
                     if (start) begin
                         if (transfers(nsel) == 5'd0) begin
@@ -96,6 +98,7 @@ module ebetrace_ctrl (
                 end
                 default: begin
                     if (count == 5'd0) begin
+                        rst   <= 1'b1;
                         sel   <= 3'd0;
                         men   <= 1'b0;
                         busy  <= 1'b0;

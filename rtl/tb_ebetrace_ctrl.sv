@@ -31,6 +31,7 @@ module tb_ebetrace_ctrl;
     // Hold cycle 0 is the idle hold entry, cycles 1..8 are the readout slots.
     integer n_rst, n_xfer, n_overlap, n_hold, n_slots, n_samples, bad_sel, edge_faults;
     integer order_faults, hold_faults, entry_faults, men_faults;
+    integer idle_open = 0;
     integer rises_in_slot [0:9];
     logic   en_at_rise, rst_at_rise, men_at_rise;
     logic [2:0] sel_at_rise;
@@ -43,7 +44,9 @@ module tb_ebetrace_ctrl;
         // en must rise in the last reset cycle, and rst must fall right after it
         if (rst_at_rise && en_at_rise && !(en && !rst)) entry_faults = entry_faults + 1;
         if (rst_at_rise && !en_at_rise && !rst) entry_faults = entry_faults + 1;
-        if (rst) n_rst = n_rst + 1;
+        // rst stays high while idle; the frame's reset cycles are those with busy
+        if (rst && busy) n_rst = n_rst + 1;
+        if (rst_n && !busy && rst !== 1'b1) idle_open = idle_open + 1;
         if (rst && en) n_overlap = n_overlap + 1;
         if (en && !rst) n_xfer = n_xfer + 1;
         if (busy && !rst && !en) begin
@@ -164,10 +167,10 @@ module tb_ebetrace_ctrl;
 
         // asynchronous reset with the clock low: outputs defined before any edge
         #20 rst_n = 1'b0;
-        #10 check("outputs low in reset before any clock edge",
-                  {en, rst, sel, sample, men, busy, done, err} === 10'd0);
+        #10 check("rst high, every other output low in reset before any clock edge",
+                  {en, rst, sel, sample, men, busy, done, err} === 10'b01_000_00000);
         #570 rst_n = 1'b1;
-        check("idle after reset: en, rst, busy low", en === 1'b0 && rst === 1'b0 && busy === 1'b0);
+        check("idle after reset: rst high, en and busy low", en === 1'b0 && rst === 1'b1 && busy === 1'b0);
 
         run_frame(2'b00, 4, 1'b0);
         run_frame(2'b01, 8, 1'b0);
@@ -193,12 +196,13 @@ module tb_ebetrace_ctrl;
         pulse_start(2'b00);
         wait (sample === 1'b1);
         #100 rst_n = 1'b0;
-        #1 check("reset in a slot: every output low at once",
-                 {en, rst, sel, sample, men, busy, done, err} === 10'd0);
+        #1 check("reset in a slot: rst high, every other output low at once",
+                 {en, rst, sel, sample, men, busy, done, err} === 10'b01_000_00000);
         @(negedge clk); rst_n = 1'b1;
         run_frame(2'b00, 4, 1'b0);
 
         check($sformatf("hold margin %0.1f ns >= 100 ns", hold_min), hold_min >= 100.0);
+        check($sformatf("rst high in every idle cycle (%0d low)", idle_open), idle_open == 0);
 
         unknown_outputs = 0;
         for (int i = 0; i < 10; i++) unknown_outputs += unknown_mask[i];

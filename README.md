@@ -23,19 +23,21 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, frame ti
                     └────────────────────────────────────────────────────────────────┘
 ```
 
-Each cell's OTA is a five-transistor NMOS-input follower whose PMOS mirror is
-chopped: CHOP toggles at the PH1 rise that starts each transfer (n edges a
-frame, the hold keeping transfer n's state), so the mirror's offset changes
-sign from one transfer to the next and cancels by the time the cells are
-read. A level shift between the mirror's diode node and its gate keeps the
-input pair saturated at the top of the range at ss_cold. C_S is a small MIM
-capacitor beside a MOS capacitor, so the island capacitance moves by 4 %
+Each cell's OTA is a five-transistor NMOS-input follower whose PMOS mirror
+is chopped: CHOP toggles at the PH1 rise that starts each transfer (n edges
+a frame, the hold keeping transfer n's state), so the mirror's offset
+changes sign from one transfer to the next and cancels by the time the cells
+are read. A level shift between the mirror's diode node and its gate keeps
+the input pair saturated at the top of the range at ss_cold. C_S is a small
+MIM capacitor beside a MOS capacitor, so the island capacitance moves by 4 %
 between corners. The reset ends with a PH2 in which the reset switch opens,
 so the first transfer starts as every later one, and one idle cycle
-separates the last transfer from the readout. Before each readout slot the
-column mux holds MUXOUT and AOUT at VSSA, then sets MUXOUT to about
-0.44·VDDA, and only then connects the cell, so every slot starts from the
-same state. VSTART = 0.0819 V + 0.7567·VDDA.
+separates the last transfer from the readout. While no frame runs the
+controller holds RST high, so every cell waits at VSTART with its OTA
+biased, also through power-up. Before each readout slot the column mux holds
+MUXOUT and AOUT at VSSA, then sets MUXOUT to about 0.44·VDDA, and only then
+connects the cell, so every slot starts from the same state.
+VSTART = 0.0819 V + 0.7567·VDDA.
 
 ## Results
 
@@ -77,6 +79,7 @@ that holds sensor cells is marked extracted.
 | hold-entry droop, from S2's last opening (`row.hold_entry_droop_mv`) | 7.0 mV | 12.3 mV | 20.3 mV | ≤ 2 mV | **missed** (pending) |
 | readout against the settled reading, default order (`row.readout_order_mv`) | 0.56 mV | 0.76 mV | 0.82 mV | ≤ 1 mV | met (extracted) |
 | the same, adverse order (`row_adverse.readout_order_mv`) | 0.65 mV | 0.87 mV | 0.81 mV | ≤ 1 mV | met (extracted) |
+| Vsense of the first frame after power-up (`powerup.vsense_first_mv`) | 160.8 mV | 185.3 mV | 207.9 mV | ≥ 150 mV | met (extracted) |
 | Vsense n = 4, 0.5 vs 1.0 fF (`row4.vsense_mv`) | 78.6 mV | 91.3 mV | 102.7 mV | ≥ 75 mV | met (extracted) |
 | model agreement at n = 4 / n = 16 | 0.1 / 7.6 % | 3.4 / 6.0 % | 6.6 / 4.5 % | ≤ 10 % | met (model) |
 | SR open after S2 closes / before PH2 falls, reset PH2 (`clkgen`) | 43.6 / 193.0 ns | 29.1 / 212.4 ns | 21.3 / 221.9 ns | ≥ 20 / 20 ns | met (schematic) |
@@ -124,7 +127,7 @@ gdstk matplotlib`).
 |---|---|
 | `cells/` | one block a file, hand-written SPICE with the reason for each size: `ota`, `sensor_cell`, `bias`, `clkgen`, `bezel_drv`, `colmux`, `outbuf`, the row top `ebetrace_row` |
 | `rtl/` | `ebetrace_ctrl.sv`, the frame controller, and its Icarus bench |
-| `benches/` | plain ngspice decks `row` (default finger order), `row_adverse` (fingers 0.2, 1.5, 0.5, 1.0 fF twice), `row4`, `row16`, `shield`, `mismatch`, `ota_pm`, `clkgen`, `readout` (on the real cells and controller), `cell`, `cell_noise`, the model's block decks `model_xfer`, `model_plate`, `model_hold`, `model_reset` and `model_row4/8/16`, the Vsense and readout post script `vsense.py`, and `plate.inc` (generated from the drawn cell's extraction by `layout/plate_inc.py`) |
+| `benches/` | plain ngspice decks `row` (default finger order), `row_adverse` (fingers 0.2, 1.5, 0.5, 1.0 fF twice), `row4`, `row16`, `shield`, `mismatch`, `ota_pm`, `clkgen`, `readout` (on the real cells and controller), `powerup` (two frames after a supply ramp from 0 V), `cell`, `cell_noise`, the model's block decks `model_xfer`, `model_plate`, `model_hold`, `model_reset` and `model_row4/8/16`, the Vsense and readout post script `vsense.py` and the power-up one `powerup.py`, and `plate.inc` (generated from the drawn cell's extraction by `layout/plate_inc.py`) |
 | `layout/` | the sensor cell in Magic (`sensor_cell.tcl` with the kit's device generators), the plate and shield by `plate_shield.py` (gdstk), `build.sh`, the cell-alone bench |
 | `model/` | the charge-transfer and noise model, its block runs and the `model` command bench, the n = 1..16 sweep, and the seeded checks of the plate's kT/C and of the reset instant |
 | `flow/` | the controller through Yosys and the OpenROAD flow on sky130_fd_sc_hd, the `flow` command bench |

@@ -57,7 +57,7 @@ Row (`ebetrace_row`):
 | VSTART | input | analog | start voltage of every cell's Y at reset |
 | CLK | input | VDDA logic | 2 MHz frame clock, PH1 while high, PH2 while low |
 | EN | input | VDDA logic | clocks run while high (the last reset cycle and the transfers); low holds PH1 on |
-| RST | input | VDDA logic | resets every cell to VSTART; with EN high, the reset switch opens inside that cycle's PH2 |
+| RST | input | VDDA logic | holds every cell at VSTART; with EN high, the reset switch opens inside that cycle's PH2 |
 | SEL0..SEL2 | input | VDDA logic | cell read out on AOUT |
 | MEN | input | VDDA logic | mux enable: low connects no cell and holds MUXOUT and AOUT at VSSA |
 | PLATE0..PLATE7 | inout | analog | sensor plates (met5), one per cell |
@@ -73,7 +73,7 @@ Controller (`ebetrace_ctrl`):
 | rst_n | input | asynchronous | reset, active low |
 | start | input | clk | starts a frame when idle, ignored while busy |
 | nsel[1:0] | input | clk | transfers per frame: 00 = 4, 01 = 8, 10 = 16, 11 refused |
-| en, rst, sel[2:0], men | output | clk, rising edge | the row's EN, RST, SEL0..SEL2 and MEN |
+| en, rst, sel[2:0], men | output | clk, rising edge | the row's EN, RST, SEL0..SEL2 and MEN; rst is high in reset and while idle |
 | sample | output | clk, both edges | ADC track (high) and hold (falling edge) |
 | busy | output | clk | high from the frame's start to the end of slot 7 |
 | done | output | clk | high after a frame until the next start |
@@ -105,9 +105,26 @@ The drawn plate already holds 54.96 fF to its shield, so a system reaches a
 given C_shield by adding C_shield − 54.96 fF (5.04-45.04 fF over the
 specified range) in parallel.
 
-IBIAS must be applied about 50 µs before the first frame. The output
-buffer's sink takes its bias through a filter with a time constant near 9 µs,
-which keeps the readout's AOUT steps off the cells' shared bias.
+## Power-up
+
+rst_n must be held low while VDDA ramps, or pulsed low once VDDA is up. In
+reset and whenever it is idle the controller holds RST high, so every
+cell's reset switch holds Y at VSTART and each OTA settles at its operating
+point before a frame needs it. The first START must come at least 50 µs
+after VDDA, IBIAS and VSTART are up. The output buffer's sink takes its
+bias through a filter with a time constant near 9 µs, which keeps the
+readout's AOUT steps off the cells' shared bias, and sets that wait.
+
+The power-up bench ramps VDDA, VDDB, IBIAS and VSTART (through 100 Ω) from
+0 V in 1 µs with no initial condition, releases rst_n 1 µs after the ramp,
+and starts a frame 50 µs after the ramp and a second one at once after it.
+C_shield is 60 fF on cells 0-3 and 100 fF on cells 4-7. In its runs
+(`signoff sim signoff/ebetrace.toml powerup --corner C`, 2026-12-23) the
+cell outputs come within 2 mV of their idle level 3.4-5.2 µs after the
+ramp starts, and VBN within 14.6 µs.
+The first frame gives Vsense 160.8 / 185.3 / 207.9 mV at ss_cold / tt /
+ff_hot, the smaller of the two sets of cells, and reads within 0.19 mV of
+the second frame at every corner (extracted).
 
 ## Frame timing
 
@@ -117,13 +134,14 @@ rising CLK edge, inside PH1, except that SAMPLE falls on a falling edge.
 
 | interval | CLK cycles | EN | RST | SEL | MEN | SAMPLE | row |
 |---|---|---|---|---|---|---|---|
-| idle | | low | low | 0 | low | low | PH1 on, clocks still, no cell on the mux |
-| reset | 1 | low | high | 0 | low | low | Y set to VSTART, PH1 on, bezel high, CHOP held high |
+| power-up | 100 or more (50 µs) | low | high | 0 | low | low | rst_n low while VDDA ramps, then as idle while the bias settles |
+| idle | | low | high | 0 | low | low | Y held at VSTART, PH1 on, clocks still, no cell on the mux |
+| reset | 1 | low | high | 0 | low | low | Y held at VSTART, PH1 on, bezel high, CHOP held high |
 | last reset cycle | 1 | high | high | 0 | low | low | PH1 then PH2: the bezel falls, S2 joins the plate to Y while SR holds both at VSTART, then SR opens inside PH2 |
 | transfers | n | high | low | 0 | low | low | one transfer a cycle |
 | hold entry | 1 | low | low | 0 | low | low | hold: PH1 on, S2 open, clocks still |
 | readout | 8 | low | low | 0..7 | high | high for the first 250 ns of each slot | AOUT follows cell SEL |
-| end | | low | low | 0 | low | low | DONE high, BUSY low |
+| end | | low | high | 0 | low | low | DONE high, BUSY low, idle again from the end of slot 7 |
 
 A frame takes 2 + n + 1 + 8 cycles: 7.5 µs at n = 4, 9.5 µs at n = 8 and
 13.5 µs at n = 16.
@@ -157,8 +175,8 @@ preset by an amount that depends on its own level only and recovers before
 SAMPLE falls (Figure 1). While MEN is low no cell is connected and MUXOUT
 and AOUT rest at VSSA.
 
-Y floats from SR's opening to the next frame. In the hold's PH1 state Y sits
-a few mV to 20 mV above its level at S2's last opening, depending on the
+Y floats from SR's opening to the end of slot 7, when RST rises again. In
+the hold's PH1 state Y sits a few mV to 20 mV above its level at S2's last opening, depending on the
 cell's level (the hold-entry droop, a project row that is missed). The
 readouts hold this step, so Vsense and linearity count it.
 
@@ -245,6 +263,7 @@ These rows carry the architecture's budgets (architecture, §4 Budgets).
 | readout against the settled reading, default order | `row.readout_order_mv` | ≤ 1 mV | 0.82 mV (ff_hot) | extracted | `row` | met |
 | readout against the settled reading, adverse order | `row_adverse.readout_order_mv` | ≤ 1 mV | 0.87 mV (tt) | extracted | `row_adverse` | met |
 | Vsense, adverse order | `row_adverse.vsense_mv` | ≥ 150 mV | 163.0 mV (ss_cold) | extracted | `row_adverse` | met |
+| Vsense of the first frame after power-up, C_shield 60 and 100 fF | `powerup.vsense_first_mv` | ≥ 150 mV | 160.8 mV (ss_cold) | extracted | `powerup` | met |
 | linearity, adverse order | `row_adverse.lin_err_pct` | ≤ 3 % of span | 1.55 % (ff_hot) | extracted | `row_adverse` | met |
 | hold droop, adverse order | `row_adverse.droop_mv` | ≤ 2 mV | 0.63 mV (tt) | extracted | `row_adverse` | met |
 | buffer gain, smallest slope over the signal range | `row.buffer_gain_min` | ≥ 0.95 | 0.981 (ss_cold) | schematic readout | `row` | met |

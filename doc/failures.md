@@ -238,6 +238,27 @@ and the model before they were merged, unless an item names the merged row.
     stalled with eight cells on VBN. Made linear (same output on three
     logs).
 
+## Power-up
+
+40. The first frame after power-up gave Vsense 118.5 / 116.7 mV at ss_cold
+    on the cells with C_shield 60 / 100 fF, against 150 mV, and one readout
+    was 272 mV off the second frame's (165.6 / 160.8 mV). At tt and ff_hot
+    the first frame still met the row. Cause: until the first reset Y
+    floated near 0.07 V with the OTA off, and SR was closed for only about
+    0.8 µs of the frame's reset. The pair's tail, in its isolated p-well,
+    and D1 charge from the mirror's current over several µs, so the tail
+    was still rising when SR opened and pulled the floating Y up through
+    the pair's gate, by about 70 mV in the reset PH2 and 130 mV more over
+    the first transfers. Every row bench starts from an operating point
+    with the OTA biased, so none of them showed it. Fix: the controller
+    holds RST high in reset and while idle, so SR holds Y at VSTART from
+    power-up and again from the end of each frame's last slot. The first
+    frame then reads within 0.19 mV of the second at ss_cold (160.8 mV),
+    and the row bench at ss_cold moved by 0.01 mV. Runs: `signoff sim
+    signoff/ebetrace.toml powerup --corner C` and `row --corner ss_cold`,
+    2026-12-23, before and after the change (the power-up row,
+    `powerup_vsense`).
+
 ## Rows with recorded attempts
 
 Figures on the extracted cell come from `signoff sim signoff/ebetrace.toml

@@ -176,19 +176,21 @@ SAMPLE falls (Figure 1). While MEN is low no cell is connected and MUXOUT
 and AOUT rest at VSSA.
 
 Y floats from SR's opening to the end of slot 7, when RST rises again. In
-the hold's PH1 state Y sits a few mV to 20 mV above its level at S2's last opening, depending on the
-cell's level (the hold-entry droop, a project row that is missed). The
-readouts hold this step, so Vsense and linearity count it.
+the hold's PH1 state Y sits a few mV to 20 mV above its level at S2's last
+opening, depending on the cell's level (the hold-entry droop, a project row
+that is missed). The readouts hold this step, so Vsense and linearity count
+it.
 
 ![n = 8 staircase and readout](row_staircase.png)
 
 *Figure 1. n = 8 frame of the row at tt. Top: the outputs of cells 0-3
-(SHIELD0..SHIELD3, fingers 0.2, 0.5, 1.0 and 1.5 fF) through reset, the eight
-transfers, the idle cycle and the hold, with the preset's kick on each cell
-as its slot starts. Bottom: AOUT with SAMPLE, and the readouts at SAMPLE's
-falls; AOUT rests at VSSA outside the slots. Run: `signoff sim
-signoff/ebetrace.toml row --corner tt`, 2026-12-23, commit a16f76d, extracted
-cell; drawn by `make plots`.*
+(SHIELD0..SHIELD3, fingers 0.2, 0.5, 1.0 and 1.5 fF) at VSTART from the
+controller's reset, then through the frame's reset, the eight transfers, the
+idle cycle and the hold, with the preset's kick on each cell as its slot
+starts, and back at VSTART once RST rises at the end of slot 7. Bottom: AOUT
+with SAMPLE, and the readouts at SAMPLE's falls; AOUT rests at VSSA outside
+the slots. Run: `signoff sim signoff/ebetrace.toml row --corner tt`,
+2026-12-23, commit 0a3395e, extracted cell; drawn by `make plots`.*
 
 The timing rules that the clock generator and the readout must hold are rows
 of the results below (non-overlap, bezel fall margin, bezel edge, CHOP edge,
@@ -197,7 +199,7 @@ hold margin, readout settling).
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at
-commit a3e6ac9 (2026-12-23), which runs `signoff run` on the row's
+commit 0a3395e (2026-12-23), which runs `signoff run` on the row's
 configuration at every corner and on the drawn cell's; later commits change
 documents only. The row's configuration simulates the sensor cell from its
 extracted layout and every other block from its schematic, so a figure of a
@@ -214,19 +216,19 @@ the kit's nearest Liberty views (ss_n40C_1v60, ff_n40C_1v95).
 | Vsense, 0.5 against 1.0 fF, n = 8, at AOUT | `row.vsense_mv` | ≥ 150 mV | 163.0 mV (ss_cold) | extracted | `row` | met |
 | main function at tt | `row.vsense_mv` | ≥ 150 mV | 188.1 mV (tt) | extracted | `row` | met |
 | shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 8.1 mV (ss_cold) | extracted | `shield` | met |
-| linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.52 % (ff_hot) | extracted | `row` | met |
+| linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.51 % (ff_hot) | extracted | `row` | met |
 | cell-to-cell sigma, 1 fF, 30 fixed seeds | `mismatch.vout_mv` | ≤ 20 mV | 17.7 mV (tt) | extracted | `mismatch` | met |
 | output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | 4.15 mV (ff_hot; 3.25 / 3.73 mV at ss_cold / tt) | model (estimate from .noise and kT/C) | `model` | **missed** (pending) |
 | OTA phase margin, C_shield 100 fF, drawn loads | `ota_pm.pm_deg` | ≥ 60° | 73.0° (ff_hot) | schematic OTA, extracted loads | `ota_pm` | met |
-| row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 21.2 µA (tt) | extracted | `row` | met |
+| row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 21.1 µA (tt) | extracted | `row` | met |
 | model against transistors, Vsense at AOUT, n = 8 | `model.vsense_err_pct` | ≤ 10 % | 7.9 % (ff_hot) | model against its own extracted row run | `model` | met |
 | controller bench, failed checks | `ctrl.failures` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
 | controller reset test, unknown outputs | `ctrl.unknown_outputs` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
-| controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | 147.3 ns | routed, sky130_fd_sc_hd | `flow` | met |
-| controller hold slack, slow and fast, 5 % derate | `flow.hold_slack_ns` | ≥ 0 ns | 0.188 ns | routed, sky130_fd_sc_hd | `flow` | met |
+| controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | 147.4 ns | routed, sky130_fd_sc_hd | `flow` | met |
+| controller hold slack, slow and fast, 5 % derate | `flow.hold_slack_ns` | ≥ 0 ns | 0.183 ns | routed, sky130_fd_sc_hd | `flow` | met |
 | controller routing and DRC violations | `flow.violations` | 0 | 0 | routed, sky130_fd_sc_hd | `flow` | met |
-| stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 192.6 mV (ss_cold) | extracted | `row16` | met |
-| stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 4.8 % (ss_cold) | extracted | `row` | met |
+| stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 192.7 mV (ss_cold) | extracted | `row16` | met |
+| stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 4.6 % (ss_cold) | extracted | `row` | met |
 
 The mismatch row ran on the extracted cell, which is what the row's
 configuration simulates, and not on the schematic that the specification
@@ -255,22 +257,22 @@ These rows carry the architecture's budgets (architecture, §4 Budgets).
 | transfers counted, n = 4 / 8 / 16 | `row4`, `row`, `row16` `.n_steps` | 4 / 8 / 16 | 4 / 8 / 16 (every corner) | extracted | `row4`, `row`, `row16` | met |
 | Vsense at n = 4, 0.5 against 1.0 fF | `row4.vsense_mv` | ≥ 75 mV | 78.6 mV (ss_cold) | extracted | `row4` | met |
 | linearity at n = 4 | `row4.lin_err_pct` | ≤ 3 % of span | 1.03 % (ff_hot) | extracted | `row4` | met |
-| model against transistors at n = 4 | `model.vsense_err_n4_pct` | ≤ 10 % | 6.6 % (ff_hot) | model | `model` | met |
+| model against transistors at n = 4 | `model.vsense_err_n4_pct` | ≤ 10 % | 6.7 % (ff_hot) | model | `model` | met |
 | model against transistors at n = 16 | `model.vsense_err_n16_pct` | ≤ 10 % | 7.6 % (ss_cold) | model | `model` | met |
-| hold droop, first to last SAMPLE fall | `row.droop_mv` | ≤ 2 mV | 0.55 mV (ff_hot) | extracted | `row` | met |
+| hold droop, first to last SAMPLE fall | `row.droop_mv` | ≤ 2 mV | 0.56 mV (ff_hot) | extracted | `row` | met |
 | hold-entry droop, S2's last opening to the last SAMPLE fall | `row.hold_entry_droop_mv` | ≤ 2 mV | 20.3 mV (ff_hot) | extracted | `row` | **missed** (pending) |
 | hold margin, SAMPLE fall to next SEL change | `row.hold_margin_ns` | ≥ 100 ns | 250.1 ns (ff_hot) | extracted | `row` | met |
 | readout against the settled reading, default order | `row.readout_order_mv` | ≤ 1 mV | 0.82 mV (ff_hot) | extracted | `row` | met |
 | readout against the settled reading, adverse order | `row_adverse.readout_order_mv` | ≤ 1 mV | 0.87 mV (tt) | extracted | `row_adverse` | met |
-| Vsense, adverse order | `row_adverse.vsense_mv` | ≥ 150 mV | 163.0 mV (ss_cold) | extracted | `row_adverse` | met |
+| Vsense, adverse order | `row_adverse.vsense_mv` | ≥ 150 mV | 163.1 mV (ss_cold) | extracted | `row_adverse` | met |
 | Vsense of the first frame after power-up, C_shield 60 and 100 fF | `powerup.vsense_first_mv` | ≥ 150 mV | 160.8 mV (ss_cold) | extracted | `powerup` | met |
-| linearity, adverse order | `row_adverse.lin_err_pct` | ≤ 3 % of span | 1.55 % (ff_hot) | extracted | `row_adverse` | met |
-| hold droop, adverse order | `row_adverse.droop_mv` | ≤ 2 mV | 0.63 mV (tt) | extracted | `row_adverse` | met |
+| linearity, adverse order | `row_adverse.lin_err_pct` | ≤ 3 % of span | 1.54 % (ff_hot) | extracted | `row_adverse` | met |
+| hold droop, adverse order | `row_adverse.droop_mv` | ≤ 2 mV | 0.65 mV (tt) | extracted | `row_adverse` | met |
 | buffer gain, smallest slope over the signal range | `row.buffer_gain_min` | ≥ 0.95 | 0.981 (ss_cold) | schematic readout | `row` | met |
 | break before make at SEL and MEN changes | `readout.bbm_ns`, `readout.bbm_men_ns` | ≥ 0.2 ns | 0.49 / 0.68 ns (ff_hot) | schematic | `readout` | met |
-| TG gates off while MEN is low | `readout.men_off_drive_mv` | ≤ 50 mV | 13.3 mV (ff_hot) | schematic | `readout` | met |
+| TG gates off while MEN is low | `readout.men_off_drive_mv` | ≤ 50 mV | 13.5 mV (ff_hot) | schematic | `readout` | met |
 | buffer current, frame average | `readout.i_buf_ua` | ≤ 4 µA at tt | 1.78 µA (tt) | schematic | `readout` | met |
-| C_eff, lower end | `row.ceff_ff` | ≥ 35.2 fF | 36.52 fF (ff_hot) | extracted | `row` | met |
+| C_eff, lower end | `row.ceff_ff` | ≥ 35.2 fF | 36.51 fF (ff_hot) | extracted | `row` | met |
 | C_eff, upper end | `row.ceff_ff` | ≤ 38.72 fF | 38.62 fF (ss_cold) | extracted | `row` | met |
 | Vsense at the cell outputs, 0.5 against 1.0 fF | `cell.vsense_cell_mv` | ≥ 150 mV | 161.0 mV (ss_cold) | extracted | `cell` | met |
 | PH2 settling at S2's opening, 1 fF | `cell.settle_pct` | ≤ 0.3 % of step | 0.26 % (tt) | extracted | `cell` | met |
@@ -294,7 +296,7 @@ reset PH2.
 
 | current (µA, n = 8 frame average) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| row: VDDA and IBIAS (`row.i_row_ua`) | 20.4 | 21.2 | 22.9 |
+| row: VDDA and IBIAS (`row.i_row_ua`) | 20.2 | 21.1 | 22.8 |
 | bezel driver: VDDB (`row.i_bezel_ua`) | 15.4 | 17.2 | 19.1 |
 
 ### Vsense against n

@@ -59,17 +59,18 @@ has half a period less the output budget, and it sets the setup slack.
 
 ## Results
 
-Run of `make flow`, 2026-12-23, on the controller with the reset PH2 and the
-idle hold cycle (three-bit state), OpenROAD 26Q2, Yosys 0.69.
+The flow bench of the clean-clone `.ci/run` at commit 0a3395e, 2026-12-23,
+on the controller that holds `rst` high while idle, OpenROAD 26Q2, Yosys
+0.69.
 
 | Quantity | Value |
 |---|---|
 | Setup slack | 147.35 ns (slow corner, `held` to `sample`) |
-| Hold slack | 0.188 ns (fast corner, `err` to itself) |
+| Hold slack | 0.183 ns (fast corner, `rst` to itself) |
 | Violations | 0 (routing DRC 0, antenna 0, slew, capacitance and fanout 0) |
-| Cells | 156, of which 24 registers, 30 tap cells, 3 clock buffers, 16 repair buffers (224 fill cells aside) |
-| Cell area | 1384 um2, 57 % of the 2432 um2 core |
-| Flow time | 77 s for the whole run, 4 cores |
+| Cells | 161, of which 24 registers, 30 tap cells, 3 clock buffers, 18 repair buffers (204 fill cells aside) |
+| Cell area | 1434 um2, 59 % of the 2432 um2 core |
+| Flow time | 180 s for the whole run, beside the other benches of that run |
 
 ## Gate-level simulation
 
@@ -87,14 +88,14 @@ netlist is missing or older than its sources.
 
 | Command, 2026-12-23 | Result |
 |---|---|
-| `make gate-sim` | 92 passed, 0 failed, `unknown_outputs = 0` |
-| `make gate-sim GATE_DELAY='#1'` | 85 passed, 7 failed, `unknown_outputs = 0` |
+| `make gate-sim` | 93 passed, 0 failed, `unknown_outputs = 0` |
+| `make gate-sim GATE_DELAY='#1'` | 86 passed, 7 failed, `unknown_outputs = 0` |
 
 Zero delay is the default because the testbench checks that `sample` rises
 at the rising clock edge and falls at the falling one in the same instant,
 which the flops' 1 ns unit delay moves. With `#1` the six checks of sample's
-edge order fail for that reason, and the check of every output low 1 ns after
-a reset in a slot reads the outputs in the same instant as the flops change.
+edge order fail for that reason, and the check of the outputs 1 ns after a
+reset in a slot reads the outputs in the same instant as the flops change.
 Every functional count (cycles, slots, `sel` order, sample pulses, hold
 margin) passes in both runs. Cell delays are judged by the timing figures
 above, not by this simulation.

@@ -127,7 +127,7 @@ it on Y. That charge is the largest term.
 ## Figures
 
 From the model bench in one run of `.ci/run` on a clean clone at commit
-a3e6ac9 (2026-12-23, `signoff run signoff/ebetrace.toml`, every corner):
+0a3395e (2026-12-23, `signoff run signoff/ebetrace.toml`, every corner):
 extracted sensor cell, reset sequence ph2, the readout preset in the mux.
 "Row" is the row deck that the bench runs in the same run, read at SAMPLE's
 fall.
@@ -135,20 +135,20 @@ fall.
 | figure | ss_cold | tt | ff_hot | limit |
 |---|---|---|---|---|
 | noise_mv (estimate) | 3.252 | 3.728 | 4.154 | ≤ 2 |
-| vsense_err_pct (n = 8, 0.5/1.0 fF) | 1.07 | 4.11 | 7.86 | ≤ 10 |
-| vsense_err_n4_pct (n = 4, 0.5/1.0 fF) | 0.06 | 3.45 | 6.64 | ≤ 10 |
-| vsense_err_n16_pct (n = 16, 0.2/0.5 fF) | 7.64 | 6.00 | 4.50 | ≤ 10 |
-| Vsense n = 8, model / row (mV) | 161.29 / 163.03 | 180.34 / 188.06 | 194.64 / 211.25 | |
-| Vsense n = 4, model / row (mV) | 78.68 / 78.63 | 88.16 / 91.31 | 95.84 / 102.66 | |
-| Vsense n = 16, model / row (mV) | 207.35 / 192.63 | 230.83 / 217.77 | 245.46 / 234.89 | |
-| C_eff (fF) | 40.31 | 39.89 | 40.00 | |
-| C_Y (fF) | 27.81 | 27.42 | 27.51 | |
-| C_Xg (fF) | 11.99 | 11.90 | 11.81 | |
+| vsense_err_pct (n = 8, 0.5/1.0 fF) | 1.08 | 4.10 | 7.90 | ≤ 10 |
+| vsense_err_n4_pct (n = 4, 0.5/1.0 fF) | 0.04 | 3.47 | 6.70 | ≤ 10 |
+| vsense_err_n16_pct (n = 16, 0.2/0.5 fF) | 7.63 | 5.97 | 4.41 | ≤ 10 |
+| Vsense n = 8, model / row (mV) | 161.29 / 163.04 | 180.34 / 188.05 | 194.64 / 211.34 | |
+| Vsense n = 4, model / row (mV) | 78.67 / 78.64 | 88.16 / 91.32 | 95.84 / 102.72 | |
+| Vsense n = 16, model / row (mV) | 207.35 / 192.66 | 230.83 / 217.82 | 245.46 / 235.10 | |
+| C_eff (fF) | 40.30 | 39.89 | 40.00 | |
+| C_Y (fF) | 27.81 | 27.42 | 27.50 | |
+| C_Xg (fF) | 11.98 | 11.90 | 11.81 | |
 | A (transfers / operating points) | 0.9936 / 0.9911 | 0.9929 / 0.9912 | 0.9914 / 0.9909 | |
 | g (OUT to AOUT) / G (Y to AOUT, hold) | 0.9827 / 0.9738 | 0.9835 / 0.9748 | 0.9838 / 0.9747 | |
 | e₀ (mV) | −0.60 | 0.12 | 1.02 | |
 | δ₀ (mV per transfer) | 3.88 | 6.31 | 8.79 | |
-| h₂ (mV) / h'₂ (mV/V) | 1.29 / 24.5 | 8.70 / 23.1 | 17.39 / 18.8 | |
+| h₂ (mV) / h'₂ (mV/V) | 1.28 / 24.5 | 8.69 / 23.1 | 17.39 / 18.8 | |
 
 Noise terms at AOUT, in mV rms, all events of a term together:
 

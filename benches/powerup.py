@@ -15,8 +15,6 @@ slots, and prints these figures as "name = value" lines:
 A waveform that cannot give the figures stops the script with exit status 1,
 and no figure is printed.
 """
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -55,30 +53,9 @@ def figures(w, fingers, pair, vhalf):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--wave", default="powerup_wave.txt", help="waveform file, in $SIGNOFF_DIR unless absolute")
-    ap.add_argument("--pair", default="0.5,1.0", help="C_finger pair of Vsense, fF: small,large")
-    ap.add_argument("--fingers", default=",".join(str(f) for f in vs.FINGERS_FF))
-    ap.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
-    a = ap.parse_args(argv)
-    here = os.environ.get("SIGNOFF_DIR", ".")
-    path = a.wave if os.path.isabs(a.wave) else os.path.join(here, a.wave)
-    try:
-        vdd = a.vdd if a.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    except KeyError:
-        print("powerup.py: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
-        return 1
-    fingers = [float(x) for x in a.fingers.split(",")]
-    pair = tuple(float(x) for x in a.pair.split(","))
-    try:
-        figs = figures(vs.read_wave(path), fingers, pair, vdd / 2)
-    except vs.WaveError as e:
-        print(f"powerup.py: {e}", file=sys.stderr)
-        return 1
-    for name, value in figs:
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    a = vs.post_args("powerup_wave.txt", __doc__.splitlines()[0]).parse_args(argv)
+    return vs.run_post(a, "powerup.py",
+                       lambda wave, fingers, pair, vdd: figures(wave, fingers, pair, vdd / 2))
 
 if __name__ == "__main__":
     sys.exit(main())

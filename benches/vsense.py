@@ -439,38 +439,51 @@ def figures(w, fingers, pair, vhalf, period=500e-9, count_finger=None, transfer=
     return out
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--wave", default="row_wave.txt", help="waveform file, in $SIGNOFF_DIR unless absolute")
+def post_args(wave, description):
+    """The arguments that the row posts share; --wave defaults to `wave`."""
+    ap = argparse.ArgumentParser(description=description)
+    ap.add_argument("--wave", default=wave, help="waveform file, in $SIGNOFF_DIR unless absolute")
     ap.add_argument("--pair", default="0.5,1.0", help="C_finger pair of Vsense, fF: small,large")
     ap.add_argument("--fingers", default=",".join(str(f) for f in FINGERS_FF))
-    ap.add_argument("--count-finger", type=float, default=None,
-                    help="C_finger (fF) of the cell whose steps n_steps counts (default: the largest)")
     ap.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
-    ap.add_argument("--transfer", action="store_true",
-                    help="readout_order_mv and buffer_gain_min from the replica's columns rin, rout, vst")
-    a = ap.parse_args(argv)
+    return ap
+
+
+def run_post(a, prog, figures_of):
+    """Reads the waveform, prints figures_of(wave, fingers, pair, vdd) as
+    "name = value" lines and returns 0, or says what is wrong and returns 1."""
     here = os.environ.get("SIGNOFF_DIR", ".")
     path = a.wave if os.path.isabs(a.wave) else os.path.join(here, a.wave)
     try:
         vdd = a.vdd if a.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     except KeyError:
-        print("vsense.py: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
+        print(f"{prog}: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
         return 1
     fingers = [float(x) for x in a.fingers.split(",")]
     pair = tuple(float(x) for x in a.pair.split(","))
     try:
-        wave = read_wave(path)
-        transfer = transfer_from_wave(wave) if a.transfer else None
-        figs = figures(wave, fingers, pair, vdd / 2, count_finger=a.count_finger,
-                       transfer=transfer)
+        figs = figures_of(read_wave(path), fingers, pair, vdd)
     except WaveError as e:
-        print(f"vsense.py: {e}", file=sys.stderr)
+        print(f"{prog}: {e}", file=sys.stderr)
         return 1
     for name, value in figs:
         print(f"{name} = {value:.6g}")
     return 0
 
+
+def main(argv=None):
+    ap = post_args("row_wave.txt", __doc__.splitlines()[0])
+    ap.add_argument("--count-finger", type=float, default=None,
+                    help="C_finger (fF) of the cell whose steps n_steps counts (default: the largest)")
+    ap.add_argument("--transfer", action="store_true",
+                    help="readout_order_mv and buffer_gain_min from the replica's columns rin, rout, vst")
+    a = ap.parse_args(argv)
+
+    def row_figures(wave, fingers, pair, vdd):
+        transfer = transfer_from_wave(wave) if a.transfer else None
+        return figures(wave, fingers, pair, vdd / 2, count_finger=a.count_finger, transfer=transfer)
+
+    return run_post(a, "vsense.py", row_figures)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -42,7 +42,7 @@ VSTART = 0.0819 V + 0.7567·VDDA.
 ## Results
 
 Every figure in this section comes from one run of `.ci/run` on a clean
-clone at commit 0a3395e (2026-12-23, `signoff run` of both configurations at
+clone at commit 3a1de61 (2026-12-23, `signoff run` of both configurations at
 every corner): SIGNOFF PASS for the drawn sensor cell (`signoff run
 signoff/sensor_cell.toml`: plate to shield 54.96 fF, plate to other nets
 10.15 fF), and SIGNOFF OPEN for the row, whose open items are the noise row

@@ -199,7 +199,7 @@ hold margin, readout settling).
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at
-commit 0a3395e (2026-12-23), which runs `signoff run` on the row's
+commit 3a1de61 (2026-12-23), which runs `signoff run` on the row's
 configuration at every corner and on the drawn cell's; later commits change
 documents only. The row's configuration simulates the sensor cell from its
 extracted layout and every other block from its schematic, so a figure of a

@@ -127,7 +127,7 @@ it on Y. That charge is the largest term.
 ## Figures
 
 From the model bench in one run of `.ci/run` on a clean clone at commit
-0a3395e (2026-12-23, `signoff run signoff/ebetrace.toml`, every corner):
+3a1de61 (2026-12-23, `signoff run signoff/ebetrace.toml`, every corner):
 extracted sensor cell, reset sequence ph2, the readout preset in the mux.
 "Row" is the row deck that the bench runs in the same run, read at SAMPLE's
 fall.

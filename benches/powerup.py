@@ -57,5 +57,6 @@ def main(argv=None):
     return vs.run_post(a, "powerup.py",
                        lambda wave, fingers, pair, vdd: figures(wave, fingers, pair, vdd / 2))
 
+
 if __name__ == "__main__":
     sys.exit(main())

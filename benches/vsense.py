@@ -485,5 +485,6 @@ def main(argv=None):
 
     return run_post(a, "vsense.py", row_figures)
 
+
 if __name__ == "__main__":
     sys.exit(main())

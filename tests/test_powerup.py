@@ -46,14 +46,6 @@ def set_vsense_mv(n, cy):
     return [ro[1] - ro[2], ro[5] - ro[6]]
 
 
-def write(path, cols):
-    names = list(cols)
-    with open(path, "w") as f:
-        f.write(" ".join(names) + "\n")
-        for row in np.column_stack([cols[k] for k in names]):
-            f.write(" ".join(f"{x:.7g}" for x in row) + "\n")
-
-
 @pytest.mark.parametrize("cy", [[SMALL] * 4 + [LARGE] * 4, [LARGE] * 4 + [SMALL] * 4])
 def test_vsense_of_each_frame_is_the_smaller_set(cy):
     figs = dict(powerup.figures(joined((7, cy), (8, cy)), FINGERS, PAIR, 0.9))
@@ -78,7 +70,7 @@ def test_first_off_second_is_the_largest_cell_change(counts):
 
 def test_one_frame_fails(tmp_path):
     wave = tmp_path / "one.txt"
-    write(wave, joined((8, make_cases.CY)))
+    make_cases.write(wave, joined((8, make_cases.CY)))
     r = subprocess.run([sys.executable, str(SCRIPT), "--wave", str(wave), "--vdd", "1.8"],
                        capture_output=True, text=True)
     assert r.returncode == 1 and r.stdout.strip() == ""
@@ -87,7 +79,7 @@ def test_one_frame_fails(tmp_path):
 
 def test_missing_and_garbled_waveforms_fail(tmp_path):
     good = tmp_path / "two.txt"
-    write(good, joined((8, make_cases.CY), (8, make_cases.CY)))
+    make_cases.write(good, joined((8, make_cases.CY), (8, make_cases.CY)))
     lines = good.read_text().splitlines()
     lines[500] = "2.5e-6 0.4 garbage"
     bad = tmp_path / "bad.txt"

@@ -201,7 +201,7 @@ hold margin, readout settling).
 Every figure below comes from one run of `.ci/run` on a clean clone at
 commit 3a1de61 (2026-12-23), which runs `signoff run` on the row's
 configuration at every corner and on the drawn cell's; later commits change
-documents only. The row's configuration simulates the sensor cell from its
+documents and tests only. The row's configuration simulates the sensor cell from its
 extracted layout and every other block from its schematic, so a figure of a
 bench that holds sensor cells is marked **extracted**. The worst figure is
 the one nearest its limit over the corners at which the row is judged.

@@ -90,7 +90,7 @@ def main():
 
     corner = kit.corners()[args.corner]
     vdd, temp = corner["vdd"], corner["temp"]
-    vstart = 0.0819 + 0.7567 * vdd
+    vstart = kit.vstart(vdd)
     c_x = (80 + args.c_xg + 1) * 1e-15
     kt = BOLTZMANN * (temp + 273.15)
     closed_gate = CIRCUIT.format(root=ROOT, gate="{vdd}", c_xg=f"{args.c_xg}f")

@@ -7,6 +7,7 @@ The flat range is the widest interval around the capacitance minimum where
 Cin stays within 1 fF of it. The window [VSTART - 0.5 V, VSTART + 30 mV] at
 the project's VSTART rule (benches/vstart.inc) is checked against it, with
 the loop gain g/(1 - g) from g = dOUT/dIN and OUT - IN over the window.
+Corners: the specification's three and the crossings of sizing/crossings.toml.
 
 Writes sizing/tables/follower_<corner>.csv.
 
@@ -16,7 +17,6 @@ Writes sizing/tables/follower_<corner>.csv.
 are written then).
 """
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -28,11 +28,8 @@ import kit  # noqa: E402
 TABLES = Path(__file__).resolve().parent / "tables"
 WORK = kit.ROOT / "build" / "cell" / "follower"
 CELLS = kit.ROOT / "cells"
-CORNERS = ("tt", "ss_cold", "ff_hot")
 FLAT = 1e-15       # F, allowed rise of Cin over its minimum
 BELOW, ABOVE = 0.5, 0.03    # the required window around VSTART, V
-RULE = re.search(r"\.param vstart=\{([-0-9.]+) \+ ([-0-9.]+) \* vdd\}",
-                 (kit.ROOT / "benches" / "vstart.inc").read_text())
 STEP = 0.005       # V, DC step
 F_AC = 1e6         # Hz, input capacitance frequency
 
@@ -82,13 +79,10 @@ def flat_range(cin_v, cin):
 
 
 def main():
-    if RULE is None:
-        raise SystemExit("follower_range.py: no VSTART rule found in benches/vstart.inc")
-    a, b = float(RULE.group(1)), float(RULE.group(2))
     args = sys.argv[1:]
     cells = Path(args[args.index("--cells") + 1]).resolve() if "--cells" in args else CELLS
     trial = cells != CELLS
-    for c in CORNERS:
+    for c in kit.corners():
         vdd = kit.corners()[c]["vdd"]
         wd = WORK / c
         kit.run(deck(c, cells), wd)
@@ -99,13 +93,16 @@ def main():
         gain = g / np.maximum(1 - g, 1e-9)
         cin_at = np.interp(v, cc[:, 0], cc[:, 1])
         lo, hi = flat_range(cc[:, 0], cc[:, 1])
-        vs = a + b * vdd
+        vs = kit.vstart(vdd)
         w = (v >= vs - BELOW - 1e-9) & (v <= vs + ABOVE + 1e-9)
         off = (out - v)[w]
+        top = vs + ABOVE
+        where = "above" if top > hi else "below"
         print(f"{c}: flat range {lo:.2f} .. {hi:.2f} V; VSTART {vs:.3f} V, window "
               f"{vs - BELOW:.3f} .. {vs + ABOVE:.3f} V: Cin {cin_at[w].min()*1e15:.2f} .. "
               f"{cin_at[w].max()*1e15:.2f} fF, loop gain >= {20*math.log10(gain[w].min()):.1f} dB, "
-              f"OUT - IN {off.min()*1e3:.2f} .. {off.max()*1e3:.2f} mV")
+              f"OUT - IN {off.min()*1e3:.2f} .. {off.max()*1e3:.2f} mV; window top "
+              f"{abs(top - hi)*1e3:.0f} mV {where} the flat range")
         if trial:
             continue
         TABLES.mkdir(parents=True, exist_ok=True)

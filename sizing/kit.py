@@ -1,9 +1,10 @@
 """Kit header and ngspice runner for the sizing sweeps.
 
 The header loads the same model files that `signoff sim` places before a deck.
-Corners are read from the locked limits file.
+Corners are read from the locked limits file and sizing/crossings.toml.
 """
 import os
+import re
 import subprocess
 import tempfile
 import tomllib
@@ -11,24 +12,37 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ebetrace.limits.toml"
+CROSSINGS = ROOT / "sizing" / "crossings.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 COMBINED = PDK / "libs.tech" / "combined"
 
 
 def corners():
-    """Corners by name, as dicts (process, vdd, temp, res, cap)."""
-    with open(LIMITS, "rb") as f:
-        data = tomllib.load(f)
+    """Corners by name, as dicts (process, vdd, temp, res, cap): the
+    specification's from the locked limits file, then the crossings of
+    sizing/crossings.toml."""
     out = {}
-    for c in data["corner"]:
-        out[c["name"]] = {
-            "process": c["process"],
-            "vdd": float(c["vdd"]),
-            "temp": float(c["temp"]),
-            "res": c.get("res", "typical"),
-            "cap": c.get("cap", "typical"),
-        }
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+        for c in data["corner"]:
+            out[c["name"]] = {
+                "process": c["process"],
+                "vdd": float(c["vdd"]),
+                "temp": float(c["temp"]),
+                "res": c.get("res", "typical"),
+                "cap": c.get("cap", "typical"),
+            }
     return out
+
+
+def vstart(vdd):
+    """VSTART at one supply, from the benches' rule `.param vstart={a + b * vdd}`."""
+    t = (ROOT / "benches" / "vstart.inc").read_text()
+    m = re.search(r"\.param\s+vstart\s*=\s*\{\s*(-?[0-9.]+)\s*\+\s*(-?[0-9.]+)\s*\*\s*vdd\s*\}", t)
+    if not m:
+        raise RuntimeError("benches/vstart.inc: no rule of the form {a + b * vdd}")
+    return float(m.group(1)) + float(m.group(2)) * vdd
 
 
 def header(corner, mismatch=False, seed=1):

@@ -44,15 +44,6 @@ TABLES = Path(__file__).resolve().parent / "tables"
 WORK = kit.ROOT / "build" / "readout" / "tg_ron"
 
 
-def vstart(vdd):
-    """VSTART at one supply, from the benches' rule `.param vstart={a + b * vdd}`."""
-    t = (kit.ROOT / "benches" / "vstart.inc").read_text()
-    m = re.search(r"\.param\s+vstart\s*=\s*\{\s*([0-9.]+)\s*\+\s*([0-9.]+)\s*\*\s*vdd\s*\}", t)
-    if not m:
-        raise RuntimeError("benches/vstart.inc: no rule of the form {a + b * vdd}")
-    return float(m.group(1)) + float(m.group(2)) * vdd
-
-
 def dev(name, d, g, s, b, model, w, l):
     return kit.device(f"X{name}", d, g, s, b, model, w, l) + "\n"
 
@@ -111,7 +102,7 @@ def main():
             msg = (f"{n:4s} {c:8s} worst R_on [0.5, {vdd - 0.2:.2f}] V = "
                    f"{rw / 1e3:8.1f} kohm at {vw:.2f} V")
             if n == "MUX":
-                lo, hi = vstart(vdd) - 0.56, vstart(vdd) + 0.03
+                lo, hi = kit.vstart(vdd) - 0.56, kit.vstart(vdd) + 0.03
                 mb = [(v, r) for v, r in res[c][n] if lo - 1e-9 <= v <= hi + 1e-9]
                 mv, mr = max(mb, key=lambda x: x[1])
                 msg += (f"; mux range [{lo:.2f}, {hi:.2f}] V: "

@@ -6,8 +6,9 @@ circuit existed (R1-R16). The second read the first cut's measured figures
 and revision 2 of the plan (R17-R29). The third read the drawn cell, the
 model, the flow and the documents, and revision 3 of the plan (R30-R54). All
 are recorded in "Ebetrace design review of the plan", and each fix is
-written into "Ebetrace architecture" or the specification. R55 was found
-later, by a power-up run, and is recorded with the design failures. The
+written into "Ebetrace architecture" or the specification. R55 and R56 were
+found later, by a power-up run and a row run at ff, 1.62 V, 85 °C, and are
+recorded with the design failures. The
 table below restates every finding with its severity, judged from its
 failing case: high where a specified row fails or the row misbehaves, medium
 where a margin or a check is missing, low where only the structure of the
@@ -43,7 +44,7 @@ with the design failures.
        grows to about three times the others.
      - high
      - Mirror in pfet_01v8_lvt, with a level-shifted diode since revision 2.
-       VSTART = 0.0819 V + 0.7567·vdd.
+       VSTART = 0.8·vdd − 4 mV.
      - ``sizing/follower_range.py``, ``row.step_ratio_pct`` (the stretch
        row ``first_step``) and ``row.out_minus_y_mv``. The flat range is
        carried by R22.
@@ -231,7 +232,7 @@ with the design failures.
      - high
      - The mirror's diode is level-shifted, or an equivalent.
      - ``sizing/follower_range.py``: flat within 1 fF over 0.80-1.20 V at
-       ss_cold against the 0.81-1.34 V window. Open, ``follower_flat_range``,
+       ss_cold against the 0.79-1.32 V window. Open, ``follower_flat_range``,
        with three attempts.
    * - R23
      - Benches drove CLK and the controller's outputs into the analog blocks
@@ -409,7 +410,7 @@ with the design failures.
      - VSTART ± 30 mV misses ``ceff_max`` at ss_cold and tracking at
        ff_hot; the pin has no window.
      - medium
-     - The rule's low-supply end moved 6 mV down (0.0819 V + 0.7567·vdd).
+     - The rule's low-supply end moved down (now 0.8·vdd − 4 mV, R56).
        A window and source impedance are not built yet.
      - Open, ``vstart_window``.
    * - R41
@@ -507,6 +508,12 @@ with the design failures.
      - high
      - RST high in reset and while idle.
      - ``powerup_vsense``; the controller bench's idle check.
+   * - R56
+     - At ff, 1.62 V, 85 °C the rule's 1.308 V start sits near the
+       follower's top; linearity 3.25 %.
+     - high
+     - VSTART = 0.8·vdd − 4 mV: 1.292 V at 1.62 V, 1.580 V at 1.98 V.
+     - ``linearity_ff_1v62``; ``sizing/follower_range.py`` at the crossings.
 
 Not covered by any test yet: the first-step reference after SR opens (the
 row bench takes step 1 from the end of reset, as the specification defines

@@ -37,20 +37,19 @@ controller holds RST high, so every cell waits at VSTART with its OTA
 biased, also through power-up. Before each readout slot the column mux holds
 MUXOUT and AOUT at VSSA, then sets MUXOUT to about 0.44·VDDA, and only then
 connects the cell, so every slot starts from the same state.
-VSTART = 0.0819 V + 0.7567·VDDA.
+VSTART = 0.8·VDDA − 4 mV.
 
 ## Results
 
 Every figure in this section comes from one run of `.ci/run` on a clean
-clone at commit 3a1de61 (2026-12-23, `signoff run` of both configurations at
+clone at commit c9a3c50 (2026-12-24, `signoff run` of both configurations at
 every corner): SIGNOFF PASS for the drawn sensor cell (`signoff run
 signoff/sensor_cell.toml`: plate to shield 54.96 fF, plate to other nets
 10.15 fF), and SIGNOFF OPEN for the row, whose open items are the noise row
 and the project's hold-entry droop, with every planted fault caught. Later
-commits change documents and tests only. The bezel driver's current, which the
+commits change documents and the wording of `signoff/pending` only. The bezel driver's current, which the
 specification excludes from the row current, is 15.4 / 17.2 / 19.1 µA at
-ss_cold / tt / ff_hot (`signoff sim signoff/ebetrace.toml row --corner C`,
-same design).
+ss_cold / tt / ff_hot (`row.i_bezel_ua`, the row bench of the same run).
 
 The limits are the specification's; rows below the line are the project's
 own, from the architecture's budgets. The sensor cell is simulated from its
@@ -59,29 +58,30 @@ that holds sensor cells is marked extracted.
 
 | figure | ss_cold | tt | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 163.0 mV | 188.1 mV | 211.3 mV | ≥ 150 mV | met (extracted) |
-| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 8.1 mV | 3.2 mV | 4.3 mV | ≤ 15 mV | met (extracted) |
-| linearity (`row.lin_err_pct`) | 0.71 % | 0.97 % | 1.51 % | ≤ 3 % | met (extracted) |
+| Vsense 0.5 vs 1.0 fF, n = 8, at AOUT (`row.vsense_mv`) | 164.1 mV | 188.7 mV | 211.3 mV | ≥ 150 mV | met (extracted) |
+| shield, C_shield 60 → 100 fF (`shield.dvout_mv`) | 7.2 mV | 2.7 mV | 4.3 mV | ≤ 15 mV | met (extracted) |
+| linearity (`row.lin_err_pct`) | 0.50 % | 0.86 % | 1.51 % | ≤ 3 % | met (extracted) |
+| linearity at ff, 1.62 V, 85 °C (`row.lin_err_pct`, project row) | – | – | 2.87 % | ≤ 3 % | met (extracted) |
 | cell-to-cell sigma, 30 seeds (`mismatch.vout_mv`) | – | 17.7 mV | – | ≤ 20 mV | met (extracted) |
-| output noise, estimate (`model.noise_mv`) | 3.25 mV | 3.73 mV | 4.15 mV | ≤ 2 mV | **missed** (model; pending) |
-| OTA phase margin, both chop states, drawn loads (`ota_pm.pm_deg`) | 79.0° | 73.4° | 73.0° | ≥ 60° | met (schematic OTA) |
-| row current (`row.i_row_ua`), bezel apart | 20.2 µA | 21.1 µA | 22.8 µA | ≤ 25 µA at tt | met (extracted) |
-| model agreement, Vsense at AOUT at SAMPLE's fall, n = 8 (`model.vsense_err_pct`) | 1.1 % | 4.1 % | 7.9 % | ≤ 10 % | met (model against its own extracted row run) |
+| output noise, estimate (`model.noise_mv`) | 3.26 mV | 3.73 mV | 4.15 mV | ≤ 2 mV | **missed** (model; pending) |
+| OTA phase margin, both chop states, drawn loads (`ota_pm.pm_deg`) | 79.2° | 73.4° | 73.0° | ≥ 60° | met (schematic OTA) |
+| row current (`row.i_row_ua`), bezel apart | 20.2 µA | 21.0 µA | 22.8 µA | ≤ 25 µA at tt | met (extracted) |
+| model agreement, Vsense at AOUT at SAMPLE's fall, n = 8 (`model.vsense_err_pct`) | 1.1 % | 4.0 % | 7.9 % | ≤ 10 % | met (model against its own extracted row run) |
 | controller bench and reset test (`ctrl`) | | 0 failures, 0 unknown | | 0 | met |
 | controller flow, slow and fast Liberty, 5 % derate (`flow`) | | setup 147.4 ns, hold 0.183 ns, 0 violations | | slack ≥ 0, 0 violations | met (routed) |
-| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 192.7 mV | 217.8 mV | 235.1 mV | ≥ 150 mV | met (extracted) |
-| stretch: first step (`row.step_ratio_pct`) | 4.6 % | 3.5 % | 1.9 % | ≤ 10 % | met (extracted) |
-| C_eff of the island (`row.ceff_ff`) | 38.62 fF | 37.27 fF | 36.51 fF | 35.2-38.72 fF (ratio 1.10) | met (extracted) |
-| PH2 settling at S2's opening (`cell.settle_pct`) | 0.25 % | 0.26 % | 0.26 % | ≤ 0.3 % | met (extracted) |
-| OUT − Y at S2's opening, mean (`cell.sys_mv`) | −0.63 mV | 0.09 mV | 0.99 mV | ±1 mV | met (extracted) |
-| shield with 30 % margin | 8.1 mV | 3.2 mV | 4.3 mV | ≤ 10.5 mV | met (extracted) |
-| hold droop, first to last SAMPLE fall (`row.droop_mv`) | 0.32 mV | 0.50 mV | 0.56 mV | ≤ 2 mV | met (extracted) |
-| hold-entry droop, from S2's last opening (`row.hold_entry_droop_mv`) | 7.0 mV | 12.3 mV | 20.3 mV | ≤ 2 mV | **missed** (pending) |
-| readout against the settled reading, default order (`row.readout_order_mv`) | 0.56 mV | 0.76 mV | 0.82 mV | ≤ 1 mV | met (extracted) |
-| the same, adverse order (`row_adverse.readout_order_mv`) | 0.64 mV | 0.87 mV | 0.80 mV | ≤ 1 mV | met (extracted) |
-| Vsense of the first frame after power-up (`powerup.vsense_first_mv`) | 160.8 mV | 185.3 mV | 207.9 mV | ≥ 150 mV | met (extracted) |
-| Vsense n = 4, 0.5 vs 1.0 fF (`row4.vsense_mv`) | 78.6 mV | 91.3 mV | 102.7 mV | ≥ 75 mV | met (extracted) |
-| model agreement at n = 4 / n = 16 | 0.04 / 7.6 % | 3.5 / 6.0 % | 6.7 / 4.4 % | ≤ 10 % | met (model) |
+| stretch: Vsense 0.2 vs 0.5 fF, n = 16 (`row16.vsense_mv`) | 194.8 mV | 219.3 mV | 235.1 mV | ≥ 150 mV | met (extracted) |
+| stretch: first step (`row.step_ratio_pct`) | 3.9 % | 3.4 % | 1.9 % | ≤ 10 % | met (extracted) |
+| C_eff of the island (`row.ceff_ff`) | 38.37 fF | 37.14 fF | 36.51 fF | 35.2-38.72 fF (ratio 1.10) | met (extracted) |
+| PH2 settling at S2's opening (`cell.settle_pct`) | 0.26 % | 0.25 % | 0.26 % | ≤ 0.3 % | met (extracted) |
+| OUT − Y at S2's opening, mean (`cell.sys_mv`) | −0.51 mV | 0.15 mV | 0.99 mV | ±1 mV | met (extracted) |
+| shield with 30 % margin | 7.2 mV | 2.7 mV | 4.3 mV | ≤ 10.5 mV | met (extracted) |
+| hold droop, first to last SAMPLE fall (`row.droop_mv`) | 0.33 mV | 0.52 mV | 0.54 mV | ≤ 2 mV | met (extracted) |
+| hold-entry droop, from S2's last opening (`row.hold_entry_droop_mv`) | 7.4 mV | 12.1 mV | 20.3 mV | ≤ 2 mV | **missed** (pending) |
+| readout against the settled reading, default order (`row.readout_order_mv`) | 0.53 mV | 0.77 mV | 0.80 mV | ≤ 1 mV | met (extracted) |
+| the same, adverse order (`row_adverse.readout_order_mv`) | 0.62 mV | 0.87 mV | 0.82 mV | ≤ 1 mV | met (extracted) |
+| Vsense of the first frame after power-up (`powerup.vsense_first_mv`) | 161.9 mV | 186.0 mV | 207.9 mV | ≥ 150 mV | met (extracted) |
+| Vsense n = 4, 0.5 vs 1.0 fF (`row4.vsense_mv`) | 79.4 mV | 91.8 mV | 102.7 mV | ≥ 75 mV | met (extracted) |
+| model agreement at n = 4 / n = 16 | 0.5 / 7.5 % | 3.7 / 6.0 % | 6.7 / 4.4 % | ≤ 10 % | met (model) |
 | SR open after S2 closes / before PH2 falls, reset PH2 (`clkgen`) | 43.6 / 193.0 ns | 29.1 / 212.4 ns | 21.3 / 221.9 ns | ≥ 20 / 20 ns | met (schematic) |
 | non-overlap / bezel fall margin / CHOP edge (`clkgen`) | 12.7 / 15.0 / 13.7 ns | 8.0 / 9.0 / 8.6 ns | 6.5 / 6.1 / 6.9 ns | ≥ 5 / 3 / 5 ns | met (schematic) |
 | hold margin, SAMPLE fall to next SEL change (`row.hold_margin_ns`) | 250.3 ns | 250.2 ns | 250.1 ns | ≥ 100 ns | met |

@@ -86,7 +86,7 @@ Controller (`ebetrace_ctrl`):
 | supply VDDA = VDDB | 1.62-1.98 V |
 | temperature | −20 to 85 °C |
 | corners | tt (1.80 V, 27 °C); ss_cold (ss, 1.62 V, −20 °C, resistors and capacitors high); ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low) |
-| VSTART | 0.0819 V + 0.7567·VDDA (1.308 V at ss_cold, 1.444 V at tt, 1.580 V at ff_hot) |
+| VSTART | 0.8·VDDA − 4 mV (1.292 V at 1.62 V, 1.436 V at tt, 1.580 V at ff_hot) |
 | IBIAS | 1 µA from an ideal source |
 | CLK | 2 MHz, rail to rail, 50 % duty, 1 ns edges |
 | C_shield (plate to shield, total) | 60-100 fF, 80 fF unless a row names another |
@@ -95,11 +95,20 @@ Controller (`ebetrace_ctrl`):
 | bezel load | 10 pF to ground besides the eight fingers |
 | AOUT load | 1 pF to ground (ADC sample capacitor) |
 
-VSTART follows the supply because the OTA's balance point climbs with it. The
-rule starts the staircase near that point and keeps the whole signal window,
-VSTART − 0.5 V to VSTART + 30 mV, below the top of the follower's range. A
-fixed offset below the supply suits no single corner. The figures below hold
-at the rule's value; no window around it has been run.
+VSTART follows the supply because the OTA's balance point climbs with it,
+and the rule starts the staircase near that point; a fixed offset below the
+supply suits no single corner. The signal window, VSTART − 0.5 V to
+VSTART + 30 mV, reaches above the follower's flat range (input capacitance
+within 1 fF of its minimum) at every corner: its top lies 122-130 mV above
+it at the three corners and 182 mV above it at ff, 1.62 V, 85 °C, where the
+follower's DC loop gain falls to 31-32 dB and to 24.5 dB, against 45-47 dB
+in the middle of the range (`python3 sizing/follower_range.py`, schematic
+OTA, 2026-12-24). Every row met at the three corners is met with this
+rule, and so is the linearity at ff, 1.62 V, 85 °C. At 1.62 V the rule lies
+between two bounds about 11 mV apart: a start some 5 mV higher takes that
+linearity past 3 %, and a lower one raises the step at the hold's entry at
+ss_cold by about 0.03 mV per mV. The figures below hold at the rule's
+value; no window around it has been run.
 
 The drawn plate already holds 54.96 fF to its shield, so a system reaches a
 given C_shield by adding C_shield − 54.96 fF (5.04-45.04 fF over the
@@ -119,12 +128,13 @@ The power-up bench ramps VDDA, VDDB, IBIAS and VSTART (through 100 Ω) from
 0 V in 1 µs with no initial condition, releases rst_n 1 µs after the ramp,
 and starts a frame 50 µs after the ramp and a second one at once after it.
 C_shield is 60 fF on cells 0-3 and 100 fF on cells 4-7. In its runs
-(`signoff sim signoff/ebetrace.toml powerup --corner C`, 2026-12-23) the
-cell outputs come within 2 mV of their idle level 3.4-5.2 µs after the
-ramp starts, and VBN within 14.6 µs.
-The first frame gives Vsense 160.8 / 185.3 / 207.9 mV at ss_cold / tt /
-ff_hot, the smaller of the two sets of cells, and reads within 0.19 mV of
-the second frame at every corner (extracted).
+(`signoff sim signoff/ebetrace.toml powerup --corner C`, 2026-12-23, under
+the VSTART rule of that day, 0.0819 V + 0.7567·VDDA) the cell outputs come
+within 2 mV of their idle level 3.4-5.2 µs after the ramp starts, and VBN
+within 14.6 µs. In the CI run named under Results the first frame gives
+Vsense 161.9 / 186.0 / 207.9 mV at ss_cold / tt / ff_hot, the smaller of
+the two sets of cells, and reads within 0.19 mV of the second frame at
+every corner (extracted).
 
 ## Frame timing
 
@@ -189,8 +199,9 @@ controller's reset, then through the frame's reset, the eight transfers, the
 idle cycle and the hold, with the preset's kick on each cell as its slot
 starts, and back at VSTART once RST rises at the end of slot 7. Bottom: AOUT
 with SAMPLE, and the readouts at SAMPLE's falls; AOUT rests at VSSA outside
-the slots. Run: `signoff sim signoff/ebetrace.toml row --corner tt`,
-2026-12-23, commit 0a3395e, extracted cell; drawn by `make plots`.*
+the slots. Run: the row bench at tt of the clean-clone CI run at commit
+c9a3c50 (2026-12-24), extracted cell; drawn by `doc/plots.py staircase` from
+its waveform (`make plots` draws it from a fresh run).*
 
 The timing rules that the clock generator and the readout must hold are rows
 of the results below (non-overlap, bezel fall margin, bezel edge, CHOP edge,
@@ -199,9 +210,9 @@ hold margin, readout settling).
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at
-commit 3a1de61 (2026-12-23), which runs `signoff run` on the row's
+commit c9a3c50 (2026-12-24), which runs `signoff run` on the row's
 configuration at every corner and on the drawn cell's; later commits change
-documents and tests only. The row's configuration simulates the sensor cell from its
+documents and the wording of the open-items list only. The row's configuration simulates the sensor cell from its
 extracted layout and every other block from its schematic, so a figure of a
 bench that holds sensor cells is marked **extracted**. The worst figure is
 the one nearest its limit over the corners at which the row is judged.
@@ -213,22 +224,22 @@ the kit's nearest Liberty views (ss_n40C_1v60, ff_n40C_1v95).
 
 | row | figure | limit | worst (corner) | basis | bench | status |
 |---|---|---|---|---|---|---|
-| Vsense, 0.5 against 1.0 fF, n = 8, at AOUT | `row.vsense_mv` | ≥ 150 mV | 163.0 mV (ss_cold) | extracted | `row` | met |
-| main function at tt | `row.vsense_mv` | ≥ 150 mV | 188.1 mV (tt) | extracted | `row` | met |
-| shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 8.1 mV (ss_cold) | extracted | `shield` | met |
+| Vsense, 0.5 against 1.0 fF, n = 8, at AOUT | `row.vsense_mv` | ≥ 150 mV | 164.1 mV (ss_cold) | extracted | `row` | met |
+| main function at tt | `row.vsense_mv` | ≥ 150 mV | 188.7 mV (tt) | extracted | `row` | met |
+| shield, C_shield 60 to 100 fF, 1 fF | `shield.dvout_mv` | ≤ 15 mV | 7.2 mV (ss_cold) | extracted | `shield` | met |
 | linearity, 0.5 to 1.5 fF against 0.2 fF | `row.lin_err_pct` | ≤ 3 % of span | 1.51 % (ff_hot) | extracted | `row` | met |
 | cell-to-cell sigma, 1 fF, 30 fixed seeds | `mismatch.vout_mv` | ≤ 20 mV | 17.7 mV (tt) | extracted | `mismatch` | met |
-| output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | 4.15 mV (ff_hot; 3.25 / 3.73 mV at ss_cold / tt) | model (estimate from .noise and kT/C) | `model` | **missed** (pending) |
+| output rms noise, n = 8, C_shield 80 fF | `model.noise_mv` | ≤ 2 mV | 4.15 mV (ff_hot; 3.26 / 3.73 mV at ss_cold / tt) | model (estimate from .noise and kT/C) | `model` | **missed** (pending) |
 | OTA phase margin, C_shield 100 fF, drawn loads | `ota_pm.pm_deg` | ≥ 60° | 73.0° (ff_hot) | schematic OTA, extracted loads | `ota_pm` | met |
-| row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 21.1 µA (tt) | extracted | `row` | met |
+| row current, n = 8 frame, bezel excluded | `row.i_row_ua` | ≤ 25 µA at tt | 21.0 µA (tt) | extracted | `row` | met |
 | model against transistors, Vsense at AOUT, n = 8 | `model.vsense_err_pct` | ≤ 10 % | 7.9 % (ff_hot) | model against its own extracted row run | `model` | met |
 | controller bench, failed checks | `ctrl.failures` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
 | controller reset test, unknown outputs | `ctrl.unknown_outputs` | 0 | 0 | model (RTL, Icarus) | `ctrl` | met |
 | controller setup slack, slow and fast, 5 % derate | `flow.setup_slack_ns` | ≥ 0 ns | 147.4 ns | routed, sky130_fd_sc_hd | `flow` | met |
 | controller hold slack, slow and fast, 5 % derate | `flow.hold_slack_ns` | ≥ 0 ns | 0.183 ns | routed, sky130_fd_sc_hd | `flow` | met |
 | controller routing and DRC violations | `flow.violations` | 0 | 0 | routed, sky130_fd_sc_hd | `flow` | met |
-| stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 192.7 mV (ss_cold) | extracted | `row16` | met |
-| stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 4.6 % (ss_cold) | extracted | `row` | met |
+| stretch: Vsense, 0.2 against 0.5 fF, n = 16 | `row16.vsense_mv` | ≥ 150 mV | 194.8 mV (ss_cold) | extracted | `row16` | met |
+| stretch: first step against the eighth, 1 fF | `row.step_ratio_pct` | ≤ 10 % | 3.9 % (ss_cold) | extracted | `row` | met |
 
 The mismatch row ran on the extracted cell, which is what the row's
 configuration simulates, and not on the schematic that the specification
@@ -255,29 +266,30 @@ These rows carry the architecture's budgets (architecture, §4 Budgets).
 | SR open before the reset PH2 ends | `clkgen.sr_before_ph2_fall_ns` | ≥ 20 ns | 193.0 ns (ss_cold) | schematic | `clkgen` | met |
 | SR stays open to the next reset | `clkgen.sr_reclose` | 0 | 0 (every corner) | schematic | `clkgen` | met |
 | transfers counted, n = 4 / 8 / 16 | `row4`, `row`, `row16` `.n_steps` | 4 / 8 / 16 | 4 / 8 / 16 (every corner) | extracted | `row4`, `row`, `row16` | met |
-| Vsense at n = 4, 0.5 against 1.0 fF | `row4.vsense_mv` | ≥ 75 mV | 78.6 mV (ss_cold) | extracted | `row4` | met |
-| linearity at n = 4 | `row4.lin_err_pct` | ≤ 3 % of span | 1.03 % (ff_hot) | extracted | `row4` | met |
+| Vsense at n = 4, 0.5 against 1.0 fF | `row4.vsense_mv` | ≥ 75 mV | 79.4 mV (ss_cold) | extracted | `row4` | met |
+| linearity at n = 4 | `row4.lin_err_pct` | ≤ 3 % of span | 1.01 % (ff_hot) | extracted | `row4` | met |
 | model against transistors at n = 4 | `model.vsense_err_n4_pct` | ≤ 10 % | 6.7 % (ff_hot) | model | `model` | met |
-| model against transistors at n = 16 | `model.vsense_err_n16_pct` | ≤ 10 % | 7.6 % (ss_cold) | model | `model` | met |
-| hold droop, first to last SAMPLE fall | `row.droop_mv` | ≤ 2 mV | 0.56 mV (ff_hot) | extracted | `row` | met |
+| model against transistors at n = 16 | `model.vsense_err_n16_pct` | ≤ 10 % | 7.5 % (ss_cold) | model | `model` | met |
+| hold droop, first to last SAMPLE fall | `row.droop_mv` | ≤ 2 mV | 0.54 mV (ff_hot) | extracted | `row` | met |
 | hold-entry droop, S2's last opening to the last SAMPLE fall | `row.hold_entry_droop_mv` | ≤ 2 mV | 20.3 mV (ff_hot) | extracted | `row` | **missed** (pending) |
 | hold margin, SAMPLE fall to next SEL change | `row.hold_margin_ns` | ≥ 100 ns | 250.1 ns (ff_hot) | extracted | `row` | met |
-| readout against the settled reading, default order | `row.readout_order_mv` | ≤ 1 mV | 0.82 mV (ff_hot) | extracted | `row` | met |
+| readout against the settled reading, default order | `row.readout_order_mv` | ≤ 1 mV | 0.80 mV (ff_hot) | extracted | `row` | met |
 | readout against the settled reading, adverse order | `row_adverse.readout_order_mv` | ≤ 1 mV | 0.87 mV (tt) | extracted | `row_adverse` | met |
-| Vsense, adverse order | `row_adverse.vsense_mv` | ≥ 150 mV | 163.1 mV (ss_cold) | extracted | `row_adverse` | met |
-| Vsense of the first frame after power-up, C_shield 60 and 100 fF | `powerup.vsense_first_mv` | ≥ 150 mV | 160.8 mV (ss_cold) | extracted | `powerup` | met |
-| linearity, adverse order | `row_adverse.lin_err_pct` | ≤ 3 % of span | 1.54 % (ff_hot) | extracted | `row_adverse` | met |
-| hold droop, adverse order | `row_adverse.droop_mv` | ≤ 2 mV | 0.65 mV (tt) | extracted | `row_adverse` | met |
-| buffer gain, smallest slope over the signal range | `row.buffer_gain_min` | ≥ 0.95 | 0.981 (ss_cold) | schematic readout | `row` | met |
+| Vsense, adverse order | `row_adverse.vsense_mv` | ≥ 150 mV | 164.1 mV (ss_cold) | extracted | `row_adverse` | met |
+| Vsense of the first frame after power-up, C_shield 60 and 100 fF | `powerup.vsense_first_mv` | ≥ 150 mV | 161.9 mV (ss_cold) | extracted | `powerup` | met |
+| linearity, adverse order | `row_adverse.lin_err_pct` | ≤ 3 % of span | 1.53 % (ff_hot) |
+| linearity at ff, 1.62 V, 85 °C, resistors and capacitors low | `row.lin_err_pct` | ≤ 3 % of span | 2.87 % | extracted | `row` | met | extracted | `row_adverse` | met |
+| hold droop, adverse order | `row_adverse.droop_mv` | ≤ 2 mV | 0.64 mV (tt) | extracted | `row_adverse` | met |
+| buffer gain, smallest slope over the signal range | `row.buffer_gain_min` | ≥ 0.95 | 0.980 (ss_cold) | schematic readout | `row` | met |
 | break before make at SEL and MEN changes | `readout.bbm_ns`, `readout.bbm_men_ns` | ≥ 0.2 ns | 0.49 / 0.68 ns (ff_hot) | schematic | `readout` | met |
 | TG gates off while MEN is low | `readout.men_off_drive_mv` | ≤ 50 mV | 13.5 mV (ff_hot) | schematic | `readout` | met |
-| buffer current, frame average | `readout.i_buf_ua` | ≤ 4 µA at tt | 1.78 µA (tt) | schematic | `readout` | met |
+| buffer current, frame average | `readout.i_buf_ua` | ≤ 4 µA at tt | 1.77 µA (tt) | schematic | `readout` | met |
 | C_eff, lower end | `row.ceff_ff` | ≥ 35.2 fF | 36.51 fF (ff_hot) | extracted | `row` | met |
-| C_eff, upper end | `row.ceff_ff` | ≤ 38.72 fF | 38.62 fF (ss_cold) | extracted | `row` | met |
-| Vsense at the cell outputs, 0.5 against 1.0 fF | `cell.vsense_cell_mv` | ≥ 150 mV | 161.0 mV (ss_cold) | extracted | `cell` | met |
-| PH2 settling at S2's opening, 1 fF | `cell.settle_pct` | ≤ 0.3 % of step | 0.26 % (tt) | extracted | `cell` | met |
+| C_eff, upper end | `row.ceff_ff` | ≤ 38.72 fF | 38.37 fF (ss_cold) | extracted | `row` | met |
+| Vsense at the cell outputs, 0.5 against 1.0 fF | `cell.vsense_cell_mv` | ≥ 150 mV | 162.1 mV (ss_cold) | extracted | `cell` | met |
+| PH2 settling at S2's opening, 1 fF | `cell.settle_pct` | ≤ 0.3 % of step | 0.26 % (ff_hot) | extracted | `cell` | met |
 | OUT − Y at S2's opening, mean | `cell.sys_mv` | −1 to 1 mV | 0.99 mV (ff_hot) | extracted | `cell` | met |
-| shield with 30 % margin | `shield.dvout_mv` | ≤ 10.5 mV | 8.1 mV (ss_cold) | extracted | `shield` | met |
+| shield with 30 % margin | `shield.dvout_mv` | ≤ 10.5 mV | 7.2 mV (ss_cold) | extracted | `shield` | met |
 
 The settled reading of a cell is the mux and buffer's DC transfer, from a
 replica readout path in the same run, of the cell's output just before its
@@ -290,13 +302,12 @@ cell it reads, including the preset's kick on its output and Y.
 The row current is the average of I(VDDA) plus the bias current over one
 n = 8 frame. The bezel driver has its own supply pin, VDDB, and its current is
 reported apart and excluded from the row current. The limit applies at tt.
-The bezel currents come from `signoff sim signoff/ebetrace.toml row --corner
-C` on the same design; the bezel now swings nine times a frame, once in the
-reset PH2.
+The bezel currents come from the row bench of the same CI run; the bezel
+swings nine times a frame, once in the reset PH2.
 
 | current (µA, n = 8 frame average) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| row: VDDA and IBIAS (`row.i_row_ua`) | 20.2 | 21.1 | 22.8 |
+| row: VDDA and IBIAS (`row.i_row_ua`) | 20.2 | 21.0 | 22.8 |
 | bezel driver: VDDB (`row.i_bezel_ua`) | 15.4 | 17.2 | 19.1 |
 
 ### Vsense against n
@@ -305,8 +316,9 @@ reset PH2.
 
 *Figure 2: Vsense at AOUT (0.5 against 1.0 fF and 0.2 against 0.5 fF) and
 the rms output noise estimate against n = 1..16, from the model at tt
-(`make model-sweep`, 2026-12-23, commit a16f76d design, from the block runs of `signoff sim
-signoff/ebetrace.toml model --corner tt`; data in `vsense_vs_n.csv`). The
+(`python3 -m model.sweep` on the block runs of the model bench at tt in the
+clean-clone CI run at commit c9a3c50, 2026-12-24; `make model-sweep` makes
+them afresh; data in `vsense_vs_n.csv`). The
 model has no range limit of the follower, so the 1.0 fF cell beyond n = 8 is
 an extrapolation.*
 
@@ -337,8 +349,8 @@ failures (Rows with recorded attempts).
 
 | item | why |
 |---|---|
-| noise | the corrected model's estimate is 3.25 / 3.73 / 4.15 mV at ss_cold / tt / ff_hot. Its largest terms are the OTA's noise that SR's opening freezes on Y and the nine S2 openings. While SR or S2 is closed, the input pair's gate capacitance (about ten times Y's own) sits on Y's side of the switch, so each S2 opening leaves about sqrt(kT·C_X)/C_Y on Y. A soft reset, a smaller pair and a quieter tail lower the estimate to no less than about 3.1 mV at tt, or miss another row (design failures, Output noise). |
-| hold-entry droop | 7.0 / 12.3 / 20.3 mV from S2's last opening: Y in the hold's PH1 state sits above its level at S2's opening by an amount that depends on the cell's level. The hold itself drifts under 0.6 mV. The readouts carry the step, so Vsense and linearity count it. |
+| noise | the corrected model's estimate is 3.26 / 3.73 / 4.15 mV at ss_cold / tt / ff_hot. Its largest terms are the OTA's noise that SR's opening freezes on Y and the nine S2 openings. While SR or S2 is closed, the input pair's gate capacitance (about ten times Y's own) sits on Y's side of the switch, so each S2 opening leaves about sqrt(kT·C_X)/C_Y on Y. A soft reset, a smaller pair and a quieter tail lower the estimate to no less than about 3.1 mV at tt, or miss another row (design failures, Output noise). |
+| hold-entry droop | 7.4 / 12.1 / 20.3 mV from S2's last opening: Y in the hold's PH1 state sits above its level at S2's opening by an amount that depends on the cell's level. The hold itself drifts under 0.6 mV. The readouts carry the step, so Vsense and linearity count it. |
 
 The architecture's budgets that no sign-off row judges also stand in
 `signoff/pending` with their figures (the follower's flat input range at

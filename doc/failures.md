@@ -259,6 +259,38 @@ and the model before they were merged, unless an item names the merged row.
     2026-12-23, before and after the change (the power-up row,
     `powerup_vsense`).
 
+## Linearity at hot, low supply
+
+41. The row's linearity at ff, 1.62 V, 85 °C was 3.25 % against 3 %, with
+    the 0.5 fF point 13 mV under the line; at the three corners it was
+    0.71-1.51 %. Cause: the VSTART rule, a function of the supply alone,
+    gave 1.308 V at 1.62 V, near the top of the follower's range at that
+    crossing. The mirror's output device (pfet_01v8_lvt W 2 L 4 at 1 µA)
+    needs more VSD at hot, so the OTA's DC gain at Y = 1.30 V is 26.5 dB
+    there against 34.1 dB at ss_cold (follower sweep on the schematic).
+    The 0.2 and 0.5 fF cells stay near the top all frame and lose part of
+    each step. The row bench ran only at the three corners, and ff_hot is
+    at 1.98 V. The row `linearity_ff_1v62` now runs it. A lower start at
+    1.62 V helps this crossing but raises ss_cold's step at the hold's
+    entry, a listed miss, which grows as Y falls (6.96 mV at 1.308 V).
+    Attempts on the rule's 1.62 V end, with its 1.98 V end held at 1.580 V
+    for tracking at ff_hot (row bench, `signoff sim signoff/ebetrace.toml
+    row --corner C`, with `--at vdd=1.62 --at temp=85` at the crossing,
+    2026-12-24):
+    1. 1.268 V: 2.31 %, but the hold-entry droop at ss_cold 8.20 mV
+       (+18 %), over the tenth by which a listed miss may grow. Left out.
+    2. 1.283 V: 2.65 %, hold-entry droop 7.71 mV (+10.8 %). Left out.
+    3. 1.292 V, taken (VSTART = 0.8·vdd − 4 mV): 2.87 %, hold-entry
+       droop 7.43 mV (+6.8 %).
+    A wider lvt mirror widens the top (W 6 L 4: 35.6 dB at 1.30 V) but
+    raises D1 by about 0.15 V and OUT − Y at ff_hot by 1-1.6 mV, past the
+    tracking row; a standard-Vt mirror pulls D1 down to 0.66 V and the top
+    with it. Neither was drawn. The margins are small at both ends of the
+    rule's 1.62 V range, about 1.286 to 1.297 V. The clean-clone CI run at
+    c9a3c50 (2026-12-24) gives 2.87 % at the crossing and meets every row
+    it met before; noise moved from 3.25 to 3.26 mV at ss_cold and the
+    hold-entry droop to 7.4 / 12.1 / 20.3 mV at ss_cold / tt / ff_hot.
+
 ## Rows with recorded attempts
 
 Figures on the extracted cell come from `signoff sim signoff/ebetrace.toml
@@ -344,7 +376,8 @@ now takes out of the slots (the hold-entry droop below counts it).
 ### Hold-entry droop (`hold_entry_droop`, at most 2 mV)
 
 Missed: 7.0 / 12.3 / 20.3 mV at ss_cold / tt / ff_hot (row bench, merged
-row, 2026-12-23). The figure runs from S2's last opening, so the hold's
+row, 2026-12-23); 7.4 / 12.1 / 20.3 mV under the VSTART rule of item 41
+(clean-clone CI run at c9a3c50, 2026-12-24). The figure runs from S2's last opening, so the hold's
 first PH1 and its idle cycle count. It is a step, not a drift: from the
 first SAMPLE fall to the last the cells move 0.4-0.6 mV (the droop row).
 In PH1, which the hold keeps, Y sits above its level at S2's opening by an
@@ -387,7 +420,9 @@ the offset gain of about 21 is the largest term.
 
 Best: model estimate 3.25 / 3.73 / 4.15 mV at ss_cold / tt / ff_hot
 (`signoff sim signoff/ebetrace.toml model --corner C`, 2026-12-23, merged
-row with the reset that ends in a PH2 and the readout preset). This is the
+row with the reset that ends in a PH2 and the readout preset); 3.26 / 3.73
+/ 4.15 mV under the VSTART rule of item 41 (clean-clone CI run at c9a3c50,
+2026-12-24). This is the
 corrected model: the reset-instant term (the OTA's noise that SR's opening
 freezes on Y), every sampling event taken from the charge through the
 switch that opens, and VBN loaded as in the row. The terms at tt are the
@@ -509,9 +544,10 @@ recorded as out of reach until that attempt is made.
 
 ### Follower range (`follower_flat_range`)
 
-The window [VSTART − 0.5 V, VSTART + 30 mV] at ss_cold is 0.81-1.34 V; the
-input capacitance is flat within 1 fF over 0.80-1.20 V and rises to 11 fF at
-the top.
+The window [VSTART − 0.5 V, VSTART + 30 mV] at ss_cold is 0.79-1.32 V; the
+input capacitance is flat within 1 fF over 0.80-1.20 V and rises to 9.7 fF
+at the top (`python3 sizing/follower_range.py`, 2026-12-24; 0.81-1.34 V and
+11 fF under the earlier rules, when the attempts below were made).
 
 1. No shift, tail and bias unit widened (W 16 L 4 from W 8 L 4): bottom of
    the range from 0.90 to 0.80 V, top 1.14-1.20 V.
@@ -522,8 +558,9 @@ the top.
 
 ### OTA loop gain (`ota_gain_54db`, the architecture's 54 dB budget)
 
-Best: 33-34 dB at Y = VSTART and 45-46 dB at VSTART − 0.5 V (`ota_pm`,
-every corner). The gain falls at the top of the range because the mirror's
+Best: 33.9-35.3 dB at Y = VSTART and 45-47 dB at VSTART − 0.5 V (`ota_pm`,
+every corner, clean-clone CI run at c9a3c50 under the VSTART rule of item
+41). The gain falls at the top of the range because the mirror's
 output device (pfet_01v8_lvt W 2 L 4 at 1 µA, VSG 0.60 V, vdsat 0.31 V at
 ff_hot) is then only about 0.08 V out of triode.
 

@@ -59,7 +59,7 @@ has half a period less the output budget, and it sets the setup slack.
 
 ## Results
 
-The flow bench of the clean-clone `.ci/run` at commit 3a1de61, 2026-12-23,
+The flow bench of the clean-clone `.ci/run` at commit c9a3c50, 2026-12-24,
 on the controller that holds `rst` high while idle, OpenROAD 26Q2, Yosys
 0.69.
 
@@ -70,7 +70,7 @@ on the controller that holds `rst` high while idle, OpenROAD 26Q2, Yosys
 | Violations | 0 (routing DRC 0, antenna 0, slew, capacitance and fanout 0) |
 | Cells | 161, of which 24 registers, 30 tap cells, 3 clock buffers, 18 repair buffers (204 fill cells aside) |
 | Cell area | 1434 um2, 59 % of the 2432 um2 core |
-| Flow time | 152 s for the whole run, beside the other benches of that run |
+| Flow time | 141 s from the first result file to the last, beside the other benches of that run |
 
 ## Gate-level simulation
 

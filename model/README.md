@@ -127,42 +127,42 @@ it on Y. That charge is the largest term.
 ## Figures
 
 From the model bench in one run of `.ci/run` on a clean clone at commit
-3a1de61 (2026-12-23, `signoff run signoff/ebetrace.toml`, every corner):
+c9a3c50 (2026-12-24, `signoff run signoff/ebetrace.toml`, every corner):
 extracted sensor cell, reset sequence ph2, the readout preset in the mux.
 "Row" is the row deck that the bench runs in the same run, read at SAMPLE's
 fall.
 
 | figure | ss_cold | tt | ff_hot | limit |
 |---|---|---|---|---|
-| noise_mv (estimate) | 3.252 | 3.728 | 4.154 | ≤ 2 |
-| vsense_err_pct (n = 8, 0.5/1.0 fF) | 1.08 | 4.10 | 7.90 | ≤ 10 |
-| vsense_err_n4_pct (n = 4, 0.5/1.0 fF) | 0.04 | 3.47 | 6.70 | ≤ 10 |
-| vsense_err_n16_pct (n = 16, 0.2/0.5 fF) | 7.63 | 5.97 | 4.41 | ≤ 10 |
-| Vsense n = 8, model / row (mV) | 161.29 / 163.04 | 180.34 / 188.05 | 194.64 / 211.34 | |
-| Vsense n = 4, model / row (mV) | 78.67 / 78.64 | 88.16 / 91.32 | 95.84 / 102.72 | |
-| Vsense n = 16, model / row (mV) | 207.35 / 192.66 | 230.83 / 217.82 | 245.46 / 235.10 | |
-| C_eff (fF) | 40.30 | 39.89 | 40.00 | |
-| C_Y (fF) | 27.81 | 27.42 | 27.50 | |
+| noise_mv (estimate) | 3.264 | 3.735 | 4.154 | ≤ 2 |
+| vsense_err_pct (n = 8, 0.5/1.0 fF) | 1.09 | 4.02 | 7.89 | ≤ 10 |
+| vsense_err_n4_pct (n = 4, 0.5/1.0 fF) | 0.48 | 3.68 | 6.69 | ≤ 10 |
+| vsense_err_n16_pct (n = 16, 0.2/0.5 fF) | 7.46 | 6.00 | 4.42 | ≤ 10 |
+| Vsense n = 8, model / row (mV) | 162.28 / 164.08 | 181.11 / 188.69 | 194.67 / 211.35 | |
+| Vsense n = 4, model / row (mV) | 79.04 / 79.42 | 88.42 / 91.79 | 95.85 / 102.72 | |
+| Vsense n = 16, model / row (mV) | 209.29 / 194.75 | 232.49 / 219.33 | 245.52 / 235.13 | |
+| C_eff (fF) | 40.21 | 39.86 | 40.00 | |
+| C_Y (fF) | 27.73 | 27.39 | 27.51 | |
 | C_Xg (fF) | 11.98 | 11.90 | 11.81 | |
-| A (transfers / operating points) | 0.9936 / 0.9911 | 0.9929 / 0.9912 | 0.9914 / 0.9909 | |
-| g (OUT to AOUT) / G (Y to AOUT, hold) | 0.9827 / 0.9738 | 0.9835 / 0.9748 | 0.9838 / 0.9747 | |
-| e₀ (mV) | −0.60 | 0.12 | 1.02 | |
-| δ₀ (mV per transfer) | 3.88 | 6.31 | 8.79 | |
-| h₂ (mV) / h'₂ (mV/V) | 1.28 / 24.5 | 8.69 / 23.1 | 17.39 / 18.8 | |
+| A (transfers / operating points) | 0.9937 / 0.9917 | 0.9930 / 0.9916 | 0.9914 / 0.9909 | |
+| g (OUT to AOUT) / G (Y to AOUT, hold) | 0.9827 / 0.9745 | 0.9835 / 0.9751 | 0.9838 / 0.9747 | |
+| e₀ (mV) | −0.48 | 0.19 | 1.02 | |
+| δ₀ (mV per transfer) | 3.83 | 6.35 | 8.79 | |
+| h₂ (mV) / h'₂ (mV/V) | 0.83 / 25.1 | 8.42 / 23.7 | 17.38 / 18.8 | |
 
 Noise terms at AOUT, in mV rms, all events of a term together:
 
 | term | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| reset instant (ph2) | 1.937 | 2.220 | 2.459 |
-| S2 events (9) | 1.882 | 2.146 | 2.390 |
-| S1 events (8) | 1.355 | 1.571 | 1.750 |
-| pair 1/f | 0.443 | 0.499 | 0.560 |
-| readout in hold | 1.120 | 1.283 | 1.455 |
-| sum, reset in ph2 (the frame) | 3.252 | 3.728 | 4.154 |
-| sum, reset in ph1 | 3.596 | 4.091 | 4.531 |
-| sum, reset in ph2_soft | 3.252 | 3.728 | 4.154 |
-| plain kT/C of SR, S1 and S2 alone | 1.520 | 1.671 | 1.818 |
+| reset instant (ph2) | 1.948 | 2.227 | 2.459 |
+| S2 events (9) | 1.888 | 2.149 | 2.390 |
+| S1 events (8) | 1.354 | 1.572 | 1.751 |
+| pair 1/f | 0.450 | 0.503 | 0.560 |
+| readout in hold | 1.120 | 1.284 | 1.455 |
+| sum, reset in ph2 (the frame) | 3.264 | 3.735 | 4.154 |
+| sum, reset in ph1 | 3.614 | 4.099 | 4.531 |
+| sum, reset in ph2_soft | 3.264 | 3.735 | 4.154 |
+| plain kT/C of SR, S1 and S2 alone | 1.523 | 1.672 | 1.818 |
 
 The charges behind them at tt, on the 1 pF integrator, were 80.7 µV through
 SR with reset in PH1, 92.9 µV with reset in PH2, 20.1 µV through S2 and
@@ -172,14 +172,14 @@ the readout preset, 2026-12-23). The tail's current source (two halves of
 charge, ahead of the bias unit (16 µV) and SR's own channel (21 µV).
 
 The noise row (at most 2 mV) is not met at any corner, and no reset sequence
-meets it. The reset instant and the S2 events are each above 1.9 mV. While
+meets it. The reset instant and the S2 events are each 1.89-2.46 mV. While
 SR or S2 is closed, the pair's gate capacitance sits on Y's side of the
 switch, so an S2 opening leaves close to sqrt(kT·C_X)/C_Y on Y, twice its
 plain kT/C (design failures, Output noise, for the bound and the attempts).
 Reset in PH2 spreads SR's charge over the island and lowers the sum by about
 0.35 mV, and the S2 opening it adds costs less than that.
 
-The model's Vsense is 1 to 8 % below the row at n = 4 and 8 and 5 to 8 %
+The model's Vsense is 0.5 to 8 % below the row at n = 4 and 8 and 4 to 8 %
 above it at n = 16. The largest gap is at ff_hot, where about half of it is
 in the staircase and half in the hold and the readout of one cell after
 another through the mux, which the block runs see only without the mux.

@@ -36,36 +36,48 @@ level shift between its diode node and its gate makes up for.
 
 ## Follower range
 
-`python3 sizing/follower_range.py` (about 3 s) sweeps the OTA as a unity
-follower (chopper in one state, bias unit, 50 fF on OUT) per corner, writes
+`python3 sizing/follower_range.py` (about 6 s) sweeps the OTA as a unity
+follower (chopper in one state, bias unit, 50 fF on OUT) at the three corners
+and the crossings of `sizing/crossings.toml`, writes
 `tables/follower_<corner>.csv` (IN, OUT − IN, loop gain from dOUT/dIN, input
 capacitance at 1 MHz, every 20 mV) and checks the window [VSTART − 0.5 V,
-VSTART + 30 mV] at the rule of `benches/vstart.inc`. Run on 2026-12-22 with
-the revised OTA:
+VSTART + 30 mV] at the rule of `benches/vstart.inc`. Run on 2026-12-24
+(commit c9a3c50):
 
-| corner | flat range (Cin within 1 fF) | window | Cin over the window | loop gain over the window | OUT − IN |
-|---|---|---|---|---|---|
-| tt | 0.78 - 1.34 V | 0.947 - 1.477 V | 5.7 - 9.9 fF | ≥ 31.3 dB | −2.5 .. 1.9 mV |
-| ss_cold | 0.80 - 1.20 V | 0.814 - 1.344 V | 5.8 - 11.0 fF | ≥ 30.2 dB | −3.3 .. 1.2 mV |
-| ff_hot | 0.74 - 1.48 V | 1.080 - 1.610 V | 5.7 - 9.7 fF | ≥ 31.3 dB | −1.6 .. 2.9 mV |
+| corner | flat range (Cin within 1 fF) | window | Cin over the window | loop gain over the window | OUT − IN | window top against the flat range |
+|---|---|---|---|---|---|---|
+| tt | 0.78 - 1.34 V | 0.936 - 1.466 V | 5.7 - 9.4 fF | ≥ 32.2 dB | −2.3 .. 1.9 mV | 126 mV above |
+| ss_cold | 0.80 - 1.20 V | 0.792 - 1.322 V | 5.8 - 9.7 fF | ≥ 32.2 dB | −2.8 .. 1.3 mV | 122 mV above |
+| ff_hot | 0.74 - 1.48 V | 1.080 - 1.610 V | 5.7 - 9.7 fF | ≥ 31.3 dB | −1.7 .. 2.9 mV | 130 mV above |
+| ss_cold_1v98 | 0.80 - 1.56 V | 1.080 - 1.610 V | 5.5 - 7.3 fF | ≥ 38.1 dB | −1.6 .. 1.7 mV | 50 mV above |
+| ff_hot_1v62 | 0.72 - 1.14 V | 0.792 - 1.322 V | 6.0 - 15.0 fF | ≥ 24.5 dB | −4.4 .. 2.5 mV | 182 mV above |
+
+The crossings of passives against transistors (ss_cold_rc_low,
+ff_hot_rc_high) give the same figures as ss_cold and ff_hot: the OTA holds
+no resistor or capacitor of the kit.
 
 The bottom is VGS1 + VDS,sat of the tail. The wide bias unit (W 8 L 4, the
 tail two of them) moved it from 0.90 V to 0.80 V at ss_cold. The top is where
 the mirror's output device leaves saturation. The level shift keeps M1
 saturated well above it, so the first cut's limit at the pair (1.14-1.20 V at
 ss_cold) is gone. The window still reaches above the flat range at every
-corner, because VSTART is chosen for tracking rather than for the range.
+corner, because VSTART is chosen for tracking rather than for the range. The
+top is lowest at hot, low supply: the mirror's output device needs more VSD
+as its mobility falls.
 
-**VSTART rule: VSTART = 0.0819 V + 0.7567·vdd** (1.308 V at ss_cold, 1.444 V
-at tt, 1.580 V at ff_hot). The sweeps in these notes were run with the
-earlier rule, 0.115 V + 0.74·vdd (1.314 / 1.447 / 1.580 V), which the present
-one follows at 1.98 V and lies 6 mV under at 1.62 V; the low end was lowered
-when the reset came to end in a PH2, which leaves Y a few mV higher at
-ss_cold (design failures, item 29). The OTA's systematic OUT − Y is about (VD1 − OUT)/A,
-and its balance point VD1 climbs from about 1.1 V at ss_cold to 1.8 V at
-ff_hot. The steeper rule starts the staircase nearer to it at every corner.
-With the earlier rule (0.65 V + 0.41·vdd) the shield figure at ff_hot was
-15.5 mV on a scratch cell run, with this one 10.1 mV on the same sizes.
+**VSTART rule: VSTART = 0.8·vdd − 4 mV** (1.292 V at 1.62 V, 1.436 V at
+tt, 1.580 V at ff_hot). The OTA's systematic OUT − Y is about
+(VD1 − OUT)/A, and its balance point VD1 climbs from about 1.1 V at ss_cold
+to 1.5 V at ff_hot, so the rule starts the staircase nearer to it as the
+supply rises; its 1.98 V end is held at 1.580 V for tracking at ff_hot. At
+1.62 V two corners bound it (design failures, item 41): at ff, 85 °C the
+row's linearity rises with VSTART (3.25 % at 1.308 V, 2.87 % at 1.292 V),
+and at ss_cold the step at the hold's entry grows as VSTART falls (6.96 mV
+at 1.308 V, 7.43 mV at 1.292 V). The sweeps of the earlier sections were run
+with earlier rules (0.115 V + 0.74·vdd, then 0.0819 V + 0.7567·vdd), which
+agree with this one at 1.98 V and lie 16-22 mV above it at 1.62 V. With a
+rule of 0.65 V + 0.41·vdd the shield figure at ff_hot was 15.5 mV on a
+scratch cell run, with the steeper rules about 10 mV on the same sizes.
 
 ## Sizes of the island
 
@@ -295,7 +307,8 @@ transistors. `sizing/crossings.toml` adds them to the project's configuration
 | ff_hot_rc_high | ff | 1.98 | 85 | high |
 
 The sensor cell's own benches (cell, shield) and the OTA's phase-margin bench
-ran once at each crossing on 2026-12-23, with the shift sink at L 4.5 and
+ran once at each crossing on 2026-12-23, under the VSTART rule of that
+day (0.0819 V + 0.7567·vdd), with the shift sink at L 4.5 and
 the sensor cell taken from its extraction (`sh layout/build.sh plate`, whose plate
 include equals the committed one): `signoff sim sizing/crossings.toml BENCH
 --corner CORNER --out build/crossings/CORNER/BENCH`. The three corners of the
@@ -357,6 +370,14 @@ these:
 - Over all seven corners C_eff runs from 36.13 fF (ss_cold_rc_low) to
   40.12 fF (ff_hot_1v62), a spread of 1.11 against the 1.10 budget. Over the
   specification's three corners the spread is 1.04.
+
+Under the present rule (0.8·vdd − 4 mV, 1.292 V at 1.62 V; 2026-12-24,
+commit c9a3c50) the cell bench at ff_hot_1v62 gives PH2 settling 0.61 %,
+Vsense at the cell 157.7 mV (C_eff 39.6 fF), OUT − Y 0.00 mV and droop
+2.87 mV, and the row bench there gives linearity 2.87 % (the row
+`linearity_ff_1v62`, design failures, item 41). The table's other columns
+were not rerun under the present rule; the three corners' figures under it
+are in the README's results.
 
 Before the shift sink went from L 4 to L 4.5 (same day), PH2 settling was
 0.36 / 0.20 / 0.42 % at tt / ss_cold / ff_hot, 0.97 % at ff_hot_1v62 and

@@ -82,8 +82,8 @@ def main():
     args = sys.argv[1:]
     cells = Path(args[args.index("--cells") + 1]).resolve() if "--cells" in args else CELLS
     trial = cells != CELLS
-    for c in kit.corners():
-        vdd = kit.corners()[c]["vdd"]
+    for c, corner in kit.corners().items():
+        vdd = corner["vdd"]
         wd = WORK / c
         kit.run(deck(c, cells), wd)
         d = np.loadtxt(wd / "dc.dat", skiprows=1)
@@ -99,7 +99,7 @@ def main():
         top = vs + ABOVE
         where = "above" if top > hi else "below"
         print(f"{c}: flat range {lo:.2f} .. {hi:.2f} V; VSTART {vs:.3f} V, window "
-              f"{vs - BELOW:.3f} .. {vs + ABOVE:.3f} V: Cin {cin_at[w].min()*1e15:.2f} .. "
+              f"{vs - BELOW:.3f} .. {top:.3f} V: Cin {cin_at[w].min()*1e15:.2f} .. "
               f"{cin_at[w].max()*1e15:.2f} fF, loop gain >= {20*math.log10(gain[w].min()):.1f} dB, "
               f"OUT - IN {off.min()*1e3:.2f} .. {off.max()*1e3:.2f} mV; window top "
               f"{abs(top - hi)*1e3:.0f} mV {where} the flat range")

@@ -102,7 +102,8 @@ def main():
             msg = (f"{n:4s} {c:8s} worst R_on [0.5, {vdd - 0.2:.2f}] V = "
                    f"{rw / 1e3:8.1f} kohm at {vw:.2f} V")
             if n == "MUX":
-                lo, hi = kit.vstart(vdd) - 0.56, kit.vstart(vdd) + 0.03
+                vs = kit.vstart(vdd)
+                lo, hi = vs - 0.56, vs + 0.03
                 mb = [(v, r) for v, r in res[c][n] if lo - 1e-9 <= v <= hi + 1e-9]
                 mv, mr = max(mb, key=lambda x: x[1])
                 msg += (f"; mux range [{lo:.2f}, {hi:.2f}] V: "

@@ -47,7 +47,8 @@ every corner): SIGNOFF PASS for the drawn sensor cell (`signoff run
 signoff/sensor_cell.toml`: plate to shield 54.96 fF, plate to other nets
 10.15 fF), and SIGNOFF OPEN for the row, whose open items are the noise row
 and the project's hold-entry droop, with every planted fault caught. Later
-commits change documents and the wording of `signoff/pending` only. The bezel driver's current, which the
+commits change documents, the wording of `signoff/pending` and the inside of
+two sizing scripts (the same printed output and tables) only. The bezel driver's current, which the
 specification excludes from the row current, is 15.4 / 17.2 / 19.1 µA at
 ss_cold / tt / ff_hot (`row.i_bezel_ua`, the row bench of the same run).
 

@@ -212,7 +212,8 @@ hold margin, readout settling).
 Every figure below comes from one run of `.ci/run` on a clean clone at
 commit c9a3c50 (2026-12-24), which runs `signoff run` on the row's
 configuration at every corner and on the drawn cell's; later commits change
-documents and the wording of the open-items list only. The row's configuration simulates the sensor cell from its
+documents, the wording of the open-items list and the inside of two sizing
+scripts (the same printed output and tables) only. The row's configuration simulates the sensor cell from its
 extracted layout and every other block from its schematic, so a figure of a
 bench that holds sensor cells is marked **extracted**. The worst figure is
 the one nearest its limit over the corners at which the row is judged.
